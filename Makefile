@@ -1,0 +1,77 @@
+PDK_ROOT ?= /opt/pdk
+KIT := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
+CDL := $(KIT)/cdl/sky130_fd_sc_hd.cdl
+LEF := $(KIT)/lef/sky130_fd_sc_hd.lef
+
+CORNER ?= tt_025C_1v80
+CORNERS := tt_025C_1v80
+
+# the cells built so far; the CI sample is a fixed list, never chosen by the commit
+CELLS ?= sky130_fd_sc_hd__dfxtp_1 sky130_fd_sc_hd__dlxtp_1
+SAMPLE := sky130_fd_sc_hd__dfxtp_1 sky130_fd_sc_hd__dlxtp_1
+
+LIBRARY := settle_sky130_fd_sc_hd
+JOBS ?= $(shell nproc)
+SETTLE := build/cmake/settle
+SIGNOFF_CONFIG := signoff/sky130_fd_sc_hd.toml
+
+PACKAGES := cmake g++ make libboost-dev libboost-program-options-dev libboost-graph-dev libeigen3-dev libgtest-dev
+
+.PHONY: all packages settle test lib sample check release clean
+.PRECIOUS: build/extracted/%.spice build/cells/%.function
+
+all: lib
+
+packages:
+	@missing=$$(for p in $(PACKAGES); do dpkg -s $$p >/dev/null 2>&1 || echo $$p; done); \
+	if [ -n "$$missing" ]; then \
+	    apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq $$missing; \
+	fi
+
+build/cmake/CMakeCache.txt:
+	cmake -S . -B build/cmake -DCMAKE_BUILD_TYPE=Release
+
+settle: build/cmake/CMakeCache.txt
+	cmake --build build/cmake -j $(JOBS)
+
+$(SETTLE): settle
+
+test: settle
+	cd build/cmake && ctest --output-on-failure -j $(JOBS)
+
+# extraction from the kit's layout, the netlist that signoff simulates
+build/extracted/%.spice:
+	signoff extract $(SIGNOFF_CONFIG) $*
+
+build/cells/%.function: build/extracted/%.spice | settle
+	$(SETTLE) recognise --cdl $(CDL) --spice $< --cell $* --output $@
+
+# each cell uses every core, so cells are run one after another
+build/cells/$(CORNER)/%.lib: build/cells/%.function build/extracted/%.spice | settle
+	$(SETTLE) characterise --liberty $(KIT)/lib/sky130_fd_sc_hd__$(CORNER).lib --lef $(LEF) \
+	    --spice build/extracted/$*.spice --cell $* --function $< --corner $(CORNER) \
+	    --jobs $(JOBS) --output $@
+
+build/lib/$(LIBRARY)__$(CORNER).lib: $(CELLS:%=build/cells/$(CORNER)/%.lib) | settle
+	$(SETTLE) merge --liberty $(KIT)/lib/sky130_fd_sc_hd__$(CORNER).lib --name $(LIBRARY)__$(CORNER) \
+	    --output $@ $^
+
+lib: settle build/lib/$(LIBRARY)__$(CORNER).lib
+
+# the fixed CI sample, afresh
+sample: settle
+	rm -f $(SAMPLE:%=build/cells/$(CORNER)/%.lib) $(SAMPLE:%=build/cells/%.function)
+	$(MAKE) lib CELLS="$(CELLS)"
+
+check: lib
+	signoff run $(SIGNOFF_CONFIG)
+
+# every cell at every corner afresh, copied over the committed samples
+release: settle
+	for corner in $(CORNERS); do \
+	    rm -rf build/cells/$$corner && $(MAKE) lib CORNER=$$corner && \
+	    mkdir -p liberty/$$corner && cp build/cells/$$corner/*.lib liberty/$$corner/; \
+	done
+
+clean:
+	rm -rf build

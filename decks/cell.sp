@@ -1,0 +1,81 @@
+* {{TITLE}}
+{{MODELS}}
+.include "{{NETLIST}}"
+.option seed=1
+.temp {{TEMPERATURE}}
+* the default chgtol of 1e-14 C dwarfs the charge on these nets and lets the time step grow across fast
+* output edges (36 ps for 26 ps at a 1 ns clock slew), so it is set far below it
+.option noinit klu method=gear reltol={{RELTOL}} chgtol=1e-18
+
+.param vdd={{VDD}}
+.param ramp=1e-10 side_ramp={{SIDE_RAMP}} slot=1e-9 load=0
+{{PARAMS}}
+
+* supplies
+{{SUPPLIES}}
+
+* inputs
+{{SOURCES}}
+
+x0 {{PORTS}} {{CELL}}
+
+* loads
+{{LOADS}}
+
+.control
+setplot const
+{{VECTORS}}
+let point = 0
+while point < count
+  let kind = kinds[point]
+  let stop = stops[point]
+  let step = steps[point]
+  let largest = largests[point]
+  let rise_at = rise_starts[point]
+  let rise_end = rise_ends[point]
+  let fall_at = fall_starts[point]
+  let fall_end = fall_ends[point]
+  let rise_in = rise_inputs[point]
+  let fall_in = fall_inputs[point]
+{{SELECT}}
+{{ALTER}}
+  reset
+  tran $&step $&stop 0 $&largest
+
+  * related pin, turned so that the timed edge always rises
+{{INPUT}}
+  let rin = const.rise_in*vin + (1 - const.rise_in)*({{VDD}} - vin)
+  let fin = const.fall_in*vin + (1 - const.fall_in)*({{VDD}} - vin)
+
+  if const.kind = 0
+{{OUTPUT}}
+    meas tran t_in_rise when rin={{IN_RISE}} rise=1 from=$&const.rise_at to=$&const.rise_end
+    meas tran t_out_rise when vout={{OUT_RISE}} rise=1 from=$&const.rise_at to=$&const.rise_end
+    meas tran t_low_rise when vout={{LOW_RISE}} rise=1 from=$&const.rise_at to=$&const.rise_end
+    meas tran t_high_rise when vout={{HIGH_RISE}} rise=1 from=$&const.rise_at to=$&const.rise_end
+    meas tran t_in_fall when fin={{IN_FALL}} rise=1 from=$&const.fall_at to=$&const.fall_end
+    meas tran t_out_fall when vout={{OUT_FALL}} fall=1 from=$&const.fall_at to=$&const.fall_end
+    meas tran t_high_fall when vout={{HIGH_FALL}} fall=1 from=$&const.fall_at to=$&const.fall_end
+    meas tran t_low_fall when vout={{LOW_FALL}} fall=1 from=$&const.fall_at to=$&const.fall_end
+    let cell_rise = t_out_rise - t_in_rise
+    let cell_fall = t_out_fall - t_in_fall
+    let rise_transition = (t_high_rise - t_low_rise)/{{DERATE}}
+    let fall_transition = (t_low_fall - t_high_fall)/{{DERATE}}
+    echo settle cell_rise[$&const.point] = $&cell_rise
+    echo settle cell_fall[$&const.point] = $&cell_fall
+    echo settle rise_transition[$&const.point] = $&rise_transition
+    echo settle fall_transition[$&const.point] = $&fall_transition
+  else
+{{CURRENT}}
+    meas tran q_rise integ iin from=$&const.rise_at to=$&const.rise_end
+    meas tran q_fall integ iin from=$&const.fall_at to=$&const.fall_end
+    echo settle rise_charge[$&const.point] = $&q_rise
+    echo settle fall_charge[$&const.point] = $&q_fall
+  end
+
+  setplot const
+  let point = point + 1
+end
+echo settle points = $&point
+.endc
+.end

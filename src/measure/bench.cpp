@@ -1,0 +1,44 @@
+#include "measure/bench.hpp"
+
+#include <cstdlib>
+#include <filesystem>
+#include <regex>
+
+namespace settle::measure {
+
+Corner parse_corner(const std::string& name)
+{
+    static const std::regex pattern("(tt|ss|ff|sf|fs)_(n?)([0-9]+)C_([0-9])v([0-9]+)");
+    std::smatch match;
+    if (!std::regex_match(name, match, pattern))
+        throw Error("unknown corner " + name + " (expected a name such as tt_025C_1v80)");
+    Corner corner;
+    corner.name = name;
+    corner.process = match[1];
+    corner.temperature = std::stod(match[3].str()) * (match[2].length() ? -1 : 1);
+    corner.vdd = std::stod(match[4].str() + "." + match[5].str());
+    return corner;
+}
+
+std::string kit_models(const std::string& kit, const std::string& process)
+{
+    if (kit != "sky130hd")
+        throw Error("unknown kit " + kit + " (this tool knows sky130hd)");
+    const char* root = std::getenv("PDK_ROOT");
+    if (!root || !*root)
+        throw Error("PDK_ROOT is not set, so the sky130hd models cannot be found");
+    std::string path = std::string(root) + "/sky130A/libs.tech/combined/sky130.lib.spice";
+    if (!std::filesystem::exists(path))
+        throw Error(path + ": model file not found");
+    return ".lib \"" + path + "\" " + process + "\n";
+}
+
+double full_ramp(double slew, double lower, double upper, double derate)
+{
+    if (!(upper > lower) || !(derate > 0) || !(slew > 0))
+        throw Error("bad ramp: slew " + std::to_string(slew) + ", thresholds " + std::to_string(lower) + " to "
+                    + std::to_string(upper) + ", derate " + std::to_string(derate));
+    return slew * derate / (upper - lower);
+}
+
+}

@@ -1,0 +1,37 @@
+#pragma once
+
+#include <string>
+#include <vector>
+
+#include "liberty/ast.hpp"
+#include "liberty/template.hpp"
+#include "measure/nldm.hpp"
+#include "recognise/function.hpp"
+
+namespace settle::measure {
+
+struct PgPin {
+    std::string name;
+    std::string type;  // primary_power, primary_ground, nwell, pwell
+};
+
+struct CellResult {
+    std::string cell;
+    double area = 0;  // um2
+    std::vector<PgPin> pg_pins;
+    recognise::Function function;
+    std::vector<ArcTables> arcs;
+    std::vector<PinCapacitance> capacitance;
+    std::map<std::string, std::string> templates;  // "Q/CLK/rising_edge" -> kit template name
+};
+
+// the library group of one cell: the template's header, renamed, and the measured cell
+liberty::Group cell_library(const liberty::Header& header, const CellResult& result, const std::string& name);
+
+// the Liberty function strings of the recognised storage group
+std::string liberty_group_type(const recognise::Function& function);
+
+// empty when the function agrees with the template cell's ff or latch group, else the reason
+std::string compare_with_template(const recognise::Function& function, const liberty::Group& cell);
+
+}

@@ -1,0 +1,144 @@
+#include "spice/pool.hpp"
+
+#include <atomic>
+#include <cerrno>
+#include <cstring>
+#include <fcntl.h>
+#include <filesystem>
+#include <fstream>
+#include <mutex>
+#include <sstream>
+#include <sys/wait.h>
+#include <thread>
+#include <unistd.h>
+
+#include "spice/deck.hpp"
+
+namespace settle::spice {
+
+namespace fs = std::filesystem;
+
+namespace {
+
+void write_file(const fs::path& path, const std::string& text)
+{
+    std::ofstream out(path);
+    out << text;
+    if (!out)
+        throw Error(path.string() + ": cannot write");
+}
+
+std::string read_file(const fs::path& path)
+{
+    std::ifstream in(path);
+    std::ostringstream text;
+    text << in.rdbuf();
+    return text.str();
+}
+
+// ngspice -b DECK in folder, stdout and stderr to log; returns the exit status
+int run_ngspice(const std::string& ngspice, const fs::path& folder, const std::string& deck,
+                const std::string& log)
+{
+    pid_t child = fork();
+    if (child < 0)
+        throw Error(std::string("fork failed: ") + std::strerror(errno));
+    if (child == 0) {
+        if (chdir(folder.c_str()) != 0)
+            _exit(126);
+        int out = open(log.c_str(), O_WRONLY | O_CREAT | O_TRUNC, 0644);
+        if (out < 0)
+            _exit(126);
+        dup2(out, 1);
+        dup2(out, 2);
+        close(out);
+        int null = open("/dev/null", O_RDONLY);
+        if (null >= 0) {
+            dup2(null, 0);
+            close(null);
+        }
+        setenv("OMP_NUM_THREADS", "1", 1);
+        execlp(ngspice.c_str(), ngspice.c_str(), "-b", deck.c_str(), static_cast<char*>(nullptr));
+        _exit(127);
+    }
+    int status = 0;
+    while (waitpid(child, &status, 0) < 0)
+        if (errno != EINTR)
+            throw Error(std::string("waitpid failed: ") + std::strerror(errno));
+    if (WIFEXITED(status))
+        return WEXITSTATUS(status);
+    return 128 + (WIFSIGNALED(status) ? WTERMSIG(status) : 0);
+}
+
+}
+
+int default_workers()
+{
+    unsigned cores = std::thread::hardware_concurrency();
+    return cores ? static_cast<int>(cores) : 1;
+}
+
+std::vector<Outcome> run(const std::vector<Job>& jobs, const PoolOptions& options)
+{
+    int workers = options.workers > 0 ? options.workers : default_workers();
+    if (workers > static_cast<int>(jobs.size()))
+        workers = static_cast<int>(jobs.size());
+
+    std::vector<Outcome> outcomes(jobs.size());
+    std::atomic<std::size_t> next{0};
+    std::atomic<bool> failed{false};
+    std::mutex guard;
+    std::string first_error;
+
+    auto work = [&](int index) {
+        char name[16];
+        std::snprintf(name, sizeof name, "%03d", index + 1);
+        fs::path folder = fs::path(options.run_root) / name;
+        try {
+            fs::create_directories(folder);
+            write_file(folder / ".spiceinit", options.spiceinit);
+        } catch (const std::exception& error) {
+            std::lock_guard<std::mutex> lock(guard);
+            if (!failed.exchange(true))
+                first_error = error.what();
+            return;
+        }
+        while (!failed) {
+            std::size_t job = next++;
+            if (job >= jobs.size())
+                return;
+            std::string deck = jobs[job].name + ".sp";
+            std::string log = jobs[job].name + ".log";
+            try {
+                write_file(folder / deck, jobs[job].deck);
+                int status = run_ngspice(options.ngspice, folder, deck, log);
+                std::string where = (folder / deck).string();
+                std::string output = read_file(folder / log);
+                if (status == 127)
+                    throw Error(where + ": cannot start " + options.ngspice);
+                // the log's own message says more than the exit status
+                auto results = Results::parse(output, where);
+                if (status != 0)
+                    throw Error(where + ": ngspice exited with status " + std::to_string(status)
+                                + ", log in " + (folder / log).string());
+                outcomes[job] = Outcome{jobs[job].name, folder.string(), results};
+            } catch (const std::exception& error) {
+                std::lock_guard<std::mutex> lock(guard);
+                if (!failed.exchange(true))
+                    first_error = error.what();
+                return;
+            }
+        }
+    };
+
+    std::vector<std::thread> threads;
+    for (int index = 0; index < workers; ++index)
+        threads.emplace_back(work, index);
+    for (auto& thread : threads)
+        thread.join();
+    if (failed)
+        throw Error(first_error);
+    return outcomes;
+}
+
+}

@@ -1,0 +1,15 @@
+library (wrong_cap_unit) {
+  time_unit : "1ns" ;
+  capacitive_load_unit (1, "parsec") ;
+  nom_voltage : 1.8 ;
+  nom_temperature : 25 ;
+  input_threshold_pct_rise : 50 ;
+  input_threshold_pct_fall : 50 ;
+  output_threshold_pct_rise : 50 ;
+  output_threshold_pct_fall : 50 ;
+  slew_lower_threshold_pct_rise : 20 ;
+  slew_lower_threshold_pct_fall : 20 ;
+  slew_upper_threshold_pct_rise : 80 ;
+  slew_upper_threshold_pct_fall : 80 ;
+  cell (a) { area : 1 ; }
+}

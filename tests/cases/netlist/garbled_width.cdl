@@ -1,0 +1,7 @@
+* a width with a stray multiplication in it
+.SUBCKT garbled_width A VGND VNB VPB VPWR Y
+*.PININFO A:I VGND:I VNB:I VPB:I VPWR:I Y:O
+MI0 Y A VGND VNB nfet_01v8 m=1 w=0.65 l=0.15
+MI1 Y A VPWR VPB pfet_01v8_hvt m=1
++ w=0.4x2 l=0.15 topography=normal
+.ENDS garbled_width

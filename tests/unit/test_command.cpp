@@ -1,0 +1,160 @@
+#include <gtest/gtest.h>
+
+#include <array>
+#include <cstdio>
+#include <cstdlib>
+#include <filesystem>
+#include <map>
+#include <string>
+#include <sys/wait.h>
+
+namespace fs = std::filesystem;
+
+namespace {
+
+struct Outcome {
+    int status = -1;
+    std::string output;
+};
+
+Outcome run(const std::string& command)
+{
+    Outcome result;
+    FILE* pipe = popen((command + " 2>&1").c_str(), "r");
+    if (!pipe)
+        return result;
+    std::array<char, 4096> buffer{};
+    std::size_t count;
+    while ((count = fread(buffer.data(), 1, buffer.size(), pipe)) > 0)
+        result.output.append(buffer.data(), count);
+    int status = pclose(pipe);
+    result.status = WIFEXITED(status) ? WEXITSTATUS(status) : -1;
+    return result;
+}
+
+const std::string settle = SETTLE_BINARY;
+const std::string source = SETTLE_SOURCE_DIR;
+const std::string cell = "sky130_fd_sc_hd__dfxtp_1";
+
+std::string kit()
+{
+    const char* root = std::getenv("PDK_ROOT");
+    return std::string(root ? root : "") + "/sky130A/libs.ref/sky130_fd_sc_hd";
+}
+
+class Command : public ::testing::Test {
+protected:
+    fs::path folder;
+    std::string function;
+    std::string output;
+
+    void SetUp() override
+    {
+        ASSERT_NE(std::getenv("PDK_ROOT"), nullptr) << "PDK_ROOT is not set";
+        folder = fs::temp_directory_path() / ("settle_command_" + std::string(
+            ::testing::UnitTest::GetInstance()->current_test_info()->name()));
+        fs::remove_all(folder);
+        fs::create_directories(folder);
+        function = (folder / (cell + ".function")).string();
+        output = (folder / (cell + ".lib")).string();
+        auto made = run(settle + " recognise --cdl " + source + "/tests/fixtures/cdl/" + cell + ".cdl --spice " + source
+                        + "/tests/fixtures/extracted/" + cell + ".spice --cell " + cell + " --output " + function);
+        ASSERT_EQ(made.status, 0) << made.output;
+    }
+
+    // settle characterise with options replaced or added
+    Outcome characterise(const std::map<std::string, std::string>& changes, const std::string& environment = "")
+    {
+        std::map<std::string, std::string> options{
+            {"liberty", kit() + "/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"},
+            {"lef", kit() + "/lef/sky130_fd_sc_hd.lef"},
+            {"spice", source + "/tests/fixtures/extracted/" + cell + ".spice"},
+            {"cell", cell},
+            {"function", function},
+            {"corner", "tt_025C_1v80"},
+            {"jobs", "1"},
+            {"runs", (folder / "runs").string()},
+            {"output", output},
+            {"ngspice", source + "/tests/cases/spice/fake_ngspice_mode.sh"},
+        };
+        for (const auto& [name, value] : changes)
+            options[name] = value;
+        std::string command = environment + " " + settle + " characterise";
+        for (const auto& [name, value] : options)
+            command += " --" + name + " " + value;
+        return run(command);
+    }
+
+    void expect_failure(const Outcome& result, const std::string& names)
+    {
+        EXPECT_NE(result.status, 0) << result.output;
+        EXPECT_NE(result.output.find(names), std::string::npos) << "message does not name " << names << ":\n"
+                                                                 << result.output;
+        EXPECT_FALSE(fs::exists(output)) << "a Liberty file was written";
+        EXPECT_FALSE(fs::exists(output + ".partial"));
+    }
+};
+
+}
+
+TEST_F(Command, GarbledNetlistFails)
+{
+    std::string bad = source + "/tests/cases/netlist/garbled_width.cdl";
+    expect_failure(characterise({{"spice", bad}}), "garbled_width.cdl");
+    auto recognised = run(settle + " recognise --cdl " + bad + " --spice " + bad + " --cell x --output "
+                          + (folder / "x.function").string());
+    EXPECT_NE(recognised.status, 0);
+    EXPECT_NE(recognised.output.find("garbled_width.cdl"), std::string::npos) << recognised.output;
+    EXPECT_FALSE(fs::exists(folder / "x.function"));
+}
+
+TEST_F(Command, TruncatedNetlistFails)
+{
+    expect_failure(characterise({{"spice", source + "/tests/cases/netlist/truncated.cdl"}}), "truncated.cdl");
+}
+
+TEST_F(Command, CellNotInNetlistFails)
+{
+    expect_failure(characterise({{"spice", source + "/tests/fixtures/extracted/sky130_fd_sc_hd__dlxtp_1.spice"}}),
+                   "sky130_fd_sc_hd__dlxtp_1.spice");
+}
+
+TEST_F(Command, TemplateWithoutCellFails)
+{
+    std::string other = (folder / "template.lib").string();
+    // the kit's header with no cell of that name
+    auto copied = run("sed -n '1,/^    cell (/p' " + kit() + "/lib/sky130_fd_sc_hd__tt_025C_1v80.lib | head -n -1 > "
+                      + other + " && echo '}' >> " + other);
+    ASSERT_EQ(copied.status, 0) << copied.output;
+    expect_failure(characterise({{"liberty", other}}), "template.lib");
+}
+
+TEST_F(Command, MissingModelFileFails)
+{
+    expect_failure(characterise({{"include", (folder / "no_such_models.spice").string()}}), "no_such_models.spice");
+    expect_failure(characterise({}, "PDK_ROOT=" + (folder / "nopdk").string()), "nopdk");
+}
+
+TEST_F(Command, UnknownCornerOrKitFails)
+{
+    expect_failure(characterise({{"corner", "tt_025C"}}), "tt_025C");
+    expect_failure(characterise({{"kit", "nokit"}}), "nokit");
+    expect_failure(characterise({{"corner", "ss_100C_1v60"}}), "sky130_fd_sc_hd__tt_025C_1v80.lib");
+}
+
+TEST_F(Command, NgspiceErrorFails)
+{
+    expect_failure(characterise({}, "SETTLE_FAKE_MODE=error"), ".sp");
+    expect_failure(characterise({}, "SETTLE_FAKE_MODE=error"), "unknown subckt");
+    expect_failure(characterise({}, "SETTLE_FAKE_MODE=exit"), "exited with status 1");
+}
+
+TEST_F(Command, FailedMeasureFails)
+{
+    expect_failure(characterise({}, "SETTLE_FAKE_MODE=meas"), "failed!");
+}
+
+TEST_F(Command, MissingResultLineFails)
+{
+    expect_failure(characterise({}, "SETTLE_FAKE_MODE=missing"), "no result line for points");
+}
