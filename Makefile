@@ -1,4 +1,6 @@
-PDK_ROOT ?= /opt/pdk
+ifndef PDK_ROOT
+$(error PDK_ROOT must name the folder of the process kits)
+endif
 KIT := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 CDL := $(KIT)/cdl/sky130_fd_sc_hd.cdl
 LEF := $(KIT)/lef/sky130_fd_sc_hd.lef

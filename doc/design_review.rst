@@ -1,9 +1,10 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had only the specification and the plan.
-Each finding below names its failing case, its severity, the fix taken into the plan and the test or run
-that covers it. Where the covering part is not built yet, the row says so and the part stands on
+The first table holds the findings of the document Design review, which was made on the plan before any
+design work by reviewers who had only the specification and the plan. The second holds the cases of a second
+reading of the plan, filed as an issue. Each row names the failing case, its severity, the fix and the test
+or run that covers it. Where the covering part is not built yet, the row says so and the part stands on
 ``signoff/pending``.
 
 First review

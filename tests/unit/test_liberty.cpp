@@ -1,5 +1,3 @@
-// Liberty reader and writer (src/liberty/ast.hpp)
-
 #include <gtest/gtest.h>
 
 #include <chrono>
@@ -15,61 +13,18 @@
 #include <unistd.h>
 
 #include "liberty/ast.hpp"
+#include "support.hpp"
 
 namespace lib = settle::liberty;
+
+using support::error_of;
+using support::to_text;
+using support::temp_path;
+using support::sta_read;
 
 namespace {
 
 const std::string cases = "tests/cases/liberty/";
-
-std::string kit_lib() {
-    const char* root = std::getenv("PDK_ROOT");
-    if (!root || !*root) return "";
-    return std::string(root) + "/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib";
-}
-
-#define REQUIRE_KIT(path)                                                                                   \
-    const std::string path = kit_lib();                                                                     \
-    ASSERT_FALSE(path.empty()) << "PDK_ROOT is not set: the kit's Liberty is needed for this test";          \
-    ASSERT_TRUE(std::filesystem::exists(path)) << "the kit's Liberty is missing: " << path
-
-// the message of the Error that f throws, or "" when it throws none
-template <typename F>
-std::string error_of(F f) {
-    try {
-        f();
-    } catch (const lib::Error& e) {
-        return e.what();
-    }
-    return "";
-}
-
-std::string to_text(const lib::Group& g) {
-    std::ostringstream s;
-    lib::write(g, s);
-    return s.str();
-}
-
-std::string temp_path(const std::string& name) {
-    return (std::filesystem::temp_directory_path() /
-            ("settle_liberty_" + std::to_string(::getpid()) + "_" + name))
-        .string();
-}
-
-// runs OpenSTA on a file; returns its output, "" and sets ran = false when sta is not installed
-std::string sta_read(const std::string& path, bool& ran, int& status) {
-    ran = std::system("command -v sta > /dev/null 2>&1") == 0;
-    if (!ran) return "";
-    std::string tcl = temp_path("read.tcl"), log = temp_path("read.log");
-    std::ofstream(tcl) << "read_liberty " << path << "\n";
-    status = std::system(("sta -no_init -no_splash -exit " + tcl + " > " + log + " 2>&1").c_str());
-    std::ifstream in(log);
-    std::stringstream s;
-    s << in.rdbuf();
-    std::remove(tcl.c_str());
-    std::remove(log.c_str());
-    return s.str();
-}
 
 }  // namespace
 
@@ -339,22 +294,13 @@ TEST(LibertyWrite, WriteFileAndErrors) {
 
 TEST(LibertyWrite, OpenStaReadsWrittenMergeSample) {
     lib::Group g = lib::read(cases + "merge_a.lib");
-    std::string path = temp_path("merge_a.lib");
-    lib::write_file(g, path);
-    bool ran = false;
-    int status = 0;
-    std::string out = sta_read(path, ran, status);
-    std::remove(path.c_str());
-    ASSERT_TRUE(ran) << "OpenSTA (sta) could not be run";
-    EXPECT_EQ(status, 0) << out;
-    EXPECT_EQ(out.find("Warning"), std::string::npos) << out;
-    EXPECT_EQ(out.find("Error"), std::string::npos) << out;
+    EXPECT_TRUE(support::sta_reads_cleanly(g, "merge_a.lib"));
 }
 
 // the kit's Liberty
 
 TEST(LibertyKit, ParsesWholeFileFast) {
-    REQUIRE_KIT(path);
+    REQUIRE_KIT(path, support::kit_liberty);
     auto t0 = std::chrono::steady_clock::now();
     lib::Group g = lib::read(path);
     double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count();
@@ -369,7 +315,7 @@ TEST(LibertyKit, ParsesWholeFileFast) {
 }
 
 TEST(LibertyKit, RoundTripAndOpenStaReadsIt) {
-    REQUIRE_KIT(path);
+    REQUIRE_KIT(path, support::kit_liberty);
     lib::Group g = lib::read(path);
     std::string written = temp_path("kit.lib");
     lib::write_file(g, written);

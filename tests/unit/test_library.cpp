@@ -7,6 +7,7 @@
 #include "liberty/template.hpp"
 #include "liberty/write_table.hpp"
 #include "measure/library.hpp"
+#include "support.hpp"
 
 using namespace settle;
 
@@ -14,10 +15,10 @@ namespace {
 
 liberty::Template kit_template()
 {
-    const char* root = std::getenv("PDK_ROOT");
-    if (!root)
+    std::string path = support::kit(support::kit_liberty);
+    if (path.empty())
         throw std::runtime_error("PDK_ROOT is not set");
-    return liberty::Template::read(std::string(root) + "/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib");
+    return liberty::Template::read(path);
 }
 
 measure::CellResult dfxtp()
@@ -26,14 +27,7 @@ measure::CellResult dfxtp()
     result.cell = "sky130_fd_sc_hd__dfxtp_1";
     result.area = 20.0192;
     result.pg_pins = {{"VPWR", "primary_power"}, {"VGND", "primary_ground"}, {"VPB", "nwell"}, {"VNB", "pwell"}};
-    auto& f = result.function;
-    f.cell = result.cell;
-    f.group = recognise::Group::ff;
-    f.clock = "CLK";
-    f.next_state = "D";
-    f.inputs = {"CLK", "D"};
-    f.outputs = {"Q"};
-    f.output_function = {{"Q", "IQ"}};
+    result.function = support::flip_flop();
     measure::ArcTables tables;
     tables.arc.pin = "Q";
     tables.arc.related_pin = "CLK";

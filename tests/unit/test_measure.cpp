@@ -8,26 +8,13 @@
 #include "measure/points.hpp"
 #include "spice/deck.hpp"
 #include "spice/results.hpp"
+#include "support.hpp"
 
 using namespace settle;
 using namespace settle::measure;
+using support::flip_flop;
 
 namespace {
-
-recognise::Function flip_flop()
-{
-    recognise::Function f;
-    f.cell = "sky130_fd_sc_hd__dfxtp_1";
-    f.group = recognise::Group::ff;
-    f.clock = "CLK";
-    f.next_state = "D";
-    f.inputs = {"CLK", "D"};
-    f.outputs = {"Q"};
-    f.output_function = {{"Q", "IQ"}};
-    f.power = {"VPWR", "VPB"};
-    f.ground = {"VGND", "VNB"};
-    return f;
-}
 
 recognise::Function latch()
 {

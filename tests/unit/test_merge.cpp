@@ -1,5 +1,3 @@
-// The merge of per-cell libraries (src/liberty/merge.hpp)
-
 #include <gtest/gtest.h>
 
 #include <algorithm>
@@ -16,48 +14,17 @@
 #include "liberty/merge.hpp"
 #include "liberty/template.hpp"
 #include "liberty/write_table.hpp"
+#include "support.hpp"
 
 namespace lib = settle::liberty;
+
+using support::error_of;
+using support::to_text;
+using support::temp_path;
 
 namespace {
 
 const std::string cases = "tests/cases/liberty/";
-
-template <typename F>
-std::string error_of(F f) {
-    try {
-        f();
-    } catch (const lib::Error& e) {
-        return e.what();
-    }
-    return "";
-}
-
-std::string to_text(const lib::Group& g) {
-    std::ostringstream s;
-    lib::write(g, s);
-    return s.str();
-}
-
-std::string temp_path(const std::string& name) {
-    return (std::filesystem::temp_directory_path() / ("settle_merge_" + std::to_string(::getpid()) + "_" + name))
-        .string();
-}
-
-// runs OpenSTA on a file; returns its output, "" and ran = false when sta is not installed
-std::string sta_read(const std::string& path, bool& ran, int& status) {
-    ran = std::system("command -v sta > /dev/null 2>&1") == 0;
-    if (!ran) return "";
-    std::string tcl = temp_path("read.tcl"), log = temp_path("read.log");
-    std::ofstream(tcl) << "read_liberty " << path << "\n";
-    status = std::system(("sta -no_init -no_splash -exit " + tcl + " > " + log + " 2>&1").c_str());
-    std::ifstream in(log);
-    std::stringstream s;
-    s << in.rdbuf();
-    std::remove(tcl.c_str());
-    std::remove(log.c_str());
-    return s.str();
-}
 
 lib::Group header() { return lib::Template::read(cases + "small.lib").header().library; }
 lib::Group cell_a() { return lib::read(cases + "merge_a.lib"); }
@@ -151,16 +118,7 @@ TEST(Merge, EqualUnitsWrittenOtherwise) {
 TEST(Merge, FilesAndOpenStaReadsTheResult) {
     lib::Group m = lib::merge_files(header(), {cases + "merge_b.lib", cases + "merge_a.lib"}, "merged_tt");
     EXPECT_EQ(cell_names(m), (std::vector<std::string>{"small_dlx", "small_dff"}));
-    std::string path = temp_path("merged.lib");
-    lib::write_file(m, path);
-    bool ran = false;
-    int status = 0;
-    std::string out = sta_read(path, ran, status);
-    std::remove(path.c_str());
-    ASSERT_TRUE(ran) << "OpenSTA (sta) could not be run";
-    EXPECT_EQ(status, 0) << out;
-    EXPECT_EQ(out.find("Warning"), std::string::npos) << out;
-    EXPECT_EQ(out.find("Error"), std::string::npos) << out;
+    EXPECT_TRUE(support::sta_reads_cleanly(m, "merged.lib"));
 }
 
 // the output path of the characteriser: the kit's header, a per-cell library with tables made by
@@ -220,17 +178,8 @@ TEST(Merge, KitHeaderWithBuiltTablesReadsInOpenSta) {
 
     lib::Group merged = lib::merge(t.header().library, {one}, "sky130_fd_sc_hd__tt_025C_1v80");
     EXPECT_EQ(count(merged, "define"), 12);  // the kit's ten and the two user attributes
-    std::string path = temp_path("kit_merged.lib");
-    lib::write_file(merged, path);
-    EXPECT_TRUE(lib::read(path) == merged);
-    bool ran = false;
-    int status = 0;
-    std::string out = sta_read(path, ran, status);
-    std::remove(path.c_str());
-    ASSERT_TRUE(ran) << "OpenSTA (sta) could not be run";
-    EXPECT_EQ(status, 0) << out;
-    EXPECT_EQ(out.find("Warning"), std::string::npos) << out;
-    EXPECT_EQ(out.find("Error"), std::string::npos) << out;
+    EXPECT_TRUE(lib::parse(to_text(merged), "written") == merged);
+    EXPECT_TRUE(support::sta_reads_cleanly(merged, "kit_merged.lib"));
 }
 
 // failures

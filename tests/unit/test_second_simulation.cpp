@@ -11,10 +11,11 @@
 #include "measure/points.hpp"
 #include "spice/deck.hpp"
 #include "spice/pool.hpp"
+#include "support.hpp"
 
 using namespace settle;
 
-// settle's deck and a deck set by hand time the same clock edge of dfxtp_1 at one point
+// settle's deck and a fixed deck written apart from it time the same clock edges of dfxtp_1 at one point
 TEST(SecondSimulation, ClockToQAgreesWithHandDeck)
 {
     const char* pdk = std::getenv("PDK_ROOT");
@@ -38,22 +39,15 @@ TEST(SecondSimulation, ClockToQAgreesWithHandDeck)
                     .results;
 
     // settle's deck
-    recognise::Function f;
-    f.cell = "sky130_fd_sc_hd__dfxtp_1";
-    f.group = recognise::Group::ff;
-    f.clock = "CLK";
-    f.next_state = "D";
-    f.inputs = {"CLK", "D"};
-    f.outputs = {"Q"};
-    f.output_function = {{"Q", "IQ"}};
+    auto f = support::flip_flop();
     measure::Bench bench;
     bench.cell = f.cell;
     bench.netlist = netlist;
     bench.ports = {"CLK", "D", "VGND", "VNB", "VPB", "VPWR", "Q"};
     bench.inputs = f.inputs;
     bench.outputs = f.outputs;
-    bench.power = {"VPWR", "VPB"};
-    bench.ground = {"VGND", "VNB"};
+    bench.power = f.power;
+    bench.ground = f.ground;
     bench.models = measure::kit_models("sky130hd", "tt");
     bench.corner = measure::parse_corner("tt_025C_1v80");
     bench.pool = pool;

@@ -1,5 +1,3 @@
-// NLDM tables, interpolation and table groups (src/liberty/table.hpp, src/liberty/write_table.hpp)
-
 #include <gtest/gtest.h>
 
 #include <cmath>
@@ -10,20 +8,13 @@
 #include "liberty/ast.hpp"
 #include "liberty/table.hpp"
 #include "liberty/write_table.hpp"
+#include "support.hpp"
 
 namespace lib = settle::liberty;
 
-namespace {
+using support::error_of;
 
-template <typename F>
-std::string error_of(F f) {
-    try {
-        f();
-    } catch (const lib::Error& e) {
-        return e.what();
-    }
-    return "";
-}
+namespace {
 
 // f(x, y) = x*x*y + 3*y + x on x in {1, 2, 4}, y in {0.5, 1, 2, 4}: not bilinear (x*x), and the four corners
 // differ (f(1, 0.5) = 3, f(1, 4) = 17, f(4, 0.5) = 13.5, f(4, 4) = 80)

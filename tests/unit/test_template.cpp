@@ -1,5 +1,3 @@
-// The template Liberty and the LEF area (src/liberty/template.hpp)
-
 #include <gtest/gtest.h>
 
 #include <chrono>
@@ -9,36 +7,15 @@
 
 #include "liberty/ast.hpp"
 #include "liberty/template.hpp"
+#include "support.hpp"
 
 namespace lib = settle::liberty;
+
+using support::error_of;
 
 namespace {
 
 const std::string cases = "tests/cases/liberty/";
-
-std::string kit(const std::string& relative) {
-    const char* root = std::getenv("PDK_ROOT");
-    if (!root || !*root) return "";
-    return std::string(root) + "/sky130A/libs.ref/sky130_fd_sc_hd/" + relative;
-}
-
-#define REQUIRE_KIT(var, relative)                                                                          \
-    const std::string var = kit(relative);                                                                  \
-    ASSERT_FALSE(var.empty()) << "PDK_ROOT is not set: the kit's files are needed for this test";            \
-    ASSERT_TRUE(std::filesystem::exists(var)) << "a kit file is missing: " << var
-
-const char* const kit_lib = "lib/sky130_fd_sc_hd__tt_025C_1v80.lib";
-const char* const kit_lef = "lef/sky130_fd_sc_hd.lef";
-
-template <typename F>
-std::string error_of(F f) {
-    try {
-        f();
-    } catch (const lib::Error& e) {
-        return e.what();
-    }
-    return "";
-}
 
 const lib::PinTemplate* pin(const lib::CellTemplate& c, const std::string& name) {
     for (const auto& p : c.pins)
@@ -337,7 +314,7 @@ TEST(TemplateLef, SmallLef) {
 }
 
 TEST(TemplateLef, KitAreaOfDfxtp1) {
-    REQUIRE_KIT(lef, kit_lef);
+    REQUIRE_KIT(lef, support::kit_lef);
     EXPECT_NEAR(lib::lef_area(lef, "sky130_fd_sc_hd__dfxtp_1"), 20.0192, 1e-9);  // 7.36 x 2.72
     EXPECT_NEAR(lib::lef_area(lef, "sky130_fd_sc_hd__dlxtp_1"), 15.0144, 1e-9);  // as the kit's Liberty area
     std::string m = error_of([&] { lib::lef_area(lef, "sky130_fd_sc_hd__nothing_1"); });
@@ -347,7 +324,7 @@ TEST(TemplateLef, KitAreaOfDfxtp1) {
 // the kit's template
 
 TEST(TemplateKit, Header) {
-    REQUIRE_KIT(path, kit_lib);
+    REQUIRE_KIT(path, support::kit_liberty);
     auto t0 = std::chrono::steady_clock::now();
     lib::Template t = lib::Template::read(path);
     double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count();
@@ -389,7 +366,7 @@ TEST(TemplateKit, Header) {
 }
 
 TEST(TemplateKit, Dfxtp1) {
-    REQUIRE_KIT(path, kit_lib);
+    REQUIRE_KIT(path, support::kit_liberty);
     lib::Template t = lib::Template::read(path);
     lib::CellTemplate c = t.cell("sky130_fd_sc_hd__dfxtp_1");
     ASSERT_EQ(c.pins.size(), 3u);  // CLK, D, Q; VGND, VNB, VPB, VPWR are pg_pins
@@ -434,7 +411,7 @@ TEST(TemplateKit, Dfxtp1) {
 }
 
 TEST(TemplateKit, Dlxtp1) {
-    REQUIRE_KIT(path, kit_lib);
+    REQUIRE_KIT(path, support::kit_liberty);
     lib::Template t = lib::Template::read(path);
     lib::CellTemplate c = t.cell("sky130_fd_sc_hd__dlxtp_1");
     ASSERT_EQ(c.pins.size(), 3u);
@@ -460,7 +437,7 @@ TEST(TemplateKit, Dlxtp1) {
 }
 
 TEST(TemplateKit, MissingCellNamesFile) {
-    REQUIRE_KIT(path, kit_lib);
+    REQUIRE_KIT(path, support::kit_liberty);
     lib::Template t = lib::Template::read(path);
     EXPECT_FALSE(t.has_cell("sky130_fd_sc_hd__nothing_1"));
     std::string m = error_of([&] { t.cell("sky130_fd_sc_hd__nothing_1"); });

@@ -1,4 +1,4 @@
-* dfxtp_1 clock to Q at one point, set by hand: slew 53.1329 ps (20 to 80 %), load 23.5923 fF, tt, 25 C
+* dfxtp_1 clock to Q at one point, written apart from settle's deck generator: slew 53.1329 ps (20 to 80 %), load 23.5923 fF, tt, 25 C
 .lib "{{PDK_ROOT}}/sky130A/libs.tech/combined/sky130.lib.spice" tt
 .include "{{NETLIST}}"
 .option seed=1
