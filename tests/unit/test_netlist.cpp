@@ -4,8 +4,11 @@
 #include <string>
 
 #include "netlist/netlist.hpp"
+#include "support.hpp"
 
 using namespace settle::netlist;
+
+const auto error_of = [](auto body) { return support::error_of<Error>(body); };
 
 namespace {
 
@@ -17,17 +20,6 @@ const Device& device(const Subckt& cell, const std::string& name)
     throw std::runtime_error("no device " + name);
 }
 
-// the message of the Error that fn throws, or "" when it throws none
-template <typename Fn>
-std::string error_of(Fn fn)
-{
-    try {
-        fn();
-    } catch (const Error& error) {
-        return error.what();
-    }
-    return "";
-}
 
 }
 

@@ -7,6 +7,7 @@
 #include "recognise/circuit.hpp"
 #include "recognise/function.hpp"
 #include "recognise/logic.hpp"
+#include "support.hpp"
 
 using namespace settle;
 using recognise::Function;
@@ -39,14 +40,9 @@ bool same_function(const std::string& a, const std::string& b)
     return logic::equivalent(logic::Expression::parse(a), logic::Expression::parse(b));
 }
 
-std::string error_of(const std::function<void()>& fn)
+std::string error_of(const std::function<void()>& body)
 {
-    try {
-        fn();
-    } catch (const recognise::Error& error) {
-        return error.what();
-    }
-    return "";
+    return support::error_of<recognise::Error>(body);
 }
 
 void expect_flip_flop(const Function& function, const Nets& inputs, const std::string& next)
