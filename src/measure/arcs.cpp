@@ -68,6 +68,21 @@ std::vector<Stimulus> pair_up(const std::vector<Levels>& rising, const std::vect
 
 }
 
+Point point_of(const Stimulus& stimulus, Point::Kind kind, const std::string& related, const std::string& output,
+               double slew, double load)
+{
+    Point point;
+    point.kind = kind;
+    point.related = related;
+    point.output = output;
+    point.slew = slew;
+    point.load = load;
+    point.slots = stimulus.slots;
+    point.rise_slot = stimulus.rise_slot;
+    point.fall_slot = stimulus.fall_slot;
+    return point;
+}
+
 std::vector<Arc> delay_arcs(const recognise::Function& function)
 {
     auto state = logic::Expression::parse(function.next_state);

@@ -24,6 +24,10 @@ struct Arc {
     std::vector<Stimulus> stimuli;  // every side state that makes pin switch; the slowest is kept
 };
 
+// one transient of the stimulus; output is the timed and loaded pin, empty for a charge point
+Point point_of(const Stimulus& stimulus, Point::Kind kind, const std::string& related, const std::string& output,
+               double slew, double load);
+
 // the delay arcs that the recognised function gives
 std::vector<Arc> delay_arcs(const recognise::Function& function);
 

@@ -130,16 +130,8 @@ std::vector<ArcTables> measure_tables(const std::string& cell, const std::vector
                     if (measured.count(key))
                         continue;
                     const auto& stimulus = arcs[a].stimuli[s];
-                    Point point;
-                    point.kind = Point::Kind::delay;
-                    point.related = arcs[a].related_pin;
-                    point.output = arcs[a].pin;
-                    point.slew = slew;
-                    point.load = load;
-                    point.slots = stimulus.slots;
-                    point.rise_slot = stimulus.rise_slot;
-                    point.fall_slot = stimulus.fall_slot;
-                    points.push_back(point);
+                    points.push_back(point_of(stimulus, Point::Kind::delay, arcs[a].related_pin, arcs[a].pin,
+                                              slew, load));
                     keys.push_back(key);
                 }
         }
@@ -267,15 +259,7 @@ std::vector<PinCapacitance> measure_capacitance(const std::string& cell, double 
     std::vector<std::size_t> owner;
     for (std::size_t p = 0; p < pins.size(); ++p)
         for (const auto& stimulus : pins[p].stimuli) {
-            Point point;
-            point.kind = Point::Kind::charge;
-            point.related = pins[p].pin;
-            point.slew = round6(slew);
-            point.load = round6(load);
-            point.slots = stimulus.slots;
-            point.rise_slot = stimulus.rise_slot;
-            point.fall_slot = stimulus.fall_slot;
-            points.push_back(point);
+            points.push_back(point_of(stimulus, Point::Kind::charge, pins[p].pin, "", round6(slew), round6(load)));
             owner.push_back(p);
         }
     auto results = runner(points, "capacitance");

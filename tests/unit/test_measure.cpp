@@ -152,15 +152,7 @@ TEST(Points, DeckHasEveryPoint)
 {
     auto f = flip_flop();
     auto bench = bench_for(f);
-    auto stimulus = delay_arcs(f)[0].stimuli[0];
-    Point point;
-    point.related = "CLK";
-    point.output = "Q";
-    point.slew = 100e-12;
-    point.load = 5e-15;
-    point.slots = stimulus.slots;
-    point.rise_slot = stimulus.rise_slot;
-    point.fall_slot = stimulus.fall_slot;
+    auto point = point_of(delay_arcs(f)[0].stimuli[0], Point::Kind::delay, "CLK", "Q", 100e-12, 5e-15);
     std::string deck = points_deck(bench, {point, point}, "test deck");
     EXPECT_EQ(deck.rfind("* test deck", 0), 0u);
     EXPECT_NE(deck.find("let count = 2\n"), std::string::npos);

@@ -52,15 +52,8 @@ TEST(SecondSimulation, ClockToQAgreesWithHandDeck)
     bench.corner = measure::parse_corner("tt_025C_1v80");
     bench.pool = pool;
     bench.pool.run_root = (root / "settle").string();
-    auto stimulus = measure::delay_arcs(f).front().stimuli.front();
-    measure::Point point;
-    point.related = "CLK";
-    point.output = "Q";
-    point.slew = 53.1329e-12;
-    point.load = 23.5923e-15;
-    point.slots = stimulus.slots;
-    point.rise_slot = stimulus.rise_slot;
-    point.fall_slot = stimulus.fall_slot;
+    auto point = measure::point_of(measure::delay_arcs(f).front().stimuli.front(), measure::Point::Kind::delay, "CLK",
+                                   "Q", 53.1329e-12, 23.5923e-15);
     auto ours = measure::run_points(bench, {point}, "point").front();
 
     // rise and fall differ by more than 10 % here, so 1 % catches a swapped edge
