@@ -72,10 +72,7 @@ inline std::string sta_read(const std::string& path, bool& ran, int& status)
 inline ::testing::AssertionResult sta_reads_cleanly(const settle::liberty::Group& group, const std::string& name)
 {
     std::string path = temp_path(name);
-    {
-        std::ofstream out(path);
-        settle::liberty::write(group, out);
-    }
+    settle::liberty::write_file(group, path);
     bool ran = false;
     int status = 0;
     std::string out = sta_read(path, ran, status);

@@ -8,6 +8,8 @@
 #include <string>
 #include <sys/wait.h>
 
+#include "support.hpp"
+
 namespace fs = std::filesystem;
 
 namespace {
@@ -32,15 +34,9 @@ Outcome run(const std::string& command)
     return result;
 }
 
-const std::string settle = SETTLE_BINARY;
+const std::string settle_binary = SETTLE_BINARY;
 const std::string source = SETTLE_SOURCE_DIR;
 const std::string cell = "sky130_fd_sc_hd__dfxtp_1";
-
-std::string kit()
-{
-    const char* root = std::getenv("PDK_ROOT");
-    return std::string(root ? root : "") + "/sky130A/libs.ref/sky130_fd_sc_hd";
-}
 
 class Command : public ::testing::Test {
 protected:
@@ -57,7 +53,7 @@ protected:
         fs::create_directories(folder);
         function = (folder / (cell + ".function")).string();
         output = (folder / (cell + ".lib")).string();
-        auto made = run(settle + " recognise --cdl " + source + "/tests/fixtures/cdl/" + cell + ".cdl --spice " + source
+        auto made = run(settle_binary + " recognise --cdl " + source + "/tests/fixtures/cdl/" + cell + ".cdl --spice " + source
                         + "/tests/fixtures/extracted/" + cell + ".spice --cell " + cell + " --output " + function);
         ASSERT_EQ(made.status, 0) << made.output;
     }
@@ -66,8 +62,8 @@ protected:
     Outcome characterise(const std::map<std::string, std::string>& changes, const std::string& environment = "")
     {
         std::map<std::string, std::string> options{
-            {"liberty", kit() + "/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"},
-            {"lef", kit() + "/lef/sky130_fd_sc_hd.lef"},
+            {"liberty", support::kit(support::kit_liberty)},
+            {"lef", support::kit(support::kit_lef)},
             {"spice", source + "/tests/fixtures/extracted/" + cell + ".spice"},
             {"cell", cell},
             {"function", function},
@@ -79,7 +75,7 @@ protected:
         };
         for (const auto& [name, value] : changes)
             options[name] = value;
-        std::string command = environment + " " + settle + " characterise";
+        std::string command = environment + " " + settle_binary + " characterise";
         for (const auto& [name, value] : options)
             command += " --" + name + " " + value;
         return run(command);
@@ -101,7 +97,7 @@ TEST_F(Command, GarbledNetlistFails)
 {
     std::string bad = source + "/tests/cases/netlist/garbled_width.cdl";
     expect_failure(characterise({{"spice", bad}}), "garbled_width.cdl");
-    auto recognised = run(settle + " recognise --cdl " + bad + " --spice " + bad + " --cell x --output "
+    auto recognised = run(settle_binary + " recognise --cdl " + bad + " --spice " + bad + " --cell x --output "
                           + (folder / "x.function").string());
     EXPECT_NE(recognised.status, 0);
     EXPECT_NE(recognised.output.find("garbled_width.cdl"), std::string::npos) << recognised.output;
@@ -123,7 +119,7 @@ TEST_F(Command, TemplateWithoutCellFails)
 {
     std::string other = (folder / "template.lib").string();
     // the kit's header with no cell of that name
-    auto copied = run("sed -n '1,/^    cell (/p' " + kit() + "/lib/sky130_fd_sc_hd__tt_025C_1v80.lib | head -n -1 > "
+    auto copied = run("sed -n '1,/^    cell (/p' " + support::kit(support::kit_liberty) + " | head -n -1 > "
                       + other + " && echo '}' >> " + other);
     ASSERT_EQ(copied.status, 0) << copied.output;
     expect_failure(characterise({{"liberty", other}}), "template.lib");

@@ -20,7 +20,6 @@ const Device& device(const Subckt& cell, const std::string& name)
     throw std::runtime_error("no device " + name);
 }
 
-
 }
 
 TEST(Netlist, ReadsKitCdl)
