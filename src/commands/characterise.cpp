@@ -1,0 +1,202 @@
+#include "commands/commands.hpp"
+
+#include <algorithm>
+#include <chrono>
+#include <cmath>
+#include <filesystem>
+#include <fstream>
+#include <iostream>
+#include <set>
+#include <sstream>
+
+#include "liberty/template.hpp"
+#include "measure/arcs.hpp"
+#include "measure/bench.hpp"
+#include "measure/library.hpp"
+#include "measure/nldm.hpp"
+#include "netlist/netlist.hpp"
+#include "recognise/function.hpp"
+#include "spice/pool.hpp"
+
+namespace fs = std::filesystem;
+
+namespace settle::commands {
+
+namespace {
+
+// primary supplies are on device channels, wells only on bulks
+std::vector<measure::PgPin> pg_pins(const netlist::Subckt& cell, const recognise::Function& function)
+{
+    std::set<std::string> channel;
+    for (const auto& device : cell.devices)
+        if ((device.kind == netlist::Kind::nmos || device.kind == netlist::Kind::pmos) && device.nodes.size() >= 3) {
+            channel.insert(device.nodes[0]);
+            channel.insert(device.nodes[2]);
+        }
+    std::vector<measure::PgPin> out;
+    for (const auto& port : cell.ports) {
+        bool high = std::count(function.power.begin(), function.power.end(), port) > 0;
+        bool low = std::count(function.ground.begin(), function.ground.end(), port) > 0;
+        if (!high && !low)
+            continue;
+        bool primary = channel.count(port) > 0;
+        out.push_back({port, high ? (primary ? "primary_power" : "nwell") : (primary ? "primary_ground" : "pwell")});
+    }
+    return out;
+}
+
+}
+
+int characterise_command(const std::vector<std::string>& args)
+{
+    po::options_description options("settle characterise");
+    options.add_options()("help", "this text")
+        ("liberty", po::value<std::string>()->required(), "template Liberty (the kit's, for the corner)")
+        ("spice", po::value<std::string>()->required(), "the cell's netlist, simulated as it is")
+        ("cell", po::value<std::string>()->required(), "cell name")
+        ("function", po::value<std::string>()->required(), "the .function file from settle recognise")
+        ("corner", po::value<std::string>()->required(), "corner name, e.g. tt_025C_1v80")
+        ("kit", po::value<std::string>()->default_value("sky130hd"), "process kit")
+        ("include", po::value<std::vector<std::string>>()->default_value({}, ""), "more SPICE files to include")
+        ("lef", po::value<std::string>()->required(), "LEF with the cell's SIZE")
+        ("slew-times", po::value<std::string>(), "input slews in library time units, replacing the template's")
+        ("output-loads", po::value<std::string>(), "loads in library capacitance units, replacing the template's")
+        ("output", po::value<std::string>()->required(), "the Liberty file to write")
+        ("meta", po::value<std::string>(), "the .meta file to write (default: beside the output)")
+        ("runs", po::value<std::string>()->default_value("build/runs"), "run folders go below this")
+        ("jobs", po::value<int>()->default_value(0), "ngspice workers, 0 for one a core")
+        ("ngspice", po::value<std::string>()->default_value("ngspice"), "the simulator command")
+        ("library-name", po::value<std::string>(), "name of the written library");
+    auto values = parse(args, options);
+    auto started = std::chrono::steady_clock::now();
+
+    std::string cell = values["cell"].as<std::string>();
+    std::string output = values["output"].as<std::string>();
+    auto corner = measure::parse_corner(values["corner"].as<std::string>());
+    std::string models = measure::kit_models(values["kit"].as<std::string>(), corner.process);
+    for (const auto& include : values["include"].as<std::vector<std::string>>())
+        if (!fs::exists(include))
+            throw std::runtime_error(include + ": file to include not found");
+
+    // template, function, netlist
+    std::string template_path = values["liberty"].as<std::string>();
+    auto kit = liberty::Template::read(template_path);
+    const auto& header = kit.header();
+    if (std::fabs(header.voltage - corner.vdd) > 1e-6 || std::fabs(header.temperature - corner.temperature) > 1e-6)
+        throw std::runtime_error(template_path + ": the template is for " + liberty::format_number(header.voltage)
+                                 + " V and " + liberty::format_number(header.temperature) + " C, corner "
+                                 + corner.name + " is not");
+    auto cell_template = kit.cell(cell);
+
+    std::string function_path = values["function"].as<std::string>();
+    std::ifstream function_file(function_path);
+    if (!function_file)
+        throw std::runtime_error(function_path + ": cannot read");
+    auto function = recognise::read(function_file, function_path);
+    if (function.cell != cell)
+        throw std::runtime_error(function_path + ": is for " + function.cell + ", not " + cell);
+    std::string reason = measure::compare_with_template(function, kit.cell_group(cell));
+    if (!reason.empty())
+        throw std::runtime_error(cell + ": the recognised function disagrees with " + template_path + ": " + reason);
+
+    std::string spice_path = fs::absolute(values["spice"].as<std::string>()).string();
+    auto netlist = netlist::read(spice_path);
+    const auto& subckt = netlist.cell(cell);
+    for (const auto& pin : function.inputs)
+        if (std::find(subckt.ports.begin(), subckt.ports.end(), pin) == subckt.ports.end())
+            throw std::runtime_error(spice_path + ": " + cell + " has no port " + pin);
+
+    measure::Bench bench;
+    bench.cell = cell;
+    bench.netlist = spice_path;
+    bench.ports = subckt.ports;
+    bench.inputs = function.inputs;
+    bench.outputs = function.outputs;
+    bench.power = function.power;
+    bench.ground = function.ground;
+    bench.models = models;
+    for (const auto& include : values["include"].as<std::vector<std::string>>())
+        bench.includes.push_back(fs::absolute(include).string());
+    bench.corner = corner;
+    bench.thresholds = header.thresholds;
+    bench.pool.run_root = (fs::path(values["runs"].as<std::string>()) / corner.name / cell).string();
+    bench.pool.workers = values["jobs"].as<int>();
+    bench.pool.ngspice = values["ngspice"].as<std::string>();
+    bench.pool.spiceinit = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset noaskquit\n";
+    fs::remove_all(bench.pool.run_root);
+
+    // arcs on the template's grids
+    auto arcs = measure::delay_arcs(function);
+    measure::CellResult result;
+    result.cell = cell;
+    result.area = liberty::lef_area(values["lef"].as<std::string>(), cell);
+    result.pg_pins = pg_pins(subckt, function);
+    result.function = function;
+
+    double time = header.time_unit, capacitance = header.capacitance_unit;
+    std::vector<measure::Axes> axes;
+    double first_slew = 0, first_load = 0;
+    for (const auto& arc : arcs) {
+        const auto& grid = cell_template.grid(arc.pin, arc.related_pin, arc.timing_type, "cell_rise");
+        std::vector<double> slews = grid.index_1, loads = grid.index_2;
+        if (values.count("slew-times"))
+            slews = number_list(values["slew-times"].as<std::string>(), "--slew-times");
+        if (values.count("output-loads"))
+            loads = number_list(values["output-loads"].as<std::string>(), "--output-loads");
+        for (auto& slew : slews)
+            slew *= time;
+        for (auto& load : loads)
+            load *= capacitance;
+        result.templates[arc.pin + "/" + arc.related_pin + "/" + arc.timing_type] = grid.template_name;
+        first_slew = *std::min_element(slews.begin(), slews.end());
+        first_load = *std::min_element(loads.begin(), loads.end());
+        axes.push_back({slews, loads});
+    }
+    auto measured = measure::measure_tables(bench, arcs, axes, measure::RefineLimits{});
+    result.arcs = measured;
+    result.capacitance = measure::measure_capacitance(bench, measure::capacitance_stimuli(function), first_slew, first_load);
+
+    // report
+    std::ostringstream meta;
+    meta << "cell " << cell << "\ncorner " << corner.name << "\nnetlist " << values["spice"].as<std::string>() << "\n";
+    int runs = 0;
+    bool passed = true;
+    for (const auto& tables : measured) {
+        meta << "arc " << tables.arc.related_pin << " " << tables.arc.pin << " " << tables.arc.timing_type
+             << " grid " << tables.cell_rise.index_1.size() << "x" << tables.cell_rise.index_2.size() << " rounds "
+             << tables.rounds << " runs " << tables.runs << " worst_between " << liberty::format_number(tables.worst_miss)
+             << " " << (tables.passed ? "pass" : "miss") << " (" << tables.worst_where << ")\n";
+        runs += tables.runs;
+        passed = passed && tables.passed;
+    }
+    for (const auto& c : result.capacitance) {
+        meta << "capacitance " << c.pin << " rise " << liberty::format_number(c.rise / capacitance) << " fall "
+             << liberty::format_number(c.fall / capacitance) << "\n";
+        runs += c.runs;
+    }
+    double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - started).count();
+    meta << "runs " << runs << "\nwall_seconds " << liberty::format_number(std::round(seconds)) << "\n";
+    std::string meta_path = values.count("meta") ? values["meta"].as<std::string>()
+                                                 : fs::path(output).replace_extension(".meta").string();
+    write_atomically(meta_path, meta.str());
+
+    if (!passed) {
+        for (const auto& tables : measured)
+            if (!tables.passed)
+                std::cerr << cell << ": " << tables.arc.related_pin << " to " << tables.arc.pin
+                          << " still misses between grid points after " << tables.rounds << " rounds, worst "
+                          << liberty::format_number(tables.worst_miss) << " of the bound at " << tables.worst_where
+                          << "\n";
+        std::cerr << cell << ": no Liberty written, see " << meta_path << "\n";
+        return 3;
+    }
+
+    std::string name = values.count("library-name") ? values["library-name"].as<std::string>()
+                                                    : "settle_" + header.name;
+    write_atomically(output, liberty_text(measure::cell_library(header, result, name)));
+    std::cout << cell << " at " << corner.name << ": " << runs << " runs, " << liberty::format_number(std::round(seconds))
+              << " s, written to " << output << "\n";
+    return 0;
+}
+
+}

@@ -1,0 +1,35 @@
+#pragma once
+
+#include <boost/program_options.hpp>
+
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+#include "liberty/ast.hpp"
+
+namespace settle::commands {
+
+namespace po = boost::program_options;
+
+// a bad command line: exit status 2
+struct Usage : std::runtime_error {
+    using std::runtime_error::runtime_error;
+};
+
+po::variables_map parse(const std::vector<std::string>& args, const po::options_description& options,
+                        const po::positional_options_description* positional = nullptr);
+
+// "0.01, 0.05 0.1" -> numbers, each positive
+std::vector<double> number_list(const std::string& text, const std::string& option);
+
+// through a .partial file, so that a failed run leaves no file behind
+void write_atomically(const std::string& path, const std::string& text);
+
+std::string liberty_text(const liberty::Group& group);
+
+int recognise_command(const std::vector<std::string>& args);
+int characterise_command(const std::vector<std::string>& args);
+int merge_command(const std::vector<std::string>& args);
+
+}

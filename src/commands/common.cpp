@@ -1,0 +1,75 @@
+#include "commands/commands.hpp"
+
+#include <cmath>
+#include <cstdlib>
+#include <filesystem>
+#include <fstream>
+#include <iostream>
+#include <sstream>
+
+namespace fs = std::filesystem;
+
+namespace settle::commands {
+
+po::variables_map parse(const std::vector<std::string>& args, const po::options_description& options,
+                        const po::positional_options_description* positional)
+{
+    po::variables_map values;
+    auto parser = po::command_line_parser(args).options(options);
+    if (positional)
+        parser.positional(*positional);
+    po::store(parser.run(), values);
+    if (values.count("help")) {
+        std::cout << options;
+        std::exit(0);
+    }
+    po::notify(values);
+    return values;
+}
+
+std::vector<double> number_list(const std::string& text, const std::string& option)
+{
+    std::vector<double> out;
+    std::string token;
+    std::istringstream in(text);
+    while (std::getline(in, token, ',')) {
+        std::istringstream words(token);
+        std::string word;
+        while (words >> word) {
+            char* end = nullptr;
+            double value = std::strtod(word.c_str(), &end);
+            if (end != word.c_str() + word.size() || !std::isfinite(value) || value <= 0)
+                throw Usage(option + ": \"" + word + "\" is not a positive number");
+            out.push_back(value);
+        }
+    }
+    if (out.empty())
+        throw Usage(option + ": no numbers given");
+    return out;
+}
+
+void write_atomically(const std::string& path, const std::string& text)
+{
+    fs::path target(path);
+    if (target.has_parent_path())
+        fs::create_directories(target.parent_path());
+    fs::path temporary = target;
+    temporary += ".partial";
+    {
+        std::ofstream out(temporary);
+        out << text;
+        out.close();
+        if (!out)
+            throw std::runtime_error(temporary.string() + ": cannot write");
+    }
+    fs::rename(temporary, target);
+}
+
+std::string liberty_text(const liberty::Group& group)
+{
+    std::ostringstream out;
+    liberty::write(group, out);
+    return out.str();
+}
+
+}
