@@ -102,27 +102,12 @@ int characterise_command(const std::vector<std::string>& args)
     std::string spice_path = fs::absolute(values["spice"].as<std::string>()).string();
     auto netlist = netlist::read(spice_path);
     const auto& subckt = netlist.cell(cell);
-    for (const auto& pin : function.inputs)
-        if (std::find(subckt.ports.begin(), subckt.ports.end(), pin) == subckt.ports.end())
-            throw std::runtime_error(spice_path + ": " + cell + " has no port " + pin);
-
-    measure::Bench bench;
-    bench.cell = cell;
-    bench.netlist = spice_path;
-    bench.ports = subckt.ports;
-    bench.inputs = function.inputs;
-    bench.outputs = function.outputs;
-    bench.power = function.power;
-    bench.ground = function.ground;
-    bench.models = models;
+    auto bench = measure::cell_bench(function, subckt, spice_path, corner, models, header.thresholds);
     for (const auto& include : values["include"].as<std::vector<std::string>>())
         bench.includes.push_back(fs::absolute(include).string());
-    bench.corner = corner;
-    bench.thresholds = header.thresholds;
     bench.pool.run_root = (fs::path(values["runs"].as<std::string>()) / corner.name / cell).string();
     bench.pool.workers = values["jobs"].as<int>();
     bench.pool.ngspice = values["ngspice"].as<std::string>();
-    bench.pool.spiceinit = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset noaskquit\n";
     fs::remove_all(bench.pool.run_root);
 
     // arcs on the template's grids

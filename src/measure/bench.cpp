@@ -1,5 +1,6 @@
 #include "measure/bench.hpp"
 
+#include <algorithm>
 #include <cstdlib>
 #include <filesystem>
 #include <regex>
@@ -31,6 +32,27 @@ std::string kit_models(const std::string& kit, const std::string& process)
     if (!std::filesystem::exists(path))
         throw Error(path + ": model file not found");
     return ".lib \"" + path + "\" " + process + "\n";
+}
+
+Bench cell_bench(const recognise::Function& function, const netlist::Subckt& subckt, const std::string& netlist_path,
+                 const Corner& corner, const std::string& models, const liberty::Thresholds& thresholds)
+{
+    for (const auto& pin : function.inputs)
+        if (std::find(subckt.ports.begin(), subckt.ports.end(), pin) == subckt.ports.end())
+            throw Error(netlist_path + ": " + function.cell + " has no port " + pin);
+    Bench bench;
+    bench.cell = function.cell;
+    bench.netlist = netlist_path;
+    bench.ports = subckt.ports;
+    bench.inputs = function.inputs;
+    bench.outputs = function.outputs;
+    bench.power = function.power;
+    bench.ground = function.ground;
+    bench.models = models;
+    bench.corner = corner;
+    bench.thresholds = thresholds;
+    bench.pool.spiceinit = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset noaskquit\n";
+    return bench;
 }
 
 double full_ramp(double slew, double lower, double upper, double derate)

@@ -4,6 +4,8 @@
 #include <vector>
 
 #include "liberty/template.hpp"
+#include "netlist/netlist.hpp"
+#include "recognise/function.hpp"
 #include "spice/pool.hpp"
 
 namespace settle::measure {
@@ -40,6 +42,11 @@ struct Bench {
     liberty::Thresholds thresholds;
     spice::PoolOptions pool;
 };
+
+// the bench of a recognised cell on its simulated netlist, with one ngspice thread a worker;
+// a function input that the subcircuit lacks is an Error naming the netlist
+Bench cell_bench(const recognise::Function& function, const netlist::Subckt& subckt, const std::string& netlist_path,
+                 const Corner& corner, const std::string& models, const liberty::Thresholds& thresholds);
 
 // the straight input ramp, rail to rail, whose time between the slew thresholds divided by the derate is slew
 double full_ramp(double slew, double lower, double upper, double derate);

@@ -18,14 +18,6 @@ constexpr double side_slew = 50e-12;
 constexpr double slot_base = 1e-9;
 constexpr double slot_per_farad = 20e-9 / 1e-12;
 
-std::string join_values(const std::vector<double>& values)
-{
-    std::ostringstream text;
-    for (std::size_t index = 0; index < values.size(); ++index)
-        text << (index ? " " : "") << spice::number(values[index]);
-    return text.str();
-}
-
 // one value a line, because ngspice reads a long compose line badly; a vector of one is a scalar
 // that cannot be indexed, so every vector gets one unused entry at its end
 std::string vector_lines(const std::string& name, const std::vector<double>& values)
