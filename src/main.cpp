@@ -13,6 +13,7 @@ int main(int argc, char** argv)
         {"recognise", recognise_command},
         {"characterise", characterise_command},
         {"merge", merge_command},
+        {"accuracy", accuracy_command},
     };
     std::vector<std::string> args(argv + 1, argv + argc);
     std::string command = args.empty() ? "" : args.front();

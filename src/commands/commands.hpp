@@ -31,5 +31,6 @@ std::string liberty_text(const liberty::Group& group);
 int recognise_command(const std::vector<std::string>& args);
 int characterise_command(const std::vector<std::string>& args);
 int merge_command(const std::vector<std::string>& args);
+int accuracy_command(const std::vector<std::string>& args);
 
 }
