@@ -94,3 +94,128 @@ Every transient runs with Gear integration, ``reltol=1e-4`` and ``chgtol=1e-18``
 output edge while a slow input ramp is still running. On dfxtp_1 at a 1.075 ns clock slew and 0.5 fF that
 gave a rise transition of 34.4 ps where a run with a 1 ps step limit and ``reltol=1e-5`` gave 25.7 ps. With
 ``chgtol=1e-18`` the same point gives 25.8 ps at about a second a point.
+
+Capacitance check
+-----------------
+
+``settle check-capacitance`` measures every input pin a second way, without charge over swing, and compares
+the result with the ``rise_capacitance`` and ``fall_capacitance`` of the written Liberty. The deck
+``decks/pin_rc.sp`` drives the pin from a 1 ps step (rail to rail) through a 20 kOhm resistor and times it
+from the step's crossing of the input threshold to the pin's own crossing, for a rising and for a falling
+step. The other inputs are held in every state that ``capacitance_stimuli`` gives, and the one-cycle preset
+of those stimuli runs first, so the stored value is the one that the state leaves. Slots are 2 ns long and
+the largest time step is 1 ps. The undriven inputs are connected through 1 Ohm so that every point of a
+deck has the same netlist.
+
+The same step drives a second 20 kOhm resistor into a linear 2 fF capacitor in the same transient. The
+equivalent capacitance of the pin is the linear capacitor that gives the same delay, 2 fF times the pin's
+delay over the calibration delay, so the ramp of the step and the time step do not enter. The largest value
+over the states is kept for each edge. Every point of a cell goes into one deck a worker, so the models are
+loaded once a worker.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - Value
+     - Reason
+   * - series resistor
+     - 20 kOhm
+     - RC of 30 to 76 ps on pins of 1.5 to 3.8 fF, far above the step and the time step
+   * - calibration capacitor
+     - 2 fF
+     - near the pins measured, so its delay (27.7 ps) is of the same size
+   * - step
+     - 1 ps
+     - fast against RC
+   * - largest time step
+     - 1 ps
+     - at least 20 steps before the fastest pin reaches its threshold
+   * - bound on written over second
+     - 1/1.4 to 1.4
+     - set from the spread below
+
+The calibration delays of the dfxtp_1 and dlxtp_1 runs below came out at 27.722 to 27.725 ps, against
+R C ln 2 = 27.726 ps, so the formula alone would be biased by less than 0.02%. The settings were varied on
+dfxtp_1 by calling ``measure_pin_rc`` with a changed ``PinRcSetup`` (the command has no option for them).
+A largest time step of 0.25 ps changed the second values by less than 0.02%, and a 5 ps step by less than 0.1%. The value
+does depend on the resistor, because a slower edge gives the cell's first stage more time to switch and
+load the pin through its Miller capacitance. With 10 kOhm and 40 kOhm the second values of dfxtp_1 moved
+by -3.2% to +2.7% (D rise 1.499, 1.549 and 1.591 fF at 10, 20 and 40 kOhm).
+
+Spread and bound
+~~~~~~~~~~~~~~~~
+
+The table gives the runs of ``settle check-capacitance --jobs 2`` on the committed Liberty files of
+dfxtp_1 and dlxtp_1 and the extracted netlists in ``tests/fixtures/extracted``, at tt_025C_1v80. Values are
+in fF.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Pin
+     - Edge
+     - Written
+     - Second
+     - Written over second
+   * - dfxtp_1
+     - CLK
+     - rise
+     - 2.036561
+     - 1.679206
+     - 1.2128
+   * - dfxtp_1
+     - CLK
+     - fall
+     - 2.036478
+     - 1.541824
+     - 1.3208
+   * - dfxtp_1
+     - D
+     - rise
+     - 1.828489
+     - 1.548894
+     - 1.1805
+   * - dfxtp_1
+     - D
+     - fall
+     - 1.828833
+     - 1.526331
+     - 1.1982
+   * - dlxtp_1
+     - D
+     - rise
+     - 2.043900
+     - 1.625681
+     - 1.2573
+   * - dlxtp_1
+     - D
+     - fall
+     - 2.043894
+     - 1.528279
+     - 1.3374
+   * - dlxtp_1
+     - GATE
+     - rise
+     - 1.982222
+     - 1.635491
+     - 1.2120
+   * - dlxtp_1
+     - GATE
+     - fall
+     - 1.982128
+     - 1.508530
+     - 1.3139
+
+The ratio lies between 1.18 and 1.34. The second value is the smaller one because charge over swing counts
+the whole Miller charge of the stage that the pin drives, while at the pin's 50% crossing that stage has only
+begun to switch. The bound of 1.4 lies 4.7% above the largest ratio, and 2/1.4 = 1.43 lies 6.8% above it,
+so a written value halved also misses. The runs took 19 s (dfxtp_1) and 15 s (dlxtp_1) on two workers.
+
+Every written value doubled (a copy of each file with all three capacitances doubled) gives ratios of 2.36
+to 2.67, and all eight pins and edges miss. Rise and fall swapped cannot be seen. After a full cycle the
+charge drawn on the rising swing equals the charge returned on the falling one, so the written rise and fall
+values agree within 0.01% (dfxtp_1 CLK 2.036561 and 2.036478 fF). The swapped copies of both files pass with
+every ratio changed by less than 0.02%. The second method does tell the edges apart (dfxtp_1 CLK rises at
+1.679 fF and falls at 1.542 fF), but the written file holds no difference to compare it with.

@@ -14,6 +14,7 @@ int main(int argc, char** argv)
         {"characterise", characterise_command},
         {"merge", merge_command},
         {"accuracy", accuracy_command},
+        {"check-capacitance", check_capacitance_command},
     };
     std::vector<std::string> args(argv + 1, argv + argc);
     std::string command = args.empty() ? "" : args.front();

@@ -32,5 +32,6 @@ int recognise_command(const std::vector<std::string>& args);
 int characterise_command(const std::vector<std::string>& args);
 int merge_command(const std::vector<std::string>& args);
 int accuracy_command(const std::vector<std::string>& args);
+int check_capacitance_command(const std::vector<std::string>& args);
 
 }
