@@ -8,18 +8,26 @@ LEF := $(KIT)/lef/sky130_fd_sc_hd.lef
 CORNER ?= tt_025C_1v80
 CORNERS := tt_025C_1v80
 
-# the cells built so far; the CI sample is a fixed list, never chosen by the commit
-CELLS ?= sky130_fd_sc_hd__dfxtp_1 sky130_fd_sc_hd__dlxtp_1
-SAMPLE := sky130_fd_sc_hd__dfxtp_1 sky130_fd_sc_hd__dlxtp_1
+CELLS := sky130_fd_sc_hd__dfxtp_1 sky130_fd_sc_hd__dfrtp_4 sky130_fd_sc_hd__sdfxtp_1 \
+         sky130_fd_sc_hd__edfxtp_1 sky130_fd_sc_hd__dlxtp_1 sky130_fd_sc_hd__dlclkp_1
+
+# the CI sample is a fixed list, never chosen by the commit; in `make sample` the other cells come
+# from their committed files under liberty/
+SAMPLE := sky130_fd_sc_hd__dfxtp_1 sky130_fd_sc_hd__dfrtp_4
+FRESH ?= $(CELLS)
+KEPT := $(filter-out $(FRESH),$(CELLS))
 
 LIBRARY := settle_sky130_fd_sc_hd
 JOBS ?= $(shell nproc)
 SETTLE := build/cmake/settle
 SIGNOFF_CONFIG := signoff/sky130_fd_sc_hd.toml
 
-PACKAGES := cmake g++ make libboost-dev libboost-program-options-dev libboost-graph-dev libeigen3-dev libgtest-dev
+MERGED := build/lib/$(LIBRARY)__$(CORNER).lib
 
-.PHONY: all packages settle test lib sample check release clean
+PACKAGES := cmake g++ make libboost-dev libboost-program-options-dev libboost-graph-dev libeigen3-dev libgtest-dev \
+            gnuplot-nox python3
+
+.PHONY: all packages settle test lib sample check check-yosys accuracy release clean
 .PRECIOUS: build/extracted/%.spice build/cells/%.function
 
 all: lib
@@ -54,19 +62,32 @@ build/cells/$(CORNER)/%.lib: build/cells/%.function build/extracted/%.spice | se
 	    --spice build/extracted/$*.spice --cell $* --function $< --corner $(CORNER) \
 	    --jobs $(JOBS) --output $@
 
-build/lib/$(LIBRARY)__$(CORNER).lib: $(CELLS:%=build/cells/$(CORNER)/%.lib) | settle
+$(MERGED): $(FRESH:%=build/cells/$(CORNER)/%.lib) $(KEPT:%=liberty/$(CORNER)/%.lib) | settle
 	$(SETTLE) merge --liberty $(KIT)/lib/sky130_fd_sc_hd__$(CORNER).lib --name $(LIBRARY)__$(CORNER) \
 	    --output $@ $^
 
-lib: settle build/lib/$(LIBRARY)__$(CORNER).lib
+lib: settle $(MERGED)
 
-# the fixed CI sample, afresh
+# the fixed CI sample afresh, merged with the committed files of the other cells
 sample: settle
-	rm -f $(SAMPLE:%=build/cells/$(CORNER)/%.lib) $(SAMPLE:%=build/cells/%.function)
-	$(MAKE) lib CELLS="$(CELLS)"
+	rm -f $(SAMPLE:%=build/cells/$(CORNER)/%.lib) $(SAMPLE:%=build/cells/%.function) $(MERGED)
+	$(MAKE) lib FRESH="$(SAMPLE)"
 
 check: lib
 	signoff run $(SIGNOFF_CONFIG)
+
+# a small design mapped onto the merged library, each of these cells placed at least once
+YOSYS_CELLS := sky130_fd_sc_hd__dfxtp_1 sky130_fd_sc_hd__dfrtp_4 sky130_fd_sc_hd__edfxtp_1 sky130_fd_sc_hd__dlxtp_1
+
+check-yosys:
+	yosys/check_mapping.sh --output build/yosys/$(CORNER) $(MERGED) $(YOSYS_CELLS)
+
+# error histograms per arc class, from the figures of the last signoff run
+ACCURACY_RUN ?= signoff run of $(SIGNOFF_CONFIG) on the library of commit $(shell git rev-parse --short HEAD)
+
+accuracy: settle
+	$(SETTLE) accuracy --reference build/signoff/sky130_fd_sc_hd/models/reference.$(CORNER).csv \
+	    --output build/accuracy --run "$(ACCURACY_RUN)"
 
 # every cell at every corner afresh, copied over the committed samples
 release: settle

@@ -112,7 +112,11 @@ stands on ``signoff/pending`` until then.
      - high
      - Bisect each constraint in every side state where a wrong capture is visible, stored value included,
        keep the largest for each slew pair, and make the direct check cover the same states.
-     - Not built yet: ``settle:constraints:side_states``.
+     - The delay tables already follow this rule: CLK to Q of sdfxtp_1 is measured in the four states of D,
+       SCD and SCE that store 1 over a 0 and the four that store 0 over a 1, and each entry keeps the slowest
+       and names it in the ``.meta`` file (``Arcs.ScanFlopNamesEveryStateThatSwitches``,
+       ``Refine.SlowestSideStateIsKeptInEitherOrder``, ``Refine.SlowestOfPicksTheLargestInEitherOrder``). The
+       constraints are not built yet: ``settle:constraints:side_states``.
    * - 3
      - T0 includes the output delay at the load of the sweep. At the lightest load, a user net adding 200 ps
        makes the true T0 about 22 times the published one.

@@ -65,11 +65,30 @@ ramp of a 50 ps slew. A slot lasts twice the sum of the ramp, 1 ns and 20 ns for
    * - latch, data to Q
      - enable held open, data 0, 1, 0
      - Q rises at slot 1 and falls at slot 2
+   * - flip-flop, clear or preset to Q
+     - a clock edge that stores the value the pin does not force, the side state of clock and data, then the
+       pin asserted
+     - Q falls (clear) or rises (preset) at slot 3
+   * - clock gate, clock to GCLK
+     - an enabling state with the clock at the latch's open level, then the other level, then open again
+     - GCLK rises at slot 1 and falls at slot 2
 
-An arc is measured in every side state that makes its output switch and each table keeps the slowest.
+An arc is measured in every side state that makes its output switch and each table keeps the slowest. For a
+flip-flop the side states are those of the data inputs that store 1 over a 0 (rise) or 0 over a 1 (fall),
+with clear and preset held inactive. The enable flip-flop therefore switches only with DE=1, and the scan
+flip-flop has four states each way. Clear and preset arcs are measured in every state of the clock and the
+data, and have only the tables of the edge that they force. Before any deck is written, each stimulus is
+played through the recognised function half a slot at a time, and the timed edges must appear there and
+nowhere else in their slots. A clock edge in the same half slot as a data change is an error, because its
+outcome depends on the order of the two.
+
+The ``.meta`` file lists each arc's side states (``state`` lines, numbered from 0) and, for every table, the
+state that set each entry, row by row along the slew index (``slowest`` lines).
 Delays run from the input's crossing of its threshold to the output's, and transitions between the slew
 thresholds, divided by the derate, all by ``meas`` inside the session. A run whose ``meas`` finds no crossing
-in its slot, or that prints any ngspice error, voids its deck. No value is put in its place.
+in its slot, or that prints any ngspice error, voids its deck. No value is put in its place. Each finished
+transient's plot is destroyed. Without that, an ngspice process of a 211-point dfrtp_4 deck had grown to
+880 MB, and a 60-point part of the same deck peaked at 131 MB against 80 MB with it.
 
 Input capacitance is the charge that the pin's source delivers over the swing of its ramp and the half slot
 after it, divided by the supply, in every state of the other inputs after one full cycle. The largest rise

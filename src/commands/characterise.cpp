@@ -102,6 +102,10 @@ int characterise_command(const std::vector<std::string>& args)
     std::string spice_path = fs::absolute(values["spice"].as<std::string>()).string();
     auto netlist = netlist::read(spice_path);
     const auto& subckt = netlist.cell(cell);
+    reason = recognise::compare(recognise::recognise(subckt), function);
+    if (!reason.empty())
+        throw std::runtime_error(spice_path + ": the netlist's own function disagrees with " + function_path + ": "
+                                 + reason);
     auto bench = measure::cell_bench(function, subckt, spice_path, corner, models, header.thresholds);
     for (const auto& include : values["include"].as<std::vector<std::string>>())
         bench.includes.push_back(fs::absolute(include).string());
@@ -117,12 +121,14 @@ int characterise_command(const std::vector<std::string>& args)
     result.area = liberty::lef_area(values["lef"].as<std::string>(), cell);
     result.pg_pins = pg_pins(subckt, function);
     result.function = function;
+    result.internal_node = measure::internal_node(kit.cell_group(cell));
 
     double time = header.time_unit, capacitance = header.capacitance_unit;
     std::vector<measure::Axes> axes;
     double first_slew = 0, first_load = 0;
     for (const auto& arc : arcs) {
-        const auto& grid = cell_template.grid(arc.pin, arc.related_pin, arc.timing_type, "cell_rise");
+        const auto& grid = cell_template.grid(arc.pin, arc.related_pin, arc.timing_type,
+                                              arc.rises() ? "cell_rise" : "cell_fall");
         std::vector<double> slews = grid.index_1, loads = grid.index_2;
         if (values.count("slew-times"))
             slews = number_list(values["slew-times"].as<std::string>(), "--slew-times");
@@ -147,10 +153,25 @@ int characterise_command(const std::vector<std::string>& args)
     int runs = 0;
     bool passed = true;
     for (const auto& tables : measured) {
-        meta << "arc " << tables.arc.related_pin << " " << tables.arc.pin << " " << tables.arc.timing_type
-             << " grid " << tables.cell_rise.index_1.size() << "x" << tables.cell_rise.index_2.size() << " rounds "
+        const auto& arc = tables.arc;
+        std::string name = arc.related_pin + " " + arc.pin + " " + arc.timing_type;
+        const auto& grid = arc.rises() ? tables.cell_rise : tables.cell_fall;
+        meta << "arc " << name << " grid " << grid.index_1.size() << "x" << grid.index_2.size() << " rounds "
              << tables.rounds << " runs " << tables.runs << " worst_between " << liberty::format_number(tables.worst_miss)
              << " " << (tables.passed ? "pass" : "miss") << " (" << tables.worst_where << ")\n";
+
+        // the side state that set each entry, row by row
+        for (std::size_t k = 0; k < arc.stimuli.size(); ++k)
+            meta << "state " << name << " " << k << " rise " << (arc.stimuli[k].rise_slot ? arc.stimuli[k].rise_state : "-")
+                 << " fall " << (arc.stimuli[k].fall_slot ? arc.stimuli[k].fall_state : "-") << "\n";
+        for (int table = 0; table < 4; ++table) {
+            if (tables.states[table].empty())
+                continue;
+            meta << "slowest " << name << " " << measure::table_names[table];
+            for (std::size_t state : tables.states[table])
+                meta << " " << state;
+            meta << "\n";
+        }
         runs += tables.runs;
         passed = passed && tables.passed;
     }

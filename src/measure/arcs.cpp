@@ -1,12 +1,15 @@
 #include "measure/arcs.hpp"
 
 #include <algorithm>
+#include <optional>
 
 #include "recognise/logic.hpp"
 
 namespace settle::measure {
 
 namespace {
+
+using recognise::Group;
 
 // every assignment of pins, in counting order with the first pin as the lowest bit
 std::vector<Levels> assignments(const std::vector<std::string>& pins)
@@ -27,6 +30,13 @@ Levels with(Levels levels, const std::string& pin, bool level)
     return levels;
 }
 
+Levels merged(Levels levels, const Levels& more)
+{
+    for (const auto& [pin, level] : more)
+        levels[pin] = level;
+    return levels;
+}
+
 std::string describe(const Levels& levels)
 {
     std::string text;
@@ -35,37 +45,186 @@ std::string describe(const Levels& levels)
     return text.empty() ? "-" : text;
 }
 
-std::vector<std::string> others(const recognise::Function& function, const std::string& pin)
+// the recognised function as a state machine over input levels
+class Model {
+public:
+    explicit Model(const recognise::Function& function)
+        : function_(function), next_(logic::Expression::parse(function.next_state))
+    {
+        if (!function.clear.empty())
+            clear_ = logic::Expression::parse(function.clear);
+        if (!function.preset.empty())
+            preset_ = logic::Expression::parse(function.preset);
+        for (const auto& [pin, text] : function.output_function)
+            outputs_.emplace(pin, logic::Expression::parse(text));
+
+        // asynchronous pins, and a level of each at which neither clear nor preset acts
+        std::vector<std::string> async;
+        for (const auto* condition : {&clear_, &preset_})
+            if (*condition)
+                for (const auto& name : (*condition)->variables())
+                    if (std::find(async.begin(), async.end(), name) == async.end())
+                        async.push_back(name);
+        for (const auto& name : async)
+            if (std::find(function.inputs.begin(), function.inputs.end(), name) == function.inputs.end())
+                fail("clear or preset names " + name + ", which is not an input");
+        bool found = async.empty();
+        for (const auto& levels : assignments(async))
+            if (!found && !asserted(clear_, levels) && !asserted(preset_, levels)) {
+                rest_ = levels;
+                found = true;
+            }
+        if (!found)
+            fail("no input levels leave clear and preset inactive");
+        for (const auto& input : function.inputs)
+            if (input != function.clock && !rest_.count(input))
+                data_.push_back(input);
+    }
+
+    const Levels& rest() const { return rest_; }
+    const std::vector<std::string>& data() const { return data_; }
+    const std::string& clock() const { return function_.clock; }
+
+    // the clock level at which the storage loop captures: the edge of a flip-flop, the open level of a latch
+    bool capturing_level() const
+    {
+        return function_.group == Group::clock_gate ? !function_.clock_active_high : function_.clock_active_high;
+    }
+
+    // the stored value that the data capture from state, -1 when it depends on an unknown state
+    int next(const Levels& levels, int state) const { return evaluate(next_, levels, state); }
+
+    int output(const std::string& pin, const Levels& levels, int state) const
+    {
+        auto found = outputs_.find(pin);
+        if (found == outputs_.end())
+            fail("output " + pin + " has no function");
+        return evaluate(found->second, levels, state);
+    }
+
+    // the stored value after the inputs move from before to after
+    int step(const Levels& before, const Levels& after, int state) const
+    {
+        bool cleared = asserted(clear_, after);
+        bool preset = asserted(preset_, after);
+        if (cleared || preset)
+            return cleared && preset ? -1 : preset;
+
+        const std::string& clock = function_.clock;
+        bool data_moved = std::any_of(data_.begin(), data_.end(), [&](const std::string& pin) {
+            return before.at(pin) != after.at(pin);
+        });
+        if (function_.group == Group::ff) {
+            bool edge = before.at(clock) != after.at(clock) && after.at(clock) == capturing_level();
+            if (!edge)
+                return state;
+            if (data_moved)
+                fail("data move with the capturing clock edge in one stimulus step");
+            return next(after, state);
+        }
+        bool was_open = before.at(clock) == capturing_level();
+        bool open = after.at(clock) == capturing_level();
+        if (was_open && !open && data_moved)
+            fail("data move with the closing clock edge in one stimulus step");
+        return open ? next(after, state) : state;
+    }
+
+private:
+    [[noreturn]] void fail(const std::string& message) const { throw Error(function_.cell + ": " + message); }
+
+    static bool asserted(const std::optional<logic::Expression>& condition, const Levels& levels)
+    {
+        return condition && condition->eval(levels);
+    }
+
+    static int evaluate(const logic::Expression& expression, Levels levels, int state)
+    {
+        if (state >= 0) {
+            levels["IQ"] = state;
+            levels["IQ_N"] = !state;
+            return expression.eval(levels);
+        }
+        int low = evaluate(expression, levels, 0);
+        int high = evaluate(expression, levels, 1);
+        return low == high ? low : -1;
+    }
+
+    const recognise::Function& function_;
+    logic::Expression next_;
+    std::optional<logic::Expression> clear_, preset_;
+    std::map<std::string, logic::Expression> outputs_;
+    Levels rest_;
+    std::vector<std::string> data_;
+};
+
+std::vector<int> levels_of(const Model& model, const std::vector<Levels>& slots, const std::string& related,
+                           const std::string& output)
 {
-    std::vector<std::string> out;
-    for (const auto& input : function.inputs)
-        if (input != pin)
-            out.push_back(input);
+    std::vector<int> out;
+    int state = model.step(slots.front(), slots.front(), -1);
+    out.push_back(model.output(output, slots.front(), state));
+    out.push_back(out.back());
+    for (std::size_t slot = 1; slot < slots.size(); ++slot) {
+        Levels side = merged(slots[slot], {{related, slots[slot - 1].at(related)}});
+        state = model.step(slots[slot - 1], side, state);
+        out.push_back(model.output(output, side, state));
+        state = model.step(side, slots[slot], state);
+        out.push_back(model.output(output, slots[slot], state));
+    }
     return out;
 }
 
-// the output is the stored value, or its complement
-bool inverted(const recognise::Function& function, const std::string& output)
+// the output moves to level with the related pin at slot, and neither earlier in that slot nor in the one before
+bool switches(const std::vector<int>& levels, int slot, bool level)
 {
-    const std::string& state = function.output_function.at(output);
-    if (state == "IQ")
+    std::size_t at = 2 * static_cast<std::size_t>(slot);
+    if (slot < 1 || at + 1 >= levels.size())
         return false;
-    if (state == "IQ_N")
-        return true;
-    throw Error(function.cell + ": output " + output + " has function " + state + ", which the arcs do not support");
+    int from = level ? 0 : 1;
+    return levels[at - 1] == from && levels[at] == from && levels[at + 1] == static_cast<int>(level);
 }
+
+// the slots where the output rises and falls at the related pin, from the slots where it changes;
+// false unless it changes once each way there
+bool time_edges(Stimulus& stimulus, const Model& model, const std::string& related, const std::string& output,
+                int first, int second)
+{
+    auto levels = levels_of(model, stimulus.slots, related, output);
+    if (switches(levels, first, true) && switches(levels, second, false)) {
+        stimulus.rise_slot = first;
+        stimulus.fall_slot = second;
+        return true;
+    }
+    if (switches(levels, first, false) && switches(levels, second, true)) {
+        stimulus.rise_slot = second;
+        stimulus.fall_slot = first;
+        return true;
+    }
+    return false;
+}
+
+std::string edge_type(bool rising) { return rising ? "rising_edge" : "falling_edge"; }
 
 // pairs every rising side state with a falling one, so that each is measured at least once
-template <typename Make>
-std::vector<Stimulus> pair_up(const std::vector<Levels>& rising, const std::vector<Levels>& falling, Make make)
+std::vector<std::pair<Levels, Levels>> pair_up(const std::vector<Levels>& ones, const std::vector<Levels>& zeros)
 {
-    std::vector<Stimulus> out;
-    std::size_t count = std::max(rising.size(), falling.size());
+    std::vector<std::pair<Levels, Levels>> out;
+    std::size_t count = std::max(ones.size(), zeros.size());
     for (std::size_t index = 0; index < count; ++index)
-        out.push_back(make(rising[index % rising.size()], falling[index % falling.size()]));
+        out.emplace_back(ones[index % ones.size()], zeros[index % zeros.size()]);
     return out;
 }
 
+}
+
+bool Arc::rises() const
+{
+    return std::any_of(stimuli.begin(), stimuli.end(), [](const Stimulus& s) { return s.rise_slot > 0; });
+}
+
+bool Arc::falls() const
+{
+    return std::any_of(stimuli.begin(), stimuli.end(), [](const Stimulus& s) { return s.fall_slot > 0; });
 }
 
 Point point_of(const Stimulus& stimulus, Point::Kind kind, const std::string& related, const std::string& output,
@@ -83,96 +242,157 @@ Point point_of(const Stimulus& stimulus, Point::Kind kind, const std::string& re
     return point;
 }
 
+std::vector<int> expected_levels(const recognise::Function& function, const std::vector<Levels>& slots,
+                                 const std::string& related, const std::string& output)
+{
+    if (slots.empty())
+        throw Error(function.cell + ": a stimulus without slots");
+    return levels_of(Model(function), slots, related, output);
+}
+
 std::vector<Arc> delay_arcs(const recognise::Function& function)
 {
-    auto state = logic::Expression::parse(function.next_state);
-    auto side_pins = others(function, function.clock);
-    bool high = function.clock_active_high;
+    const Model model(function);
+    const std::string& clock = model.clock();
+    const bool capture = model.capturing_level();
+    const Levels& rest = model.rest();
     std::vector<Arc> arcs;
 
-    // stored value 1 and 0
+    // side states that store 1 over a 0, and 0 over a 1; each must do so whatever was stored
     std::vector<Levels> ones, zeros;
-    for (const auto& levels : assignments(side_pins))
-        (state.eval(levels) ? ones : zeros).push_back(levels);
+    for (const auto& data : assignments(model.data())) {
+        Levels levels = merged(rest, data);
+        int from_zero = model.next(levels, 0);
+        int from_one = model.next(levels, 1);
+        if (from_zero == 1 && from_one == 0)
+            throw Error(function.cell + ": " + describe(data) + " toggles the stored value, which the arcs do not support");
+        if (from_zero == 1)
+            ones.push_back(data);
+        if (from_one == 0)
+            zeros.push_back(data);
+    }
     if (ones.empty() || zeros.empty())
-        throw Error(function.cell + ": next state " + function.next_state + " is constant");
+        throw Error(function.cell + ": next state " + function.next_state + " never stores both values");
 
     for (const auto& output : function.outputs) {
-        bool invert = inverted(function, output);
-        const auto& rising = invert ? zeros : ones;
-        const auto& falling = invert ? ones : zeros;
+        auto unswitched = [&](const std::string& related, const std::string& label) {
+            return Error(function.cell + ": " + related + " to " + output + " does not switch the output in " + label);
+        };
 
         Arc clocked;
         clocked.pin = output;
-        clocked.related_pin = function.clock;
-        clocked.timing_type = high ? "rising_edge" : "falling_edge";
-        clocked.timing_sense = "non_unate";
-        const std::string& clock = function.clock;
-        if (function.group == recognise::Group::ff) {
+        clocked.related_pin = clock;
+        if (function.group == Group::ff) {
             // capture the falling state, then the rising one, then the falling one again
-            clocked.stimuli = pair_up(rising, falling, [&](const Levels& up, const Levels& down) {
+            clocked.timing_type = edge_type(capture);
+            clocked.timing_sense = "non_unate";
+            for (const auto& [up, down] : pair_up(ones, zeros)) {
+                Levels low = merged(rest, down), high = merged(rest, up);
                 Stimulus s;
-                s.slots = {with(down, clock, !high), with(down, clock, high), with(up, clock, !high),
-                           with(up, clock, high),    with(down, clock, !high), with(down, clock, high)};
-                s.rise_slot = 3;
-                s.fall_slot = 5;
-                s.label = describe(up) + " / " + describe(down);
-                return s;
-            });
-        } else if (function.group == recognise::Group::latch) {
+                s.slots = {with(low, clock, !capture),  with(low, clock, capture), with(high, clock, !capture),
+                           with(high, clock, capture), with(low, clock, !capture), with(low, clock, capture)};
+                if (!time_edges(s, model, clock, output, 3, 5))
+                    throw unswitched(clock, describe(up) + " / " + describe(down));
+                s.rise_state = describe(s.rise_slot == 3 ? up : down);
+                s.fall_state = describe(s.fall_slot == 3 ? up : down);
+                clocked.stimuli.push_back(s);
+            }
+        } else if (function.group == Group::latch) {
             // set the latch open, close it, move the data while closed, open it
-            clocked.stimuli = pair_up(rising, falling, [&](const Levels& up, const Levels& down) {
+            clocked.timing_type = edge_type(capture);
+            clocked.timing_sense = "non_unate";
+            for (const auto& [up, down] : pair_up(ones, zeros)) {
+                Levels low = merged(rest, down), high = merged(rest, up);
                 Stimulus s;
-                s.slots = {with(down, clock, high), with(down, clock, !high), with(up, clock, high),
-                           with(up, clock, !high),  with(down, clock, high)};
-                s.rise_slot = 2;
-                s.fall_slot = 4;
-                s.label = describe(up) + " / " + describe(down);
-                return s;
-            });
+                s.slots = {with(low, clock, capture), with(low, clock, !capture), with(high, clock, capture),
+                           with(high, clock, !capture), with(low, clock, capture)};
+                if (!time_edges(s, model, clock, output, 2, 4))
+                    throw unswitched(clock, describe(up) + " / " + describe(down));
+                s.rise_state = describe(s.rise_slot == 2 ? up : down);
+                s.fall_state = describe(s.fall_slot == 2 ? up : down);
+                clocked.stimuli.push_back(s);
+            }
         } else {
-            throw Error(function.cell + ": the clock gate's arcs are not built yet");
+            // the latched enable passes the clock through: open, hold, open again
+            clocked.timing_type = "combinational";
+            std::string sense;
+            for (const auto& data : assignments(model.data())) {
+                Levels levels = merged(rest, data);
+                Stimulus s;
+                s.slots = {with(levels, clock, capture), with(levels, clock, !capture), with(levels, clock, capture)};
+                if (!time_edges(s, model, clock, output, 1, 2))
+                    continue;
+                s.rise_state = s.fall_state = describe(data);
+                bool rising_clock = s.slots[s.rise_slot].at(clock);
+                std::string this_sense = rising_clock ? "positive_unate" : "negative_unate";
+                if (!sense.empty() && sense != this_sense)
+                    throw Error(function.cell + ": " + clock + " to " + output + " is not unate, which is not built yet");
+                sense = this_sense;
+                clocked.stimuli.push_back(s);
+            }
+            if (clocked.stimuli.empty())
+                throw unswitched(clock, "any enabling state");
+            clocked.timing_sense = sense;
         }
         arcs.push_back(clocked);
 
-        if (function.group != recognise::Group::latch)
-            continue;
-
         // transparent latch: data to output
-        for (const auto& data : side_pins) {
-            auto rest = others(function, function.clock);
-            rest.erase(std::find(rest.begin(), rest.end(), data));
-            bool positive = false, negative = false;
-            std::vector<Levels> sensitive;
-            for (auto levels : assignments(rest)) {
-                bool low = state.eval(with(levels, data, false));
-                bool hi = state.eval(with(levels, data, true));
-                if (low == hi)
-                    continue;
-                (hi ? positive : negative) = true;
-                sensitive.push_back(levels);
-            }
-            if (sensitive.empty())
-                continue;
+        for (const auto& data : function.group == Group::latch ? model.data() : std::vector<std::string>{}) {
+            auto others = model.data();
+            others.erase(std::find(others.begin(), others.end(), data));
             Arc through;
             through.pin = output;
             through.related_pin = data;
             through.timing_type = "combinational";
-            if (positive && negative)
-                throw Error(function.cell + ": " + data + " to " + output + " is not unate, which is not built yet");
-            bool rises_with_data = positive != invert;
-            through.timing_sense = positive != invert ? "positive_unate" : "negative_unate";
-            for (const auto& levels : sensitive) {
-                Levels open = with(levels, clock, high);
+            for (const auto& side : assignments(others)) {
+                Levels open = with(merged(rest, side), clock, capture);
                 Stimulus s;
-                s.slots = {with(open, data, !rises_with_data), with(open, data, rises_with_data),
-                           with(open, data, !rises_with_data)};
-                s.rise_slot = 1;
-                s.fall_slot = 2;
-                s.label = describe(levels);
+                s.slots = {with(open, data, false), with(open, data, true), with(open, data, false)};
+                if (!time_edges(s, model, data, output, 1, 2))
+                    continue;
+                std::string sense = s.rise_slot == 1 ? "positive_unate" : "negative_unate";
+                if (!through.timing_sense.empty() && through.timing_sense != sense)
+                    throw Error(function.cell + ": " + data + " to " + output + " is not unate, which is not built yet");
+                through.timing_sense = sense;
+                s.rise_state = s.fall_state = describe(side);
                 through.stimuli.push_back(s);
             }
-            arcs.push_back(through);
+            if (!through.stimuli.empty())
+                arcs.push_back(through);
+        }
+
+        // clear and preset: store the other value, set the side state, then assert the pin
+        for (const auto& [pin, inactive] : rest) {
+            Levels asserting = with(with(merged(rest, ones.front()), clock, !capture), pin, !inactive);
+            int forced = model.output(output, asserting, model.step(asserting, asserting, -1));
+            Arc async;
+            async.pin = output;
+            async.related_pin = pin;
+            std::vector<std::string> sides = model.data();
+            sides.push_back(clock);
+            for (const auto& side : assignments(sides)) {
+                for (const auto& setter : {ones.front(), zeros.front()}) {
+                    Levels set = merged(rest, setter);
+                    Levels held = merged(rest, side);
+                    Stimulus s;
+                    if (function.group == Group::ff)
+                        s.slots = {with(set, clock, !capture), with(set, clock, capture), held, with(held, pin, !inactive)};
+                    else
+                        s.slots = {with(set, clock, capture), with(set, clock, !capture), held, with(held, pin, !inactive)};
+                    auto levels = levels_of(model, s.slots, pin, output);
+                    if (forced < 0 || !switches(levels, 3, forced))
+                        continue;
+                    (forced ? s.rise_slot : s.fall_slot) = 3;
+                    (forced ? s.rise_state : s.fall_state) = describe(side);
+                    async.stimuli.push_back(s);
+                    break;
+                }
+            }
+            if (async.stimuli.empty())
+                continue;
+            async.timing_type = forced ? "preset" : "clear";
+            async.timing_sense = static_cast<bool>(forced) == !inactive ? "positive_unate" : "negative_unate";
+            arcs.push_back(async);
         }
     }
     return arcs;
@@ -182,15 +402,19 @@ std::vector<PinStimuli> capacitance_stimuli(const recognise::Function& function)
 {
     std::vector<PinStimuli> out;
     for (const auto& pin : function.inputs) {
+        std::vector<std::string> others;
+        for (const auto& input : function.inputs)
+            if (input != pin)
+                others.push_back(input);
         PinStimuli entry{pin, {}};
-        for (const auto& levels : assignments(others(function, pin))) {
+        for (const auto& levels : assignments(others)) {
             // one cycle first, so that the stored state is the one this state leaves
             Stimulus s;
             s.slots = {with(levels, pin, false), with(levels, pin, true), with(levels, pin, false),
                        with(levels, pin, true), with(levels, pin, false)};
             s.rise_slot = 3;
             s.fall_slot = 4;
-            s.label = describe(levels);
+            s.rise_state = s.fall_state = describe(levels);
             entry.stimuli.push_back(s);
         }
         out.push_back(entry);

@@ -35,32 +35,135 @@ std::string liberty_group_type(const recognise::Function& function)
     }
 }
 
+std::string clock_gating_type(const recognise::Function& function)
+{
+    if (function.group != recognise::Group::clock_gate)
+        return "";
+    return function.clock_active_high ? "latch_posedge" : "latch_negedge";
+}
+
+std::string gate_statetable(const recognise::Function& function)
+{
+    auto next = logic::Expression::parse(function.next_state);
+    std::vector<std::string> data;
+    for (const auto& input : function.inputs)
+        if (input != function.clock)
+            data.push_back(input);
+    auto level = [](bool high) { return high ? std::string("H") : std::string("L"); };
+    bool open = !function.clock_active_high;
+
+    // the latch follows its enable while the clock is at the open level, and holds otherwise
+    std::string rows;
+    for (unsigned long code = 0; code < (1ul << data.size()); ++code) {
+        std::map<std::string, bool> levels;
+        std::string row = level(open);
+        for (std::size_t k = 0; k < data.size(); ++k) {
+            levels[data[k]] = (code >> (data.size() - 1 - k)) & 1;
+            row += " " + level(levels[data[k]]);
+        }
+        levels["IQ"] = false;
+        levels["IQ_N"] = true;
+        bool stored = next.eval(levels);
+        levels["IQ"] = true;
+        levels["IQ_N"] = false;
+        if (next.eval(levels) != stored)
+            throw Error(function.cell + ": the clock gate's enable depends on its own state");
+        rows += (rows.empty() ? "" : ", ") + row + " : - : " + level(stored);
+    }
+    std::string held = level(!open);
+    for (std::size_t k = 0; k < data.size(); ++k)
+        held += " -";
+    return rows + ", " + held + " : - : N";
+}
+
+std::string internal_node(const liberty::Group& cell)
+{
+    for (const auto* pin : cell.groups_of("pin")) {
+        const liberty::Attribute* direction = pin->attribute("direction");
+        if (direction && direction->text() == "internal" && !pin->names.empty())
+            return pin->names.front();
+    }
+    return "IQ";
+}
+
 std::string compare_with_template(const recognise::Function& function, const liberty::Group& cell)
 {
+    // signal pins and directions
+    std::map<std::string, std::string> theirs;
+    for (const auto* pin : cell.groups_of("pin")) {
+        const liberty::Attribute* direction = pin->attribute("direction");
+        for (const auto& name : pin->names)
+            if (direction && direction->text() != "internal")
+                theirs[name] = direction->text();
+    }
+    std::map<std::string, std::string> ours;
+    for (const auto& input : function.inputs)
+        ours[input] = "input";
+    for (const auto& output : function.outputs)
+        ours[output] = "output";
+    for (const auto& [pin, direction] : ours) {
+        auto found = theirs.find(pin);
+        if (found == theirs.end())
+            return "pin " + pin + " is an " + direction + " here and not a pin of the template";
+        if (found->second != direction)
+            return "pin " + pin + " is an " + direction + " here and an " + found->second + " in the template";
+    }
+    for (const auto& [pin, direction] : theirs)
+        if (!ours.count(pin))
+            return "the template's " + direction + " " + pin + " is not a pin here";
+
+    auto same = [](const std::string& a, const std::string& b) {
+        return logic::equivalent(logic::Expression::parse(a), logic::Expression::parse(b));
+    };
+    if (function.group == recognise::Group::clock_gate) {
+        const liberty::Attribute* gating = cell.attribute("clock_gating_integrated_cell");
+        if (!gating)
+            return "the template cell has no clock_gating_integrated_cell, so it is not a clock gate there";
+        if (gating->text() != clock_gating_type(function))
+            return "clock_gating_integrated_cell is \"" + clock_gating_type(function) + "\" here and \"" + gating->text()
+                   + "\" in the template";
+        std::string node = internal_node(cell);
+        for (const auto& [output, state] : function.output_function) {
+            const liberty::Group* pin = cell.group("pin", output);
+            const liberty::Attribute* text = pin ? pin->attribute("state_function") : nullptr;
+            if (!text)
+                return "the template has no state_function for pin " + output;
+            std::string ours_text = state;
+            for (auto at = ours_text.find("IQ"); at != std::string::npos; at = ours_text.find("IQ", at + node.size()))
+                ours_text.replace(at, 2, node);
+            if (!same(text->text(), ours_text))
+                return "pin " + output + " is " + ours_text + " here and " + text->text() + " in the template";
+        }
+        return "";
+    }
+
     std::string type = liberty_group_type(function);
     const liberty::Group* group = cell.group(type);
     if (!group)
         return "the template cell has no " + type + " group";
-    auto agree = [&](const char* attribute, const std::string& ours) -> std::string {
-        const liberty::Attribute* theirs = group->attribute(attribute);
-        if (!theirs)
+    auto agree = [&](const char* attribute, const std::string& ours_text) -> std::string {
+        const liberty::Attribute* text = group->attribute(attribute);
+        if (!text && ours_text.empty())
+            return "";
+        if (!text)
             return std::string("the template's ") + type + " group has no " + attribute;
-        if (!logic::equivalent(logic::Expression::parse(theirs->text()), logic::Expression::parse(ours)))
-            return std::string(attribute) + " is \"" + ours + "\" here and \"" + theirs->text() + "\" in the template";
+        if (ours_text.empty())
+            return std::string("the template's ") + type + " group has " + attribute + " \"" + text->text()
+                   + "\", which is not found here";
+        if (!same(text->text(), ours_text))
+            return std::string(attribute) + " is \"" + ours_text + "\" here and \"" + text->text() + "\" in the template";
         return "";
     };
-    std::string reason;
-    if (function.group == recognise::Group::ff) {
-        reason = agree("clocked_on", clock_expression(function));
-        if (reason.empty())
-            reason = agree("next_state", function.next_state);
-    } else if (function.group == recognise::Group::latch) {
-        reason = agree("enable", clock_expression(function));
-        if (reason.empty())
-            reason = agree("data_in", function.next_state);
+    bool flop = function.group == recognise::Group::ff;
+    for (const auto& [attribute, ours_text] :
+         std::vector<std::pair<const char*, std::string>>{{flop ? "clocked_on" : "enable", clock_expression(function)},
+                                                           {flop ? "next_state" : "data_in", function.next_state},
+                                                           {"clear", function.clear},
+                                                           {"preset", function.preset}}) {
+        std::string reason = agree(attribute, ours_text);
+        if (!reason.empty())
+            return reason;
     }
-    if (!reason.empty())
-        return reason;
     for (const auto& [output, state] : function.output_function) {
         const liberty::Group* pin = cell.group("pin", output);
         const liberty::Attribute* text = pin ? pin->attribute("function") : nullptr;
@@ -98,14 +201,19 @@ liberty::Group cell_library(const liberty::Header& header, const CellResult& res
             primary_ground = pg.name;
     }
 
-    liberty::Group& storage = cell.add(liberty_group_type(function));
-    storage.names = {"IQ", "IQ_N"};
-    if (function.group == recognise::Group::ff) {
-        storage.set("clocked_on", liberty::quote(clock_expression(function)));
-        storage.set("next_state", liberty::quote(function.next_state));
+    const bool gate = function.group == recognise::Group::clock_gate;
+    if (gate) {
+        cell.set("clock_gating_integrated_cell", liberty::quote(clock_gating_type(function)));
     } else {
-        storage.set("enable", liberty::quote(clock_expression(function)));
-        storage.set("data_in", liberty::quote(function.next_state));
+        liberty::Group& storage = cell.add(liberty_group_type(function));
+        storage.names = {"IQ", "IQ_N"};
+        bool flop = function.group == recognise::Group::ff;
+        storage.set(flop ? "clocked_on" : "enable", liberty::quote(clock_expression(function)));
+        storage.set(flop ? "next_state" : "data_in", liberty::quote(function.next_state));
+        if (!function.clear.empty())
+            storage.set("clear", liberty::quote(function.clear));
+        if (!function.preset.empty())
+            storage.set("preset", liberty::quote(function.preset));
     }
 
     for (const auto& input : function.inputs) {
@@ -113,6 +221,8 @@ liberty::Group cell_library(const liberty::Header& header, const CellResult& res
         pin.set("direction", "input");
         if (input == function.clock)
             pin.set("clock", "true");
+        if (gate)
+            pin.set(input == function.clock ? "clock_gate_clock_pin" : "clock_gate_enable_pin", "true");
         for (const auto& c : result.capacitance)
             if (c.pin == input) {
                 pin.set("capacitance", liberty::format_number((c.rise + c.fall) / 2 / capacitance));
@@ -128,7 +238,15 @@ liberty::Group cell_library(const liberty::Header& header, const CellResult& res
     for (const auto& output : function.outputs) {
         liberty::Group& pin = cell.add("pin", output);
         pin.set("direction", "output");
-        pin.set("function", liberty::quote(function.output_function.at(output)));
+        if (gate) {
+            std::string state = function.output_function.at(output);
+            for (auto at = state.find("IQ"); at != std::string::npos; at = state.find("IQ", at + result.internal_node.size()))
+                state.replace(at, 2, result.internal_node);
+            pin.set("clock_gate_out_pin", "true");
+            pin.set("state_function", liberty::quote(state));
+        } else {
+            pin.set("function", liberty::quote(function.output_function.at(output)));
+        }
         if (!primary_power.empty())
             pin.set("related_power_pin", liberty::quote(primary_power));
         if (!primary_ground.empty())
@@ -142,13 +260,27 @@ liberty::Group cell_library(const liberty::Header& header, const CellResult& res
             timing.set("timing_sense", tables.arc.timing_sense);
             std::string key = output + "/" + tables.arc.related_pin + "/" + tables.arc.timing_type;
             std::string name = result.templates.count(key) ? result.templates.at(key) : "scalar";
-            timing.groups.push_back(liberty::table_group("cell_rise", name, scaled(tables.cell_rise, time, capacitance, time)));
-            timing.groups.push_back(liberty::table_group("cell_fall", name, scaled(tables.cell_fall, time, capacitance, time)));
-            timing.groups.push_back(
-                liberty::table_group("rise_transition", name, scaled(tables.rise_transition, time, capacitance, time)));
-            timing.groups.push_back(
-                liberty::table_group("fall_transition", name, scaled(tables.fall_transition, time, capacitance, time)));
+            const liberty::Table* tables_in_order[] = {&tables.cell_rise, &tables.cell_fall, &tables.rise_transition,
+                                                       &tables.fall_transition};
+            for (int table = 0; table < 4; ++table)
+                if (!tables_in_order[table]->values.empty())
+                    timing.groups.push_back(liberty::table_group(
+                        table_names[table], name, scaled(*tables_in_order[table], time, capacitance, time)));
         }
+    }
+
+    // the gate's latch as an internal pin with its statetable
+    if (gate) {
+        liberty::Group& pin = cell.add("pin", result.internal_node);
+        pin.set("direction", "internal");
+        pin.set("internal_node", liberty::quote(result.internal_node));
+        std::string inputs = function.clock;
+        for (const auto& input : function.inputs)
+            if (input != function.clock)
+                inputs += " " + input;
+        liberty::Group& table = cell.add("statetable");
+        table.names = {inputs, result.internal_node};
+        table.set("table", liberty::quote(gate_statetable(function)));
     }
     return library;
 }

@@ -23,6 +23,7 @@ struct CellResult {
     std::vector<ArcTables> arcs;
     std::vector<PinCapacitance> capacitance;
     std::map<std::string, std::string> templates;  // "Q/CLK/rising_edge" -> kit template name
+    std::string internal_node = "IQ";               // the clock gate's latch, as the template names its pin
 };
 
 // the library group of one cell: the template's header, renamed, and the measured cell
@@ -31,7 +32,17 @@ liberty::Group cell_library(const liberty::Header& header, const CellResult& res
 // the Liberty function strings of the recognised storage group
 std::string liberty_group_type(const recognise::Function& function);
 
-// empty when the function agrees with the template cell's ff or latch group, else the reason
+// "latch_posedge" or "latch_negedge" for a clock gate, else empty
+std::string clock_gating_type(const recognise::Function& function);
+
+// the clock gate's statetable rows, "L L : - : L, L H : - : H, H - : - : N" for sky130_fd_sc_hd__dlclkp_1
+std::string gate_statetable(const recognise::Function& function);
+
+// empty when the function agrees with the template cell (its signal pins and their directions, and its ff or
+// latch group or clock gating type and state function), else the reason
 std::string compare_with_template(const recognise::Function& function, const liberty::Group& cell);
+
+// the name of the template cell's internal pin, or "IQ" when it has none
+std::string internal_node(const liberty::Group& cell);
 
 }

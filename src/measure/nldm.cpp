@@ -34,8 +34,6 @@ std::vector<std::pair<double, double>> check_points(const Grid& grid)
     return out;
 }
 
-const char* const table_names[] = {"cell_rise", "cell_fall", "rise_transition", "fall_transition"};
-
 double pick(const PointResult& result, int table)
 {
     switch (table) {
@@ -70,6 +68,17 @@ std::string format_point(double slew, double load)
     return text;
 }
 
+}
+
+std::size_t slowest_of(const std::vector<double>& values)
+{
+    std::size_t found = values.size();
+    for (std::size_t index = 0; index < values.size(); ++index)
+        if (!std::isnan(values[index]) && (found == values.size() || values[index] > values[found]))
+            found = index;
+    if (found == values.size())
+        throw Error("no side state times this edge");
+    return found;
 }
 
 double round6(double value)
@@ -153,23 +162,32 @@ std::vector<ArcTables> measure_tables(const std::string& cell, const std::vector
             const Grid& grid = grids[a];
             const Arc& arc = arcs[a];
 
-            // slowest side state of each point
-            auto value = [&](int table, double slew, double load) {
-                double worst = -1e300;
+            // slowest side state of each point, among the stimuli that time the table's edge
+            auto slowest = [&](int table, double slew, double load) {
+                std::vector<double> values;
                 for (std::size_t s = 0; s < arc.stimuli.size(); ++s)
-                    worst = std::max(worst, pick(measured.at(Key{a, s, slew, load}), table));
-                return worst;
+                    values.push_back(pick(measured.at(Key{a, s, slew, load}), table));
+                return slowest_of(values);
             };
+            auto value = [&](int table, double slew, double load) {
+                return pick(measured.at(Key{a, slowest(table, slew, load), slew, load}), table);
+            };
+            const bool timed[4] = {arc.rises(), arc.falls(), arc.rises(), arc.falls()};
 
             ArcTables tables;
             tables.arc = arc;
             for (int table = 0; table < 4; ++table) {
+                if (!timed[table])
+                    continue;
                 auto& t = table_of(tables, table);
                 t.index_1 = grid.slews;
                 t.index_2 = grid.loads;
                 for (double slew : grid.slews)
-                    for (double load : grid.loads)
+                    for (double load : grid.loads) {
+                        std::size_t state = slowest(table, slew, load);
+                        tables.states[table].push_back(state);
                         t.values.push_back(value(table, slew, load));
+                    }
             }
 
             // checks between grid points: each interval's centre on every grid line, and each cell's centre
@@ -181,6 +199,8 @@ std::vector<ArcTables> measure_tables(const std::string& cell, const std::vector
             auto check = [&](double slew, double load) {
                 double largest = 0;
                 for (int table = 0; table < 4; ++table) {
+                    if (!timed[table])
+                        continue;
                     double direct = value(table, slew, load);
                     double ratio = miss_ratio(table_of(tables, table).interpolate(slew, load), direct, limits);
                     if (ratio > worst) {

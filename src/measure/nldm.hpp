@@ -1,5 +1,6 @@
 #pragma once
 
+#include <array>
 #include <functional>
 #include <string>
 #include <vector>
@@ -9,10 +10,13 @@
 
 namespace settle::measure {
 
+inline constexpr const char* table_names[] = {"cell_rise", "cell_fall", "rise_transition", "fall_transition"};
+
 // the four tables of an arc, in seconds, on one grid of slews (s) and loads (F)
 struct ArcTables {
     Arc arc;
-    liberty::Table cell_rise, cell_fall, rise_transition, fall_transition;
+    liberty::Table cell_rise, cell_fall, rise_transition, fall_transition;  // empty for an edge the arc lacks
+    std::array<std::vector<std::size_t>, 4> states;  // stimulus that set each entry, in the order above
     int rounds = 0;              // refinement rounds that added points
     int runs = 0;                // transients
     double worst_miss = 0;       // largest miss between grid points, as a share of its bound
@@ -51,6 +55,9 @@ std::vector<PinCapacitance> measure_capacitance(const Bench& bench, const std::v
                                                 double slew, double load);
 std::vector<PinCapacitance> measure_capacitance(const std::string& cell, double vdd, const std::vector<PinStimuli>& pins,
                                                 double slew, double load, const Runner& runner);
+
+// the index of the largest value, NaN meaning a state that does not time the edge; Error when all are NaN
+std::size_t slowest_of(const std::vector<double>& values);
 
 // to six significant digits, the precision at which ngspice passes a parameter
 double round6(double value);

@@ -68,8 +68,12 @@ std::string points_deck(const Bench& bench, const std::vector<Point>& points, co
             && std::find(bench.outputs.begin(), bench.outputs.end(), point.output) == bench.outputs.end())
             throw Error(title + ": timed pin " + point.output + " is not an output");
         int last = static_cast<int>(point.slots.size()) - 1;
-        if (point.rise_slot < 1 || point.rise_slot > last || point.fall_slot < 1 || point.fall_slot > last)
+        if (point.rise_slot < 0 || point.rise_slot > last || point.fall_slot < 0 || point.fall_slot > last)
             throw Error(title + ": timed slot outside the stimulus");
+        if (point.rise_slot == 0 && point.fall_slot == 0)
+            throw Error(title + ": a point that times no edge");
+        if (point.kind == Point::Kind::charge && (point.rise_slot == 0 || point.fall_slot == 0))
+            throw Error(title + ": a charge point needs both edges");
     }
 
     // parameters
@@ -114,7 +118,7 @@ std::string points_deck(const Bench& bench, const std::vector<Point>& points, co
 
     // a vector a quantity, one entry a point
     std::vector<double> kinds, stops, steps, largests, ramps, slot_lengths, load_values;
-    std::vector<double> rise_starts, rise_ends, fall_starts, fall_ends, rise_inputs, fall_inputs;
+    std::vector<double> rise_starts, rise_ends, fall_starts, fall_ends, rise_inputs, fall_inputs, rise_timed, fall_timed;
     std::map<std::string, std::vector<double>> per_pin;
     for (const auto& point : points) {
         double slot = slot_length(bench, point.slew, point.load);
@@ -131,16 +135,19 @@ std::string points_deck(const Bench& bench, const std::vector<Point>& points, co
         fall_starts.push_back(point.fall_slot * slot);
         fall_ends.push_back((point.fall_slot + 0.5) * slot);
 
-        const auto& before_rise = point.slots[point.rise_slot - 1];
-        const auto& at_rise = point.slots[point.rise_slot];
-        const auto& before_fall = point.slots[point.fall_slot - 1];
-        const auto& at_fall = point.slots[point.fall_slot];
-        if (before_rise.at(point.related) == at_rise.at(point.related)
-            || before_fall.at(point.related) == at_fall.at(point.related))
-            throw Error(title + ": related pin " + point.related + " does not switch at a timed slot");
-        rise_inputs.push_back(at_rise.at(point.related) ? 1 : 0);
-        fall_inputs.push_back(at_fall.at(point.related) ? 1 : 0);
-        if (point.kind == Point::Kind::charge && (!at_rise.at(point.related) || at_fall.at(point.related)))
+        // an edge that is not timed gets slot 0's window and no meas
+        auto related_at = [&](int timed) {
+            if (timed == 0)
+                return 0.0;
+            if (point.slots[timed - 1].at(point.related) == point.slots[timed].at(point.related))
+                throw Error(title + ": related pin " + point.related + " does not switch at a timed slot");
+            return point.slots[timed].at(point.related) ? 1.0 : 0.0;
+        };
+        rise_inputs.push_back(related_at(point.rise_slot));
+        fall_inputs.push_back(related_at(point.fall_slot));
+        rise_timed.push_back(point.rise_slot > 0 ? 1 : 0);
+        fall_timed.push_back(point.fall_slot > 0 ? 1 : 0);
+        if (point.kind == Point::Kind::charge && (rise_inputs.back() != 1 || fall_inputs.back() != 0))
             throw Error(title + ": a charge point must raise its pin at rise_slot and lower it at fall_slot");
 
         for (const auto& input : bench.inputs) {
@@ -160,7 +167,8 @@ std::string points_deck(const Bench& bench, const std::vector<Point>& points, co
             << vector_lines("largests", largests) << vector_lines("rise_starts", rise_starts)
             << vector_lines("rise_ends", rise_ends) << vector_lines("fall_starts", fall_starts)
             << vector_lines("fall_ends", fall_ends) << vector_lines("rise_inputs", rise_inputs)
-            << vector_lines("fall_inputs", fall_inputs) << vector_lines("ramps", ramps)
+            << vector_lines("fall_inputs", fall_inputs) << vector_lines("rise_timed", rise_timed)
+            << vector_lines("fall_timed", fall_timed) << vector_lines("ramps", ramps)
             << vector_lines("slots", slot_lengths) << vector_lines("loads", load_values);
     for (const auto& [name, values] : per_pin)
         vectors << vector_lines(name + "_all", values);
@@ -242,10 +250,14 @@ std::vector<PointResult> point_results(const spice::Results& results, const std:
         std::string suffix = "[" + std::to_string(index) + "]";
         auto& result = out[index];
         if (points[index].kind == Point::Kind::delay) {
-            result.cell_rise = results.get("cell_rise" + suffix);
-            result.cell_fall = results.get("cell_fall" + suffix);
-            result.rise_transition = results.get("rise_transition" + suffix);
-            result.fall_transition = results.get("fall_transition" + suffix);
+            if (points[index].rise_slot > 0) {
+                result.cell_rise = results.get("cell_rise" + suffix);
+                result.rise_transition = results.get("rise_transition" + suffix);
+            }
+            if (points[index].fall_slot > 0) {
+                result.cell_fall = results.get("cell_fall" + suffix);
+                result.fall_transition = results.get("fall_transition" + suffix);
+            }
             if (result.rise_transition <= 0 || result.fall_transition <= 0)
                 throw spice::Error(results.deck() + ": point " + std::to_string(index)
                                    + " has a transition of zero or less");

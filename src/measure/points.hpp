@@ -1,5 +1,6 @@
 #pragma once
 
+#include <cmath>
 #include <map>
 #include <string>
 #include <vector>
@@ -21,13 +22,14 @@ struct Point {
     double slew = 0;                  // seconds
     double load = 0;                  // farads
     std::vector<Levels> slots;
-    int rise_slot = 0;                // delay: output rises at this slot start; charge: related pin rises
+    int rise_slot = 0;                // delay: output rises at this slot start, 0 for none; charge: related pin rises
     int fall_slot = 0;
 };
 
+// an edge that the point does not time stays NaN
 struct PointResult {
-    double cell_rise = 0, cell_fall = 0;             // seconds
-    double rise_transition = 0, fall_transition = 0; // seconds, after the derate
+    double cell_rise = std::nan(""), cell_fall = std::nan("");              // seconds
+    double rise_transition = std::nan(""), fall_transition = std::nan("");  // seconds, after the derate
     double rise_charge = 0, fall_charge = 0;         // coulombs drawn from the related pin's source
 };
 

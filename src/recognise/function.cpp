@@ -500,6 +500,10 @@ Function recognise(const netlist::Subckt& cell)
 
 Function recognise_pair(const netlist::Subckt& simulated, const netlist::Subckt& schematic)
 {
+    // a netlist placed by the schematic's port order would be wired wrongly
+    if (simulated.ports != schematic.ports)
+        throw Error(simulated.name + ": netlist and schematic disagree: port order" + join(simulated.ports) +
+                    " against" + join(schematic.ports));
     Function function = recognise(simulated);
     const Function reference = recognise(schematic);
     const std::string reason = compare(function, reference);

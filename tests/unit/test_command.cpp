@@ -154,3 +154,83 @@ TEST_F(Command, MissingResultLineFails)
 {
     expect_failure(characterise({}, "SETTLE_FAKE_MODE=missing"), "no result line for points");
 }
+
+namespace {
+
+// a copy of a fixture netlist with sed's edits, in the test's folder
+std::string edited(const fs::path& folder, const std::string& fixture, const std::string& script)
+{
+    std::string copy = (folder / fs::path(fixture).filename()).string();
+    auto made = run("sed -e '" + script + "' " + source + "/tests/fixtures/" + fixture + " > " + copy);
+    EXPECT_EQ(made.status, 0) << made.output;
+    return copy;
+}
+
+}
+
+TEST_F(Command, SchematicAndLayoutThatDisagreeGiveNoFunction)
+{
+    // Q driven from the other slave node, so that the layout's Q is the complement of the schematic's
+    std::string inverted = edited(folder, "extracted/" + cell + ".spice",
+                                  "s/^X0 Q a_1059_315/X0 Q a_891_413/; s/^X4 Q a_1059_315/X4 Q a_891_413/");
+    std::string written = (folder / "inverted.function").string();
+    auto result = run(settle_binary + " recognise --cdl " + source + "/tests/fixtures/cdl/" + cell + ".cdl --spice "
+                      + inverted + " --cell " + cell + " --output " + written);
+    EXPECT_NE(result.status, 0) << result.output;
+    EXPECT_NE(result.output.find("disagree: next_state \"!D\" against \"D\""), std::string::npos) << result.output;
+    EXPECT_FALSE(fs::exists(written));
+}
+
+TEST_F(Command, PortOrderUnlikeTheSchematicGivesNoFunction)
+{
+    std::string swapped = edited(folder, "extracted/" + cell + ".spice",
+                                 "s/^.subckt " + cell + " CLK D /.subckt " + cell + " D CLK /");
+    std::string written = (folder / "swapped.function").string();
+    auto result = run(settle_binary + " recognise --cdl " + source + "/tests/fixtures/cdl/" + cell + ".cdl --spice "
+                      + swapped + " --cell " + cell + " --output " + written);
+    EXPECT_NE(result.status, 0) << result.output;
+    EXPECT_NE(result.output.find("port order D CLK VGND VNB VPB VPWR Q against CLK D VGND VNB VPB VPWR Q"),
+              std::string::npos)
+        << result.output;
+    EXPECT_FALSE(fs::exists(written));
+}
+
+TEST_F(Command, PinsUnlikeTheTemplateGiveNoLiberty)
+{
+    // D renamed everywhere: the cell is whole, but its pins are not the template's
+    std::string renamed = edited(folder, "extracted/" + cell + ".spice", "s/ D / DATA /g");
+    std::string function_file = (folder / "renamed.function").string();
+    std::string cdl = edited(folder, "cdl/" + cell + ".cdl", "s/ D / DATA /g; s/ D:I / DATA:I /");
+    auto made = run(settle_binary + " recognise --cdl " + cdl + " --spice " + renamed + " --cell " + cell + " --output "
+                    + function_file);
+    ASSERT_EQ(made.status, 0) << made.output;
+    expect_failure(characterise({{"spice", renamed}, {"function", function_file}}),
+                   "pin DATA is an input here and not a pin of the template");
+}
+
+TEST_F(Command, NetlistThatIsNotTheRecognisedOneGivesNoLiberty)
+{
+    std::string inverted = edited(folder, "extracted/" + cell + ".spice",
+                                  "s/^X0 Q a_1059_315/X0 Q a_891_413/; s/^X4 Q a_1059_315/X4 Q a_891_413/");
+    expect_failure(characterise({{"spice", inverted}}), "disagrees with");
+}
+
+TEST_F(Command, ClockGateTemplateWithoutGatingGivesNoLiberty)
+{
+    const std::string gate = "sky130_fd_sc_hd__dlclkp_1";
+    std::string function_file = (folder / (gate + ".function")).string();
+    auto made = run(settle_binary + " recognise --cdl " + source + "/tests/fixtures/cdl/" + gate + ".cdl --spice "
+                    + source + "/tests/fixtures/extracted/" + gate + ".spice --cell " + gate + " --output " + function_file);
+    ASSERT_EQ(made.status, 0) << made.output;
+
+    // the kit's template with the cell's clock_gating_integrated_cell line taken out
+    std::string no_gating = (folder / "no_gating.lib").string();
+    auto copied = run("sed '/clock_gating_integrated_cell : \"latch_posedge\"/d' " + support::kit(support::kit_liberty)
+                      + " > " + no_gating);
+    ASSERT_EQ(copied.status, 0) << copied.output;
+    expect_failure(characterise({{"liberty", no_gating},
+                                 {"cell", gate},
+                                 {"function", function_file},
+                                 {"spice", source + "/tests/fixtures/extracted/" + gate + ".spice"}}),
+                   "no clock_gating_integrated_cell");
+}

@@ -107,3 +107,129 @@ TEST(Library, FunctionAgreesWithTemplate)
     // a flip-flop against the latch's template
     EXPECT_NE(measure::compare_with_template(result.function, kit.cell_group("sky130_fd_sc_hd__dlxtp_1")), "");
 }
+
+namespace {
+
+measure::CellResult dlclkp()
+{
+    measure::CellResult result = dfxtp();
+    result.cell = "sky130_fd_sc_hd__dlclkp_1";
+    auto& f = result.function;
+    f.cell = result.cell;
+    f.group = recognise::Group::clock_gate;
+    f.inputs = {"CLK", "GATE"};
+    f.outputs = {"GCLK"};
+    f.next_state = "GATE";
+    f.output_function = {{"GCLK", "CLK&IQ"}};
+    result.arcs.front().arc.pin = "GCLK";
+    result.arcs.front().arc.timing_type = "combinational";
+    result.arcs.front().arc.timing_sense = "positive_unate";
+    result.capacitance = {{"CLK", 4e-15, 4e-15, 2}, {"GATE", 1.8e-15, 1.8e-15, 2}};
+    result.templates = {{"GCLK/CLK/combinational", "del_1_7_7"}};
+    result.internal_node = "M0";
+    return result;
+}
+
+measure::CellResult dfrtp()
+{
+    measure::CellResult result = dfxtp();
+    result.cell = "sky130_fd_sc_hd__dfrtp_4";
+    result.function.cell = result.cell;
+    result.function.inputs = {"CLK", "D", "RESET_B"};
+    result.function.clear = "!RESET_B";
+    measure::ArcTables clear = result.arcs.front();
+    clear.arc.related_pin = "RESET_B";
+    clear.arc.timing_type = "clear";
+    clear.arc.timing_sense = "positive_unate";
+    clear.cell_rise = clear.rise_transition = liberty::Table{};
+    result.arcs.push_back(clear);
+    result.capacitance.push_back({"RESET_B", 3.5e-15, 3.5e-15, 2});
+    result.templates["Q/RESET_B/clear"] = "del_1_7_7";
+    return result;
+}
+
+}
+
+TEST(Library, ClockGateHasItsStatetable)
+{
+    auto kit = kit_template();
+    auto result = dlclkp();
+    EXPECT_EQ(measure::gate_statetable(result.function), "L L : - : L, L H : - : H, H - : - : N");
+    EXPECT_EQ(measure::compare_with_template(result.function, kit.cell_group(result.cell)), "");
+    EXPECT_EQ(measure::internal_node(kit.cell_group(result.cell)), "M0");
+
+    auto library = measure::cell_library(kit.header(), result, "settle_test");
+    const auto* cell = library.group("cell", result.cell);
+    ASSERT_TRUE(cell);
+    EXPECT_EQ(cell->attribute("clock_gating_integrated_cell")->text(), "latch_posedge");
+    EXPECT_FALSE(cell->group("latch"));
+    EXPECT_EQ(cell->group("pin", "CLK")->attribute("clock_gate_clock_pin")->text(), "true");
+    EXPECT_EQ(cell->group("pin", "GATE")->attribute("clock_gate_enable_pin")->text(), "true");
+    const auto* out = cell->group("pin", "GCLK");
+    ASSERT_TRUE(out);
+    EXPECT_EQ(out->attribute("clock_gate_out_pin")->text(), "true");
+    EXPECT_EQ(out->attribute("state_function")->text(), "CLK&M0");
+    EXPECT_FALSE(out->attribute("function"));
+    const auto* node = cell->group("pin", "M0");
+    ASSERT_TRUE(node);
+    EXPECT_EQ(node->attribute("direction")->text(), "internal");
+    const auto* table = cell->group("statetable");
+    ASSERT_TRUE(table);
+    EXPECT_EQ(table->names, (std::vector<std::string>{"CLK GATE", "M0"}));
+    EXPECT_TRUE(support::sta_reads_cleanly(library, "dlclkp.lib"));
+
+    // a negative gate holds while its clock is low
+    auto negative = result.function;
+    negative.clock_active_high = false;
+    EXPECT_EQ(measure::clock_gating_type(negative), "latch_negedge");
+    EXPECT_EQ(measure::gate_statetable(negative), "H L : - : L, H H : - : H, L - : - : N");
+}
+
+TEST(Library, ClearArcHasOnlyFallTables)
+{
+    auto kit = kit_template();
+    auto result = dfrtp();
+    EXPECT_EQ(measure::compare_with_template(result.function, kit.cell_group(result.cell)), "");
+    auto library = measure::cell_library(kit.header(), result, "settle_test");
+    const auto* cell = library.group("cell", result.cell);
+    ASSERT_TRUE(cell);
+    EXPECT_EQ(cell->group("ff")->attribute("clear")->text(), "!RESET_B");
+    const liberty::Group* clear = nullptr;
+    for (const auto* timing : cell->group("pin", "Q")->groups_of("timing"))
+        if (timing->attribute("related_pin")->text() == "RESET_B")
+            clear = timing;
+    ASSERT_TRUE(clear);
+    EXPECT_EQ(clear->attribute("timing_type")->text(), "clear");
+    EXPECT_TRUE(clear->group("cell_fall"));
+    EXPECT_TRUE(clear->group("fall_transition"));
+    EXPECT_FALSE(clear->group("cell_rise"));
+    EXPECT_FALSE(clear->group("rise_transition"));
+    EXPECT_TRUE(support::sta_reads_cleanly(library, "dfrtp.lib"));
+}
+
+TEST(Library, TemplateDisagreementsAreNamed)
+{
+    auto kit = kit_template();
+
+    // the clear that the template has and recognition did not find, and the other way round
+    auto result = dfrtp();
+    auto missing = result.function;
+    missing.clear.clear();
+    EXPECT_NE(measure::compare_with_template(missing, kit.cell_group(result.cell)).find("clear"), std::string::npos);
+    EXPECT_NE(measure::compare_with_template(result.function, kit.cell_group("sky130_fd_sc_hd__dfxtp_1")).find("RESET_B"),
+              std::string::npos);
+
+    // a pin that is an output here and an input in the template
+    auto turned = dfxtp().function;
+    turned.inputs = {"CLK", "Q"};
+    turned.outputs = {"D"};
+    turned.next_state = "Q";
+    turned.output_function = {{"D", "IQ"}};
+    EXPECT_NE(measure::compare_with_template(turned, kit.cell_group("sky130_fd_sc_hd__dfxtp_1")).find("pin"),
+              std::string::npos);
+
+    // a clock gate whose template cell is not one
+    auto gate = dlclkp().function;
+    auto reason = measure::compare_with_template(gate, kit.cell_group("sky130_fd_sc_hd__dlxtp_1"));
+    EXPECT_NE(reason, "");
+}

@@ -1,6 +1,7 @@
 #include <gtest/gtest.h>
 
 #include <cmath>
+#include <set>
 
 #include "measure/arcs.hpp"
 #include "measure/bench.hpp"
@@ -173,6 +174,8 @@ TEST(Points, DeckHasEveryPoint)
 TEST(Points, ResultsNeedEveryLine)
 {
     Point point;
+    point.rise_slot = 1;
+    point.fall_slot = 2;
     auto good = spice::Results::parse("settle points = 1\nsettle cell_rise[0] = 1e-10\nsettle cell_fall[0] = 2e-10\n"
                                       "settle rise_transition[0] = 3e-11\nsettle fall_transition[0] = 4e-11\n",
                                       "d.sp");
@@ -184,6 +187,19 @@ TEST(Points, ResultsNeedEveryLine)
     EXPECT_THROW(point_results(short_run, {point}), spice::Error);
     auto missing = spice::Results::parse("settle points = 1\nsettle cell_rise[0] = 1e-10\n", "d.sp");
     EXPECT_THROW(point_results(missing, {point}), spice::Error);
+
+    // a point that times only the falling output reads only its lines
+    Point fall_only = point;
+    fall_only.rise_slot = 0;
+    auto falling = spice::Results::parse("settle points = 1\nsettle cell_fall[0] = 2e-10\n"
+                                         "settle fall_transition[0] = 4e-11\n", "d.sp");
+    auto fall_results = point_results(falling, {fall_only});
+    EXPECT_DOUBLE_EQ(fall_results[0].cell_fall, 2e-10);
+    EXPECT_TRUE(std::isnan(fall_results[0].cell_rise));
+    EXPECT_THROW(point_results(falling, {point}), spice::Error);
+    auto rising = spice::Results::parse("settle points = 1\nsettle cell_rise[0] = 1e-10\n"
+                                        "settle rise_transition[0] = 3e-11\n", "d.sp");
+    EXPECT_THROW(point_results(rising, {fall_only}), spice::Error);
 }
 
 TEST(Refine, MissRatioJustPastTheBound)
@@ -291,6 +307,12 @@ TEST(Refine, SlowestSideStateIsKeptInEitherOrder)
         EXPECT_DOUBLE_EQ(tables[0].cell_fall.at(0, 0), 250e-12);
         EXPECT_DOUBLE_EQ(tables[0].rise_transition.at(0, 1), 40e-12);
         EXPECT_DOUBLE_EQ(tables[0].fall_transition.at(1, 0), 35e-12);
+
+        // the stimulus that set each entry, for the .meta file
+        std::size_t slow = static_cast<std::size_t>(slow_first);
+        EXPECT_EQ(tables[0].states[0], std::vector<std::size_t>(4, slow));
+        EXPECT_EQ(tables[0].states[1], std::vector<std::size_t>(4, 1 - slow));
+        EXPECT_EQ(arc.stimuli[slow].rise_state, slow ? "D=1 E=1" : "D=1 E=0");
     }
 }
 
@@ -318,4 +340,208 @@ TEST(Capacitance, LargestChargeOfAnyStateInEitherOrder)
         return std::vector<PointResult>(points.size());
     };
     EXPECT_THROW(measure_capacitance("cell", 1.8, pins, 10e-12, 1e-15, nothing), Error);
+}
+
+namespace {
+
+recognise::Function with_clear()
+{
+    auto f = flip_flop();
+    f.cell = "sky130_fd_sc_hd__dfrtp_4";
+    f.inputs = {"CLK", "D", "RESET_B"};
+    f.clear = "!RESET_B";
+    return f;
+}
+
+recognise::Function clock_gate()
+{
+    recognise::Function f = flip_flop();
+    f.cell = "sky130_fd_sc_hd__dlclkp_1";
+    f.group = recognise::Group::clock_gate;
+    f.inputs = {"CLK", "GATE"};
+    f.outputs = {"GCLK"};
+    f.next_state = "GATE";
+    f.output_function = {{"GCLK", "CLK&IQ"}};
+    return f;
+}
+
+const Arc& arc_of(const std::vector<Arc>& arcs, const std::string& related)
+{
+    for (const auto& arc : arcs)
+        if (arc.related_pin == related)
+            return arc;
+    throw std::runtime_error("no arc from " + related);
+}
+
+}
+
+TEST(Arcs, ClearHoldsResetInactiveOnTheClockArc)
+{
+    auto arcs = delay_arcs(with_clear());
+    ASSERT_EQ(arcs.size(), 2u);
+    const auto& clocked = arc_of(arcs, "CLK");
+    ASSERT_EQ(clocked.stimuli.size(), 1u);
+    for (const auto& levels : clocked.stimuli[0].slots)
+        EXPECT_TRUE(levels.at("RESET_B"));
+    EXPECT_EQ(clocked.stimuli[0].rise_state, "D=1");
+}
+
+TEST(Arcs, ClearArcFallsInEveryStateOfClockAndData)
+{
+    auto arcs = delay_arcs(with_clear());
+    const auto& clear = arc_of(arcs, "RESET_B");
+    EXPECT_EQ(clear.timing_type, "clear");
+    EXPECT_EQ(clear.timing_sense, "positive_unate");
+    EXPECT_FALSE(clear.rises());
+    EXPECT_TRUE(clear.falls());
+    ASSERT_EQ(clear.stimuli.size(), 4u);
+    std::set<std::string> states;
+    for (const auto& s : clear.stimuli) {
+        EXPECT_EQ(s.rise_slot, 0);
+        ASSERT_EQ(s.fall_slot, 3);
+        EXPECT_TRUE(s.slots[2].at("RESET_B"));
+        EXPECT_FALSE(s.slots[3].at("RESET_B"));
+        // the stored 1 is set by a clock edge with D=1 before the side state moves in
+        EXPECT_TRUE(s.slots[1].at("D"));
+        EXPECT_TRUE(s.slots[1].at("CLK"));
+        states.insert(s.fall_state);
+    }
+    EXPECT_EQ(states, (std::set<std::string>{"CLK=0 D=0", "CLK=0 D=1", "CLK=1 D=0", "CLK=1 D=1"}));
+}
+
+TEST(Arcs, PresetOnAnInvertedOutputFalls)
+{
+    auto f = flip_flop();
+    f.inputs = {"CLK", "D", "SET_B"};
+    f.preset = "!SET_B";
+    f.output_function["Q"] = "IQ_N";
+    auto arcs = delay_arcs(f);
+    const auto& preset = arc_of(arcs, "SET_B");
+    EXPECT_EQ(preset.timing_type, "clear");
+    EXPECT_EQ(preset.timing_sense, "positive_unate");
+    EXPECT_TRUE(preset.falls());
+
+    f.output_function["Q"] = "IQ";
+    auto direct_arcs = delay_arcs(f);
+    const auto& direct = arc_of(direct_arcs, "SET_B");
+    EXPECT_EQ(direct.timing_type, "preset");
+    EXPECT_EQ(direct.timing_sense, "negative_unate");
+    EXPECT_TRUE(direct.rises());
+    EXPECT_FALSE(direct.falls());
+}
+
+TEST(Arcs, ScanFlopNamesEveryStateThatSwitches)
+{
+    auto f = flip_flop();
+    f.cell = "sky130_fd_sc_hd__sdfxtp_1";
+    f.inputs = {"CLK", "D", "SCD", "SCE"};
+    f.next_state = "(D&!SCE) | (SCD&SCE)";
+    const auto clocked = delay_arcs(f).front();
+    std::set<std::string> rising, falling;
+    for (const auto& s : clocked.stimuli) {
+        rising.insert(s.rise_state);
+        falling.insert(s.fall_state);
+    }
+    EXPECT_EQ(rising, (std::set<std::string>{"D=1 SCD=0 SCE=0", "D=1 SCD=1 SCE=0", "D=0 SCD=1 SCE=1",
+                                             "D=1 SCD=1 SCE=1"}));
+    EXPECT_EQ(falling, (std::set<std::string>{"D=0 SCD=0 SCE=0", "D=0 SCD=1 SCE=0", "D=0 SCD=0 SCE=1",
+                                              "D=1 SCD=0 SCE=1"}));
+}
+
+TEST(Arcs, EnableFlopSwitchesOnlyWhenEnabled)
+{
+    auto f = flip_flop();
+    f.cell = "sky130_fd_sc_hd__edfxtp_1";
+    f.inputs = {"CLK", "D", "DE"};
+    f.next_state = "(D&DE) | (!DE&IQ)";
+    const auto clocked = delay_arcs(f).front();
+    ASSERT_EQ(clocked.stimuli.size(), 1u);
+    EXPECT_EQ(clocked.stimuli[0].rise_state, "D=1 DE=1");
+    EXPECT_EQ(clocked.stimuli[0].fall_state, "D=0 DE=1");
+
+    auto toggle = f;
+    toggle.next_state = "(D&!IQ) | (!D&IQ)";
+    EXPECT_THROW(delay_arcs(toggle), Error);
+}
+
+TEST(Arcs, ClockGatePassesTheClockWhenEnabled)
+{
+    auto arcs = delay_arcs(clock_gate());
+    ASSERT_EQ(arcs.size(), 1u);
+    const auto& gated = arcs.front();
+    EXPECT_EQ(gated.pin, "GCLK");
+    EXPECT_EQ(gated.related_pin, "CLK");
+    EXPECT_EQ(gated.timing_type, "combinational");
+    EXPECT_EQ(gated.timing_sense, "positive_unate");
+    ASSERT_EQ(gated.stimuli.size(), 1u);
+    const auto& s = gated.stimuli[0];
+    EXPECT_EQ(s.rise_state, "GATE=1");
+    EXPECT_TRUE(s.slots[s.rise_slot].at("CLK"));
+    EXPECT_FALSE(s.slots[s.fall_slot].at("CLK"));
+    for (const auto& levels : s.slots)
+        EXPECT_TRUE(levels.at("GATE"));
+}
+
+TEST(Arcs, ExpectedLevelsFollowTheFunction)
+{
+    // the enable latch is closed while CLK is high, so a GATE raised then reaches GCLK only a cycle later
+    std::vector<Levels> slots = {{{"CLK", false}, {"GATE", false}}, {{"CLK", true}, {"GATE", false}},
+                                 {{"CLK", true}, {"GATE", true}},   {{"CLK", false}, {"GATE", true}},
+                                 {{"CLK", true}, {"GATE", true}}};
+    EXPECT_EQ(expected_levels(clock_gate(), slots, "CLK", "GCLK"),
+              (std::vector<int>{0, 0, 0, 0, 0, 0, 0, 0, 0, 1}));
+
+    // a flip-flop's state is unknown until its first edge
+    std::vector<Levels> flop = {{{"CLK", false}, {"D", true}}, {{"CLK", true}, {"D", true}}};
+    EXPECT_EQ(expected_levels(flip_flop(), flop, "CLK", "Q"), (std::vector<int>{-1, -1, -1, 1}));
+
+    // data moving with the capturing edge has no defined outcome
+    std::vector<Levels> racing = {{{"CLK", false}, {"D", false}, {"RESET_B", true}},
+                                  {{"CLK", true}, {"D", true}, {"RESET_B", false}}};
+    EXPECT_THROW(expected_levels(with_clear(), racing, "RESET_B", "Q"), Error);
+}
+
+TEST(Refine, SlowestOfPicksTheLargestInEitherOrder)
+{
+    const double none = std::nan("");
+    EXPECT_EQ(slowest_of({300e-12, 200e-12}), 0u);
+    EXPECT_EQ(slowest_of({200e-12, 300e-12}), 1u);
+    EXPECT_EQ(slowest_of({none, 200e-12, 300e-12}), 2u);
+    EXPECT_EQ(slowest_of({300e-12, none, 200e-12}), 0u);
+    EXPECT_THROW(slowest_of({none, none}), Error);
+    EXPECT_THROW(slowest_of({}), Error);
+}
+
+TEST(Refine, FallOnlyArcHasNoRiseTables)
+{
+    int calls = 0;
+    auto runner = analytic([](double s, double c) { return 100e-12 + 0.3 * s + 5e3 * c; }, calls);
+    Arc clear = arc_of(delay_arcs(with_clear()), "RESET_B");
+    Axes axes{{10e-12, 100e-12}, {1e-15, 10e-15}};
+    auto tables = measure_tables("cell", {clear}, {axes}, RefineLimits{}, runner);
+    EXPECT_TRUE(tables[0].passed);
+    EXPECT_TRUE(tables[0].cell_rise.values.empty());
+    EXPECT_TRUE(tables[0].rise_transition.values.empty());
+    EXPECT_EQ(tables[0].cell_fall.values.size(), 4u);
+    EXPECT_TRUE(tables[0].states[0].empty());
+    EXPECT_EQ(tables[0].states[1].size(), 4u);
+}
+
+TEST(Points, ClearPointTimesOnlyItsFall)
+{
+    auto f = with_clear();
+    auto bench = bench_for(f);
+    bench.ports = {"CLK", "D", "RESET_B", "VGND", "VNB", "VPB", "VPWR", "Q"};
+    auto arcs = delay_arcs(f);
+    auto point = point_of(arc_of(arcs, "RESET_B").stimuli[0], Point::Kind::delay, "RESET_B", "Q", 100e-12, 5e-15);
+    std::string deck = points_deck(bench, {point}, "clear deck");
+    EXPECT_NE(deck.find("let rise_timed[0] = 0.000000000e+00"), std::string::npos);
+    EXPECT_NE(deck.find("let fall_timed[0] = 1.000000000e+00"), std::string::npos);
+
+    Point none = point;
+    none.fall_slot = 0;
+    EXPECT_THROW(points_deck(bench, {none}, "t"), Error);
+    Point charge = point;
+    charge.kind = Point::Kind::charge;
+    EXPECT_THROW(points_deck(bench, {charge}, "t"), Error);
 }
