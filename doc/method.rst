@@ -120,11 +120,11 @@ Capacitance check
 ``settle check-capacitance`` measures every input pin a second way, without charge over swing, and compares
 the result with the ``rise_capacitance`` and ``fall_capacitance`` of the written Liberty. The deck
 ``decks/pin_rc.sp`` drives the pin from a 1 ps step (rail to rail) through a 20 kOhm resistor and times it
-from the step's crossing of the input threshold to the pin's own crossing, for a rising and for a falling
-step. The other inputs are held in every state that ``capacitance_stimuli`` gives, and the one-cycle preset
-of those stimuli runs first, so the stored value is the one that the state leaves. Slots are 2 ns long and
-the largest time step is 1 ps. The undriven inputs are connected through 1 Ohm so that every point of a
-deck has the same netlist.
+from the step's crossing of the input threshold (50% of the supply in the template) to the pin's own
+crossing, for a rising and for a falling step. The other inputs are held in every state that
+``capacitance_stimuli`` gives, and the one-cycle preset of those stimuli runs first, so the stored value is
+the one that the state leaves. Slots are 2 ns long and the largest time step is 1 ps. The undriven inputs
+are connected through 1 Ohm so that every point of a deck has the same netlist.
 
 The same step drives a second 20 kOhm resistor into a linear 2 fF capacitor in the same transient. The
 equivalent capacitance of the pin is the linear capacitor that gives the same delay, 2 fF times the pin's
@@ -154,20 +154,21 @@ loaded once a worker.
      - 1/1.4 to 1.4
      - set from the spread below
 
-The calibration delays of the dfxtp_1 and dlxtp_1 runs below came out at 27.722 to 27.725 ps, against
-R C ln 2 = 27.726 ps, so the formula alone would be biased by less than 0.02%. The settings were varied on
-dfxtp_1 by calling ``measure_pin_rc`` with a changed ``PinRcSetup`` (the command has no option for them).
-A largest time step of 0.25 ps changed the second values by less than 0.02%, and a 5 ps step by less than 0.1%. The value
-does depend on the resistor, because a slower edge gives the cell's first stage more time to switch and
-load the pin through its Miller capacitance. With 10 kOhm and 40 kOhm the second values of dfxtp_1 moved
-by -3.2% to +2.7% (D rise 1.499, 1.549 and 1.591 fF at 10, 20 and 40 kOhm).
+The calibration delays of all runs below came out at 27.722 to 27.725 ps, against R C ln 2 = 27.726 ps, so
+the formula alone would be biased by less than 0.02%. The settings were varied on dfxtp_1 by calling
+``measure_pin_rc`` with a changed ``PinRcSetup`` (the command has no option for them). A largest time step
+of 0.25 ps changed the second values by less than 0.02%, and a 5 ps step by less than 0.1%. The value does
+depend on the resistor, presumably because a slower edge gives the stage that the pin drives more time to switch and
+load the pin through its Miller capacitance. With 10 kOhm and 40 kOhm the second values of dfxtp_1 moved by
+-3.2% to +2.7% (D rise 1.499, 1.549 and 1.591 fF at 10, 20 and 40 kOhm).
 
 Spread and bound
 ~~~~~~~~~~~~~~~~
 
-The table gives the runs of ``settle check-capacitance --jobs 2`` on the committed Liberty files of
-dfxtp_1 and dlxtp_1 and the extracted netlists in ``tests/fixtures/extracted``, at tt_025C_1v80. Values are
-in fF.
+The table gives the runs of ``settle check-capacitance --jobs 2`` at tt_025C_1v80 on the extracted
+netlists in ``tests/fixtures/extracted``. The written values of dfxtp_1 and dlxtp_1 are those of the
+committed Liberty files. Those of dfrtp_4 come from a file that ``settle characterise`` wrote on the same
+netlist before dfrtp_4 was committed. Values are in fF.
 
 .. list-table::
    :header-rows: 1
@@ -226,15 +227,57 @@ in fF.
      - 1.982128
      - 1.508530
      - 1.3139
+   * - dfrtp_4
+     - CLK
+     - rise
+     - 2.070300
+     - 1.691819
+     - 1.2237
+   * - dfrtp_4
+     - CLK
+     - fall
+     - 2.070639
+     - 1.552229
+     - 1.3340
+   * - dfrtp_4
+     - D
+     - rise
+     - 2.151361
+     - 1.828085
+     - 1.1768
+   * - dfrtp_4
+     - D
+     - fall
+     - 2.151556
+     - 1.802121
+     - 1.1939
+   * - dfrtp_4
+     - RESET_B
+     - rise
+     - 3.752483
+     - 3.756898
+     - 0.9988
+   * - dfrtp_4
+     - RESET_B
+     - fall
+     - 3.752711
+     - 3.734507
+     - 1.0049
 
-The ratio lies between 1.18 and 1.34. The second value is the smaller one because charge over swing counts
-the whole Miller charge of the stage that the pin drives, while at the pin's 50% crossing that stage has only
-begun to switch. The bound of 1.4 lies 4.7% above the largest ratio, and 2/1.4 = 1.43 lies 6.8% above it,
-so a written value halved also misses. The runs took 19 s (dfxtp_1) and 15 s (dlxtp_1) on two workers.
+The ratio lies between 1.00 and 1.34. On CLK, D and GATE the second value is the smaller one, by 15 to 25%,
+most likely because charge over swing counts the whole Miller charge of the stage that the pin drives, while at the
+pin's 50% crossing that stage has only begun to switch. On RESET_B of dfrtp_4 the two methods agree within
+0.5%. The bound of 1.4 lies 4.7% above the largest ratio, and 1/1.4 = 0.714 lies well below the smallest. Because 2/1.4 = 1.43
+also lies above the largest ratio, a written value halved misses as well. The runs took 19 s (dfxtp_1,
+4 transients), 15 s (dlxtp_1, 4) and 30 s (dfrtp_4, 12) on two workers.
 
-Every written value doubled (a copy of each file with all three capacitances doubled) gives ratios of 2.36
-to 2.67, and all eight pins and edges miss. Rise and fall swapped cannot be seen. After a full cycle the
+Note that the bound does not give every pin the same margin. A written value may be 40% high on RESET_B
+and still pass, but only 5% high on the fall of dlxtp_1 D. The check is meant for gross errors, such as a
+wrong unit or a factor of 2.
+
+Every written value doubled (a copy of each file with all three capacitances doubled) gives ratios of 1.998
+to 2.675, and all fourteen pins and edges miss. Rise and fall swapped cannot be seen. After a full cycle the
 charge drawn on the rising swing equals the charge returned on the falling one, so the written rise and fall
-values agree within 0.01% (dfxtp_1 CLK 2.036561 and 2.036478 fF). The swapped copies of both files pass with
-every ratio changed by less than 0.02%. The second method does tell the edges apart (dfxtp_1 CLK rises at
-1.679 fF and falls at 1.542 fF), but the written file holds no difference to compare it with.
+values agree within 0.02% (dfxtp_1 CLK 2.036561 and 2.036478 fF). The swapped copies of all three files
+pass with every ratio changed by less than 0.02%. The second method does tell the edges apart (dfxtp_1 CLK
+rises at 1.679 fF and falls at 1.542 fF), but the written file holds no difference to compare it with.
