@@ -154,11 +154,11 @@ loaded once a worker.
      - 1/1.4 to 1.4
      - set from the spread below
 
-The calibration delays of all runs below came out at 27.722 to 27.725 ps, against R C ln 2 = 27.726 ps, so
-the formula alone would be biased by less than 0.02%. The settings were varied on dfxtp_1 by calling
-``measure_pin_rc`` with a changed ``PinRcSetup`` (the command has no option for them). A largest time step
-of 0.25 ps changed the second values by less than 0.02%, and a 5 ps step by less than 0.1%. The value does
-depend on the resistor, presumably because a slower edge gives the stage that the pin drives more time to switch and
+The calibration delays of all runs below came out at 27.722 to 27.725 ps, against R C ln 2 = 27.726 ps, so the
+formula alone would be biased by less than 0.02%. The settings were varied on dfxtp_1 by calling
+``measure_pin_rc`` with a changed ``PinRcSetup`` (the command has no option for them). A largest time step of
+0.25 ps changed the second values by less than 0.02%, and a 5 ps step by less than 0.1%. The value does depend
+on the resistor, presumably because a slower edge gives the stage that the pin drives more time to switch and
 load the pin through its Miller capacitance. With 10 kOhm and 40 kOhm the second values of dfxtp_1 moved by
 -3.2% to +2.7% (D rise 1.499, 1.549 and 1.591 fF at 10, 20 and 40 kOhm).
 
@@ -166,9 +166,8 @@ Spread and bound
 ~~~~~~~~~~~~~~~~
 
 The table gives the runs of ``settle check-capacitance --jobs 2`` at tt_025C_1v80 on the extracted
-netlists in ``tests/fixtures/extracted``. The written values of dfxtp_1 and dlxtp_1 are those of the
-committed Liberty files. Those of dfrtp_4 come from a file that ``settle characterise`` wrote on the same
-netlist before dfrtp_4 was committed. Values are in fF.
+netlists in ``tests/fixtures/extracted``, with the written values of the committed Liberty files. Values are
+in fF.
 
 .. list-table::
    :header-rows: 1
@@ -265,11 +264,33 @@ netlist before dfrtp_4 was committed. Values are in fF.
      - 1.0049
 
 The ratio lies between 1.00 and 1.34. On CLK, D and GATE the second value is the smaller one, by 15 to 25%,
-most likely because charge over swing counts the whole Miller charge of the stage that the pin drives, while at the
-pin's 50% crossing that stage has only begun to switch. On RESET_B of dfrtp_4 the two methods agree within
-0.5%. The bound of 1.4 lies 4.7% above the largest ratio, and 1/1.4 = 0.714 lies well below the smallest. Because 2/1.4 = 1.43
-also lies above the largest ratio, a written value halved misses as well. The runs took 19 s (dfxtp_1,
-4 transients), 15 s (dlxtp_1, 4) and 30 s (dfrtp_4, 12) on two workers.
+most likely because charge over swing counts the whole Miller charge of the stage that the pin drives, while
+at the pin's 50% crossing that stage has only begun to switch. On RESET_B of dfrtp_4 the two methods agree
+within 0.5%. The bound of 1.4 lies 4.7% above the largest ratio, and 1/1.4 = 0.714 lies well below the
+smallest. Because 2/1.4 = 1.43 also lies above the largest ratio, a written value halved misses as well. The
+runs took 19 s (dfxtp_1, 4 transients), 15 s (dlxtp_1, 4) and 30 s (dfrtp_4, 12) on two workers.
+
+The other three cells were run the same way after the bound was set, and every pin and edge passes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Pins and edges
+     - Written over second
+     - Run time
+   * - sdfxtp_1
+     - 8
+     - 1.111 to 1.322
+     - 60 s
+   * - edfxtp_1
+     - 6
+     - 1.092 to 1.320
+     - 32 s
+   * - dlclkp_1
+     - 4
+     - 1.049 to 1.214
+     - 15 s
 
 Note that the bound does not give every pin the same margin. A written value may be 40% high on RESET_B
 and still pass, but only 5% high on the fall of dlxtp_1 D. The check is meant for gross errors, such as a
