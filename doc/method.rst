@@ -270,7 +270,7 @@ within 0.5%. The bound of 1.4 lies 4.7% above the largest ratio, and 1/1.4 = 0.7
 smallest. Because 2/1.4 = 1.43 also lies above the largest ratio, a written value halved misses as well. The
 runs took 19 s (dfxtp_1, 4 transients), 15 s (dlxtp_1, 4) and 30 s (dfrtp_4, 12) on two workers.
 
-The other three cells were run the same way after the bound was set, and every pin and edge passes.
+sdfxtp_1, edfxtp_1 and dlclkp_1 were run the same way after the bound was set, and every pin and edge passes.
 
 .. list-table::
    :header-rows: 1
@@ -296,9 +296,10 @@ Note that the bound does not give every pin the same margin. A written value may
 and still pass, but only 5% high on the fall of dlxtp_1 D. The check is meant for gross errors, such as a
 wrong unit or a factor of 2.
 
-Every written value doubled (a copy of each file with all three capacitances doubled) gives ratios of 1.998
-to 2.675, and all fourteen pins and edges miss. Rise and fall swapped cannot be seen. After a full cycle the
-charge drawn on the rising swing equals the charge returned on the falling one, so the written rise and fall
-values agree within 0.02% (dfxtp_1 CLK 2.036561 and 2.036478 fF). The swapped copies of all three files
-pass with every ratio changed by less than 0.02%. The second method does tell the edges apart (dfxtp_1 CLK
-rises at 1.679 fF and falls at 1.542 fF), but the written file holds no difference to compare it with.
+Every written value of dfxtp_1, dlxtp_1 and dfrtp_4 doubled (a copy of each of their files with all three
+capacitances doubled) gives ratios of 1.998 to 2.675, and all fourteen pins and edges miss. Rise and fall
+swapped cannot be seen. After a full cycle the charge drawn on the rising swing equals the charge returned on
+the falling one, so the written rise and fall values agree within 0.02% on these three cells (dfxtp_1 CLK
+2.036561 and 2.036478 fF) and within 0.04% on all six. The swapped copies of the three files pass with every
+ratio changed by less than 0.02%. The second method does tell the edges apart (dfxtp_1 CLK rises at 1.679 fF
+and falls at 1.542 fF), but the written file holds no difference to compare it with.
