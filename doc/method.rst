@@ -300,6 +300,6 @@ Every written value of dfxtp_1, dlxtp_1 and dfrtp_4 doubled (a copy of each of t
 capacitances doubled) gives ratios of 1.998 to 2.675, and all fourteen pins and edges miss. Rise and fall
 swapped cannot be seen. After a full cycle the charge drawn on the rising swing equals the charge returned on
 the falling one, so the written rise and fall values agree within 0.02% on these three cells (dfxtp_1 CLK
-2.036561 and 2.036478 fF) and within 0.04% on all six. The swapped copies of the three files pass with every
+2.036561 and 2.036478 fF) and within 0.05% on all six. The swapped copies of the three files pass with every
 ratio changed by less than 0.02%. The second method does tell the edges apart (dfxtp_1 CLK rises at 1.679 fF
 and falls at 1.542 fF), but the written file holds no difference to compare it with.
