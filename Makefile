@@ -27,7 +27,7 @@ MERGED := build/lib/$(LIBRARY)__$(CORNER).lib
 PACKAGES := cmake g++ make libboost-dev libboost-program-options-dev libboost-graph-dev libeigen3-dev libgtest-dev \
             gnuplot-nox python3
 
-.PHONY: all packages settle test lib sample check check-yosys accuracy release clean
+.PHONY: all packages settle test lib sample check check-yosys check-capacitance accuracy release clean
 .PRECIOUS: build/extracted/%.spice build/cells/%.function
 
 all: lib
@@ -81,6 +81,15 @@ YOSYS_CELLS := sky130_fd_sc_hd__dfxtp_1 sky130_fd_sc_hd__dfrtp_4 sky130_fd_sc_hd
 
 check-yosys:
 	yosys/check_mapping.sh --output build/yosys/$(CORNER) $(MERGED) $(YOSYS_CELLS)
+
+# input capacitance of the freshly built dfrtp_4 against a second simulation
+CAPACITANCE_CELL := sky130_fd_sc_hd__dfrtp_4
+
+check-capacitance: build/cells/$(CORNER)/$(CAPACITANCE_CELL).lib | settle
+	$(SETTLE) check-capacitance --liberty $< --template $(KIT)/lib/sky130_fd_sc_hd__$(CORNER).lib \
+	    --spice build/extracted/$(CAPACITANCE_CELL).spice --function build/cells/$(CAPACITANCE_CELL).function \
+	    --cell $(CAPACITANCE_CELL) --corner $(CORNER) --jobs $(JOBS) --runs build/runs/check_capacitance \
+	    --report build/check/capacitance/$(CAPACITANCE_CELL).$(CORNER).txt
 
 # error histograms per arc class, from the figures of the last signoff run
 ACCURACY_RUN ?= signoff run of $(SIGNOFF_CONFIG) on the library of commit $(shell git rev-parse --short HEAD)

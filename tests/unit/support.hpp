@@ -1,11 +1,13 @@
 #pragma once
 
+#include <array>
 #include <cstdio>
 #include <cstdlib>
 #include <filesystem>
 #include <fstream>
 #include <sstream>
 #include <string>
+#include <sys/wait.h>
 #include <unistd.h>
 
 #include <gtest/gtest.h>
@@ -32,6 +34,26 @@ inline std::string to_text(const settle::liberty::Group& group)
     std::ostringstream text;
     settle::liberty::write(group, text);
     return text.str();
+}
+
+struct Outcome {
+    int status = -1;  // exit status, -1 when the command could not be run or was killed
+    std::string output;  // stdout and stderr together
+};
+
+inline Outcome run(const std::string& command)
+{
+    Outcome result;
+    FILE* pipe = popen((command + " 2>&1").c_str(), "r");
+    if (!pipe)
+        return result;
+    std::array<char, 4096> buffer{};
+    std::size_t count;
+    while ((count = fread(buffer.data(), 1, buffer.size(), pipe)) > 0)
+        result.output.append(buffer.data(), count);
+    int status = pclose(pipe);
+    result.status = WIFEXITED(status) ? WEXITSTATUS(status) : -1;
+    return result;
 }
 
 inline std::string temp_path(const std::string& name)

@@ -1,12 +1,10 @@
 #include <gtest/gtest.h>
 
-#include <array>
 #include <cstdio>
 #include <filesystem>
 #include <fstream>
 #include <sstream>
 #include <string>
-#include <sys/wait.h>
 #include <vector>
 
 #include "support.hpp"
@@ -18,6 +16,9 @@ namespace views = settle::views;
 using support::error_of;
 
 namespace {
+
+using support::Outcome;
+using support::run;
 
 const std::string cases = std::string(SETTLE_SOURCE_DIR) + "/tests/cases/accuracy/";
 const double eps = 1e-9;
@@ -43,26 +44,6 @@ void expect_bad(const std::string& name, int line, const std::string& words)
     EXPECT_NE(message.find(path + ":" + std::to_string(line) + ":"), std::string::npos)
         << name << " gave \"" << message << "\"";
     EXPECT_NE(message.find(words), std::string::npos) << name << " gave \"" << message << "\"";
-}
-
-struct Outcome {
-    int status = -1;
-    std::string output;
-};
-
-Outcome run(const std::string& command)
-{
-    Outcome result;
-    FILE* pipe = popen((command + " 2>&1").c_str(), "r");
-    if (!pipe)
-        return result;
-    std::array<char, 4096> buffer{};
-    std::size_t count;
-    while ((count = fread(buffer.data(), 1, buffer.size(), pipe)) > 0)
-        result.output.append(buffer.data(), count);
-    int status = pclose(pipe);
-    result.status = WIFEXITED(status) ? WEXITSTATUS(status) : -1;
-    return result;
 }
 
 std::string read_text(const fs::path& path)

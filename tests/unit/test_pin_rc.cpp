@@ -1,11 +1,9 @@
 #include <gtest/gtest.h>
 
-#include <array>
 #include <cmath>
 #include <cstdio>
 #include <filesystem>
 #include <fstream>
-#include <sys/wait.h>
 
 #include "liberty/ast.hpp"
 #include "measure/arcs.hpp"
@@ -55,19 +53,6 @@ PinRc second_value(const std::string& pin, double rise, double fall)
     value.rise = rise;
     value.fall = fall;
     return value;
-}
-
-int run_status(const std::string& command, std::string& output)
-{
-    FILE* pipe = popen((command + " 2>&1").c_str(), "r");
-    if (!pipe)
-        return -1;
-    std::array<char, 4096> buffer{};
-    std::size_t count;
-    while ((count = fread(buffer.data(), 1, buffer.size(), pipe)) > 0)
-        output.append(buffer.data(), count);
-    int status = pclose(pipe);
-    return WIFEXITED(status) ? WEXITSTATUS(status) : -1;
 }
 
 }
@@ -269,35 +254,28 @@ TEST(PinRc, CommandFailsWithoutResults)
     fs::create_directories(folder);
     std::string function = (folder / (cell + ".function")).string();
     std::string report = (folder / "report.txt").string();
-    std::string output;
-    ASSERT_EQ(run_status(std::string(SETTLE_BINARY) + " recognise --cdl " + source + "/tests/fixtures/cdl/" + cell
+    auto made = support::run(std::string(SETTLE_BINARY) + " recognise --cdl " + source + "/tests/fixtures/cdl/" + cell
                              + ".cdl --spice " + source + "/tests/fixtures/extracted/" + cell + ".spice --cell " + cell
-                             + " --output " + function,
-                         output),
-              0)
-        << output;
-    output.clear();
-    int status = run_status("SETTLE_FAKE_MODE=missing " + std::string(SETTLE_BINARY) + " check-capacitance --liberty "
+                             + " --output " + function);
+    ASSERT_EQ(made.status, 0) << made.output;
+    auto missing = support::run("SETTLE_FAKE_MODE=missing " + std::string(SETTLE_BINARY) + " check-capacitance --liberty "
                                 + source + "/liberty/tt_025C_1v80/" + cell + ".lib --template " + kit_liberty
                                 + " --spice " + source + "/tests/fixtures/extracted/" + cell + ".spice --function "
                                 + function + " --cell " + cell + " --corner tt_025C_1v80 --jobs 1 --runs "
                                 + (folder / "runs").string() + " --ngspice " + source
-                                + "/tests/cases/spice/fake_ngspice_mode.sh --report " + report,
-                            output);
-    EXPECT_EQ(status, 1) << output;
-    EXPECT_NE(output.find("no result line"), std::string::npos) << output;
+                                + "/tests/cases/spice/fake_ngspice_mode.sh --report " + report);
+    EXPECT_EQ(missing.status, 1) << missing.output;
+    EXPECT_NE(missing.output.find("no result line"), std::string::npos) << missing.output;
     EXPECT_FALSE(fs::exists(report));
 
     // a garbled written library stops the check before any simulation
-    output.clear();
-    status = run_status(std::string(SETTLE_BINARY) + " check-capacitance --liberty " + source
+    auto garbled = support::run(std::string(SETTLE_BINARY) + " check-capacitance --liberty " + source
                             + "/tests/cases/liberty/garbled.lib --template " + kit_liberty + " --spice " + source
                             + "/tests/fixtures/extracted/" + cell + ".spice --function " + function + " --cell " + cell
                             + " --corner tt_025C_1v80 --jobs 1 --runs " + (folder / "runs").string() + " --ngspice "
-                            + source + "/tests/cases/spice/fake_ngspice_mode.sh --report " + report,
-                        output);
-    EXPECT_EQ(status, 1) << output;
-    EXPECT_NE(output.find("garbled.lib"), std::string::npos) << output;
+                            + source + "/tests/cases/spice/fake_ngspice_mode.sh --report " + report);
+    EXPECT_EQ(garbled.status, 1) << garbled.output;
+    EXPECT_NE(garbled.output.find("garbled.lib"), std::string::npos) << garbled.output;
     EXPECT_FALSE(fs::exists(report));
     fs::remove_all(folder);
 }

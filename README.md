@@ -36,7 +36,7 @@ Two commands, run from the project's root as root on a machine of the `chip` kin
 | characterise | `settle characterise --liberty TEMPLATE --lef LEF --spice NETLIST --cell CELL --function FILE --corner CORNER --output FILE` | `build/cells/CORNER/CELL.lib` and `.meta` |
 | merge | `settle merge --liberty TEMPLATE --name NAME --output FILE CELL.lib...` | `build/lib/settle_sky130_fd_sc_hd__CORNER.lib` |
 
-The Makefile runs these steps for the six cells in `CELLS`. `make sample` characterises only the cells in `SAMPLE` afresh and takes the others from `liberty/`. Each cell uses every core (`JOBS`, one ngspice process a core), so cells are run one after another and `make -j` is not needed. `make check` runs the sign-off. `make check-yosys` maps the design in `tests/cases/yosys/` onto the merged library with `dfflibmap` and fails on any Yosys warning, any unmapped flip-flop or latch, or a listed cell left unused. `make accuracy` reads the sign-off's comparison with the kit's tables and writes `build/accuracy/accuracy.rst` with a histogram for each arc class (`ACCURACY_RUN` names the run). `make release` characterises every cell at every corner afresh and copies the results over the committed samples in `liberty/`.
+The Makefile runs these steps for the six cells in `CELLS`. `make sample` characterises only the cells in `SAMPLE` afresh and takes the others from `liberty/`. Each cell uses every core (`JOBS`, one ngspice process a core), so cells are run one after another and `make -j` is not needed. `make check` runs the sign-off. `make check-yosys` maps the design in `tests/cases/yosys/` onto the merged library with `dfflibmap` and fails on any Yosys warning, any unmapped flip-flop or latch, or a listed cell left unused. `make check-capacitance` compares the input capacitance of the freshly built dfrtp_4 with a second simulation (a step through 20 kOhm, timed beside a linear capacitor) and fails when the written value over the second leaves 1/1.4 to 1.4 (Method, section Capacitance check). `make accuracy` reads the sign-off's comparison with the kit's tables and writes `build/accuracy/accuracy.rst` with a histogram for each arc class (`ACCURACY_RUN` names the run). `make release` characterises every cell at every corner afresh and copies the results over the committed samples in `liberty/`.
 
 `--slew-times` and `--output-loads` replace the template's grids, in the library's units, as in the reference characteriser. `--jobs` sets the number of ngspice workers and `--runs` the folder of their run folders (`build/runs/CORNER/CELL/NNN/`).
 
