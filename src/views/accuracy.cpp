@@ -357,7 +357,8 @@ std::string table_text(const std::vector<ArcClass>& classes, const std::vector<S
     out << "The median and the 90th percentile are taken over the absolute error of the class. The 90th percentile "
            "is the nearest-rank value, the smallest absolute error that at least 90% of the entries do not exceed. "
            "The worst error is the entry of largest absolute error, given with its sign.\n\n";
-    out << "The figures come from this run: " << run << ". A histogram of the signed error of each row is written "
+    out << "This page and its figures were written by settle accuracy. The figures come from this run: " << run
+        << ". A histogram of the signed error of each row is written "
            "with this table, named after the class and kind (for example "
         << file_stem(classes.front()) << ".svg).\n\n";
 
