@@ -74,7 +74,9 @@ First review
      - One deck a worker for all of its points on a cell, a fixed sample in CI, ``[[rebuilt]]`` holding the
        committed library to the fresh sample.
      - The CI time of every landing. Every point of a worker on a cell goes into one deck
-       (``decks/cell.sp``), and the ``.meta`` file records the runs of each arc.
+       (``decks/cell.sp``), and the ``.meta`` file records the runs of each arc. The CI sample is dfxtp_1 and
+       dfrtp_4. The clear arc of dfrtp_4, measured in four side states and refined from 7 by 7 to 9 by 9, is
+       the largest item so far (1156 of the cell's 1337 transients, 426 s on four workers in ``make sample``).
    * - R9
      - The ss and ff corners stand on the pending list until built, so no release can be cut, although
        ``signoff run --release`` would allow such rows.
