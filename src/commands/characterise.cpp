@@ -82,19 +82,11 @@ int characterise_command(const std::vector<std::string>& args)
     std::string template_path = values["liberty"].as<std::string>();
     auto kit = liberty::Template::read(template_path);
     const auto& header = kit.header();
-    if (std::fabs(header.voltage - corner.vdd) > 1e-6 || std::fabs(header.temperature - corner.temperature) > 1e-6)
-        throw std::runtime_error(template_path + ": the template is for " + liberty::format_number(header.voltage)
-                                 + " V and " + liberty::format_number(header.temperature) + " C, corner "
-                                 + corner.name + " is not");
+    require_corner(header.voltage, header.temperature, corner, template_path + ": the template");
     auto cell_template = kit.cell(cell);
 
     std::string function_path = values["function"].as<std::string>();
-    std::ifstream function_file(function_path);
-    if (!function_file)
-        throw std::runtime_error(function_path + ": cannot read");
-    auto function = recognise::read(function_file, function_path);
-    if (function.cell != cell)
-        throw std::runtime_error(function_path + ": is for " + function.cell + ", not " + cell);
+    auto function = read_function(function_path, cell);
     std::string reason = measure::compare_with_template(function, kit.cell_group(cell));
     if (!reason.empty())
         throw std::runtime_error(cell + ": the recognised function disagrees with " + template_path + ": " + reason);
@@ -109,10 +101,7 @@ int characterise_command(const std::vector<std::string>& args)
     auto bench = measure::cell_bench(function, subckt, spice_path, corner, models, header.thresholds);
     for (const auto& include : values["include"].as<std::vector<std::string>>())
         bench.includes.push_back(fs::absolute(include).string());
-    bench.pool.run_root = (fs::path(values["runs"].as<std::string>()) / corner.name / cell).string();
-    bench.pool.workers = values["jobs"].as<int>();
-    bench.pool.ngspice = values["ngspice"].as<std::string>();
-    fs::remove_all(bench.pool.run_root);
+    set_pool(bench, values);
 
     // arcs on the template's grids
     auto arcs = measure::delay_arcs(function);

@@ -45,35 +45,19 @@ int check_capacitance_command(const std::vector<std::string>& args)
     std::string template_path = values["template"].as<std::string>();
     auto kit = liberty::Template::read(template_path);
     const auto& header = kit.header();
-    if (std::fabs(header.voltage - corner.vdd) > 1e-6 || std::fabs(header.temperature - corner.temperature) > 1e-6)
-        throw std::runtime_error(template_path + ": the template is for " + liberty::format_number(header.voltage)
-                                 + " V and " + liberty::format_number(header.temperature) + " C, corner "
-                                 + corner.name + " is not");
+    require_corner(header.voltage, header.temperature, corner, template_path + ": the template");
     std::string liberty_path = values["liberty"].as<std::string>();
     auto written = liberty::read(liberty_path);
     auto written_header = liberty::header_of(written, liberty_path);
-    if (std::fabs(written_header.voltage - corner.vdd) > 1e-6
-        || std::fabs(written_header.temperature - corner.temperature) > 1e-6)
-        throw std::runtime_error(liberty_path + ": the written library is for "
-                                 + liberty::format_number(written_header.voltage) + " V and "
-                                 + liberty::format_number(written_header.temperature) + " C, corner " + corner.name
-                                 + " is not");
+    require_corner(written_header.voltage, written_header.temperature, corner, liberty_path + ": the written library");
 
     std::string function_path = values["function"].as<std::string>();
-    std::ifstream function_file(function_path);
-    if (!function_file)
-        throw std::runtime_error(function_path + ": cannot read");
-    auto function = recognise::read(function_file, function_path);
-    if (function.cell != cell)
-        throw std::runtime_error(function_path + ": is for " + function.cell + ", not " + cell);
+    auto function = read_function(function_path, cell);
 
     std::string spice_path = fs::absolute(values["spice"].as<std::string>()).string();
     auto netlist = netlist::read(spice_path);
     auto bench = measure::cell_bench(function, netlist.cell(cell), spice_path, corner, models, header.thresholds);
-    bench.pool.run_root = (fs::path(values["runs"].as<std::string>()) / corner.name / cell).string();
-    bench.pool.workers = values["jobs"].as<int>();
-    bench.pool.ngspice = values["ngspice"].as<std::string>();
-    fs::remove_all(bench.pool.run_root);
+    set_pool(bench, values);
 
     // second simulation
     measure::PinRcSetup setup;

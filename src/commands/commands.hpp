@@ -7,6 +7,8 @@
 #include <vector>
 
 #include "liberty/ast.hpp"
+#include "measure/bench.hpp"
+#include "recognise/function.hpp"
 
 namespace settle::commands {
 
@@ -27,6 +29,15 @@ std::vector<double> number_list(const std::string& text, const std::string& opti
 void write_atomically(const std::string& path, const std::string& text);
 
 std::string liberty_text(const liberty::Group& group);
+
+// what (a template or a written library) must be for the corner's supply and temperature
+void require_corner(double voltage, double temperature, const measure::Corner& corner, const std::string& what);
+
+// the .function file of cell
+recognise::Function read_function(const std::string& path, const std::string& cell);
+
+// the worker pool of --runs, --jobs and --ngspice, its run folder emptied
+void set_pool(measure::Bench& bench, const po::variables_map& values);
 
 int recognise_command(const std::vector<std::string>& args);
 int characterise_command(const std::vector<std::string>& args);

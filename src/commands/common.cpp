@@ -72,4 +72,30 @@ std::string liberty_text(const liberty::Group& group)
     return out.str();
 }
 
+void require_corner(double voltage, double temperature, const measure::Corner& corner, const std::string& what)
+{
+    if (std::fabs(voltage - corner.vdd) > 1e-6 || std::fabs(temperature - corner.temperature) > 1e-6)
+        throw std::runtime_error(what + " is for " + liberty::format_number(voltage) + " V and "
+                                 + liberty::format_number(temperature) + " C, corner " + corner.name + " is not");
+}
+
+recognise::Function read_function(const std::string& path, const std::string& cell)
+{
+    std::ifstream file(path);
+    if (!file)
+        throw std::runtime_error(path + ": cannot read");
+    auto function = recognise::read(file, path);
+    if (function.cell != cell)
+        throw std::runtime_error(path + ": is for " + function.cell + ", not " + cell);
+    return function;
+}
+
+void set_pool(measure::Bench& bench, const po::variables_map& values)
+{
+    bench.pool.run_root = (fs::path(values["runs"].as<std::string>()) / bench.corner.name / bench.cell).string();
+    bench.pool.workers = values["jobs"].as<int>();
+    bench.pool.ngspice = values["ngspice"].as<std::string>();
+    fs::remove_all(bench.pool.run_root);
+}
+
 }

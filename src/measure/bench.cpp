@@ -55,6 +55,24 @@ Bench cell_bench(const recognise::Function& function, const netlist::Subckt& sub
     return bench;
 }
 
+std::string supply_lines(const Bench& bench)
+{
+    std::string text;
+    for (const auto& port : bench.power)
+        text += "v_" + port + " " + port + " 0 {vdd}\n";
+    for (const auto& port : bench.ground)
+        text += "v_" + port + " " + port + " 0 0\n";
+    return text;
+}
+
+std::string port_list(const Bench& bench)
+{
+    std::string text;
+    for (const auto& port : bench.ports)
+        text += (text.empty() ? "" : " ") + port;
+    return text;
+}
+
 double full_ramp(double slew, double lower, double upper, double derate)
 {
     if (!(upper > lower) || !(derate > 0) || !(slew > 0))

@@ -1,5 +1,7 @@
 #pragma once
 
+#include <algorithm>
+
 #include <string>
 #include <vector>
 
@@ -47,6 +49,50 @@ struct Bench {
 // a function input that the subcircuit lacks is an Error naming the netlist
 Bench cell_bench(const recognise::Function& function, const netlist::Subckt& subckt, const std::string& netlist_path,
                  const Corner& corner, const std::string& models, const liberty::Thresholds& thresholds);
+
+// side inputs move with the ramp of this slew, whatever the table's slew
+constexpr double side_slew = 50e-12;
+
+// the deck's supply sources, v_PORT to vdd or 0
+std::string supply_lines(const Bench& bench);
+
+// the subcircuit's ports in order, for the instance line
+std::string port_list(const Bench& bench);
+
+// shares points out over the bench's workers, point k to deck k mod decks so that slow and fast points mix,
+// in at most `most` decks (0: no limit), runs the decks and returns the results in point order
+template <typename Point, typename Result, typename Deck, typename Read>
+std::vector<Result> run_shared(const Bench& bench, const std::vector<Point>& points, const std::string& stage,
+                               std::size_t most, Deck deck, Read read)
+{
+    int workers = bench.pool.workers > 0 ? bench.pool.workers : spice::default_workers();
+    std::size_t decks = std::min<std::size_t>(static_cast<std::size_t>(workers), points.size());
+    if (most > 0)
+        decks = std::min(decks, most);
+    if (decks == 0)
+        return {};
+
+    std::vector<std::vector<Point>> shares(decks);
+    std::vector<std::vector<std::size_t>> where(decks);
+    for (std::size_t index = 0; index < points.size(); ++index) {
+        shares[index % decks].push_back(points[index]);
+        where[index % decks].push_back(index);
+    }
+    std::vector<spice::Job> jobs;
+    for (std::size_t share = 0; share < decks; ++share) {
+        std::string name = stage + "_" + std::to_string(share + 1);
+        jobs.push_back({name, deck(shares[share], bench.cell + " " + bench.corner.name + " " + name)});
+    }
+    auto outcomes = spice::run(jobs, bench.pool);
+
+    std::vector<Result> out(points.size());
+    for (std::size_t share = 0; share < decks; ++share) {
+        std::vector<Result> results = read(outcomes[share].results, shares[share]);
+        for (std::size_t k = 0; k < results.size(); ++k)
+            out[where[share][k]] = results[k];
+    }
+    return out;
+}
 
 // the straight input ramp, rail to rail, whose time between the slew thresholds divided by the derate is slew
 double full_ramp(double slew, double lower, double upper, double derate);

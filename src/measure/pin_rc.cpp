@@ -11,23 +11,12 @@
 
 namespace settle::measure {
 
-namespace {
+using spice::vector_lines;
 
-// the side inputs move with the ramp of a 50 ps slew, as in the characterisation decks
-constexpr double side_slew = 50e-12;
+namespace {
 
 // a series resistor on the undriven inputs keeps one netlist for every point
 constexpr double side_resistor = 1;
-
-// one value a line, and one unused entry at the end, because ngspice cannot index a vector of one
-std::string vector_lines(const std::string& name, const std::vector<double>& values)
-{
-    std::ostringstream text;
-    text << "let " << name << " = vector(" << values.size() + 1 << ")\n";
-    for (std::size_t index = 0; index < values.size(); ++index)
-        text << "let " << name << "[" << index << "] = " << spice::number(values[index]) << "\n";
-    return text.str();
-}
 
 std::string pwl_source(const std::string& name, const std::string& node, const std::string& level,
                        const std::string& start, const std::string& ramp, std::size_t slots)
@@ -96,12 +85,6 @@ std::string pin_rc_deck(const Bench& bench, const std::vector<RcPoint>& points, 
         params << " level_step_" << slot << "=0";
     params << "\n";
 
-    std::ostringstream supplies;
-    for (const auto& port : bench.power)
-        supplies << "v_" << port << " " << port << " 0 {vdd}\n";
-    for (const auto& port : bench.ground)
-        supplies << "v_" << port << " " << port << " 0 0\n";
-
     // the driven pin steps at slot starts, the others move half a slot earlier
     std::ostringstream sources;
     for (const auto& input : bench.inputs) {
@@ -112,10 +95,6 @@ std::string pin_rc_deck(const Bench& bench, const std::vector<RcPoint>& points, 
                 << "r_" << input << " source_" << input << " " << input << " '" << driven << "*rdrive + (1 - "
                 << driven << ")*" << spice::number(side_resistor) << "'\n";
     }
-
-    std::ostringstream ports;
-    for (std::size_t index = 0; index < bench.ports.size(); ++index)
-        ports << (index ? " " : "") << bench.ports[index];
 
     // a vector a quantity, one entry a point
     std::vector<double> rise_starts, rise_ends, fall_starts, fall_ends;
@@ -168,9 +147,9 @@ std::string pin_rc_deck(const Bench& bench, const std::vector<RcPoint>& points, 
         {"SIDE_RAMP", spice::number(full_ramp(side_slew, t.slew_lower_rise, t.slew_upper_rise, t.slew_derate))},
         {"RESISTOR", spice::number(setup.resistor)},
         {"PARAMS", params.str()},
-        {"SUPPLIES", supplies.str()},
+        {"SUPPLIES", supply_lines(bench)},
         {"SOURCES", sources.str()},
-        {"PORTS", ports.str()},
+        {"PORTS", port_list(bench)},
         {"CELL", bench.cell},
         {"CALIBRATION_SOURCE", pwl_source("v_step", "step", "level_step_", "", "step", slots)},
         {"CALIBRATION", spice::number(setup.calibration)},
@@ -217,31 +196,14 @@ double equivalent_capacitance(double pin_delay, double calibration_delay, double
 std::vector<PinRc> measure_pin_rc(const Bench& bench, const std::vector<PinStimuli>& pins, const PinRcSetup& setup)
 {
     return measure_pin_rc(bench.cell, pins, setup.calibration, [&](const std::vector<RcPoint>& points) {
-        int workers = bench.pool.workers > 0 ? bench.pool.workers : spice::default_workers();
-        std::size_t decks = std::min<std::size_t>(static_cast<std::size_t>(workers), points.size());
-
-        // point k goes to deck k mod decks
-        std::vector<std::vector<RcPoint>> shares(decks);
-        std::vector<std::vector<std::size_t>> where(decks);
-        for (std::size_t index = 0; index < points.size(); ++index) {
-            shares[index % decks].push_back(points[index]);
-            where[index % decks].push_back(index);
-        }
-        std::vector<spice::Job> jobs;
-        for (std::size_t deck = 0; deck < decks; ++deck) {
-            std::string name = "pin_rc_" + std::to_string(deck + 1);
-            jobs.push_back(
-                {name, pin_rc_deck(bench, shares[deck], setup, bench.cell + " " + bench.corner.name + " " + name)});
-        }
-        auto outcomes = spice::run(jobs, bench.pool);
-
-        std::vector<RcDelays> out(points.size());
-        for (std::size_t deck = 0; deck < decks; ++deck) {
-            auto delays = pin_rc_results(outcomes[deck].results, shares[deck].size());
-            for (std::size_t k = 0; k < delays.size(); ++k)
-                out[where[deck][k]] = delays[k];
-        }
-        return out;
+        return run_shared<RcPoint, RcDelays>(
+            bench, points, "pin_rc", 0,
+            [&](const std::vector<RcPoint>& share, const std::string& title) {
+                return pin_rc_deck(bench, share, setup, title);
+            },
+            [](const spice::Results& results, const std::vector<RcPoint>& share) {
+                return pin_rc_results(results, share.size());
+            });
     });
 }
 

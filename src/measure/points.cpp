@@ -9,25 +9,13 @@
 
 namespace settle::measure {
 
-namespace {
+using spice::vector_lines;
 
-// side inputs use the ramp of this slew, whatever the table's slew
-constexpr double side_slew = 50e-12;
+namespace {
 
 // slot length: twice the ramp, plus 1 ns, plus 20 ns for each pF of load, twice over
 constexpr double slot_base = 1e-9;
 constexpr double slot_per_farad = 20e-9 / 1e-12;
-
-// one value a line, because ngspice reads a long compose line badly; a vector of one is a scalar
-// that cannot be indexed, so every vector gets one unused entry at its end
-std::string vector_lines(const std::string& name, const std::vector<double>& values)
-{
-    std::ostringstream text;
-    text << "let " << name << " = vector(" << values.size() + 1 << ")\n";
-    for (std::size_t index = 0; index < values.size(); ++index)
-        text << "let " << name << "[" << index << "] = " << spice::number(values[index]) << "\n";
-    return text.str();
-}
 
 std::string ramp_of(const Bench& bench, double slew)
 {
@@ -87,13 +75,6 @@ std::string points_deck(const Bench& bench, const std::vector<Point>& points, co
     for (const auto& output : bench.outputs)
         params << ".param loaded_" << output << "=0\n";
 
-    // supplies
-    std::ostringstream supplies;
-    for (const auto& port : bench.power)
-        supplies << "v_" << port << " " << port << " 0 {vdd}\n";
-    for (const auto& port : bench.ground)
-        supplies << "v_" << port << " " << port << " 0 0\n";
-
     // inputs: the related pin switches at slot starts, the others half a slot earlier
     std::ostringstream sources;
     for (const auto& input : bench.inputs) {
@@ -111,10 +92,6 @@ std::string points_deck(const Bench& bench, const std::vector<Point>& points, co
     std::ostringstream loads;
     for (const auto& output : bench.outputs)
         loads << "c_" << output << " " << output << " 0 'max(load*loaded_" << output << ", 1e-18)'\n";
-
-    std::ostringstream ports;
-    for (std::size_t index = 0; index < bench.ports.size(); ++index)
-        ports << (index ? " " : "") << bench.ports[index];
 
     // a vector a quantity, one entry a point
     std::vector<double> kinds, stops, steps, largests, ramps, slot_lengths, load_values;
@@ -216,9 +193,9 @@ std::string points_deck(const Bench& bench, const std::vector<Point>& points, co
         {"VDD", spice::number(vdd)},
         {"SIDE_RAMP", ramp_of(bench, side_slew)},
         {"PARAMS", params.str()},
-        {"SUPPLIES", supplies.str()},
+        {"SUPPLIES", supply_lines(bench)},
         {"SOURCES", sources.str()},
-        {"PORTS", ports.str()},
+        {"PORTS", port_list(bench)},
         {"CELL", bench.cell},
         {"LOADS", loads.str()},
         {"VECTORS", vectors.str()},
@@ -272,34 +249,10 @@ std::vector<PointResult> point_results(const spice::Results& results, const std:
 std::vector<PointResult> run_points(const Bench& bench, const std::vector<Point>& points, const std::string& stage,
                                     std::size_t most)
 {
-    int workers = bench.pool.workers > 0 ? bench.pool.workers : spice::default_workers();
-    std::size_t decks = std::min<std::size_t>(static_cast<std::size_t>(workers), points.size());
-    if (most > 0)
-        decks = std::min(decks, most);
-    if (decks == 0)
-        return {};
-
-    // point k goes to deck k mod decks, so that slow and fast points are shared out
-    std::vector<std::vector<Point>> shares(decks);
-    std::vector<std::vector<std::size_t>> where(decks);
-    for (std::size_t index = 0; index < points.size(); ++index) {
-        shares[index % decks].push_back(points[index]);
-        where[index % decks].push_back(index);
-    }
-    std::vector<spice::Job> jobs;
-    for (std::size_t deck = 0; deck < decks; ++deck) {
-        std::string name = stage + "_" + std::to_string(deck + 1);
-        jobs.push_back({name, points_deck(bench, shares[deck], bench.cell + " " + bench.corner.name + " " + name)});
-    }
-    auto outcomes = spice::run(jobs, bench.pool);
-
-    std::vector<PointResult> out(points.size());
-    for (std::size_t deck = 0; deck < decks; ++deck) {
-        auto results = point_results(outcomes[deck].results, shares[deck]);
-        for (std::size_t k = 0; k < results.size(); ++k)
-            out[where[deck][k]] = results[k];
-    }
-    return out;
+    return run_shared<Point, PointResult>(
+        bench, points, stage, most,
+        [&](const std::vector<Point>& share, const std::string& title) { return points_deck(bench, share, title); },
+        point_results);
 }
 
 }

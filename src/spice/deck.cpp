@@ -57,4 +57,13 @@ std::string number(double value)
     return buffer;
 }
 
+std::string vector_lines(const std::string& name, const std::vector<double>& values)
+{
+    std::ostringstream text;
+    text << "let " << name << " = vector(" << values.size() + 1 << ")\n";
+    for (std::size_t index = 0; index < values.size(); ++index)
+        text << "let " << name << "[" << index << "] = " << number(values[index]) << "\n";
+    return text.str();
+}
+
 }

@@ -3,6 +3,7 @@
 #include <map>
 #include <stdexcept>
 #include <string>
+#include <vector>
 
 namespace settle::spice {
 
@@ -19,5 +20,9 @@ std::string deck_template(const std::string& name);
 
 // a number for a deck, in exponent form with 9 significant digits
 std::string number(double value);
+
+// a control-language vector, one value a line because ngspice reads a long compose line badly; a vector of
+// one is a scalar that cannot be indexed, so every vector gets one unused entry at its end
+std::string vector_lines(const std::string& name, const std::vector<double>& values);
 
 }

@@ -36,10 +36,17 @@ std::string read_file(const fs::path& path)
     return text.str();
 }
 
-// ngspice -b DECK in folder, stdout and stderr to log; returns the exit status
-int run_ngspice(const std::string& ngspice, const fs::path& folder, const std::string& deck,
-                const std::string& log)
+}
+
+int run_program(const std::vector<std::string>& command, const std::string& folder, const std::string& log)
 {
+    if (command.empty())
+        throw Error("run_program: no program");
+    std::vector<char*> arguments;
+    for (const auto& word : command)
+        arguments.push_back(const_cast<char*>(word.c_str()));
+    arguments.push_back(nullptr);
+
     pid_t child = fork();
     if (child < 0)
         throw Error(std::string("fork failed: ") + std::strerror(errno));
@@ -58,7 +65,7 @@ int run_ngspice(const std::string& ngspice, const fs::path& folder, const std::s
             close(null);
         }
         setenv("OMP_NUM_THREADS", "1", 1);
-        execlp(ngspice.c_str(), ngspice.c_str(), "-b", deck.c_str(), static_cast<char*>(nullptr));
+        execvp(arguments[0], arguments.data());
         _exit(127);
     }
     int status = 0;
@@ -68,8 +75,6 @@ int run_ngspice(const std::string& ngspice, const fs::path& folder, const std::s
     if (WIFEXITED(status))
         return WEXITSTATUS(status);
     return 128 + (WIFSIGNALED(status) ? WTERMSIG(status) : 0);
-}
-
 }
 
 int default_workers()
@@ -111,7 +116,7 @@ std::vector<Outcome> run(const std::vector<Job>& jobs, const PoolOptions& option
             std::string log = jobs[job].name + ".log";
             try {
                 write_file(folder / deck, jobs[job].deck);
-                int status = run_ngspice(options.ngspice, folder, deck, log);
+                int status = run_program({options.ngspice, "-b", deck}, folder.string(), log);
                 std::string where = (folder / deck).string();
                 std::string output = read_file(folder / log);
                 if (status == 127)

@@ -3,6 +3,7 @@
 #include <string>
 #include <vector>
 
+#include "spice/deck.hpp"
 #include "spice/results.hpp"
 
 namespace settle::spice {
@@ -30,5 +31,9 @@ struct PoolOptions {
 std::vector<Outcome> run(const std::vector<Job>& jobs, const PoolOptions& options);
 
 int default_workers();
+
+// runs command in folder with one thread, stdout and stderr to log (relative to folder) and no stdin;
+// returns the exit status, 127 when the program cannot be started, 128 + N when signal N ended it
+int run_program(const std::vector<std::string>& command, const std::string& folder, const std::string& log);
 
 }

@@ -2,18 +2,16 @@
 
 #include <algorithm>
 #include <cctype>
-#include <cerrno>
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
 #include <cstring>
-#include <fcntl.h>
 #include <filesystem>
 #include <fstream>
 #include <map>
 #include <sstream>
-#include <sys/wait.h>
-#include <unistd.h>
+
+#include "spice/pool.hpp"
 
 namespace fs = std::filesystem;
 
@@ -386,31 +384,12 @@ void run_gnuplot(const std::string& folder, const std::string& script, const std
     fs::path log = fs::path(folder) / (fs::path(script).stem().string() + ".log");
     fs::remove(fs::path(folder) / svg);
 
-    pid_t child = fork();
-    if (child < 0)
-        throw Error(std::string("fork failed: ") + std::strerror(errno));
-    if (child == 0) {
-        if (chdir(folder.c_str()) != 0)
-            _exit(126);
-        int out = open(log.filename().c_str(), O_WRONLY | O_CREAT | O_TRUNC, 0644);
-        if (out < 0)
-            _exit(126);
-        dup2(out, 1);
-        dup2(out, 2);
-        close(out);
-        int null = open("/dev/null", O_RDONLY);
-        if (null >= 0) {
-            dup2(null, 0);
-            close(null);
-        }
-        execlp(gnuplot.c_str(), gnuplot.c_str(), script.c_str(), static_cast<char*>(nullptr));
-        _exit(127);
+    int code = 0;
+    try {
+        code = spice::run_program({gnuplot, script}, folder, log.filename().string());
+    } catch (const spice::Error& error) {
+        throw Error(error.what());
     }
-    int status = 0;
-    while (waitpid(child, &status, 0) < 0)
-        if (errno != EINTR)
-            throw Error(std::string("waitpid failed: ") + std::strerror(errno));
-    int code = WIFEXITED(status) ? WEXITSTATUS(status) : 128 + (WIFSIGNALED(status) ? WTERMSIG(status) : 0);
 
     std::string place = (fs::path(folder) / script).string() + ": ";
     std::string said = read_text(log);
