@@ -19,6 +19,14 @@ liberty::Table scaled(const liberty::Table& table, double slew_unit, double load
     return out;
 }
 
+// the gate's output function over its internal pin, where recognition names the state IQ
+std::string with_node(std::string function, const std::string& node)
+{
+    for (auto at = function.find("IQ"); at != std::string::npos; at = function.find("IQ", at + node.size()))
+        function.replace(at, 2, node);
+    return function;
+}
+
 std::string clock_expression(const recognise::Function& function)
 {
     return function.clock_active_high ? function.clock : "!" + function.clock;
@@ -128,9 +136,7 @@ std::string compare_with_template(const recognise::Function& function, const lib
             const liberty::Attribute* text = pin ? pin->attribute("state_function") : nullptr;
             if (!text)
                 return "the template has no state_function for pin " + output;
-            std::string ours_text = state;
-            for (auto at = ours_text.find("IQ"); at != std::string::npos; at = ours_text.find("IQ", at + node.size()))
-                ours_text.replace(at, 2, node);
+            std::string ours_text = with_node(state, node);
             if (!same(text->text(), ours_text))
                 return "pin " + output + " is " + ours_text + " here and " + text->text() + " in the template";
         }
@@ -239,11 +245,8 @@ liberty::Group cell_library(const liberty::Header& header, const CellResult& res
         liberty::Group& pin = cell.add("pin", output);
         pin.set("direction", "output");
         if (gate) {
-            std::string state = function.output_function.at(output);
-            for (auto at = state.find("IQ"); at != std::string::npos; at = state.find("IQ", at + result.internal_node.size()))
-                state.replace(at, 2, result.internal_node);
             pin.set("clock_gate_out_pin", "true");
-            pin.set("state_function", liberty::quote(state));
+            pin.set("state_function", liberty::quote(with_node(function.output_function.at(output), result.internal_node)));
         } else {
             pin.set("function", liberty::quote(function.output_function.at(output)));
         }
