@@ -186,7 +186,7 @@ std::vector<ArcTables> measure_tables(const std::string& cell, const std::vector
                     for (double load : grid.loads) {
                         std::size_t state = slowest(table, slew, load);
                         tables.states[table].push_back(state);
-                        t.values.push_back(value(table, slew, load));
+                        t.values.push_back(pick(measured.at(Key{a, state, slew, load}), table));
                     }
             }
 
