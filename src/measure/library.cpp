@@ -1,5 +1,8 @@
 #include "measure/library.hpp"
 
+#include <algorithm>
+#include <set>
+
 #include "liberty/write_table.hpp"
 #include "recognise/logic.hpp"
 
@@ -30,6 +33,67 @@ std::string with_node(std::string function, const std::string& node)
 std::string clock_expression(const recognise::Function& function)
 {
     return function.clock_active_high ? function.clock : "!" + function.clock;
+}
+
+bool is_pulse(const Constraint& constraint)
+{
+    return constraint.timing_type == "min_pulse_width";
+}
+
+void check_constraints(const CellResult& result)
+{
+    const auto& inputs = result.function.inputs;
+    auto input = [&](const std::string& pin) { return std::find(inputs.begin(), inputs.end(), pin) != inputs.end(); };
+    std::set<std::string> seen;
+    for (const auto& table : result.constraints) {
+        const Constraint& constraint = table.constraint;
+        std::string what = result.cell + ": constraint " + constraint.name();
+        if (!input(constraint.pin))
+            throw Error(what + " is on " + constraint.pin + ", which is not an input of the cell");
+        if (!input(constraint.related_pin))
+            throw Error(what + " is related to " + constraint.related_pin + ", which is not an input of the cell");
+        if (is_pulse(constraint) && constraint.pin != constraint.related_pin)
+            throw Error(what + " is a pulse width across two pins");
+        if (!seen.insert(constraint.name()).second)
+            throw Error(what + " comes twice");
+        if (table.passed && is_pulse(constraint) != table.values.index_2.empty())
+            throw Error(what + (is_pulse(constraint) ? " has a second index" : " has no constrained pin slews"));
+    }
+}
+
+// Tables that missed the own check are left out, and so is a timing group left with neither edge.
+void add_constraints(liberty::Group& pin, const std::string& input, const CellResult& result, double time)
+{
+    std::vector<std::pair<std::string, std::string>> kinds;
+    for (const auto& table : result.constraints) {
+        std::pair<std::string, std::string> kind{table.constraint.related_pin, table.constraint.timing_type};
+        if (table.constraint.pin == input && std::find(kinds.begin(), kinds.end(), kind) == kinds.end())
+            kinds.push_back(kind);
+    }
+
+    for (const auto& [related_pin, timing_type] : kinds) {
+        std::string key = input + "/" + related_pin + "/" + timing_type;
+        std::string name = result.templates.count(key) ? result.templates.at(key) : "scalar";
+        liberty::Group timing;
+        timing.type = "timing";
+        timing.set("related_pin", liberty::quote(related_pin));
+        timing.set("timing_type", timing_type);
+        for (bool rise : {true, false})
+            for (const auto& table : result.constraints) {
+                const Constraint& constraint = table.constraint;
+                if (constraint.pin != input || constraint.related_pin != related_pin
+                    || constraint.timing_type != timing_type || constraint.rise != rise || !table.passed)
+                    continue;
+                try {
+                    timing.groups.push_back(liberty::table_group(rise ? "rise_constraint" : "fall_constraint", name,
+                                                                 scaled(table.values, time, time, time)));
+                } catch (const liberty::Error& error) {
+                    throw Error(result.cell + ": constraint " + constraint.name() + ": " + error.what());
+                }
+            }
+        if (!timing.groups.empty())
+            pin.groups.push_back(std::move(timing));
+    }
 }
 
 }
@@ -190,6 +254,7 @@ liberty::Group cell_library(const liberty::Header& header, const CellResult& res
     double time = header.time_unit;
     double capacitance = header.capacitance_unit;
     const auto& function = result.function;
+    check_constraints(result);
 
     liberty::Group& cell = library.add("cell", result.cell);
     cell.set("area", liberty::format_number(result.area));
@@ -239,6 +304,7 @@ liberty::Group cell_library(const liberty::Header& header, const CellResult& res
             pin.set("related_power_pin", liberty::quote(primary_power));
         if (!primary_ground.empty())
             pin.set("related_ground_pin", liberty::quote(primary_ground));
+        add_constraints(pin, input, result, time);
     }
 
     for (const auto& output : function.outputs) {

@@ -5,6 +5,7 @@
 
 #include "liberty/ast.hpp"
 #include "liberty/template.hpp"
+#include "measure/constraints.hpp"
 #include "measure/nldm.hpp"
 #include "recognise/function.hpp"
 
@@ -22,11 +23,14 @@ struct CellResult {
     recognise::Function function;
     std::vector<ArcTables> arcs;
     std::vector<PinCapacitance> capacitance;
-    std::map<std::string, std::string> templates;  // "Q/CLK/rising_edge" -> kit template name
+    std::vector<ConstraintTable> constraints;      // only those that passed the own check are written
+    std::map<std::string, std::string> templates;  // "Q/CLK/rising_edge", "D/CLK/setup_rising" -> kit template name
     std::string internal_node = "IQ";               // the clock gate's latch, as the template names its pin
 };
 
 // the library group of one cell: the template's header, renamed, and the measured cell
+// A constraint on a pin that is not an input, a pulse width across two pins or a table given twice is an Error
+// naming the cell.
 liberty::Group cell_library(const liberty::Header& header, const CellResult& result, const std::string& name);
 
 // the Liberty function strings of the recognised storage group

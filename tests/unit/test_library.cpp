@@ -4,6 +4,7 @@
 #include <sstream>
 
 #include "liberty/ast.hpp"
+#include "liberty/merge.hpp"
 #include "liberty/template.hpp"
 #include "liberty/write_table.hpp"
 #include "measure/library.hpp"
@@ -232,4 +233,267 @@ TEST(Library, TemplateDisagreementsAreNamed)
     auto gate = dlclkp().function;
     auto reason = measure::compare_with_template(gate, kit.cell_group("sky130_fd_sc_hd__dlxtp_1"));
     EXPECT_NE(reason, "");
+}
+
+namespace {
+
+const std::vector<double> related_slews = {10e-12, 500e-12};
+const std::vector<double> constrained_slews = {10e-12, 200e-12, 1500e-12};
+
+measure::ConstraintTable constraint(const std::string& pin, const std::string& related_pin, const std::string& timing_type,
+                                    bool rise, const std::vector<double>& values, bool passed = true)
+{
+    measure::ConstraintTable table;
+    table.constraint.pin = pin;
+    table.constraint.related_pin = related_pin;
+    table.constraint.timing_type = timing_type;
+    table.constraint.rise = rise;
+    table.constraint.pulse = timing_type == "min_pulse_width";
+    table.values.index_1 = related_slews;
+    if (!table.constraint.pulse)
+        table.values.index_2 = constrained_slews;
+    table.values.values = values;
+    table.passed = passed;
+    return table;
+}
+
+const std::vector<double> setup_rise = {62e-12, 176e-12, 254e-12, -21e-12, 108e-12, 207e-12};
+const std::vector<double> setup_fall = {120e-12, 330e-12, -15e-12, 95e-12, 270e-12, -40e-12};
+const std::vector<double> hold_rise = {-33e-12, -135e-12, -190e-12, -12e-12, -95e-12, -160e-12};
+const std::vector<double> recovery_rise = {-218e-12, -58e-12, 364e-12, -190e-12, -31e-12, 402e-12};
+const std::vector<double> reset_pulse = {321e-12, 833e-12};
+
+// dfrtp_4 with every case of the writer: a pair given fall first, a pair whose fall missed the own check,
+// a pulse width with only a fall table, and a pulse width whose two tables both missed
+measure::CellResult constrained()
+{
+    auto result = dfrtp();
+    double nan = std::nan("");
+    result.constraints = {
+        constraint("D", "CLK", "setup_rising", false, setup_fall),
+        constraint("D", "CLK", "setup_rising", true, setup_rise),
+        constraint("D", "CLK", "hold_rising", true, hold_rise),
+        constraint("D", "CLK", "hold_rising", false, {nan, nan, nan, nan, nan, nan}, false),
+        constraint("RESET_B", "CLK", "recovery_rising", true, recovery_rise),
+        constraint("RESET_B", "RESET_B", "min_pulse_width", false, reset_pulse),
+        constraint("CLK", "CLK", "min_pulse_width", true, {190e-12, 830e-12}, false),
+        constraint("CLK", "CLK", "min_pulse_width", false, {410e-12, 830e-12}, false),
+    };
+    for (const char* key : {"D/CLK/setup_rising", "D/CLK/hold_rising", "RESET_B/CLK/recovery_rising"})
+        result.templates[key] = "vio_3_3_1";
+    for (const char* key : {"RESET_B/RESET_B/min_pulse_width", "CLK/CLK/min_pulse_width"})
+        result.templates[key] = "constraint_3_0_1";
+    return result;
+}
+
+liberty::Group written(const liberty::Header& header, const measure::CellResult& result)
+{
+    return liberty::parse(support::to_text(measure::cell_library(header, result, "settle_test")), "written");
+}
+
+std::vector<std::string> types_of(const liberty::Group& group)
+{
+    std::vector<std::string> types;
+    for (const auto& child : group.groups)
+        types.push_back(child.type);
+    return types;
+}
+
+// the table's values against the seconds given, in a time unit of `unit` seconds
+void expect_values(const liberty::Table& table, const std::vector<double>& seconds, double unit)
+{
+    ASSERT_EQ(table.values.size(), seconds.size());
+    for (std::size_t k = 0; k < seconds.size(); ++k)
+        EXPECT_DOUBLE_EQ(table.values[k], seconds[k] / unit) << "entry " << k;
+}
+
+}
+
+TEST(LibraryConstraints, GroupsOnTheirInputPins)
+{
+    auto kit = kit_template();
+    auto read = written(kit.header(), constrained());
+    const auto* cell = read.group("cell", "sky130_fd_sc_hd__dfrtp_4");
+    ASSERT_TRUE(cell);
+
+    // setup in ns, the rise before the fall though the fall came first
+    const auto* d = cell->group("pin", "D");
+    ASSERT_TRUE(d);
+    EXPECT_EQ(d->attribute("related_power_pin")->text(), "VPWR");
+    EXPECT_DOUBLE_EQ(d->attribute("capacitance")->number(), 0.0018);
+    auto timings = d->groups_of("timing");
+    ASSERT_EQ(timings.size(), 2u);
+    const auto* setup = timings[0];
+    EXPECT_EQ(setup->attribute("related_pin")->text(), "CLK");
+    EXPECT_EQ(setup->attribute("timing_type")->text(), "setup_rising");
+    EXPECT_FALSE(setup->attribute("timing_sense"));
+    EXPECT_EQ(types_of(*setup), (std::vector<std::string>{"rise_constraint", "fall_constraint"}));
+    EXPECT_EQ(setup->group("rise_constraint")->names.front(), "vio_3_3_1");
+    EXPECT_EQ(setup->group("fall_constraint")->names.front(), "vio_3_3_1");
+    auto rise = liberty::table_of(*setup->group("rise_constraint"));
+    auto fall = liberty::table_of(*setup->group("fall_constraint"));
+    EXPECT_EQ(rise.index_1, (std::vector<double>{0.01, 0.5}));
+    EXPECT_EQ(rise.index_2, (std::vector<double>{0.01, 0.2, 1.5}));
+    EXPECT_EQ(fall.index_2, rise.index_2);
+    EXPECT_DOUBLE_EQ(rise.at(0, 0), 0.062);
+    EXPECT_DOUBLE_EQ(rise.at(0, 2), 0.254);
+    EXPECT_DOUBLE_EQ(rise.at(1, 0), -0.021);
+    EXPECT_DOUBLE_EQ(rise.at(1, 2), 0.207);
+    EXPECT_DOUBLE_EQ(fall.at(0, 0), 0.12);
+    EXPECT_DOUBLE_EQ(fall.at(0, 2), -0.015);
+    EXPECT_DOUBLE_EQ(fall.at(1, 0), 0.095);
+    EXPECT_DOUBLE_EQ(fall.at(1, 2), -0.04);
+    expect_values(rise, setup_rise, 1e-9);
+    expect_values(fall, setup_fall, 1e-9);
+
+    // the hold's fall table missed, so only its rise is written
+    const auto* hold = timings[1];
+    EXPECT_EQ(hold->attribute("related_pin")->text(), "CLK");
+    EXPECT_EQ(hold->attribute("timing_type")->text(), "hold_rising");
+    EXPECT_EQ(types_of(*hold), (std::vector<std::string>{"rise_constraint"}));
+    expect_values(liberty::table_of(*hold->group("rise_constraint")), hold_rise, 1e-9);
+
+    // recovery against the clock, then the reset's own pulse width of one variable
+    const auto* reset = cell->group("pin", "RESET_B");
+    ASSERT_TRUE(reset);
+    timings = reset->groups_of("timing");
+    ASSERT_EQ(timings.size(), 2u);
+    EXPECT_EQ(timings[0]->attribute("timing_type")->text(), "recovery_rising");
+    EXPECT_EQ(timings[0]->attribute("related_pin")->text(), "CLK");
+    EXPECT_EQ(types_of(*timings[0]), (std::vector<std::string>{"rise_constraint"}));
+    expect_values(liberty::table_of(*timings[0]->group("rise_constraint")), recovery_rise, 1e-9);
+    const auto* pulse = timings[1];
+    EXPECT_EQ(pulse->attribute("timing_type")->text(), "min_pulse_width");
+    EXPECT_EQ(pulse->attribute("related_pin")->text(), "RESET_B");
+    EXPECT_EQ(types_of(*pulse), (std::vector<std::string>{"fall_constraint"}));
+    const auto* width = pulse->group("fall_constraint");
+    EXPECT_EQ(width->names.front(), "constraint_3_0_1");
+    EXPECT_FALSE(width->attribute("index_2"));
+    EXPECT_EQ(width->attribute("values")->values.size(), 1u);
+    auto widths = liberty::table_of(*width);
+    EXPECT_EQ(widths.index_1, (std::vector<double>{0.01, 0.5}));
+    EXPECT_TRUE(widths.index_2.empty());
+    EXPECT_DOUBLE_EQ(widths.values[0], 0.321);
+    EXPECT_DOUBLE_EQ(widths.values[1], 0.833);
+
+    // no timing group on the clock, whose pulse tables both missed, and the output keeps its arcs
+    const auto* clock = cell->group("pin", "CLK");
+    ASSERT_TRUE(clock);
+    EXPECT_EQ(clock->attribute("clock")->text(), "true");
+    EXPECT_TRUE(clock->groups_of("timing").empty());
+    EXPECT_EQ(cell->group("pin", "Q")->groups_of("timing").size(), 2u);
+}
+
+TEST(LibraryConstraints, ScaledToTheTimeUnitAsDelaysAre)
+{
+    auto kit = kit_template();
+    liberty::Header header = kit.header();
+    header.time_unit = 1e-12;
+    header.library.set("time_unit", liberty::quote("1ps"));
+    auto read = written(header, constrained());
+    const auto* cell = read.group("cell", "sky130_fd_sc_hd__dfrtp_4");
+    ASSERT_TRUE(cell);
+
+    const auto* setup = cell->group("pin", "D")->group("timing");
+    auto rise = liberty::table_of(*setup->group("rise_constraint"));
+    EXPECT_EQ(rise.index_1, (std::vector<double>{10, 500}));
+    EXPECT_EQ(rise.index_2, (std::vector<double>{10, 200, 1500}));
+    EXPECT_DOUBLE_EQ(rise.at(0, 0), 62);
+    EXPECT_DOUBLE_EQ(rise.at(1, 2), 207);
+    expect_values(liberty::table_of(*setup->group("fall_constraint")), setup_fall, 1e-12);
+    auto widths = liberty::table_of(*cell->group("pin", "RESET_B")->groups_of("timing")[1]->group("fall_constraint"));
+    EXPECT_EQ(widths.index_1, (std::vector<double>{10, 500}));
+    expect_values(widths, reset_pulse, 1e-12);
+
+    // the delay tables in the same unit
+    auto delay = liberty::table_of(*cell->group("pin", "Q")->group("timing")->group("cell_rise"));
+    EXPECT_DOUBLE_EQ(delay.at(0, 0), 300);
+    EXPECT_DOUBLE_EQ(delay.index_1[1], 100);
+}
+
+TEST(LibraryConstraints, TemplateFallsBackAsForDelays)
+{
+    auto kit = kit_template();
+    auto result = constrained();
+    result.templates.erase("D/CLK/hold_rising");
+    result.templates.erase("Q/CLK/rising_edge");
+    auto read = written(kit.header(), result);
+    const auto* cell = read.group("cell", "sky130_fd_sc_hd__dfrtp_4");
+    ASSERT_TRUE(cell);
+    auto timings = cell->group("pin", "D")->groups_of("timing");
+    ASSERT_EQ(timings.size(), 2u);
+    EXPECT_EQ(timings[0]->group("rise_constraint")->names.front(), "vio_3_3_1");
+    const std::string fallback = cell->group("pin", "Q")->group("timing")->group("cell_rise")->names.front();
+    EXPECT_EQ(fallback, "scalar");
+    EXPECT_EQ(timings[1]->group("rise_constraint")->names.front(), fallback);
+}
+
+TEST(LibraryConstraints, BadConstraintsAreErrorsNamingTheCell)
+{
+    auto kit = kit_template();
+    auto error = [&](const measure::ConstraintTable& table) {
+        auto result = constrained();
+        result.constraints.push_back(table);
+        return support::error_of<measure::Error>([&] { measure::cell_library(kit.header(), result, "settle_test"); });
+    };
+    double nan = std::nan("");
+
+    // pins that are not inputs of the function, on either side and failed or not
+    for (bool passed : {true, false}) {
+        auto message = error(constraint("Q", "CLK", "setup_rising", true, setup_rise, passed));
+        EXPECT_NE(message.find("sky130_fd_sc_hd__dfrtp_4"), std::string::npos) << message;
+        EXPECT_NE(message.find("on Q, which is not an input"), std::string::npos) << message;
+    }
+    auto message = error(constraint("D", "GATE", "setup_rising", true, setup_rise));
+    EXPECT_NE(message.find("sky130_fd_sc_hd__dfrtp_4"), std::string::npos) << message;
+    EXPECT_NE(message.find("related to GATE"), std::string::npos) << message;
+    message = error(constraint("nokit", "CLK", "hold_rising", true, hold_rise));
+    EXPECT_NE(message.find("nokit"), std::string::npos) << message;
+
+    // a pulse width across two pins, and a table given twice
+    message = error(constraint("RESET_B", "CLK", "min_pulse_width", true, reset_pulse));
+    EXPECT_NE(message.find("sky130_fd_sc_hd__dfrtp_4: constraint RESET_B CLK min_pulse_width rise"), std::string::npos)
+        << message;
+    message = error(constraint("D", "CLK", "setup_rising", true, setup_rise));
+    EXPECT_NE(message.find("D CLK setup_rising rise comes twice"), std::string::npos) << message;
+    message = error(constraint("CLK", "CLK", "min_pulse_width", false, reset_pulse, false));
+    EXPECT_NE(message.find("comes twice"), std::string::npos) << message;
+
+    // a written table that is garbled: a NaN, one value short, or the wrong number of variables
+    message = error(constraint("D", "CLK", "setup_falling", true, {62e-12, nan, 254e-12, -21e-12, 108e-12, 207e-12}));
+    EXPECT_NE(message.find("sky130_fd_sc_hd__dfrtp_4: constraint D CLK setup_falling rise"), std::string::npos)
+        << message;
+    message = error(constraint("D", "CLK", "setup_falling", false, {62e-12, 176e-12, 254e-12, -21e-12, 108e-12}));
+    EXPECT_NE(message.find("sky130_fd_sc_hd__dfrtp_4"), std::string::npos) << message;
+    auto two_variables = constraint("D", "D", "min_pulse_width", true, setup_rise);
+    two_variables.values.index_2 = constrained_slews;
+    message = error(two_variables);
+    EXPECT_NE(message.find("has a second index"), std::string::npos) << message;
+    auto one_variable = constraint("D", "CLK", "hold_falling", true, reset_pulse);
+    one_variable.values.index_2.clear();
+    message = error(one_variable);
+    EXPECT_NE(message.find("has no constrained pin slews"), std::string::npos) << message;
+
+    // the same garbled tables are no error once they missed the own check, since they are not written
+    one_variable.passed = false;
+    EXPECT_EQ(error(one_variable), "");
+    EXPECT_EQ(error(constraint("D", "CLK", "setup_falling", true, {nan, nan, nan, nan, nan, nan}, false)), "");
+}
+
+TEST(LibraryConstraints, OpenStaReadsThemAfterTheMerge)
+{
+    auto kit = kit_template();
+    auto library = measure::cell_library(kit.header(), constrained(), "sky130_fd_sc_hd__dfrtp_4__tt_025C_1v80");
+    EXPECT_TRUE(support::sta_reads_cleanly(library, "constraints.lib"));
+
+    // the merge carries the input pins' timing groups with the cell
+    auto merged = liberty::merge(kit.header().library, {library}, "sky130_fd_sc_hd__tt_025C_1v80");
+    auto read = liberty::parse(support::to_text(merged), "merged");
+    const auto* cell = read.group("cell", "sky130_fd_sc_hd__dfrtp_4");
+    ASSERT_TRUE(cell);
+    const auto* before = library.group("cell", "sky130_fd_sc_hd__dfrtp_4");
+    for (const char* pin : {"CLK", "D", "RESET_B"})
+        EXPECT_TRUE(*cell->group("pin", pin) == *before->group("pin", pin)) << pin;
+    EXPECT_EQ(cell->group("pin", "D")->groups_of("timing").size(), 2u);
+    EXPECT_TRUE(support::sta_reads_cleanly(merged, "constraints_merged.lib"));
 }

@@ -121,6 +121,37 @@ TEST(Merge, FilesAndOpenStaReadsTheResult) {
     EXPECT_TRUE(support::sta_reads_cleanly(m, "merged.lib"));
 }
 
+// constraint groups on input pins: the setup pair of merge_a.lib and a pulse width table of one variable,
+// whose template only the cell's library declares
+TEST(Merge, InputPinTimingGroupsComeThrough) {
+    lib::Group a = cell_a();
+    lib::Group& width = a.add("lu_table_template", "width_2");
+    width.set("variable_1", "related_pin_transition");
+    width.attributes.push_back({"index_1", {"\"1, 2\""}, true});
+    lib::Group* dff = find_group(a, "cell", "small_dff");
+    lib::Group& pulse = find_group(*dff, "pin", "CLK")->add("timing");
+    pulse.set("related_pin", lib::quote("CLK"));
+    pulse.set("timing_type", "min_pulse_width");
+    pulse.groups.push_back(lib::table_group("fall_constraint", "width_2", lib::Table{{0.01, 1.5}, {}, {0.19, 0.83}}));
+
+    lib::Group merged = lib::merge(header(), {a, cell_b()}, "merged_tt");
+    lib::Group read = lib::parse(to_text(merged), "merged");
+    const lib::Group* cell = read.group("cell", "small_dff");
+    ASSERT_NE(cell, nullptr);
+    for (const char* pin : {"CLK", "D"})
+        EXPECT_TRUE(*cell->group("pin", pin) == *dff->group("pin", pin)) << pin;
+    const lib::Group* setup = cell->group("pin", "D")->group("timing");
+    ASSERT_NE(setup, nullptr);
+    EXPECT_EQ(setup->attribute("timing_type")->text(), "setup_rising");
+    EXPECT_EQ(lib::table_of(*setup->group("fall_constraint")).at(1, 1), 0.4);
+    const lib::Group* clock = cell->group("pin", "CLK")->group("timing");
+    ASSERT_NE(clock, nullptr);
+    EXPECT_EQ(clock->attribute("timing_type")->text(), "min_pulse_width");
+    EXPECT_EQ(lib::table_of(*clock->group("fall_constraint")).values, (std::vector<double>{0.19, 0.83}));
+    EXPECT_NE(read.group("lu_table_template", "width_2"), nullptr);
+    EXPECT_TRUE(support::sta_reads_cleanly(merged, "merged_constraints.lib"));
+}
+
 // the output path of the characteriser: the kit's header, a per-cell library with tables made by
 // table_group in the library's units, merged and read by OpenSTA
 TEST(Merge, KitHeaderWithBuiltTablesReadsInOpenSta) {
