@@ -1,0 +1,138 @@
+#pragma once
+
+#include <cmath>
+#include <functional>
+#include <string>
+#include <vector>
+
+#include "liberty/table.hpp"
+#include "measure/bench.hpp"
+#include "measure/points.hpp"
+#include "recognise/function.hpp"
+
+namespace settle::measure {
+
+// what a trial asks of the watched output once the timed edge has passed
+enum class Criterion {
+    clock_pushout,  // switches, no later than 10% past its delay from the timed edge with the data far away
+    data_pushout,   // follows the moving data edge through the open latch, within 10% of its far delay
+    still,          // stands still: output and storage nodes stay within 10% of the swing of their far run
+};
+
+std::string criterion_name(Criterion criterion);
+
+// One side state of a constraint. The related pin's timed edge is at the start of slot `timed`; the moving
+// edge is the constrained pin's change at the start of slot `moved`, placed `direction` times the offset from
+// the timed edge's threshold crossing. Every other input switches half a slot early, as in the delay points.
+struct ConstraintState {
+    std::vector<Levels> slots;
+    int timed = 0;
+    int moved = 0;
+    int direction = -1;           // -1: the moving edge precedes the timed edge, +1: it follows
+    std::string state;            // e.g. "D=1 SCD=0 IQ=0", the other inputs and the stored value
+    Criterion criterion = Criterion::still;
+    int expected = 0;             // the output's level once the event is over
+};
+
+struct Constraint {
+    std::string pin;              // constrained pin
+    std::string related_pin;
+    std::string timing_type;      // setup_rising, hold_falling, recovery_rising, removal_rising, min_pulse_width
+    bool rise = true;             // rise_constraint: the constrained pin rises; min_pulse_width: a high pulse
+    bool pulse = false;           // the related pin against itself: the offset is the pulse width
+    std::string output;           // the output watched
+    std::vector<ConstraintState> states;
+
+    std::string name() const;     // "D CLK setup_rising rise"
+};
+
+// every setup, hold, recovery, removal and pulse width that the recognised function implies
+std::vector<Constraint> constraints_of(const recognise::Function& function);
+
+// one deck task: a bisection of one slew pair in one state, or the two trials of a check
+struct Task {
+    enum class Kind { bisect, check };
+    Kind kind = Kind::bisect;
+    std::size_t constraint = 0;
+    std::size_t state = 0;
+    double related_slew = 0;      // seconds
+    double constrained_slew = 0;  // seconds; equal to related_slew for a pulse
+    double seed = 0;              // bisect: centre of the first bracket
+    bool chained = false;         // bisect: seeded from the result of the task before it in its sequence
+    bool pass_fail = false;       // bisect: the criterion without its 10% pushout or disturbance bound
+    double plus = 0, minus = 0;   // check: offsets that must pass and fail
+};
+
+struct TaskResult {
+    double value = std::nan("");  // bisect: the passing end of the last bracket, seconds
+    double low = std::nan("");    // bisect: the failing end
+    bool clamped = false;         // bisect: the narrowest full-swing pulse already passes
+    bool plus_passes = false;     // check
+    bool minus_passes = false;
+    int trials = 0;               // transients, the far run included
+};
+
+using TaskRunner = std::function<std::vector<TaskResult>(const std::vector<Task>&, const std::string& stage)>;
+
+struct ConstraintLimits {
+    double percent = 5;           // the own check's bound, b = max(percent of v, seconds)
+    double seconds = 2e-12;
+    int rounds = 3;
+    double first_half_width = 50e-12;
+    int doublings = 8;
+    double resolution = 0.5e-12;
+    int steps = 24;
+};
+
+// a check point of the own check that missed, with its bisected value
+struct CheckMiss {
+    double related_slew = 0, constrained_slew = 0;  // seconds
+    double table = 0, direct = 0;                    // seconds
+    int round = 0;
+};
+
+struct ConstraintTable {
+    Constraint constraint;
+    liberty::Table values;                 // seconds; index_1 related slews, index_2 constrained slews (none for a pulse)
+    std::vector<std::size_t> states;       // the state that set each entry
+    std::vector<bool> clamped;             // entries that are the narrowest full-swing pulse
+    double pass_fail = std::nan("");       // at the middle slew pair, largest over states
+    std::size_t pass_fail_state = 0;
+    double pass_fail_related = 0, pass_fail_constrained = 0;
+    int checked = 0;                       // check points, each in every state
+    std::vector<CheckMiss> misses;         // every miss, in every round
+    int rounds = 0;                        // rounds that added points
+    int runs = 0;                          // transients
+    bool passed = false;                   // every check point of the last round within its bound
+};
+
+// the table's index: related slews by constrained slews (seconds), a pulse table's second axis empty
+struct ConstraintAxes {
+    std::vector<double> related, constrained;
+};
+
+std::vector<ConstraintTable> measure_constraints(const std::string& cell, const std::vector<Constraint>& constraints,
+                                                 const std::vector<ConstraintAxes>& axes, const ConstraintLimits& limits,
+                                                 const TaskRunner& runner);
+std::vector<ConstraintTable> measure_constraints(const Bench& bench, const recognise::Function& function,
+                                                 const std::vector<Constraint>& constraints,
+                                                 const std::vector<ConstraintAxes>& axes, double load,
+                                                 const ConstraintLimits& limits);
+
+// the own check's bound at a table value
+double check_bound(double value, const ConstraintLimits& limits);
+
+// the points of the own check: the middle of every interval on every grid line, and the centre of every cell
+std::vector<std::pair<double, double>> constraint_check_points(const liberty::Table& table);
+
+// the index of the largest value; Error when the list is empty or holds a NaN
+std::size_t largest_of(const std::vector<double>& values);
+
+// the deck of these tasks, filled into decks/constraint.sp, and what it printed
+std::string constraint_deck(const Bench& bench, const recognise::Function& function,
+                            const std::vector<Constraint>& constraints, const std::vector<Task>& tasks, double load,
+                            const ConstraintLimits& limits, const std::string& title);
+std::vector<TaskResult> task_results(const spice::Results& results, const std::vector<Task>& tasks,
+                                     const std::vector<Constraint>& constraints);
+
+}
