@@ -157,6 +157,14 @@ while task < count
     let plus = pass
     let phase = 5
     let x = minuses[task]
+
+    * nothing narrower than the narrowest full-swing pulse can be run, and the table cannot lie below it
+    if (x < xmins[task]) & (floors[task] = 1)
+      echo settle plus[$&task] = $&plus
+      echo settle minus[$&task] = 0
+      echo settle minus_below_range[$&task] = 1
+      let done = 1
+    end
   end
   if was = 5
     echo settle plus[$&task] = $&plus

@@ -12,11 +12,14 @@
 #include "liberty/template.hpp"
 #include "measure/arcs.hpp"
 #include "measure/bench.hpp"
+#include "measure/constraints.hpp"
 #include "measure/library.hpp"
 #include "measure/nldm.hpp"
 #include "netlist/netlist.hpp"
 #include "recognise/function.hpp"
 #include "spice/pool.hpp"
+
+#include <sys/resource.h>
 
 namespace fs = std::filesystem;
 
@@ -44,6 +47,17 @@ std::vector<measure::PgPin> pg_pins(const netlist::Subckt& cell, const recognise
     }
     return out;
 }
+
+// processor seconds of every finished ngspice run so far
+double child_seconds()
+{
+    rusage usage{};
+    getrusage(RUSAGE_CHILDREN, &usage);
+    return static_cast<double>(usage.ru_utime.tv_sec + usage.ru_stime.tv_sec)
+           + 1e-6 * static_cast<double>(usage.ru_utime.tv_usec + usage.ru_stime.tv_usec);
+}
+
+std::string picoseconds(double seconds) { return liberty::format_number(std::round(seconds * 1e15) / 1e3); }
 
 }
 
@@ -132,9 +146,37 @@ int characterise_command(const std::vector<std::string>& args)
         first_load = *std::min_element(loads.begin(), loads.end());
         axes.push_back({slews, loads});
     }
+    double cpu = child_seconds();
+    std::map<std::string, double> cpu_seconds;
     auto measured = measure::measure_tables(bench, arcs, axes, measure::RefineLimits{});
     result.arcs = measured;
+    cpu_seconds["tables"] = child_seconds() - cpu;
+    cpu = child_seconds();
     result.capacitance = measure::measure_capacitance(bench, measure::capacitance_stimuli(function), first_slew, first_load);
+    cpu_seconds["capacitance"] = child_seconds() - cpu;
+
+    // constraints on the template's grids, at the smallest load
+    auto constraints = measure::constraints_of(function);
+    std::vector<measure::ConstraintAxes> constraint_axes;
+    for (const auto& constraint : constraints) {
+        const auto& grid = cell_template.grid(constraint.pin, constraint.related_pin, constraint.timing_type,
+                                              constraint.rise ? "rise_constraint" : "fall_constraint");
+        measure::ConstraintAxes axis;
+        for (double slew : grid.index_1)
+            axis.related.push_back(slew * time);
+        for (double slew : grid.index_2)
+            axis.constrained.push_back(slew * time);
+        if (constraint.pulse != axis.constrained.empty())
+            throw std::runtime_error(template_path + ": the " + constraint.name() + " table of " + cell
+                                     + (constraint.pulse ? " has two variables" : " has one variable"));
+        result.templates[constraint.pin + "/" + constraint.related_pin + "/" + constraint.timing_type] =
+            grid.template_name;
+        constraint_axes.push_back(axis);
+    }
+    cpu = child_seconds();
+    result.constraints =
+        measure::measure_constraints(bench, function, constraints, constraint_axes, first_load, measure::ConstraintLimits{});
+    cpu_seconds["constraints"] = child_seconds() - cpu;
 
     // report
     std::ostringstream meta;
@@ -169,6 +211,36 @@ int characterise_command(const std::vector<std::string>& args)
              << liberty::format_number(c.fall / capacitance) << "\n";
         runs += c.runs;
     }
+    for (const auto& table : result.constraints) {
+        const auto& constraint = table.constraint;
+        std::string name = constraint.name();
+        meta << "constraint " << name << " grid " << table.values.index_1.size() << "x"
+             << std::max<std::size_t>(1, table.values.index_2.size()) << " rounds " << table.rounds << " runs "
+             << table.runs << " checked " << table.checked << " " << (table.passed ? "pass" : "miss") << "\n";
+        for (std::size_t k = 0; k < constraint.states.size(); ++k)
+            meta << "constraint_state " << name << " " << k << " " << constraint.states[k].state << " "
+                 << measure::criterion_name(constraint.states[k].criterion) << "\n";
+        meta << "largest " << name;
+        for (std::size_t state : table.states)
+            meta << " " << state;
+        meta << "\n";
+        if (std::count(table.clamped.begin(), table.clamped.end(), true) > 0) {
+            meta << "narrowest_pulse " << name;
+            for (bool clamped : table.clamped)
+                meta << " " << (clamped ? 1 : 0);
+            meta << "\n";
+        }
+        meta << "pass_fail " << name << " " << picoseconds(table.pass_fail) << " ps in state "
+             << table.pass_fail_state << " at related " << picoseconds(table.pass_fail_related) << " ps, constrained "
+             << picoseconds(table.pass_fail_constrained) << " ps\n";
+        for (const auto& miss : table.misses)
+            meta << "check_miss " << name << " round " << miss.round << " at related "
+                 << picoseconds(miss.related_slew) << " ps, constrained " << picoseconds(miss.constrained_slew)
+                 << " ps: table " << picoseconds(miss.table) << " ps, direct " << picoseconds(miss.direct) << " ps\n";
+        runs += table.runs;
+    }
+    for (const auto& [stage, value] : cpu_seconds)
+        meta << "cpu_seconds " << stage << " " << liberty::format_number(std::round(value)) << "\n";
     double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - started).count();
     meta << "runs " << runs << "\nwall_seconds " << liberty::format_number(std::round(seconds)) << "\n";
     std::string meta_path = values.count("meta") ? values["meta"].as<std::string>()
@@ -188,6 +260,10 @@ int characterise_command(const std::vector<std::string>& args)
 
     std::string name = values.count("library-name") ? values["library-name"].as<std::string>()
                                                     : "settle_" + header.name;
+    for (const auto& table : result.constraints)
+        if (!table.passed)
+            std::cerr << cell << ": " << table.constraint.name() << " still misses the own check after " << table.rounds
+                      << " rounds and is left out of the library, see " << meta_path << "\n";
     write_atomically(output, liberty_text(measure::cell_library(header, result, name)));
     std::cout << cell << " at " << corner.name << ": " << runs << " runs, " << liberty::format_number(std::round(seconds))
               << " s, written to " << output << "\n";

@@ -460,6 +460,15 @@ std::string constraint_deck(const Bench& bench, const recognise::Function& funct
         loads << "c_" << output << " " << output << " 0 " << spice::number(std::max(load, 1e-18)) << "\n";
 
     vectors << "let count = " << tasks.size() << "\n";
+    for (std::size_t k = 0; k < tasks.size(); ++k) {
+        const auto& task = tasks[k];
+        vectors << "* task " << k << ": " << describe_task(constraints[task.constraint], task);
+        if (task.kind == Task::Kind::check)
+            vectors << ", check at " << task.minus * 1e12 << " and " << task.plus * 1e12 << " ps";
+        else if (task.pass_fail)
+            vectors << ", pass-fail only";
+        vectors << "\n";
+    }
     for (const auto& [name, values] : per_task)
         vectors << spice::vector_lines(name, values);
 
@@ -589,11 +598,409 @@ std::vector<TaskResult> task_results(const spice::Results& results, const std::v
                 throw spice::Error(results.deck() + ": the bracket of " + describe_task(constraint, task)
                                    + " ends below its start");
         } else {
-            result.plus_passes = results.get("plus" + suffix) != 0;
-            result.minus_passes = results.get("minus" + suffix) != 0;
+            auto verdict = [&](const std::string& name) {
+                double value = results.get(name + suffix);
+                if (value != 0 && value != 1)
+                    throw spice::Error(results.deck() + ": " + name + suffix + " is neither 0 nor 1");
+                return value == 1;
+            };
+            result.plus_passes = verdict("plus");
+            result.minus_passes = verdict("minus");
         }
     }
     return out;
+}
+
+}
+
+namespace settle::measure {
+
+namespace {
+
+using Key = std::tuple<std::size_t, std::size_t, double, double>;  // constraint, state, related, constrained slew
+
+void insert_sorted(std::vector<double>& axis, double value)
+{
+    auto at = std::lower_bound(axis.begin(), axis.end(), value);
+    if (at == axis.end() || *at != value)
+        axis.insert(at, value);
+}
+
+double middle(const std::vector<double>& axis, std::size_t i) { return round6((axis[i] + axis[i + 1]) / 2); }
+
+// the grid pairs, row after row with every other row reversed, so that each pair neighbours the one before
+std::vector<std::pair<double, double>> snake(const std::vector<double>& related, const std::vector<double>& constrained,
+                                             bool pulse)
+{
+    std::vector<std::pair<double, double>> out;
+    for (std::size_t i = 0; i < related.size(); ++i) {
+        if (pulse) {
+            out.emplace_back(related[i], related[i]);
+            continue;
+        }
+        for (std::size_t k = 0; k < constrained.size(); ++k) {
+            std::size_t j = i % 2 == 0 ? k : constrained.size() - 1 - k;
+            out.emplace_back(related[i], constrained[j]);
+        }
+    }
+    return out;
+}
+
+}
+
+double check_bound(double value, const ConstraintLimits& limits)
+{
+    return std::max(std::fabs(value) * limits.percent / 100, limits.seconds);
+}
+
+std::pair<double, double> check_offsets(double value, const ConstraintLimits& limits)
+{
+    // b is a share of the true constraint c, so |v - c| <= b solves to these two offsets about v
+    double share = limits.percent / 100;
+    double up = value / (value >= 0 ? 1 - share : 1 + share);
+    double down = value / (value >= 0 ? 1 + share : 1 - share);
+    return {std::max(up, value + limits.seconds), std::min(down, value - limits.seconds)};
+}
+
+std::size_t largest_of(const std::vector<double>& values)
+{
+    if (values.empty())
+        throw Error("no state to pick the largest constraint from");
+    std::size_t found = 0;
+    for (std::size_t index = 0; index < values.size(); ++index) {
+        if (std::isnan(values[index]))
+            throw Error("a constraint state has no value");
+        if (values[index] > values[found])
+            found = index;
+    }
+    return found;
+}
+
+std::vector<CheckPoint> constraint_check_points(const liberty::Table& table)
+{
+    table.validate();
+    const auto& related = table.index_1;
+    const auto& constrained = table.index_2;
+    std::vector<CheckPoint> out;
+    if (constrained.empty()) {
+        for (std::size_t i = 0; i + 1 < related.size(); ++i)
+            out.push_back({middle(related, i), middle(related, i), 1, i, 0});
+        return out;
+    }
+    for (std::size_t j = 0; j < constrained.size(); ++j)
+        for (std::size_t i = 0; i + 1 < related.size(); ++i)
+            out.push_back({middle(related, i), constrained[j], 1, i, j});
+    for (std::size_t i = 0; i < related.size(); ++i)
+        for (std::size_t j = 0; j + 1 < constrained.size(); ++j)
+            out.push_back({related[i], middle(constrained, j), 2, i, j});
+    for (std::size_t i = 0; i + 1 < related.size(); ++i)
+        for (std::size_t j = 0; j + 1 < constrained.size(); ++j)
+            out.push_back({middle(related, i), middle(constrained, j), 0, i, j});
+    return out;
+}
+
+std::vector<ConstraintTable> measure_constraints(const std::string& cell, const std::vector<Constraint>& constraints,
+                                                 const std::vector<ConstraintAxes>& axes, const ConstraintLimits& limits,
+                                                 const TaskRunner& runner)
+{
+    if (axes.size() != constraints.size())
+        throw Error(cell + ": " + std::to_string(axes.size()) + " grids for " + std::to_string(constraints.size())
+                    + " constraints");
+    std::vector<ConstraintAxes> grids(constraints.size());
+    for (std::size_t c = 0; c < constraints.size(); ++c) {
+        if (constraints[c].states.empty())
+            throw Error(cell + ": " + constraints[c].name() + " has no state");
+        if (axes[c].related.empty() || (constraints[c].pulse != axes[c].constrained.empty()))
+            throw Error(cell + ": the grid of " + constraints[c].name() + " has the wrong axes");
+        for (double slew : axes[c].related)
+            insert_sorted(grids[c].related, round6(slew));
+        for (double slew : axes[c].constrained)
+            insert_sorted(grids[c].constrained, round6(slew));
+    }
+
+    std::map<Key, TaskResult> measured;
+    std::vector<ConstraintTable> out(constraints.size());
+    std::vector<bool> done(constraints.size(), false);
+    auto run = [&](const std::vector<Task>& tasks, const std::string& stage) {
+        if (tasks.empty())
+            return std::vector<TaskResult>{};
+        auto results = runner(tasks, stage);
+        if (results.size() != tasks.size())
+            throw Error(cell + ": " + std::to_string(results.size()) + " results for " + std::to_string(tasks.size())
+                        + " tasks");
+        for (std::size_t k = 0; k < tasks.size(); ++k)
+            out[tasks[k].constraint].runs += results[k].trials;
+        return results;
+    };
+    auto bisect = [&](std::size_t c, std::size_t s, double related, double constrained, double seed, bool chained) {
+        Task task;
+        task.constraint = c;
+        task.state = s;
+        task.related_slew = related;
+        task.constrained_slew = constraints[c].pulse ? related : constrained;
+        task.seed = seed;
+        task.chained = chained;
+        return task;
+    };
+    auto key_of = [&](const Task& task) {
+        double constrained = constraints[task.constraint].pulse ? 0 : task.constrained_slew;
+        return Key{task.constraint, task.state, task.related_slew, constrained};
+    };
+    auto store = [&](const std::vector<Task>& tasks, const std::vector<TaskResult>& results) {
+        for (std::size_t k = 0; k < tasks.size(); ++k)
+            if (tasks[k].kind == Task::Kind::bisect && !tasks[k].pass_fail)
+                measured[key_of(tasks[k])] = results[k];
+    };
+    // the table's value at a point: the largest over states, and the state that set it
+    auto largest = [&](std::size_t c, double related, double constrained) {
+        std::vector<double> values;
+        for (std::size_t s = 0; s < constraints[c].states.size(); ++s)
+            values.push_back(measured.at(Key{c, s, related, constrained}).value);
+        std::size_t state = largest_of(values);
+        return std::make_pair(values[state], state);
+    };
+
+    for (int round = 0;; ++round) {
+        // grid points not yet bisected, and in the first round the pass-fail value at the middle pair
+        std::vector<Task> tasks;
+        for (std::size_t c = 0; c < constraints.size(); ++c) {
+            if (done[c])
+                continue;
+            const auto& grid = grids[c];
+            bool pulse = constraints[c].pulse;
+            for (std::size_t s = 0; s < constraints[c].states.size(); ++s) {
+                bool first = true;
+                for (const auto& [related, constrained] : snake(grid.related, grid.constrained, pulse)) {
+                    double second = pulse ? 0 : constrained;
+                    if (measured.count(Key{c, s, related, second}))
+                        continue;
+                    double seed = round == 0 ? 0 : out[c].values.interpolate(related, second);
+                    tasks.push_back(bisect(c, s, related, constrained, seed, round == 0 && !first));
+                    first = false;
+                }
+                if (round == 0) {
+                    double related = axes[c].related[axes[c].related.size() / 2];
+                    double constrained = pulse ? related : axes[c].constrained[axes[c].constrained.size() / 2];
+                    Task task = bisect(c, s, round6(related), round6(constrained), 0, false);
+                    task.pass_fail = true;
+                    tasks.push_back(task);
+                }
+            }
+        }
+        std::string suffix = std::to_string(round);
+        auto results = run(tasks, "constraint" + suffix);
+        store(tasks, results);
+        for (std::size_t k = 0; k < tasks.size(); ++k) {
+            if (!tasks[k].pass_fail)
+                continue;
+            auto& table = out[tasks[k].constraint];
+            if (std::isnan(table.pass_fail) || results[k].value > table.pass_fail) {
+                table.pass_fail = results[k].value;
+                table.pass_fail_state = tasks[k].state;
+                table.pass_fail_related = tasks[k].related_slew;
+                table.pass_fail_constrained = tasks[k].constrained_slew;
+            }
+        }
+
+        // tables from the largest state of each pair
+        for (std::size_t c = 0; c < constraints.size(); ++c) {
+            if (done[c])
+                continue;
+            auto& table = out[c];
+            table.constraint = constraints[c];
+            table.values = liberty::Table{};
+            table.values.index_1 = grids[c].related;
+            table.values.index_2 = grids[c].constrained;
+            table.states.clear();
+            table.clamped.clear();
+            for (double related : grids[c].related) {
+                std::vector<double> row = constraints[c].pulse ? std::vector<double>{0} : grids[c].constrained;
+                for (double constrained : row) {
+                    auto [value, state] = largest(c, related, constrained);
+                    table.values.values.push_back(value);
+                    table.states.push_back(state);
+                    table.clamped.push_back(measured.at(Key{c, state, related, constrained}).clamped);
+                }
+            }
+        }
+
+        // the own check: v + b passes in every state, v - b fails in at least one
+        std::vector<Task> checks;
+        std::vector<std::pair<std::size_t, CheckPoint>> where;
+        for (std::size_t c = 0; c < constraints.size(); ++c) {
+            if (done[c])
+                continue;
+            auto points = constraint_check_points(out[c].values);
+            out[c].checked = static_cast<int>(points.size());
+            for (const auto& point : points) {
+                double value = out[c].values.interpolate(point.related, point.constrained);
+                auto [plus, minus] = check_offsets(value, limits);
+                for (std::size_t s = 0; s < constraints[c].states.size(); ++s) {
+                    Task task = bisect(c, s, point.related, point.constrained, value, false);
+                    task.kind = Task::Kind::check;
+                    task.plus = plus;
+                    task.minus = minus;
+                    checks.push_back(task);
+                    where.emplace_back(c, point);
+                }
+            }
+        }
+        auto verdicts = run(checks, "check" + suffix);
+        std::map<std::size_t, std::vector<CheckPoint>> missed;
+        for (std::size_t k = 0; k < checks.size();) {
+            // the states of one point follow each other
+            std::size_t c = where[k].first;
+            const CheckPoint& point = where[k].second;
+            bool plus_passes = true, minus_fails = false;
+            std::size_t states = constraints[c].states.size();
+            for (std::size_t s = 0; s < states; ++s) {
+                plus_passes = plus_passes && verdicts[k + s].plus_passes;
+                minus_fails = minus_fails || !verdicts[k + s].minus_passes;
+            }
+            if (!plus_passes || !minus_fails)
+                missed[c].push_back(point);
+            k += states;
+        }
+
+        // a point that missed is bisected for its error, with the cell's edge middles where only a centre missed
+        std::vector<Task> direct;
+        for (const auto& [c, points] : missed) {
+            std::set<std::pair<double, double>> wanted;
+            const auto& grid = grids[c];
+            for (const auto& point : points) {
+                wanted.insert({point.related, point.constrained});
+                if (point.axis == 0) {
+                    wanted.insert({point.related, grid.constrained[point.j]});
+                    wanted.insert({point.related, grid.constrained[point.j + 1]});
+                    wanted.insert({grid.related[point.i], point.constrained});
+                    wanted.insert({grid.related[point.i + 1], point.constrained});
+                }
+            }
+            for (const auto& [related, constrained] : wanted)
+                for (std::size_t s = 0; s < constraints[c].states.size(); ++s) {
+                    double second = constraints[c].pulse ? 0 : constrained;
+                    if (!measured.count(Key{c, s, related, second}))
+                        direct.push_back(bisect(c, s, related, constrained,
+                                                out[c].values.interpolate(related, second), false));
+                }
+        }
+        store(direct, run(direct, "direct" + suffix));
+
+        bool any_left = false;
+        for (std::size_t c = 0; c < constraints.size(); ++c) {
+            if (done[c])
+                continue;
+            auto& table = out[c];
+            auto found = missed.find(c);
+            if (found == missed.end()) {
+                table.passed = true;
+                done[c] = true;
+                continue;
+            }
+            auto error = [&](double related, double constrained) {
+                double second = constraints[c].pulse ? 0 : constrained;
+                return std::fabs(table.values.interpolate(related, second) - largest(c, related, second).first);
+            };
+            std::set<double> split_related, split_constrained;
+            for (const auto& point : found->second) {
+                double second = constraints[c].pulse ? 0 : point.constrained;
+                table.misses.push_back({point.related, point.constrained, table.values.interpolate(point.related, second),
+                                        largest(c, point.related, second).first, round});
+                if (point.axis == 1)
+                    split_related.insert(point.related);
+                if (point.axis == 2)
+                    split_constrained.insert(point.constrained);
+            }
+            for (const auto& point : found->second) {
+                if (point.axis != 0 || split_related.count(point.related) || split_constrained.count(point.constrained))
+                    continue;
+                const auto& grid = grids[c];
+                double along_related = std::max(error(point.related, grid.constrained[point.j]),
+                                                error(point.related, grid.constrained[point.j + 1]));
+                double along_constrained = std::max(error(grid.related[point.i], point.constrained),
+                                                    error(grid.related[point.i + 1], point.constrained));
+                if (along_related >= along_constrained)
+                    split_related.insert(point.related);
+                else
+                    split_constrained.insert(point.constrained);
+            }
+            if (round == limits.rounds) {
+                table.passed = false;
+                done[c] = true;
+                continue;
+            }
+            for (double related : split_related)
+                insert_sorted(grids[c].related, related);
+            for (double constrained : split_constrained)
+                insert_sorted(grids[c].constrained, constrained);
+            table.rounds = round + 1;
+            any_left = true;
+        }
+        if (!any_left)
+            break;
+    }
+    return out;
+}
+
+}
+
+namespace settle::measure {
+
+std::vector<ConstraintTable> measure_constraints(const Bench& bench, const recognise::Function& function,
+                                                 const std::vector<Constraint>& constraints,
+                                                 const std::vector<ConstraintAxes>& axes, double load,
+                                                 const ConstraintLimits& limits)
+{
+    return measure_constraints(bench.cell, constraints, axes, limits, [&](const std::vector<Task>& tasks,
+                                                                          const std::string& stage) {
+        // a task seeded from the one before it stays behind it in the same deck
+        std::vector<std::vector<std::size_t>> chains;
+        for (std::size_t k = 0; k < tasks.size(); ++k) {
+            if (tasks[k].chained) {
+                if (chains.empty() || tasks[chains.back().back()].constraint != tasks[k].constraint
+                    || tasks[chains.back().back()].state != tasks[k].state)
+                    throw Error(bench.cell + ": a chained task without its predecessor");
+                chains.back().push_back(k);
+            } else {
+                chains.push_back({k});
+            }
+        }
+        int workers = bench.pool.workers > 0 ? bench.pool.workers : spice::default_workers();
+        std::size_t decks = std::min<std::size_t>(static_cast<std::size_t>(workers), chains.size());
+
+        // longest chains first, each to the deck with the fewest tasks
+        std::vector<std::size_t> order(chains.size());
+        for (std::size_t k = 0; k < order.size(); ++k)
+            order[k] = k;
+        std::stable_sort(order.begin(), order.end(),
+                         [&](std::size_t a, std::size_t b) { return chains[a].size() > chains[b].size(); });
+        std::vector<std::vector<std::size_t>> shares(decks);
+        for (std::size_t chain : order) {
+            auto lightest = std::min_element(shares.begin(), shares.end(), [](const auto& a, const auto& b) {
+                return a.size() < b.size();
+            });
+            lightest->insert(lightest->end(), chains[chain].begin(), chains[chain].end());
+        }
+
+        std::vector<spice::Job> jobs;
+        std::vector<std::vector<Task>> deck_tasks(decks);
+        for (std::size_t share = 0; share < decks; ++share) {
+            for (std::size_t k : shares[share])
+                deck_tasks[share].push_back(tasks[k]);
+            std::string name = stage + "_" + std::to_string(share + 1);
+            jobs.push_back({name, constraint_deck(bench, function, constraints, deck_tasks[share], load, limits,
+                                                  bench.cell + " " + bench.corner.name + " " + name)});
+        }
+        auto outcomes = spice::run(jobs, bench.pool);
+
+        std::vector<TaskResult> out(tasks.size());
+        for (std::size_t share = 0; share < decks; ++share) {
+            auto results = task_results(outcomes[share].results, deck_tasks[share], constraints);
+            for (std::size_t k = 0; k < results.size(); ++k)
+                out[shares[share][k]] = results[k];
+        }
+        return out;
+    });
 }
 
 }

@@ -119,11 +119,22 @@ std::vector<ConstraintTable> measure_constraints(const Bench& bench, const recog
                                                  const std::vector<ConstraintAxes>& axes, double load,
                                                  const ConstraintLimits& limits);
 
-// the own check's bound at a table value
+// the own check's bound at a constraint value
 double check_bound(double value, const ConstraintLimits& limits);
 
-// the points of the own check: the middle of every interval on every grid line, and the centre of every cell
-std::vector<std::pair<double, double>> constraint_check_points(const liberty::Table& table);
+// the offsets that must pass and fail for the table value to lie within the bound of the true constraint
+std::pair<double, double> check_offsets(double value, const ConstraintLimits& limits);
+
+// a point of the own check: the middle of an interval on a grid line, or the centre of a cell
+struct CheckPoint {
+    double related = 0, constrained = 0;
+    int axis = 0;               // 1: the middle of a related interval, 2: of a constrained interval, 0: a cell's centre
+    std::size_t i = 0, j = 0;   // the interval or cell, by its lower index on each axis
+};
+
+// every interval's middle on every grid line, and every cell's centre (sixteen in a 3 by 3 table); a table of one
+// variable has its intervals' middles only
+std::vector<CheckPoint> constraint_check_points(const liberty::Table& table);
 
 // the index of the largest value; Error when the list is empty or holds a NaN
 std::size_t largest_of(const std::vector<double>& values);
