@@ -306,7 +306,9 @@ Layout layout_of(const Bench& bench, const Constraint& constraint, const Constra
     out.stop = round6((state.timed + 1) * out.slot);
     double shortest = std::min(related_ramp, moving_ramp);
     out.step = round6(std::max(shortest / 50, 0.5e-12));
-    out.largest = round6(std::max(shortest / 10, 5e-12));
+    // the step may grow to 100 ps between edges: against a 5 ps limit it halved the run time and moved no
+    // bisection of dfxtp_1 by more than its 0.5 ps resolution
+    out.largest = round6(std::max(shortest / 10, 100e-12));
 
     const Levels& before = state.slots[state.timed - 1];
     const Levels& after = state.slots[state.timed];
@@ -494,34 +496,32 @@ std::string constraint_deck(const Bench& bench, const recognise::Function& funct
     for (const auto& node : nodes)
         save << "v(" << node << ") ";
 
-    // a watched node is disturbed by how far it leaves the span between its level at the timed edge and its
-    // final level, so that a node still settling towards its new level is not counted
+    // The output is disturbed by how far it leaves the span between its level at the timed edge and its final
+    // level. The storage nodes are judged only where they settle: a node that the closing pass gate still couples
+    // to the data can bump by more than a tenth of the swing and recover, which does not corrupt the stored value.
     std::vector<std::string> watched{"vout"};
     for (const auto& node : nodes)
         watched.push_back("v(" + node + ")");
     std::string band = spice::number(0.1 * bench.corner.vdd);
-    compare << "      if const.pass_fail = 0\n";
+    extremes << "    meas tran top max vout from=$&const.t_fix to=$&const.stop\n"
+             << "    meas tran bottom min vout from=$&const.t_fix to=$&const.stop\n"
+             << "    meas tran start find vout at=$&const.t_fix\n"
+             << "    let finish = vout[last]\n"
+             << "    let above = top - (start + finish + abs(start - finish))/2\n"
+             << "    let below = (start + finish - abs(start - finish))/2 - bottom\n"
+             << "    let away = (above + below + abs(above - below))/2\n"
+             << "    set away = \"$&away\"\n";
+    compare << "      if const.pass_fail = 0\n"
+            << "        let verdict = verdict*(away le const.far_away + " << band << ")\n"
+            << "      end\n";
+    keep << "      let far_away = $away\n";
     for (std::size_t k = 0; k < watched.size(); ++k) {
         std::string n = std::to_string(k);
-        std::string high = "((start_" + n + " + end_" + n + " + abs(start_" + n + " - end_" + n + "))/2)";
-        std::string low = "((start_" + n + " + end_" + n + " - abs(start_" + n + " - end_" + n + "))/2)";
-        extremes << "    meas tran top_" << n << " max " << watched[k] << " from=$&const.t_fix to=$&const.stop\n"
-                 << "    meas tran bottom_" << n << " min " << watched[k] << " from=$&const.t_fix to=$&const.stop\n"
-                 << "    meas tran start_" << n << " find " << watched[k] << " at=$&const.t_fix\n"
-                 << "    let end_" << n << " = " << (k == 0 ? "vout[last]" : watched[k] + "[last]") << "\n"
-                 << "    let above_" << n << " = top_" << n << " - " << high << "\n"
-                 << "    let below_" << n << " = " << low << " - bottom_" << n << "\n"
-                 << "    let away_" << n << " = (above_" << n << " + below_" << n << " + abs(above_" << n << " - below_"
-                 << n << "))/2\n"
-                 << "    set away_" << n << " = \"$&away_" << n << "\"\n"
+        extremes << "    let end_" << n << " = " << (k == 0 ? "vout[last]" : watched[k] + "[last]") << "\n"
                  << "    set end_" << n << " = \"$&end_" << n << "\"\n";
-        compare << "        let verdict = verdict*(away_" << n << " le const.far_away_" << n << " + " << band << ")\n";
-        keep << "      let far_away_" << n << " = $away_" << n << "\n"
-             << "      let far_end_" << n << " = $end_" << n << "\n";
+        keep << "      let far_end_" << n << " = $end_" << n << "\n";
+        compare << "      let verdict = verdict*(abs(end_" << n << " - const.far_end_" << n << ") lt " << band << ")\n";
     }
-    compare << "      end\n";
-    for (std::size_t k = 0; k < watched.size(); ++k)
-        compare << "      let verdict = verdict*(abs(end_" << k << " - const.far_end_" << k << ") lt " << band << ")\n";
 
     double vdd = bench.corner.vdd;
     std::map<std::string, std::string> trial_values{
@@ -618,6 +618,7 @@ namespace settle::measure {
 namespace {
 
 using Key = std::tuple<std::size_t, std::size_t, double, double>;  // constraint, state, related, constrained slew
+using CheckKey = std::tuple<std::size_t, std::size_t, double, double, double, double>;  // and the two offsets
 
 void insert_sorted(std::vector<double>& axis, double value)
 {
@@ -644,6 +645,28 @@ std::vector<std::pair<double, double>> snake(const std::vector<double>& related,
         }
     }
     return out;
+}
+
+// Where a pulse interval joins a width of its own to one held at the narrowest full-swing pulse, the table has a
+// kink that halving approaches only slowly, so the split goes where the line of the held widths reaches the
+// unheld width. The line runs through two held entries, or through one and the origin.
+double pulse_split(const ConstraintTable& table, std::size_t i)
+{
+    const auto& slews = table.values.index_1;
+    const auto& widths = table.values.values;
+    double half = middle(slews, i);
+    if (table.clamped.size() != widths.size() || table.clamped[i] || !table.clamped[i + 1])
+        return half;
+    double slope = widths[i + 1] / slews[i + 1];
+    double intercept = 0;
+    if (i + 2 < slews.size() && table.clamped[i + 2]) {
+        slope = (widths[i + 2] - widths[i + 1]) / (slews[i + 2] - slews[i + 1]);
+        intercept = widths[i + 1] - slope * slews[i + 1];
+    }
+    if (!(slope > 0))
+        return half;
+    double meeting = round6((widths[i] - intercept) / slope);
+    return meeting > slews[i] && meeting < slews[i + 1] ? meeting : half;
 }
 
 }
@@ -719,6 +742,7 @@ std::vector<ConstraintTable> measure_constraints(const std::string& cell, const 
     }
 
     std::map<Key, TaskResult> measured;
+    std::map<CheckKey, TaskResult> checked;
     std::vector<ConstraintTable> out(constraints.size());
     std::vector<bool> done(constraints.size(), false);
     auto run = [&](const std::vector<Task>& tasks, const std::string& stage) {
@@ -845,7 +869,31 @@ std::vector<ConstraintTable> measure_constraints(const std::string& cell, const 
                 }
             }
         }
-        auto verdicts = run(checks, "check" + suffix);
+        // a check point whose value and offsets are unchanged since an earlier round keeps its verdicts
+        std::vector<Task> fresh;
+        std::vector<std::size_t> fresh_index;
+        std::vector<TaskResult> verdicts(checks.size());
+        std::vector<bool> known(checks.size(), false);
+        for (std::size_t k = 0; k < checks.size(); ++k) {
+            const auto& task = checks[k];
+            auto found = checked.find(CheckKey{task.constraint, task.state, task.related_slew, task.constrained_slew,
+                                               task.plus, task.minus});
+            if (found != checked.end()) {
+                verdicts[k] = found->second;
+                verdicts[k].trials = 0;
+                known[k] = true;
+            } else {
+                fresh.push_back(task);
+                fresh_index.push_back(k);
+            }
+        }
+        auto fresh_verdicts = run(fresh, "check" + suffix);
+        for (std::size_t k = 0; k < fresh.size(); ++k) {
+            verdicts[fresh_index[k]] = fresh_verdicts[k];
+            const auto& task = fresh[k];
+            checked[CheckKey{task.constraint, task.state, task.related_slew, task.constrained_slew, task.plus,
+                             task.minus}] = fresh_verdicts[k];
+        }
         std::map<std::size_t, std::vector<CheckPoint>> missed;
         for (std::size_t k = 0; k < checks.size();) {
             // the states of one point follow each other
@@ -907,7 +955,7 @@ std::vector<ConstraintTable> measure_constraints(const std::string& cell, const 
                 table.misses.push_back({point.related, point.constrained, table.values.interpolate(point.related, second),
                                         largest(c, point.related, second).first, round});
                 if (point.axis == 1)
-                    split_related.insert(point.related);
+                    split_related.insert(constraints[c].pulse ? pulse_split(table, point.i) : point.related);
                 if (point.axis == 2)
                     split_constrained.insert(point.constrained);
             }
