@@ -37,15 +37,15 @@ while task < count
         if chains[task] = 1
           let centre = previous
         end
-        let lo = centre - {{HALF}}
-        let hi = centre + {{HALF}}
+        let lo = centre - halves[task]
+        let hi = centre + halves[task]
         if lo < xmins[task]
           let lo = xmins[task]
-          let hi = lo + 2*{{HALF}}
+          let hi = lo + 2*halves[task]
         end
         if hi > xmaxs[task]
           let hi = xmaxs[task]
-          let lo = hi - 2*{{HALF}}
+          let lo = hi - 2*halves[task]
         end
         let width = hi - lo
         let doublings = 0

@@ -10,6 +10,7 @@
 #include <sstream>
 
 #include "liberty/template.hpp"
+#include "liberty/write_table.hpp"
 #include "measure/arcs.hpp"
 #include "measure/bench.hpp"
 #include "measure/constraints.hpp"
@@ -57,6 +58,43 @@ double child_seconds()
            + 1e-6 * static_cast<double>(usage.ru_utime.tv_usec + usage.ru_stime.tv_usec);
 }
 
+// the constraint tables of cell in an earlier Liberty, in seconds, in the order of constraints; a constraint the
+// file lacks gets an empty table
+std::vector<liberty::Table> seed_tables(const std::string& path, const std::string& cell,
+                                        const std::vector<measure::Constraint>& constraints)
+{
+    auto library = liberty::read(path);
+    const liberty::Group* group = library.group("cell", cell);
+    if (!group)
+        throw std::runtime_error(path + ": no cell " + cell + " to seed the constraints from");
+    const liberty::Attribute* unit = library.attribute("time_unit");
+    if (!unit)
+        throw std::runtime_error(path + ": no time_unit");
+    double time = liberty::parse_time_unit(unit->text());
+
+    std::vector<liberty::Table> out(constraints.size());
+    for (std::size_t c = 0; c < constraints.size(); ++c) {
+        const auto& constraint = constraints[c];
+        const liberty::Group* pin = group->group("pin", constraint.pin);
+        if (!pin)
+            continue;
+        for (const auto* timing : pin->groups_of("timing")) {
+            const liberty::Attribute* related = timing->attribute("related_pin");
+            const liberty::Attribute* type = timing->attribute("timing_type");
+            if (!related || !type || related->text() != constraint.related_pin || type->text() != constraint.timing_type)
+                continue;
+            const liberty::Group* table = timing->group(constraint.rise ? "rise_constraint" : "fall_constraint");
+            if (!table)
+                continue;
+            out[c] = liberty::table_of(*table);
+            for (auto* axis : {&out[c].index_1, &out[c].index_2, &out[c].values})
+                for (auto& value : *axis)
+                    value *= time;
+        }
+    }
+    return out;
+}
+
 std::string picoseconds(double seconds) { return liberty::format_number(std::round(seconds * 1e15) / 1e3); }
 
 }
@@ -80,7 +118,9 @@ int characterise_command(const std::vector<std::string>& args)
         ("runs", po::value<std::string>()->default_value("build/runs"), "run folders go below this")
         ("jobs", po::value<int>()->default_value(0), "ngspice workers, 0 for one a core")
         ("ngspice", po::value<std::string>()->default_value("ngspice"), "the simulator command")
-        ("library-name", po::value<std::string>(), "name of the written library");
+        ("library-name", po::value<std::string>(), "name of the written library")
+        ("seed-liberty", po::value<std::string>(),
+         "an earlier Liberty of the cell whose constraint tables give the grids and centre the first brackets");
     auto values = parse(args, options);
     auto started = std::chrono::steady_clock::now();
 
@@ -174,8 +214,11 @@ int characterise_command(const std::vector<std::string>& args)
         constraint_axes.push_back(axis);
     }
     cpu = child_seconds();
-    result.constraints =
-        measure::measure_constraints(bench, function, constraints, constraint_axes, first_load, measure::ConstraintLimits{});
+    std::vector<liberty::Table> seeds;
+    if (values.count("seed-liberty"))
+        seeds = seed_tables(values["seed-liberty"].as<std::string>(), cell, constraints);
+    result.constraints = measure::measure_constraints(bench, function, constraints, constraint_axes, first_load,
+                                                      measure::ConstraintLimits{}, seeds);
     cpu_seconds["constraints"] = child_seconds() - cpu;
 
     // report

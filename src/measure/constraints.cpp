@@ -406,6 +406,7 @@ std::string constraint_deck(const Bench& bench, const recognise::Function& funct
         Layout layout = layout_of(bench, constraint, state, task);
         add("kinds", task.kind == Task::Kind::bisect ? 0 : 1);
         add("seeds", round6(task.seed));
+        add("halves", round6(task.half_width > 0 ? task.half_width : limits.first_half_width));
         add("chains", task.chained ? 1 : 0);
         add("fars", layout.xmax);
         add("xmins", layout.xmin);
@@ -540,7 +541,6 @@ std::string constraint_deck(const Bench& bench, const recognise::Function& funct
     std::map<std::string, std::string> search_values{
         {"LOAD", load_block.str()},
         {"TRIAL", trial},
-        {"HALF", spice::number(limits.first_half_width)},
         {"DOUBLINGS", std::to_string(limits.doublings)},
         {"RESOLUTION", spice::number(limits.resolution)},
         {"STEPS", std::to_string(limits.steps)},
@@ -724,8 +724,12 @@ std::vector<CheckPoint> constraint_check_points(const liberty::Table& table)
 
 std::vector<ConstraintTable> measure_constraints(const std::string& cell, const std::vector<Constraint>& constraints,
                                                  const std::vector<ConstraintAxes>& axes, const ConstraintLimits& limits,
-                                                 const TaskRunner& runner)
+                                                 const TaskRunner& runner, const std::vector<liberty::Table>& seeds)
 {
+    if (!seeds.empty() && seeds.size() != constraints.size())
+        throw Error(cell + ": " + std::to_string(seeds.size()) + " seed tables for " + std::to_string(constraints.size())
+                    + " constraints");
+    auto seeded = [&](std::size_t c) { return !seeds.empty() && !seeds[c].values.empty(); };
     if (axes.size() != constraints.size())
         throw Error(cell + ": " + std::to_string(axes.size()) + " grids for " + std::to_string(constraints.size())
                     + " constraints");
@@ -739,6 +743,15 @@ std::vector<ConstraintTable> measure_constraints(const std::string& cell, const 
             insert_sorted(grids[c].related, round6(slew));
         for (double slew : axes[c].constrained)
             insert_sorted(grids[c].constrained, round6(slew));
+        if (seeded(c)) {
+            seeds[c].validate();
+            if (constraints[c].pulse != seeds[c].index_2.empty())
+                throw Error(cell + ": the seed table of " + constraints[c].name() + " has the wrong axes");
+            for (double slew : seeds[c].index_1)
+                insert_sorted(grids[c].related, round6(slew));
+            for (double slew : seeds[c].index_2)
+                insert_sorted(grids[c].constrained, round6(slew));
+        }
     }
 
     std::map<Key, TaskResult> measured;
@@ -798,6 +811,12 @@ std::vector<ConstraintTable> measure_constraints(const std::string& cell, const 
                     double second = pulse ? 0 : constrained;
                     if (measured.count(Key{c, s, related, second}))
                         continue;
+                    if (round == 0 && seeded(c)) {
+                        Task task = bisect(c, s, related, constrained, seeds[c].interpolate(related, second), false);
+                        task.half_width = limits.seeded_half_width;
+                        tasks.push_back(task);
+                        continue;
+                    }
                     double seed = round == 0 ? 0 : out[c].values.interpolate(related, second);
                     tasks.push_back(bisect(c, s, related, constrained, seed, round == 0 && !first));
                     first = false;
@@ -997,7 +1016,7 @@ namespace settle::measure {
 std::vector<ConstraintTable> measure_constraints(const Bench& bench, const recognise::Function& function,
                                                  const std::vector<Constraint>& constraints,
                                                  const std::vector<ConstraintAxes>& axes, double load,
-                                                 const ConstraintLimits& limits)
+                                                 const ConstraintLimits& limits, const std::vector<liberty::Table>& seeds)
 {
     return measure_constraints(bench.cell, constraints, axes, limits, [&](const std::vector<Task>& tasks,
                                                                           const std::string& stage) {
@@ -1048,7 +1067,7 @@ std::vector<ConstraintTable> measure_constraints(const Bench& bench, const recog
                 out[shares[share][k]] = results[k];
         }
         return out;
-    });
+    }, seeds);
 }
 
 }

@@ -58,6 +58,7 @@ struct Task {
     double related_slew = 0;      // seconds
     double constrained_slew = 0;  // seconds; equal to related_slew for a pulse
     double seed = 0;              // bisect: centre of the first bracket
+    double half_width = 0;        // bisect: half the first bracket, 0 for the limits' own
     bool chained = false;         // bisect: seeded from the result of the task before it in its sequence
     bool pass_fail = false;       // bisect: the criterion without its 10% pushout or disturbance bound
     double plus = 0, minus = 0;   // check: offsets that must pass and fail
@@ -79,6 +80,7 @@ struct ConstraintLimits {
     double seconds = 2e-12;
     int rounds = 3;
     double first_half_width = 50e-12;
+    double seeded_half_width = 2e-12;  // about a value from an earlier run of the same deck
     int doublings = 8;
     double resolution = 0.5e-12;
     int steps = 24;
@@ -111,13 +113,17 @@ struct ConstraintAxes {
     std::vector<double> related, constrained;
 };
 
+// seeds, where given, hold each constraint's table from an earlier run (seconds, an empty table for none): its
+// grid is taken over and its values centre the first brackets
 std::vector<ConstraintTable> measure_constraints(const std::string& cell, const std::vector<Constraint>& constraints,
                                                  const std::vector<ConstraintAxes>& axes, const ConstraintLimits& limits,
-                                                 const TaskRunner& runner);
+                                                 const TaskRunner& runner,
+                                                 const std::vector<liberty::Table>& seeds = {});
 std::vector<ConstraintTable> measure_constraints(const Bench& bench, const recognise::Function& function,
                                                  const std::vector<Constraint>& constraints,
                                                  const std::vector<ConstraintAxes>& axes, double load,
-                                                 const ConstraintLimits& limits);
+                                                 const ConstraintLimits& limits,
+                                                 const std::vector<liberty::Table>& seeds = {});
 
 // the own check's bound at a constraint value
 double check_bound(double value, const ConstraintLimits& limits);

@@ -385,6 +385,7 @@ struct Step {
     double far = 1e-9, xmin = -1e-9, xmax = 1e-9;
     bool floor = false;
     double plus = 0, minus = 0;
+    double half = 0;
 };
 
 std::string step_deck(const std::vector<Step>& steps)
@@ -402,6 +403,7 @@ std::string step_deck(const std::vector<Step>& steps)
         vectors["floors"].push_back(step.floor ? 1 : 0);
         vectors["pluses"].push_back(step.plus);
         vectors["minuses"].push_back(step.minus);
+        vectors["halves"].push_back(step.half > 0 ? step.half : ConstraintLimits{}.first_half_width);
     }
     std::string lines = "let count = " + std::to_string(steps.size()) + "\n";
     for (const auto& [name, values] : vectors)
@@ -412,7 +414,6 @@ std::string step_deck(const std::vector<Step>& steps)
     std::string search = spice::fill(spice::deck_template("search.sp"),
                                      {{"LOAD", "    let edge = edges[task]\n    let sense = senses[task]\n"},
                                       {"TRIAL", "  let pass = (sense*x) ge (sense*edge)\n"},
-                                      {"HALF", spice::number(limits.first_half_width)},
                                       {"DOUBLINGS", std::to_string(limits.doublings)},
                                       {"RESOLUTION", spice::number(limits.resolution)},
                                       {"STEPS", std::to_string(limits.steps)}},
