@@ -15,6 +15,7 @@ int main(int argc, char** argv)
         {"merge", merge_command},
         {"accuracy", accuracy_command},
         {"check-capacitance", check_capacitance_command},
+        {"check-constraints", check_constraints_command},
     };
     std::vector<std::string> args(argv + 1, argv + argc);
     std::string command = args.empty() ? "" : args.front();

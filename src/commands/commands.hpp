@@ -44,5 +44,6 @@ int characterise_command(const std::vector<std::string>& args);
 int merge_command(const std::vector<std::string>& args);
 int accuracy_command(const std::vector<std::string>& args);
 int check_capacitance_command(const std::vector<std::string>& args);
+int check_constraints_command(const std::vector<std::string>& args);
 
 }
