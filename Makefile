@@ -27,7 +27,7 @@ MERGED := build/lib/$(LIBRARY)__$(CORNER).lib
 PACKAGES := cmake g++ make libboost-dev libboost-program-options-dev libboost-graph-dev libeigen3-dev libgtest-dev \
             gnuplot-nox python3
 
-.PHONY: all packages settle test lib sample check check-yosys check-capacitance accuracy release clean
+.PHONY: all packages settle test lib sample sample-names check check-constraints check-yosys check-capacitance accuracy release clean
 .PRECIOUS: build/extracted/%.spice build/cells/%.function
 
 all: lib
@@ -56,11 +56,12 @@ build/extracted/%.spice:
 build/cells/%.function: build/extracted/%.spice | settle
 	$(SETTLE) recognise --cdl $(CDL) --spice $< --cell $* --output $@
 
-# each cell uses every core, so cells are run one after another
+# each cell uses every core, so cells are run one after another; with SEED set, the constraint grids and
+# first brackets come from the committed file of the cell
 build/cells/$(CORNER)/%.lib: build/cells/%.function build/extracted/%.spice | settle
 	$(SETTLE) characterise --liberty $(KIT)/lib/sky130_fd_sc_hd__$(CORNER).lib --lef $(LEF) \
 	    --spice build/extracted/$*.spice --cell $* --function $< --corner $(CORNER) \
-	    --jobs $(JOBS) --output $@
+	    $(if $(SEED),--seed-liberty liberty/$(CORNER)/$*.lib) --jobs $(JOBS) --output $@
 
 $(MERGED): $(FRESH:%=build/cells/$(CORNER)/%.lib) $(KEPT:%=liberty/$(CORNER)/%.lib) | settle
 	$(SETTLE) merge --liberty $(KIT)/lib/sky130_fd_sc_hd__$(CORNER).lib --name $(LIBRARY)__$(CORNER) \
@@ -70,8 +71,17 @@ lib: settle $(MERGED)
 
 # the fixed CI sample afresh, merged with the committed files of the other cells
 sample: settle
-	rm -f $(SAMPLE:%=build/cells/$(CORNER)/%.lib) $(SAMPLE:%=build/cells/%.function) $(MERGED)
-	$(MAKE) lib FRESH="$(SAMPLE)"
+	rm -f $(SAMPLE:%=build/cells/$(CORNER)/%.lib) $(SAMPLE:%=build/cells/$(CORNER)/%.meta) \
+	    $(SAMPLE:%=build/cells/%.function) $(MERGED)
+	$(MAKE) lib FRESH="$(SAMPLE)" SEED=1
+
+sample-names:
+	@echo $(SAMPLE)
+
+# the own check of the sample's constraint tables, an accuracy gate
+check-constraints: | settle
+	$(SETTLE) check-constraints --meta $(SAMPLE:%=build/cells/$(CORNER)/%.meta) \
+	    --report build/check/constraints.$(CORNER).txt
 
 check: lib
 	signoff run $(SIGNOFF_CONFIG)

@@ -114,6 +114,85 @@ output edge while a slow input ramp is still running. On dfxtp_1 at a 1.075 ns c
 gave a rise transition of 34.4 ps where a run with a 1 ps step limit and ``reltol=1e-5`` gave 25.7 ps. With
 ``chgtol=1e-18`` the same point gives 25.8 ps at about a second a point.
 
+Constraints
+-----------
+
+Setup, hold, recovery, removal and pulse width are found by bisection on the offset between the edge of the
+constrained pin and the timed edge of its related pin, inside one ngspice session. The deck
+``decks/constraint.sp`` holds a worker's tasks. Its search, ``decks/search.sp``, runs each task as a far run,
+a bracket and a bisection, one transient a trial, and the trial itself is ``decks/trial.sp``. Every source is
+a piecewise-linear ramp whose corners are parameters, so a trial moves one edge with ``alterparam`` and
+``reset``. The offset is measured between the threshold crossings of the two edges and is positive when the
+constrained edge is safely away: setup and recovery when it comes first, hold and removal when it comes
+after, and the pulse width between the two edges of one pin.
+
+The constraints and their side states follow from the recognised function. Each data input of a flip-flop
+gets ``setup_rising`` and ``hold_rising`` tables for both of its edges, each clear or preset pin a
+``recovery_rising`` and ``removal_rising`` table for its releasing edge, and the clock a ``min_pulse_width``
+table for each level. A latch and a clock gate get setup and hold against their closing edge and a pulse width
+of their open level, and clear and preset a pulse width of their asserting level. A constraint is bisected in
+every state of the other inputs and of the stored value in which the right and the wrong order of the two
+edges leave different outputs. Each state is played through the function first, which sets its criterion:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Output after the timed edge
+     - Criterion (a trial passes when)
+     - Examples
+   * - switches
+     - it lands on the expected level, and its last crossing of the output threshold comes no more than 10%
+       later after the timed edge than in the far run
+     - flip-flop setup and hold, recovery, clock pulse widths
+   * - follows the moving data edge through an open latch
+     - the same, timed from the data edge
+     - dlxtp_1 setup
+   * - stands still
+     - the output leaves the span between its level at the timed edge and its final level by no more than
+       a tenth of the swing beyond the far run, and the output and every storage node settle within a tenth
+       of the swing of their far-run levels
+     - dlxtp_1 hold, dlclkp_1 setup and hold with GCLK low, removal
+
+The storage nodes are judged where they settle and not on their way there. A node that the closing pass
+gate still couples to the data bumps by more than a tenth of the swing and recovers, which leaves the stored
+value alone. Judging the bump made the hold of dfxtp_1 about 300 ps at a 1.5 ns clock slew, where the
+capture itself holds down to about -110 ps.
+
+The far run puts the moving edge half a slot away on the passing side and gives the delay or the levels that
+the criterion compares with. A far run that does not show the expected event is an error. The first bracket
+is 100 ps wide, centred on the value of the neighbouring slew pair (the grid is walked row by row, every other
+row backwards). Its low end must fail and its high end pass. An end with the wrong verdict moves the bracket
+by its width, which then doubles, for 8 doublings at most and never past half a slot. A bracket whose ends
+still agree is an error, never a value. The bisection stops when the bracket is under 0.5 ps or after 24
+steps, and the table takes the passing end. A pulse cannot be narrower than the two full ramps of its slew
+(plus 1 ps, so that no two corners coincide), so where even that pulse passes, the table holds that width
+and the ``.meta`` file marks it (``narrowest_pulse``).
+
+Each table holds, at each slew pair, the largest value over the states. The ``.meta`` file names the states
+(``constraint_state``) and the state that set each entry (``largest``). The pass-fail value, bisected with
+the criterion's 10% bounds left out at the template's middle slew pair, is written there too (``pass_fail``).
+Constraint decks run at the smallest load of the delay tables, with the steps of up to 100 ps between edges.
+
+Constraint check
+----------------
+
+After a table is filled it is checked at the middle of every interval on every grid line and at the centre
+of every cell, in every state. The bilinear value v must lie within b of the true constraint c, where b is
+5% of c or 2 ps, whichever is larger. Because the verdict is monotonic in the offset, two trials settle it:
+the offset that makes v the lowest allowed value must pass in every state, and the one that makes it the
+highest allowed value must fail in at least one. A point that misses is bisected in every state for its
+error. A missed grid-line middle is added to the index of its axis. Where only a cell's centre misses, the
+middles of the cell's edges are bisected as well, and the axis whose middles miss by more is split. A pulse
+interval that joins a width of its own to a clamped one is split where the line of the clamped widths reaches
+the other width, because halving approaches that kink only slowly. The new points are bisected, seeded from
+the table, and the check repeats, for three rounds at most. A table that still misses is left out of the
+Liberty and listed in the ``.meta`` file. Every miss of every round stands there as a ``check_miss`` line.
+
+``settle characterise --seed-liberty`` takes the grids of an earlier Liberty of the cell and centres each
+first bracket 2 ps either side of its value there. ``make sample`` seeds the CI sample from its committed
+files in this way. Every grid point is still bisected and every check point checked afresh, but the rounds
+that found the grid are not repeated.
+
 Capacitance check
 -----------------
 
