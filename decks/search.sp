@@ -62,7 +62,13 @@ while task < count
   end
 
   * low end: must fail, else the bracket moves down by its doubled width
-  if was = 1
+  * a confirmation whose low end passes only shows that this state lies below the earlier value
+  if (was = 1) & (pass = 1) & (confirms[task] = 1)
+    echo settle below[$&task] = 1
+    let hi = lo
+    let done = 1
+  end
+  if (was = 1) & (done = 0)
     if pass = 1
       if lo <= xmins[task]
         if floors[task] = 1

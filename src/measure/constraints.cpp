@@ -407,6 +407,7 @@ std::string constraint_deck(const Bench& bench, const recognise::Function& funct
         add("kinds", task.kind == Task::Kind::bisect ? 0 : 1);
         add("seeds", round6(task.seed));
         add("halves", round6(task.half_width > 0 ? task.half_width : limits.first_half_width));
+        add("confirms", task.confirm ? 1 : 0);
         add("chains", task.chained ? 1 : 0);
         add("fars", layout.xmax);
         add("xmins", layout.xmin);
@@ -594,6 +595,10 @@ std::vector<TaskResult> task_results(const spice::Results& results, const std::v
             result.value = results.get("value" + suffix);
             result.low = results.get("low" + suffix);
             result.clamped = results.get("clamped" + suffix) != 0;
+            result.below = results.has("below" + suffix);
+            if (result.below && !task.confirm)
+                throw spice::Error(results.deck() + ": " + describe_task(constraint, task)
+                                   + " is reported below a bracket that confirms nothing");
             if (!(result.low <= result.value))
                 throw spice::Error(results.deck() + ": the bracket of " + describe_task(constraint, task)
                                    + " ends below its start");
@@ -812,8 +817,12 @@ std::vector<ConstraintTable> measure_constraints(const std::string& cell, const 
                     if (measured.count(Key{c, s, related, second}))
                         continue;
                     if (round == 0 && seeded(c)) {
-                        Task task = bisect(c, s, related, constrained, seeds[c].interpolate(related, second), false);
-                        task.half_width = limits.seeded_half_width;
+                        // the earlier value passed and a point one resolution below it failed, so a bracket of
+                        // exactly those two ends settles at once when nothing has changed
+                        double earlier = seeds[c].interpolate(related, second);
+                        Task task = bisect(c, s, related, constrained, earlier - limits.resolution / 2, false);
+                        task.half_width = limits.resolution / 2;
+                        task.confirm = true;
                         tasks.push_back(task);
                         continue;
                     }
@@ -833,6 +842,23 @@ std::vector<ConstraintTable> measure_constraints(const std::string& cell, const 
         std::string suffix = std::to_string(round);
         auto results = run(tasks, "constraint" + suffix);
         store(tasks, results);
+
+        // a confirmed pair whose every state lies below its earlier value has moved, and is bisected in full
+        std::vector<Task> again;
+        for (std::size_t k = 0; k < tasks.size(); ++k) {
+            const auto& task = tasks[k];
+            if (!task.confirm || task.state != 0)
+                continue;
+            double second = constraints[task.constraint].pulse ? 0 : task.constrained_slew;
+            bool moved = true;
+            for (std::size_t s = 0; s < constraints[task.constraint].states.size(); ++s)
+                moved = moved && measured.at(Key{task.constraint, s, task.related_slew, second}).below;
+            if (!moved)
+                continue;
+            for (std::size_t s = 0; s < constraints[task.constraint].states.size(); ++s)
+                again.push_back(bisect(task.constraint, s, task.related_slew, task.constrained_slew, task.seed, false));
+        }
+        store(again, run(again, "again" + suffix));
         for (std::size_t k = 0; k < tasks.size(); ++k) {
             if (!tasks[k].pass_fail)
                 continue;

@@ -59,6 +59,7 @@ struct Task {
     double constrained_slew = 0;  // seconds; equal to related_slew for a pulse
     double seed = 0;              // bisect: centre of the first bracket
     double half_width = 0;        // bisect: half the first bracket, 0 for the limits' own
+    bool confirm = false;         // bisect: a bracket about an earlier value; a low end that passes ends the task
     bool chained = false;         // bisect: seeded from the result of the task before it in its sequence
     bool pass_fail = false;       // bisect: the criterion without its 10% pushout or disturbance bound
     double plus = 0, minus = 0;   // check: offsets that must pass and fail
@@ -68,6 +69,7 @@ struct TaskResult {
     double value = std::nan("");  // bisect: the passing end of the last bracket, seconds
     double low = std::nan("");    // bisect: the failing end
     bool clamped = false;         // bisect: the narrowest full-swing pulse already passes
+    bool below = false;           // bisect, confirm: the state lies below the bracket, and value is only a bound
     bool plus_passes = false;     // check
     bool minus_passes = false;
     int trials = 0;               // transients, the far run included
@@ -80,7 +82,6 @@ struct ConstraintLimits {
     double seconds = 2e-12;
     int rounds = 3;
     double first_half_width = 50e-12;
-    double seeded_half_width = 2e-12;  // about a value from an earlier run of the same deck
     int doublings = 8;
     double resolution = 0.5e-12;
     int steps = 24;

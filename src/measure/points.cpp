@@ -106,7 +106,7 @@ std::string points_deck(const Bench& bench, const std::vector<Point>& points, co
         load_values.push_back(point.load);
         stops.push_back(slot * static_cast<double>(slots));
         steps.push_back(std::max(ramp / 50, 0.5e-12));
-        largests.push_back(std::max(ramp / 10, 5e-12));
+        largests.push_back(std::max(ramp / 10, 100e-12));
         rise_starts.push_back(point.rise_slot * slot);
         rise_ends.push_back((point.rise_slot + 0.5) * slot);
         fall_starts.push_back(point.fall_slot * slot);

@@ -386,6 +386,7 @@ struct Step {
     bool floor = false;
     double plus = 0, minus = 0;
     double half = 0;
+    bool confirm = false;
 };
 
 std::string step_deck(const std::vector<Step>& steps)
@@ -404,6 +405,7 @@ std::string step_deck(const std::vector<Step>& steps)
         vectors["pluses"].push_back(step.plus);
         vectors["minuses"].push_back(step.minus);
         vectors["halves"].push_back(step.half > 0 ? step.half : ConstraintLimits{}.first_half_width);
+        vectors["confirms"].push_back(step.confirm ? 1 : 0);
     }
     std::string lines = "let count = " + std::to_string(steps.size()) + "\n";
     for (const auto& [name, values] : vectors)
@@ -434,6 +436,7 @@ std::vector<Task> tasks_of(const std::vector<Step>& steps)
         task.kind = step.kind;
         task.seed = step.seed;
         task.chained = step.chained;
+        task.confirm = step.confirm;
         task.plus = step.plus;
         task.minus = step.minus;
         out.push_back(task);
@@ -514,8 +517,19 @@ protected:
         below_range.plus = 104 * ps;
         below_range.minus = 96 * ps;
 
+        // confirmations of an earlier 200 ps: unchanged, below it, and moved up by 10 ps
+        Step same, lower, higher;
+        for (auto* step : {&same, &lower, &higher}) {
+            step->confirm = true;
+            step->seed = 199.75 * ps;
+            step->half = 0.25 * ps;
+        }
+        same.edge = 199.8 * ps;
+        lower.edge = 150 * ps;
+        higher.edge = 210 * ps;
+
         values_ = {t2, high_inside, low_inside, pulse_below, pulse_above, setup_above, first, chained,
-                   inside, reverse, below_range};
+                   inside, reverse, below_range, same, lower, higher};
         failing_ = {{"high_past", high_past}, {"low_past", low_past}, {"beyond", beyond}, {"setup_below", setup_below}};
 
         std::map<std::string, std::vector<Step>> decks{{"values", values_}};
@@ -572,6 +586,21 @@ std::string ConstraintSearch::problem_;
     return ::testing::AssertionSuccess();
 }
 
+}
+
+// a confirmation settles an unchanged value in three trials, stops at a low end that passes, and follows a rise
+TEST_F(ConstraintSearch, ConfirmationOfAnEarlierValue)
+{
+    auto found = values();
+    EXPECT_TRUE(on_step(found[11], 199.8 * ps));
+    EXPECT_EQ(found[11].value, 200 * ps);
+    EXPECT_EQ(found[11].trials, 3);
+    EXPECT_FALSE(found[11].below);
+    EXPECT_TRUE(found[12].below);
+    EXPECT_EQ(found[12].trials, 2);
+    EXPECT_DOUBLE_EQ(found[12].value, 199.5 * ps);
+    EXPECT_TRUE(on_step(found[13], 210 * ps));
+    EXPECT_FALSE(found[13].below);
 }
 
 // T2: a step 250 ps from a seed of 0 is found after two doublings of the bracket's upper side
@@ -767,10 +796,14 @@ struct Synthetic {
                 seen.push_back(task);
                 TaskResult result;
                 double value = truth(task) - (task.pass_fail ? pass_fail_offset * ps : 0);
-                if (task.kind == Task::Kind::bisect) {
+                if (task.kind == Task::Kind::bisect && task.confirm && task.seed - task.half_width >= value) {
+                    result.value = result.low = task.seed - task.half_width;
+                    result.below = true;
+                    result.trials = 2;
+                } else if (task.kind == Task::Kind::bisect) {
                     result.value = bisected(value);
                     result.low = result.value - 0.5 * ps;
-                    result.trials = 12;
+                    result.trials = task.confirm ? 3 : 12;
                 } else {
                     result.plus_passes = task.plus >= value;
                     result.minus_passes = task.minus >= value;
@@ -800,10 +833,10 @@ Constraint synthetic_constraint(std::size_t states, bool pulse = false)
 const ConstraintAxes grid{{10 * ps, 50 * ps, 90 * ps}, {10 * ps, 50 * ps, 90 * ps}};
 
 std::vector<ConstraintTable> drive(Synthetic& synthetic, const ConstraintLimits& limits = {},
-                                   const ConstraintAxes& axes = grid)
+                                   const ConstraintAxes& axes = grid, const std::vector<liberty::Table>& seeds = {})
 {
     return measure_constraints("synthetic", {synthetic_constraint(synthetic.states.size(), axes.constrained.empty())},
-                               {axes}, limits, synthetic.runner());
+                               {axes}, limits, synthetic.runner(), seeds);
 }
 
 // a hat of height 1 at the middle of [10, 50] ps, zero outside it
@@ -1202,4 +1235,41 @@ TEST_F(ConstraintDeck, LatchHoldOnStillOutput)
     EXPECT_TRUE(bracketed(found));
     std::cout << "dlxtp_1 D hold_falling rise, still, 10 ps / 10 ps: " << found.value / ps << " ps in "
               << found.trials << " trials\n";
+}
+
+// a seeded run takes the earlier grid, confirms each pair in three trials or less, and bisects in full a pair
+// whose every state has fallen below its earlier value
+TEST(ConstraintDriver, SeededRunConfirmsAndRebisectsWhatMoved)
+{
+    Synthetic synthetic;
+    synthetic.states = {[](double r, double c) { return 80 + 0.5 * r + 0.25 * c; },
+                        [](double r, double c) { return 60 + 0.5 * r + 0.25 * c; }};
+    auto first = drive(synthetic).front();
+    ASSERT_TRUE(first.passed);
+
+    // the earlier table on a finer related axis, with one entry 5 ps too high
+    liberty::Table earlier = first.values;
+    earlier.index_1 = {10 * ps, 30 * ps, 50 * ps, 90 * ps};
+    earlier.values.clear();
+    for (double r : earlier.index_1)
+        for (double c : earlier.index_2)
+            earlier.values.push_back(bisected((80 + 0.5 * r / ps + 0.25 * c / ps) * ps));
+    earlier.values[4] += 5 * ps;
+
+    synthetic.seen.clear();
+    auto again = drive(synthetic, {}, grid, {earlier}).front();
+    EXPECT_TRUE(again.passed);
+    EXPECT_EQ(again.values.index_1, earlier.index_1);
+    for (std::size_t k = 0; k < earlier.values.size(); ++k)
+        EXPECT_NEAR(again.values.values[k], k == 4 ? earlier.values[k] - 5 * ps : earlier.values[k], 1e-15) << k;
+
+    std::size_t confirms = 0, full = 0;
+    for (const auto& task : synthetic.seen) {
+        if (task.kind != Task::Kind::bisect || task.pass_fail)
+            continue;
+        (task.confirm ? confirms : full) += 1;
+    }
+    EXPECT_EQ(confirms, 24u);  // 12 pairs, 2 states
+    EXPECT_EQ(full, 2u);       // the moved pair, in both states
+    EXPECT_GT(again.runs, 0);
 }
