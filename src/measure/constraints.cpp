@@ -293,7 +293,8 @@ struct Layout {
     std::map<std::string, std::vector<double>> at, move, ramp;  // per input, per slot boundary (index 0 unused)
 };
 
-Layout layout_of(const Bench& bench, const Constraint& constraint, const ConstraintState& state, const Task& task)
+Layout layout_of(const Bench& bench, const Constraint& constraint, const ConstraintState& state, const Task& task,
+                 const ConstraintLimits& limits)
 {
     const auto& t = bench.thresholds;
     double related_ramp = ramp_of(bench, task.related_slew);
@@ -306,9 +307,7 @@ Layout layout_of(const Bench& bench, const Constraint& constraint, const Constra
     out.stop = round6((state.timed + 1) * out.slot);
     double shortest = std::min(related_ramp, moving_ramp);
     out.step = round6(std::max(shortest / 50, 0.5e-12));
-    // the step may grow to 100 ps between edges: against a 5 ps limit it halved the run time and moved no
-    // bisection of dfxtp_1 by more than its 0.5 ps resolution
-    out.largest = round6(std::max(shortest / 10, 100e-12));
+    out.largest = round6(std::max(shortest / 10, limits.step_limit));
 
     const Levels& before = state.slots[state.timed - 1];
     const Levels& after = state.slots[state.timed];
@@ -403,7 +402,7 @@ std::string constraint_deck(const Bench& bench, const recognise::Function& funct
     for (const auto& task : tasks) {
         const auto& constraint = constraints[task.constraint];
         const auto& state = constraint.states[task.state];
-        Layout layout = layout_of(bench, constraint, state, task);
+        Layout layout = layout_of(bench, constraint, state, task, limits);
         add("kinds", task.kind == Task::Kind::bisect ? 0 : 1);
         add("seeds", round6(task.seed));
         add("halves", round6(task.half_width > 0 ? task.half_width : limits.first_half_width));
@@ -994,18 +993,32 @@ std::vector<ConstraintTable> measure_constraints(const std::string& cell, const 
                 double second = constraints[c].pulse ? 0 : constrained;
                 return std::fabs(table.values.interpolate(related, second) - largest(c, related, second).first);
             };
-            std::set<double> split_related, split_constrained;
+            // Each missed interval is cut into k equal parts, k from the square root of the miss over its bound
+            // (2 to 4), because a curved table's error falls with the square of the interval.
+            std::map<std::size_t, int> parts_related, parts_constrained;
+            auto parts = [&](double related, double constrained) {
+                double second = constraints[c].pulse ? 0 : constrained;
+                double direct = largest(c, related, second).first;
+                double ratio = error(related, constrained) / check_bound(direct, limits);
+                return std::clamp(static_cast<int>(std::ceil(std::sqrt(ratio))), 2, 4);
+            };
+            auto cut = [](std::map<std::size_t, int>& into, std::size_t interval, int k) {
+                into[interval] = std::max(into[interval], k);
+            };
+            std::set<double> kinks;
             for (const auto& point : found->second) {
                 double second = constraints[c].pulse ? 0 : point.constrained;
                 table.misses.push_back({point.related, point.constrained, table.values.interpolate(point.related, second),
                                         largest(c, point.related, second).first, round});
-                if (point.axis == 1)
-                    split_related.insert(constraints[c].pulse ? pulse_split(table, point.i) : point.related);
+                if (point.axis == 1 && constraints[c].pulse && pulse_split(table, point.i) != point.related)
+                    kinks.insert(pulse_split(table, point.i));
+                else if (point.axis == 1)
+                    cut(parts_related, point.i, parts(point.related, point.constrained));
                 if (point.axis == 2)
-                    split_constrained.insert(point.constrained);
+                    cut(parts_constrained, point.j, parts(point.related, point.constrained));
             }
             for (const auto& point : found->second) {
-                if (point.axis != 0 || split_related.count(point.related) || split_constrained.count(point.constrained))
+                if (point.axis != 0 || parts_related.count(point.i) || parts_constrained.count(point.j))
                     continue;
                 const auto& grid = grids[c];
                 double along_related = std::max(error(point.related, grid.constrained[point.j]),
@@ -1013,19 +1026,27 @@ std::vector<ConstraintTable> measure_constraints(const std::string& cell, const 
                 double along_constrained = std::max(error(grid.related[point.i], point.constrained),
                                                     error(grid.related[point.i + 1], point.constrained));
                 if (along_related >= along_constrained)
-                    split_related.insert(point.related);
+                    cut(parts_related, point.i, parts(point.related, point.constrained));
                 else
-                    split_constrained.insert(point.constrained);
+                    cut(parts_constrained, point.j, parts(point.related, point.constrained));
             }
             if (round == limits.rounds) {
                 table.passed = false;
                 done[c] = true;
                 continue;
             }
-            for (double related : split_related)
-                insert_sorted(grids[c].related, related);
-            for (double constrained : split_constrained)
-                insert_sorted(grids[c].constrained, constrained);
+            auto split = [](std::vector<double>& axis, const std::map<std::size_t, int>& cuts) {
+                std::vector<double> added;
+                for (const auto& [interval, k] : cuts)
+                    for (int m = 1; m < k; ++m)
+                        added.push_back(round6(axis[interval] + (axis[interval + 1] - axis[interval]) * m / k));
+                for (double value : added)
+                    insert_sorted(axis, value);
+            };
+            split(grids[c].related, parts_related);
+            split(grids[c].constrained, parts_constrained);
+            for (double kink : kinks)
+                insert_sorted(grids[c].related, kink);
             table.rounds = round + 1;
             any_left = true;
         }

@@ -84,6 +84,7 @@ struct ConstraintLimits {
     double first_half_width = 50e-12;
     int doublings = 8;
     double resolution = 0.5e-12;
+    double step_limit = 100e-12;  // the largest time step between edges
     int steps = 24;
 };
 

@@ -1273,3 +1273,91 @@ TEST(ConstraintDriver, SeededRunConfirmsAndRebisectsWhatMoved)
     EXPECT_EQ(full, 2u);       // the moved pair, in both states
     EXPECT_GT(again.runs, 0);
 }
+
+// The trials let the time step grow to 100 ps between edges. One bisection of each criterion at the slew
+// corners must come out within one resolution of the same bisection with steps of at most 5 ps.
+TEST(ConstraintStepLimit, MovesNoValueBeyondTheResolution)
+{
+    const char* pdk = std::getenv("PDK_ROOT");
+    ASSERT_TRUE(pdk && *pdk) << "PDK_ROOT is not set";
+    auto bench_of = [&](const recognise::Function& function, const std::string& cell) {
+        std::string path = SETTLE_SOURCE_DIR "/tests/fixtures/extracted/" + cell + ".spice";
+        auto netlist = netlist::read(path);
+        auto kit = liberty::Template::read(support::kit(support::kit_liberty));
+        auto bench = measure::cell_bench(function, netlist.cell(cell), path, measure::parse_corner("tt_025C_1v80"),
+                                         measure::kit_models("sky130hd", "tt"), kit.header().thresholds);
+        bench.pool.workers = 2;
+        bench.pool.spiceinit = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n";
+        return bench;
+    };
+    struct Case {
+        std::string cell, timing_type;
+        double related, constrained;
+    };
+    // the flip-flop's setup in its switching and its still state, the latch's setup on data pushout
+    const std::vector<Case> cases{{"sky130_fd_sc_hd__dfxtp_1", "setup_rising", 1500 * ps, 10 * ps},
+                                  {"sky130_fd_sc_hd__dlxtp_1", "setup_falling", 10 * ps, 10 * ps}};
+
+    std::vector<spice::Job> jobs;
+    std::map<std::string, std::vector<Task>> tasks;
+    std::map<std::string, std::vector<Constraint>> constraints;
+    std::map<std::string, recognise::Function> functions;
+    std::map<std::string, Bench> benches;
+    for (const std::string cell : {"sky130_fd_sc_hd__dfxtp_1", "sky130_fd_sc_hd__dlxtp_1"}) {
+        auto cdl = netlist::read(SETTLE_SOURCE_DIR "/tests/fixtures/extracted/" + cell + ".spice");
+        functions[cell] = recognise::recognise(cdl.cell(cell));
+        constraints[cell] = constraints_of(functions[cell]);
+        benches.emplace(cell, bench_of(functions[cell], cell));
+        for (const auto& c : cases) {
+            if (c.cell != cell)
+                continue;
+            for (std::size_t k = 0; k < constraints[cell].size(); ++k) {
+                const auto& constraint = constraints[cell][k];
+                if (constraint.timing_type != c.timing_type || !constraint.rise)
+                    continue;
+                for (std::size_t state = 0; state < constraint.states.size(); ++state) {
+                    Task task;
+                    task.constraint = k;
+                    task.state = state;
+                    task.related_slew = c.related;
+                    task.constrained_slew = c.constrained;
+                    tasks[cell].push_back(task);
+                }
+            }
+        }
+    }
+    const std::vector<double> limits_in_test{100e-12, 5e-12};
+    for (double step : limits_in_test)
+        for (const auto& [cell, list] : tasks) {
+            ConstraintLimits limits;
+            limits.step_limit = step;
+            jobs.push_back({cell.substr(17) + "_" + std::to_string(static_cast<int>(step * 1e12)),
+                            constraint_deck(benches.at(cell), functions[cell], constraints[cell], list, 0.5e-15,
+                                            limits, "step limit " + cell)});
+        }
+    spice::PoolOptions pool;
+    pool.run_root = support::temp_path("constraint_step_limit");
+    std::filesystem::remove_all(pool.run_root);
+    pool.workers = 2;
+    pool.spiceinit = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n";
+    auto outcomes = spice::run(jobs, pool);
+
+    std::map<std::string, std::vector<TaskResult>> found;
+    for (std::size_t k = 0; k < outcomes.size(); ++k) {
+        std::string cell = "sky130_fd_sc_hd__" + jobs[k].name.substr(0, jobs[k].name.rfind('_'));
+        found[jobs[k].name] = task_results(outcomes[k].results, tasks[cell], constraints[cell]);
+    }
+    for (const auto& [cell, list] : tasks) {
+        std::string short_name = cell.substr(17);
+        const auto& wide = found.at(short_name + "_100");
+        const auto& narrow = found.at(short_name + "_5");
+        for (std::size_t k = 0; k < list.size(); ++k) {
+            const auto& constraint = constraints[cell][list[k].constraint];
+            std::cout << cell << " " << constraint.name() << " " << constraint.states[list[k].state].state << " at "
+                      << list[k].related_slew / ps << "/" << list[k].constrained_slew / ps << " ps: "
+                      << wide[k].value / ps << " ps against " << narrow[k].value / ps << " ps\n";
+            EXPECT_LE(std::fabs(wide[k].value - narrow[k].value), 0.5 * ps + 1e-16) << constraint.name();
+        }
+    }
+    std::filesystem::remove_all(pool.run_root);
+}
