@@ -91,6 +91,10 @@ std::vector<liberty::Table> seed_tables(const std::string& path, const std::stri
                 for (auto& value : *axis)
                     value *= time;
         }
+        // a table left out of the earlier file has nothing to seed it, and a run that quietly went unseeded
+        // would cost what the seeding is there to save
+        if (out[c].values.empty())
+            throw std::runtime_error(path + ": " + cell + " has no " + constraint.name() + " table to seed from");
     }
     return out;
 }
@@ -254,6 +258,7 @@ int characterise_command(const std::vector<std::string>& args)
              << liberty::format_number(c.fall / capacitance) << "\n";
         runs += c.runs;
     }
+    meta << "constraints " << result.constraints.size() << "\n";
     for (const auto& table : result.constraints) {
         const auto& constraint = table.constraint;
         std::string name = constraint.name();

@@ -151,6 +151,7 @@ void read_meta(const std::string& path, Reading& reading)
     std::map<std::string, std::size_t> by_name;
     std::string cell = fs::path(path).stem().string();
     bool any_constraint = false;
+    int expected = -1;
     std::string text;
     for (int line = 1; std::getline(in, text); ++line) {
         auto words = split(text);
@@ -163,6 +164,9 @@ void read_meta(const std::string& path, Reading& reading)
                 at("a cell line has " + std::to_string(words.size()) + " words, 2 expected");
             else
                 cell = words[1];
+        } else if (words[0] == "constraints") {
+            if (words.size() != 2 || !integer(words[1], expected) || expected < 1)
+                at("a constraints line must give the count of the cell's tables");
         } else if (words[0] == "constraint") {
             any_constraint = true;
             if (words.size() != split(constraint_form).size()) {
@@ -235,6 +239,11 @@ void read_meta(const std::string& path, Reading& reading)
 
     if (!any_constraint)
         fail(0, "no constraint line");
+    else if (expected < 0)
+        fail(0, "no constraints line with the count of the cell's tables");
+    else if (expected != static_cast<int>(tables.size()))
+        fail(0, "the constraints line counts " + std::to_string(expected) + " tables, and " +
+                    std::to_string(tables.size()) + " are listed");
     for (auto& table : tables) {
         table.cell = cell;
         if (!table.passed && table.checked > 0)

@@ -1,5 +1,6 @@
 #pragma once
 
+#include <cmath>
 #include <cstddef>
 #include <stdexcept>
 #include <string>
@@ -11,7 +12,7 @@ struct Error : std::runtime_error {
     using std::runtime_error::runtime_error;
 };
 
-enum class Kind { delay, slew };
+enum class Kind { delay, slew, constraint };
 
 std::string kind_name(Kind kind);
 
@@ -26,20 +27,29 @@ struct Entry {
     double kit_ps = 0;
     int line = 0;
 
-    double error_pct() const { return 100 * (own_ps - kit_ps) / kit_ps; }
+    double error_pct() const { return 100 * (own_ps - kit_ps) / std::fabs(kit_ps); }
+    double error_ps() const { return own_ps - kit_ps; }
 };
 
+// constraints cross zero, so their error in percent is only taken where |kit| is at least this
+constexpr double percent_floor_ps = 20;
+
 struct ArcClass {
-    std::string name;  // arc and timing type, "CLK-Q rising_edge"
+    std::string name;  // arc and timing type, "CLK-Q rising_edge"; a constraint's timing type alone
     Kind kind = Kind::delay;
     std::vector<Entry> entries;  // in file order
 };
 
 struct Summary {
     std::size_t count = 0;
-    double median_pct = 0;         // of the absolute error
-    double percentile_90_pct = 0;  // of the absolute error, nearest rank
-    Entry worst;                   // largest absolute error
+    double median_pct = 0;         // of the absolute error; constraints: over percent_count entries only
+    double percentile_90_pct = 0;  // of the absolute error, nearest rank; not for constraints
+    Entry worst;                   // largest absolute error, in ps for constraints
+
+    // constraints
+    double median_ps = 0;
+    double percentile_90_ps = 0;
+    std::size_t percent_count = 0;  // entries with |kit| of at least percent_floor_ps
 };
 
 struct Bin {
@@ -51,7 +61,7 @@ struct Bin {
 // every row must parse; an error names the file and line
 std::vector<Entry> read_reference(const std::string& path);
 
-// sorted by name, delay ahead of slew
+// sorted by name, delay ahead of slew, and the constraints last
 std::vector<ArcClass> arc_classes(const std::vector<Entry>& entries);
 
 double median(std::vector<double> values);
@@ -68,7 +78,7 @@ Summary summarise(const ArcClass& arc_class);
 double bin_width(double low, double high);
 std::vector<Bin> histogram(const std::vector<double>& values);
 
-std::string file_stem(const ArcClass& arc_class);  // "CLK-Q_rising_edge.delay"
+std::string file_stem(const ArcClass& arc_class);  // "CLK-Q_rising_edge.delay", "hold_rising.constraint"
 std::string data_text(const ArcClass& arc_class);
 std::string script_text(const ArcClass& arc_class, const Summary& summary, const std::string& run);
 std::string table_text(const std::vector<ArcClass>& classes, const std::vector<Summary>& summaries,

@@ -268,3 +268,10 @@ TEST(CheckConstraints, NoMetaIsAUsageError)
     auto result = support::run(settle_binary + " check-constraints");
     EXPECT_EQ(result.status, 2) << result.output;
 }
+
+// a file must say how many tables the cell has, and list that many: a table lost on the way fails the gate
+TEST(CheckConstraints, MissingOrShortCountFails)
+{
+    expect_failure(check({"no_count"}), "no_count.meta: no constraints line");
+    expect_failure(check({"count_short"}), "count_short.meta: the constraints line counts 7 tables, and 6 are listed");
+}
