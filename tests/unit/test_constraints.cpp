@@ -1361,3 +1361,24 @@ TEST(ConstraintStepLimit, MovesNoValueBeyondTheResolution)
     }
     std::filesystem::remove_all(pool.run_root);
 }
+
+// a miss of more than nine times its bound cuts its interval into four parts in one round, one of four to nine
+// times into three, and one under four times into two
+TEST(ConstraintDriver, LargerMissesCutIntoMoreParts)
+{
+    for (const auto& [height, added] : std::vector<std::pair<double, std::size_t>>{{20, 3}, {14, 2}, {6, 1}}) {
+        Synthetic synthetic = bumped(10, height);
+        ConstraintLimits one_round;
+        one_round.rounds = 1;
+        auto table = drive(synthetic, one_round).front();
+        ASSERT_FALSE(table.misses.empty()) << height;
+        const auto& first = table.misses.front();
+        double ratio = std::fabs(first.table - first.direct) / check_bound(first.direct, ConstraintLimits{});
+        std::size_t between = 0;
+        for (double slew : table.values.index_1)
+            between += slew > 10 * ps && slew < 50 * ps;
+        EXPECT_EQ(between, added) << "height " << height << " ps, miss " << ratio << " bounds";
+        std::cout << "bump of " << height << " ps: miss " << ratio << " bounds, " << between
+                  << " related slews added between 10 and 50 ps\n";
+    }
+}
