@@ -181,17 +181,23 @@ of every cell, in every state. The bilinear value v must lie within b of the tru
 5% of c or 2 ps, whichever is larger. Because the verdict is monotonic in the offset, two trials settle it:
 the offset that makes v the lowest allowed value must pass in every state, and the one that makes it the
 highest allowed value must fail in at least one. A point that misses is bisected in every state for its
-error. A missed grid-line middle is added to the index of its axis. Where only a cell's centre misses, the
-middles of the cell's edges are bisected as well, and the axis whose middles miss by more is split. A pulse
+error. The interval of a missed grid-line middle is cut into k equal parts on its axis, where k is the square
+root of the miss over its bound, rounded up and held between 2 and 4, because the error of a curved table
+falls with the square of the interval. Where only a cell's centre misses, the middles of the cell's edges are
+bisected as well, and the axis whose middles miss by more is cut. A pulse
 interval that joins a width of its own to a clamped one is split where the line of the clamped widths reaches
 the other width, because halving approaches that kink only slowly. The new points are bisected, seeded from
 the table, and the check repeats, for three rounds at most. A table that still misses is left out of the
 Liberty and listed in the ``.meta`` file. Every miss of every round stands there as a ``check_miss`` line.
 
-``settle characterise --seed-liberty`` takes the grids of an earlier Liberty of the cell and centres each
-first bracket 2 ps either side of its value there. ``make sample`` seeds the CI sample from its committed
-files in this way. Every grid point is still bisected and every check point checked afresh, but the rounds
-that found the grid are not repeated.
+``settle characterise --seed-liberty`` takes the grids of an earlier Liberty of the cell, and brackets each
+grid point between its earlier value and one resolution (0.5 ps) below it. When nothing has changed the
+earlier value passes and the lower end fails, so a state settles in a far run and two trials and gives the
+same value. A state whose lower end passes lies below the table there and ends after its far run and one
+trial. A pair whose every state lies below has moved, and is bisected in full. An earlier file that lacks a
+table of the cell is an error. ``make sample`` seeds the CI sample from its committed files in this way, so
+every grid point is confirmed and every check point checked afresh, but the rounds that found the grid are
+not repeated.
 
 Capacitance check
 -----------------
