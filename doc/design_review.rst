@@ -33,7 +33,12 @@ First review
      - high
      - The constraint criterion follows the output events that the function expects (pushout, data-to-output
        pushout, or pass-fail with a disturbance bound).
-     - Not built yet: the constraint decks, listed as ``settle:constraints:setup_hold``.
+     - ``ConstraintStates.LatchSetupIsDataPushoutAndHoldIsStill``,
+       ``ConstraintStates.RemovalIsStillAndRecoveryIsClockPushout`` and
+       ``ConstraintStates.ClockGateSetupByGateEdge`` give each state its criterion from the function. The deck
+       tests ``ConstraintDeck.FlipFlopSetupOnClockPushout``, ``ConstraintDeck.LatchSetupOnDataPushout`` and
+       ``ConstraintDeck.LatchHoldOnStillOutput`` return a finite value for each row, and the sign-off's setup,
+       hold, recovery, removal and pulse items run on every written table.
    * - R3
      - On the capture side of the balance Q never switches, so the resolution time cannot be measured there.
      - high
@@ -114,11 +119,10 @@ stands on ``signoff/pending`` until then.
      - high
      - Bisect each constraint in every side state where a wrong capture is visible, stored value included,
        keep the largest for each slew pair, and make the direct check cover the same states.
-     - The delay tables already follow this rule: CLK to Q of sdfxtp_1 is measured in the four states of D,
-       SCD and SCE that store 1 over a 0 and the four that store 0 over a 1, and each entry keeps the slowest
-       and names it in the ``.meta`` file (``Arcs.ScanFlopNamesEveryStateThatSwitches``,
-       ``Refine.SlowestSideStateIsKeptInEitherOrder``, ``Refine.SlowestOfPicksTheLargestInEitherOrder``). The
-       constraints are not built yet: ``settle:constraints:side_states``.
+     - ``ConstraintStates.ScanEnableHasBothDataStates``, ``ConstraintStates.DataEnableHasBothStoredValues``
+       and ``ConstraintStates.FlipFlopSetupHasBothStoredValues`` list the states, ``ConstraintPick.*`` and
+       ``ConstraintDriver.LargerStateAtEveryPair`` keep the largest in either order, and the own check tries
+       every state at every check point. The ``.meta`` file names the state of each entry (``largest``).
    * - 3
      - T0 includes the output delay at the load of the sweep. At the lightest load, a user net adding 200 ps
        makes the true T0 about 22 times the published one.
@@ -138,4 +142,119 @@ stands on ``signoff/pending`` until then.
      - medium
      - Bisect at the centre of every cell of each constraint table, judge the worst, and add grid points where
        it misses, as for the delay tables.
-     - Not built yet: ``settle:constraints:cell_centres``.
+     - The own check (Method, section Constraint check) tries every cell centre and every grid-line middle
+       in every state, refines where one misses, and gates the CI sample through ``make check-constraints``.
+       ``ConstraintDriver.OptimisticMiddleJustPastTheBoundIsRefined`` and its three siblings put a table
+       value just past and just inside the bound on either side.
+
+Third review
+------------
+
+A third reading of the plan, by one reviewer with only the specification and the plan, found five more cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Rule for the part
+     - Covered by
+   * - T1
+     - The two sides of a flip-flop's sweep start from different stored values, and charge sharing at the
+       closing edge moves the balance by about the whole window.
+     - high
+     - Both sides of one data edge start from the same stored value.
+     - Not built yet: ``settle:metastability:fit``.
+   * - T2
+     - The kit's dfxtp_1 setup fall differs by 216 ps between neighbouring data slews, so a fixed bracket of
+       50 ps either side of the neighbour holds no answer.
+     - high
+     - The bracket is widened by doubling on its wrong side, for 8 doublings at most, and ends that still
+       agree are an error.
+     - ``ConstraintSearch.StepOf250PicosecondsFromZero`` (two doublings),
+       ``ConstraintSearch.StepJustInsideTheLastDoubling`` and ``ConstraintSearch.StepJustPastTheLastDoublingFails``
+       (0.3 ps either side of the reach of 8 doublings), and ``ConstraintSearch.StepBelowTheRange``.
+   * - T3
+     - A 5% width ratio is 3.2 ps of t_r, and the fits drift over the window.
+     - high
+     - The window ends a hundred floors out, and fit residuals stay under 1.5 ps.
+     - Not built yet: ``settle:metastability:window_ratio``.
+   * - T4
+     - T0 chosen at t_r = 0 publishes the optimistic edge.
+     - high
+     - One tau over both edges and sides, T0 per edge, widths compared at the middle resolution time.
+     - Not built yet: ``settle:metastability:t0_conditions``.
+   * - T5
+     - Cell centres alone miss curvature that cancels at the centre (the kit's dfxtp_1 setup rise is 6.2 ps
+       optimistic at a grid-line middle).
+     - medium
+     - Grid-line middles are checked as well as centres, each by two trials at the ends of the bound.
+     - ``ConstraintPoints.SixteenOnAThreeByThreeTable``, the four ``ConstraintDriver`` cases just past and
+       just inside the bound, and ``make check-constraints`` on the CI sample.
+
+Review of the constraints as built
+----------------------------------
+
+The constraints were built with seven departures from the plan's section Constraints (listed below as C1 to
+C7). One reviewer who read only the specification and the plan judged them, and ran decks of their own on the
+extracted dfxtp_1 with criteria and trial windows of their own, not the project's. The findings and what was
+done with each:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 8 50
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Outcome
+   * - F1
+     - C5, steps of up to 100 ps between edges: at default tolerances the reviewer's setup of dfxtp_1 moved by
+       8.8 ps at slews 0.01/0.01 ns and 10.1 ps at 1.5/0.01 ns against a 5 ps limit.
+     - high
+     - The trials run at ``reltol=1e-4`` and ``chgtol=1e-18``. There, six bisections of setup and hold at the
+       slew corners moved by 0.4 ps at most. ``ConstraintStepLimit.MovesNoValueBeyondTheResolution`` runs
+       three bisections (both criteria of the flip-flop's setup and the latch's data pushout) at both step
+       limits in every CI run and fails past one resolution.
+   * - F2
+     - C4, the CI budget: the sample's own check alone is about 1200 trials a dfxtp_1 table.
+     - high
+     - A seeded run confirms each grid point in a far run and two trials, and a state below the table ends
+       after one. The check is not cut, because it is the gate. The CI time of the landing is given in its
+       closing note.
+   * - F3
+     - C4 leaves the unseeded path out of CI, and a sample table missing from the committed file would fall
+       back to full cost unnoticed.
+     - medium
+     - The unseeded search is tested against known verdict functions (``ConstraintSearch.*``,
+       ``ConstraintDriver.*``, ``ConstraintDriver.SeededRunConfirmsAndRebisectsWhatMoved``). A seed file
+       without one of the cell's tables is now an error.
+   * - F4
+     - C3, each stage reloads the models: up to 14 loads a worker and cell.
+     - medium
+     - Not changed. A session that stays open across stages (ngspice's pipe mode) would change the job
+       control of every deck and is left for a later issue. The loads are counted in the core-minutes of the
+       benchmark.
+   * - F5
+     - C2, the split at a pulse table's kink: on the reviewer's pass-fail criterion, the chord of the interval
+       after the split is 13.6 ps (8%) high near the kink, while the interval's middle passes.
+     - medium
+     - Not changed. The error is pessimistic, and no check point sees it, because the check points are the
+       middles of the intervals. It is named in the closing note of the constraints issue.
+   * - F6
+     - C2, where v - b is narrower than the narrowest full-swing pulse, the lower trial cannot be built and is
+       counted as failing without a run.
+     - low
+     - Kept, and written in the method: no pulse narrower than that can be run, so the true width as defined
+       there cannot lie below it.
+   * - F7
+     - C7, the gate reads only the tables that a ``.meta`` file lists.
+     - medium
+     - A voided deck stops ``settle characterise``, and with it CI. The ``.meta`` file now gives the count of
+       the cell's tables (``constraints``), and ``settle check-constraints`` fails unless every one is listed
+       (``CheckConstraints.MissingOrShortCountFails``).
+
+C1 (the still criterion judging storage nodes where they settle) and C6 (the bound taken on the true
+constraint, upper trial in every state, lower in at least one) drew no finding.
