@@ -197,8 +197,39 @@ A third reading of the plan, by one reviewer with only the specification and the
 Review of the constraints as built
 ----------------------------------
 
-The constraints were built with seven departures from the plan's section Constraints (listed below as C1 to
-C7). One reviewer who read only the specification and the plan judged them, and ran decks of their own on the
+The constraints were built with seven departures from the plan's section Constraints:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 94
+
+   * - Change
+     - As built
+   * - C1
+     - Where the output stands still, the output is judged by how far it leaves the span between its level at
+       the timed edge and its final level, and the storage nodes only by where they settle. Judged over the
+       whole trial, a master node that the closing pass gate still couples to D bumps by more than a tenth of
+       the swing and recovers, which made the hold of dfxtp_1 about 300 ps at a 1.5 ns clock slew.
+   * - C2
+     - A pulse is two full ramps of its slew that cannot overlap, so the narrowest pulse is one full ramp
+       between thresholds, plus 1 ps. Where it passes, the table holds it. A pulse interval that joins such a
+       width to a measured one is split where the line of the held widths reaches the measured width.
+   * - C3
+     - A worker runs one deck a stage (delay tables, capacitance, constraint bisections, checks, bisections of
+       missed points), each loading the models, rather than one deck for all of its work on a cell.
+   * - C4
+     - The CI sample takes its constraint grids from its committed files and confirms each grid point
+       (Method, section Constraint check), while every check point is checked afresh.
+   * - C5
+     - Constraint trials let the time step grow to 100 ps between edges.
+   * - C6
+     - The own check's bound is taken on the true constraint, so its two trials lie at v/(1 - 5%) and
+       v/(1 + 5%) (or 2 ps either side), the upper one in every state and the lower one in at least one.
+   * - C7
+     - ``settle check-constraints`` fails CI when a table of the sample ends in a miss. A table of another
+       cell that still misses is left out of its Liberty and listed on ``signoff/pending``.
+
+One reviewer who read only the specification and the plan judged them, and ran decks of their own on the
 extracted dfxtp_1 with criteria and trial windows of their own, not the project's. The findings and what was
 done with each:
 
