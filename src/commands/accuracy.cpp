@@ -55,6 +55,18 @@ int accuracy_command(const std::vector<std::string>& args)
         views::run_gnuplot(folder, stem + ".gp", stem + ".svg", gnuplot);
 
         const auto& worst = summary.worst;
+        if (arc_class.kind == views::Kind::constraint) {
+            char percent[32] = "none";
+            if (summary.percent_count)
+                std::snprintf(percent, sizeof percent, "%.2f %%", summary.median_pct);
+            std::printf("%-28s %-10s count %4zu  median %7.2f ps  90th percentile %7.2f ps  worst %+8.2f ps "
+                        "(%s %s %s %s, line %d)  median %s over %zu with |kit| of %g ps or more\n",
+                        arc_class.name.c_str(), views::kind_name(arc_class.kind).c_str(), summary.count,
+                        summary.median_ps, summary.percentile_90_ps, worst.error_ps(), worst.cell.c_str(),
+                        worst.arc.c_str(), worst.table.c_str(), worst.index.c_str(), worst.line, percent,
+                        summary.percent_count, views::percent_floor_ps);
+            continue;
+        }
         std::printf("%-28s %-5s count %4zu  median %6.2f %%  90th percentile %6.2f %%  worst %+7.2f %% "
                     "(%s %s %s, line %d)\n",
                     arc_class.name.c_str(), views::kind_name(arc_class.kind).c_str(), summary.count,

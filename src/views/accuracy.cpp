@@ -9,7 +9,9 @@
 #include <filesystem>
 #include <fstream>
 #include <map>
+#include <set>
 #include <sstream>
+#include <tuple>
 
 #include "spice/pool.hpp"
 
@@ -71,9 +73,35 @@ bool kind_of(const std::string& table, Kind& kind)
         kind = Kind::delay;
     else if (table == "rise_transition" || table == "fall_transition")
         kind = Kind::slew;
+    else if (table == "rise_constraint" || table == "fall_constraint")
+        kind = Kind::constraint;
     else
         return false;
     return true;
+}
+
+const std::string unknown_table = "\" is neither a delay, a slew nor a constraint table";
+
+// the timing types that Liberty gives to timing checks
+bool constraint_type(const std::string& timing_type)
+{
+    static const std::set<std::string> types{
+        "setup_rising", "setup_falling", "hold_rising", "hold_falling", "recovery_rising", "recovery_falling",
+        "removal_rising", "removal_falling", "min_pulse_width", "minimum_period", "skew_rising", "skew_falling",
+        "non_seq_setup_rising", "non_seq_setup_falling", "non_seq_hold_rising", "non_seq_hold_falling",
+        "nochange_high_high", "nochange_high_low", "nochange_low_high", "nochange_low_low"};
+    return types.count(timing_type) != 0;
+}
+
+// "reference.tt_025C_1v80.csv" gives tt_025C_1v80
+std::string corner_of(const std::string& reference)
+{
+    std::string name = fs::path(reference).filename().string();
+    const std::string prefix = "reference.", suffix = ".csv";
+    if (name.size() <= prefix.size() + suffix.size() || name.compare(0, prefix.size(), prefix) != 0
+        || name.compare(name.size() - suffix.size(), suffix.size(), suffix) != 0)
+        return "CORNER";
+    return name.substr(prefix.size(), name.size() - prefix.size() - suffix.size());
 }
 
 std::string format(const char* pattern, double value)
@@ -97,7 +125,23 @@ std::string gnuplot_string(const std::string& text)
 
 std::string tables_of(Kind kind)
 {
+    if (kind == Kind::constraint)
+        return "rise_constraint, fall_constraint";
     return kind == Kind::delay ? "cell_rise, cell_fall" : "rise_transition, fall_transition";
+}
+
+// signed, in percent for delays and slews and in ps for constraints
+std::vector<double> errors_of(const ArcClass& arc_class)
+{
+    std::vector<double> errors;
+    for (const auto& entry : arc_class.entries)
+        errors.push_back(arc_class.kind == Kind::constraint ? entry.error_ps() : entry.error_pct());
+    return errors;
+}
+
+std::string entries_text(std::size_t count)
+{
+    return std::to_string(count) + (count == 1 ? " entry" : " entries");
 }
 
 std::string read_text(const fs::path& path)
@@ -112,6 +156,8 @@ std::string read_text(const fs::path& path)
 
 std::string kind_name(Kind kind)
 {
+    if (kind == Kind::constraint)
+        return "constraint";
     return kind == Kind::delay ? "delay" : "slew";
 }
 
@@ -156,12 +202,17 @@ std::vector<Entry> read_reference(const std::string& path)
             throw Error(place + "no arc class, the arc or the timing type is empty");
         Kind kind;
         if (!kind_of(entry.table, kind))
-            throw Error(place + "table \"" + entry.table + "\" is neither a delay nor a slew table");
+            throw Error(place + "table \"" + entry.table + unknown_table);
+        if ((kind == Kind::constraint) != constraint_type(entry.timing_type))
+            throw Error(place + "timing type \"" + entry.timing_type + "\" does not go with table \"" + entry.table
+                        + "\"");
         if (entry.index.empty() || !index_valid(entry.index))
             throw Error(place + "index \"" + entry.index + "\" is not one or two grid positions");
         entry.own_ps = number(fields[5], "own_ps", place);
         entry.kit_ps = number(fields[6], "kit_ps", place);
-        if (entry.kit_ps <= 0)
+
+        // a setup or hold may be negative, a delay or slew may not
+        if (kind != Kind::constraint && entry.kit_ps <= 0)
             throw Error(place + "kit_ps " + fields[6] + " is not positive");
 
         std::string key = entry.cell + "," + entry.arc + "," + entry.timing_type + "," + entry.table + "," + entry.index;
@@ -178,14 +229,14 @@ std::vector<Entry> read_reference(const std::string& path)
 
 std::vector<ArcClass> arc_classes(const std::vector<Entry>& entries)
 {
-    std::map<std::pair<std::string, Kind>, ArcClass> classes;
+    std::map<std::tuple<bool, std::string, Kind>, ArcClass> classes;
     for (const auto& entry : entries) {
         Kind kind;
         if (!kind_of(entry.table, kind))
-            throw Error("line " + std::to_string(entry.line) + ": table \"" + entry.table
-                        + "\" is neither a delay nor a slew table");
-        std::string name = entry.arc + " " + entry.timing_type;
-        auto& arc_class = classes[{name, kind}];
+            throw Error("line " + std::to_string(entry.line) + ": table \"" + entry.table + unknown_table);
+        bool constraint = kind == Kind::constraint;
+        std::string name = constraint ? entry.timing_type : entry.arc + " " + entry.timing_type;
+        auto& arc_class = classes[{constraint, name, kind}];
         arc_class.name = name;
         arc_class.kind = kind;
         arc_class.entries.push_back(entry);
@@ -231,16 +282,26 @@ std::size_t worst(const std::vector<double>& values)
 
 Summary summarise(const ArcClass& arc_class)
 {
-    std::vector<double> signed_errors, absolute_errors;
-    for (const auto& entry : arc_class.entries) {
-        signed_errors.push_back(entry.error_pct());
-        absolute_errors.push_back(std::fabs(entry.error_pct()));
-    }
+    std::vector<double> signed_errors = errors_of(arc_class), absolute_errors;
+    for (double error : signed_errors)
+        absolute_errors.push_back(std::fabs(error));
     Summary summary;
     summary.count = arc_class.entries.size();
-    summary.median_pct = median(absolute_errors);
-    summary.percentile_90_pct = percentile(absolute_errors, 90);
     summary.worst = arc_class.entries.at(worst(signed_errors));
+    if (arc_class.kind != Kind::constraint) {
+        summary.median_pct = median(absolute_errors);
+        summary.percentile_90_pct = percentile(absolute_errors, 90);
+        return summary;
+    }
+
+    summary.median_ps = median(absolute_errors);
+    summary.percentile_90_ps = percentile(absolute_errors, 90);
+    std::vector<double> percent;
+    for (const auto& entry : arc_class.entries)
+        if (std::fabs(entry.kit_ps) >= percent_floor_ps)
+            percent.push_back(std::fabs(entry.error_pct()));
+    summary.percent_count = percent.size();
+    summary.median_pct = percent.empty() ? NAN : median(percent);
     return summary;
 }
 
@@ -282,19 +343,21 @@ std::string file_stem(const ArcClass& arc_class)
 
 std::string data_text(const ArcClass& arc_class)
 {
+    bool constraint = arc_class.kind == Kind::constraint;
+    std::string unit = constraint ? "ps" : "pct";
     std::ostringstream out;
     out << "# " << arc_class.name << ", " << kind_name(arc_class.kind) << " tables\n";
-    out << "# error_pct own_ps kit_ps cell table index\n";
-    std::vector<double> errors;
-    for (const auto& entry : arc_class.entries) {
-        errors.push_back(entry.error_pct());
-        out << format("%.6g", entry.error_pct()) << " " << format("%.6g", entry.own_ps) << " "
-            << format("%.6g", entry.kit_ps) << " " << entry.cell << " " << entry.table << " \"" << entry.index
-            << "\"\n";
+    out << "# error_" << unit << " own_ps kit_ps cell " << (constraint ? "arc " : "") << "table index\n";
+    std::vector<double> errors = errors_of(arc_class);
+    for (std::size_t i = 0; i < errors.size(); ++i) {
+        const auto& entry = arc_class.entries[i];
+        out << format("%.6g", errors[i]) << " " << format("%.6g", entry.own_ps) << " "
+            << format("%.6g", entry.kit_ps) << " " << entry.cell << " " << (constraint ? entry.arc + " " : "")
+            << entry.table << " \"" << entry.index << "\"\n";
     }
 
     // second block, plotted as index 1
-    out << "\n\n# low_pct high_pct count\n";
+    out << "\n\n# low_" << unit << " high_" << unit << " count\n";
     for (const auto& bin : histogram(errors))
         out << format("%.6g", bin.low) << " " << format("%.6g", bin.high) << " " << bin.count << "\n";
     return out.str();
@@ -304,15 +367,17 @@ std::string script_text(const ArcClass& arc_class, const Summary& summary, const
 {
     std::string stem = file_stem(arc_class);
     std::string title = arc_class.name + ", " + kind_name(arc_class.kind) + " tables (" + tables_of(arc_class.kind)
-                        + "), " + std::to_string(summary.count) + (summary.count == 1 ? " entry" : " entries");
-    std::string figures = "median |error| " + format("%.2f", summary.median_pct) + " %, 90th percentile "
-                          + format("%.2f", summary.percentile_90_pct) + " %, worst "
-                          + format("%+.2f", summary.worst.error_pct()) + " %";
+                        + "), " + entries_text(summary.count);
+    bool constraint = arc_class.kind == Kind::constraint;
+    std::string figures = constraint
+                              ? "median |error| " + format("%.2f", summary.median_ps) + " ps, 90th percentile "
+                                    + format("%.2f", summary.percentile_90_ps) + " ps, worst "
+                                    + format("%+.2f", summary.worst.error_ps()) + " ps"
+                              : "median |error| " + format("%.2f", summary.median_pct) + " %, 90th percentile "
+                                    + format("%.2f", summary.percentile_90_pct) + " %, worst "
+                                    + format("%+.2f", summary.worst.error_pct()) + " %";
 
-    std::vector<double> errors;
-    for (const auto& entry : arc_class.entries)
-        errors.push_back(entry.error_pct());
-    auto bins = histogram(errors);
+    auto bins = histogram(errors_of(arc_class));
     double width = bins.front().high - bins.front().low;
     int tallest = 0;
     for (const auto& bin : bins)
@@ -322,7 +387,7 @@ std::string script_text(const ArcClass& arc_class, const Summary& summary, const
     out << "set terminal svg size 720,440 font 'sans,11' noenhanced\n";
     out << "set output " << gnuplot_string(stem + ".svg") << "\n";
     out << "set title " << gnuplot_string(title) << " . \"\\n\" . " << gnuplot_string("run: " + run) << "\n";
-    out << "set xlabel 'error (own - kit) / kit (%)'\n";
+    out << (constraint ? "set xlabel 'error own - kit (ps)'\n" : "set xlabel 'error (own - kit) / kit (%)'\n");
     out << "set ylabel 'entries'\n";
     out << "set xrange [" << format("%.6g", bins.front().low - width) << ":" << format("%.6g", bins.back().high + width)
         << "]\n";
@@ -343,6 +408,11 @@ std::string table_text(const std::vector<ArcClass>& classes, const std::vector<S
     if (classes.size() != summaries.size())
         throw Error("table_text: " + std::to_string(classes.size()) + " classes but "
                     + std::to_string(summaries.size()) + " summaries");
+    std::vector<std::size_t> timed, checks;
+    for (std::size_t i = 0; i < classes.size(); ++i)
+        (classes[i].kind == Kind::constraint ? checks : timed).push_back(i);
+    if (timed.empty())
+        throw Error(reference + ": no delay or slew entries, only constraints");
 
     std::ostringstream out;
     out << "Accuracy against the kit's tables\n";
@@ -358,13 +428,13 @@ std::string table_text(const std::vector<ArcClass>& classes, const std::vector<S
     out << "This page and its figures were written by settle accuracy. The figures come from this run: " << run
         << ". A histogram of the signed error of each row is written "
            "with this table, named after the class and kind (for example "
-        << file_stem(classes.front()) << ".svg).\n\n";
+        << file_stem(classes[timed.front()]) << ".svg).\n\n";
 
     out << ".. list-table:: Error against the kit's tables (" << run << ")\n";
     out << "   :header-rows: 1\n\n";
     out << "   * - Class\n     - Kind\n     - Entries\n     - Median (%)\n     - 90th percentile (%)\n"
            "     - Worst (%)\n     - Worst entry\n";
-    for (std::size_t i = 0; i < classes.size(); ++i) {
+    for (std::size_t i : timed) {
         const auto& worst_entry = summaries[i].worst;
         out << "   * - ``" << classes[i].name << "``\n";
         out << "     - " << kind_name(classes[i].kind) << "\n";
@@ -374,6 +444,57 @@ std::string table_text(const std::vector<ArcClass>& classes, const std::vector<S
         out << "     - " << format("%+.2f", worst_entry.error_pct()) << "\n";
         out << "     - ``" << worst_entry.cell << "`` ``" << worst_entry.table << "`` (" << worst_entry.index
             << ")\n";
+    }
+    if (checks.empty())
+        return out.str();
+
+    std::size_t total = 0, small = 0;
+    for (std::size_t i : checks) {
+        total += summaries[i].count;
+        small += summaries[i].count - summaries[i].percent_count;
+    }
+    std::string floor = format("%g", percent_floor_ps);
+
+    out << "\nConstraints\n";
+    out << "-----------\n\n";
+    out << "Setup, hold, recovery, removal and pulse-width entries (rise_constraint, fall_constraint) are compared "
+           "in the same way, but their error is own - kit in picoseconds, because a constraint can be negative or "
+           "cross zero, where an error in percent means nothing. They are grouped by timing type alone, over every "
+           "cell and pin, with the rise and fall tables together. The median, the 90th percentile and the worst "
+           "error are taken as for the delays, in picoseconds, and the worst entry is named with its arc. Their "
+           "histograms are named after the timing type (for example "
+        << file_stem(classes[checks.front()]) << ".svg).\n\n";
+    out << "The median in percent is that of the absolute error divided by the magnitude of the kit value, taken "
+           "only over the entries whose kit value is at least "
+        << floor << " ps in magnitude. " << small << " of the " << total
+        << " constraint entries lie below that and are left out of it (column Under " << floor
+        << " ps), but they are kept in the figures in picoseconds.\n\n";
+    out << "The sign-off compares constraints with the kit only roughly and records the median of their error as "
+           "kit_median_error_"
+        << corner_of(reference)
+        << "_constraints_pct. The project's own definitions differ from the kit's in places. A hold whose output "
+           "stands still is judged by where the output and the storage nodes settle, and a pulse width is never "
+           "narrower than the two full ramps of its slew, so a difference there is not by itself an error. Every "
+           "constraint table is checked against direct bisection by settle check-constraints, which is a separate "
+           "gate. The constraint figures on this page are a record and gate nothing.\n\n";
+
+    out << ".. list-table:: Constraint error against the kit's tables (" << run << ")\n";
+    out << "   :header-rows: 1\n\n";
+    out << "   * - Timing type\n     - Entries\n     - Median (ps)\n     - 90th percentile (ps)\n"
+           "     - Worst (ps)\n     - Worst entry\n     - Median (%)\n     - Under "
+        << floor << " ps\n";
+    for (std::size_t i : checks) {
+        const auto& summary = summaries[i];
+        const auto& worst_entry = summary.worst;
+        out << "   * - ``" << classes[i].name << "``\n";
+        out << "     - " << summary.count << "\n";
+        out << "     - " << format("%.2f", summary.median_ps) << "\n";
+        out << "     - " << format("%.2f", summary.percentile_90_ps) << "\n";
+        out << "     - " << format("%+.2f", worst_entry.error_ps()) << "\n";
+        out << "     - ``" << worst_entry.cell << "`` ``" << worst_entry.arc << "`` ``" << worst_entry.table << "`` ("
+            << worst_entry.index << ")\n";
+        out << "     - " << (summary.percent_count ? format("%.2f", summary.median_pct) : std::string("none")) << "\n";
+        out << "     - " << summary.count - summary.percent_count << "\n";
     }
     return out.str();
 }

@@ -42,7 +42,7 @@ struct ArcClass {
 
 struct Summary {
     std::size_t count = 0;
-    double median_pct = 0;         // of the absolute error; constraints: over percent_count entries only
+    double median_pct = 0;         // of the absolute error; constraints: over percent_count entries, NaN for none
     double percentile_90_pct = 0;  // of the absolute error, nearest rank; not for constraints
     Entry worst;                   // largest absolute error, in ps for constraints
 
