@@ -62,8 +62,9 @@ while task < count
   end
 
   * low end: must fail, else the bracket moves down by its doubled width
-  * a confirmation whose low end passes only shows that this state lies below the earlier value
-  if (was = 1) & (pass = 1) & (confirms[task] = 1)
+  * a confirmation whose low end passes only shows that this state lies below the earlier value, unless that
+  * end is the narrowest pulse, which the floor below settles
+  if (was = 1) & (pass = 1) & (confirms[task] = 1) & (lo > xmins[task])
     echo settle below[$&task] = 1
     let hi = lo
     let done = 1

@@ -528,8 +528,14 @@ protected:
         lower.edge = 150 * ps;
         higher.edge = 210 * ps;
 
+        // a confirmation of a pulse held at the narrowest width stays there
+        Step floored = pulse_below;
+        floored.confirm = true;
+        floored.seed = 100 * ps - 0.25 * ps;
+        floored.half = 0.25 * ps;
+
         values_ = {t2, high_inside, low_inside, pulse_below, pulse_above, setup_above, first, chained,
-                   inside, reverse, below_range, same, lower, higher};
+                   inside, reverse, below_range, same, lower, higher, floored};
         failing_ = {{"high_past", high_past}, {"low_past", low_past}, {"beyond", beyond}, {"setup_below", setup_below}};
 
         std::map<std::string, std::vector<Step>> decks{{"values", values_}};
@@ -601,6 +607,9 @@ TEST_F(ConstraintSearch, ConfirmationOfAnEarlierValue)
     EXPECT_DOUBLE_EQ(found[12].value, 199.5 * ps);
     EXPECT_TRUE(on_step(found[13], 210 * ps));
     EXPECT_FALSE(found[13].below);
+    EXPECT_TRUE(found[14].clamped);
+    EXPECT_FALSE(found[14].below);
+    EXPECT_DOUBLE_EQ(found[14].value, 100 * ps);
 }
 
 // T2: a step 250 ps from a seed of 0 is found after two doublings of the bracket's upper side
