@@ -11,7 +11,8 @@ let hi_known = 0
 let trials = 0
 let x = 0
 let pass = 0
-let plus = 0
+let plus = -1
+let minus = -1
 let done = 0
 let failed = 0
 let clamped = 0
@@ -19,11 +20,33 @@ while task < count
   if phase = 0
 {{LOAD}}
     let x = fars[task]
+    let plus = -1
+    let minus = -1
+
+    * a check chained to the one before it shares that task's state and related slew, and so its far run
+    if (kinds[task] = 1) & (chains[task] = 1)
+      let phase = 4
+      let x = pluses[task]
+      if uppers[task] = 0
+        let phase = 5
+        let x = minuses[task]
+      end
+    end
   end
 
+  * nothing narrower than the narrowest full-swing pulse can be run, and the table cannot lie below it
+  if (phase = 5) & (x < xmins[task]) & (floors[task] = 1)
+    echo settle minus_below_range[$&task] = 1
+    let minus = 0
+    let done = 1
+  end
+
+  let was = -1
+  if done = 0
 {{TRIAL}}
-  let trials = trials + 1
-  let was = phase
+    let trials = trials + 1
+    let was = phase
+  end
 
   * far run: the reference, which must show the expected event
   if was = 0
@@ -57,6 +80,10 @@ while task < count
       else
         let phase = 4
         let x = pluses[task]
+        if uppers[task] = 0
+          let phase = 5
+          let x = minuses[task]
+        end
       end
     end
   end
@@ -145,9 +172,10 @@ while task < count
     end
     let steps = steps + 1
   end
+  * a bracket of exactly one resolution, as a confirmation sets, ends here whatever its rounding
   if phase = 3
     if done = 0
-      if hi - lo <= {{RESOLUTION}}
+      if hi - lo <= {{RESOLUTION}}*1.000001
         let done = 1
       else
         if steps >= {{STEPS}}
@@ -159,23 +187,18 @@ while task < count
     end
   end
 
-  * check: the upper offset must pass, the lower one is reported
+  * check: the upper offset must pass in every state, the lower one fail in at least one
   if was = 4
     let plus = pass
-    let phase = 5
-    let x = minuses[task]
-
-    * nothing narrower than the narrowest full-swing pulse can be run, and the table cannot lie below it
-    if (x < xmins[task]) & (floors[task] = 1)
-      echo settle plus[$&task] = $&plus
-      echo settle minus[$&task] = 0
-      echo settle minus_below_range[$&task] = 1
+    if lowers[task] = 0
       let done = 1
+    else
+      let phase = 5
+      let x = minuses[task]
     end
   end
   if was = 5
-    echo settle plus[$&task] = $&plus
-    echo settle minus[$&task] = $&pass
+    let minus = pass
     let done = 1
   end
 
@@ -188,6 +211,14 @@ while task < count
         echo settle doublings[$&task] = $&doublings
         echo settle steps[$&task] = $&steps
         let previous = hi
+      end
+    end
+    if kinds[task] = 1
+      if plus > -1
+        echo settle plus[$&task] = $&plus
+      end
+      if minus > -1
+        echo settle minus[$&task] = $&minus
       end
     end
     echo settle trials[$&task] = $&trials

@@ -413,6 +413,8 @@ std::string constraint_deck(const Bench& bench, const recognise::Function& funct
         add("xmaxs", layout.xmax);
         add("floors", constraint.pulse ? 1 : 0);
         add("pluses", round6(task.plus));
+        add("uppers", task.kind == Task::Kind::check && !task.upper ? 0 : 1);
+        add("lowers", task.kind == Task::Kind::check && !task.lower ? 0 : 1);
         add("minuses", round6(task.minus));
         add("modes", state.criterion == Criterion::clock_pushout ? 0 : state.criterion == Criterion::data_pushout ? 1 : 2);
         add("expects", state.expected);
@@ -602,14 +604,19 @@ std::vector<TaskResult> task_results(const spice::Results& results, const std::v
                 throw spice::Error(results.deck() + ": the bracket of " + describe_task(constraint, task)
                                    + " ends below its start");
         } else {
-            auto verdict = [&](const std::string& name) {
+            auto verdict = [&](const std::string& name, bool run) {
+                if (!run) {
+                    if (results.has(name + suffix))
+                        throw spice::Error(results.deck() + ": " + name + suffix + " was printed but not asked for");
+                    return false;
+                }
                 double value = results.get(name + suffix);
                 if (value != 0 && value != 1)
                     throw spice::Error(results.deck() + ": " + name + suffix + " is neither 0 nor 1");
                 return value == 1;
             };
-            result.plus_passes = verdict("plus");
-            result.minus_passes = verdict("minus");
+            result.plus_passes = verdict("plus", task.upper);
+            result.minus_passes = verdict("minus", task.lower);
         }
     }
     return out;
@@ -623,6 +630,11 @@ namespace {
 
 using Key = std::tuple<std::size_t, std::size_t, double, double>;  // constraint, state, related, constrained slew
 using CheckKey = std::tuple<std::size_t, std::size_t, double, double, double, double>;  // and the two offsets
+
+// the two trials of a check point in one state, 1 pass, 0 fail, -1 not run yet
+struct CheckVerdict {
+    int plus = -1, minus = -1;
+};
 
 void insert_sorted(std::vector<double>& axis, double value)
 {
@@ -759,7 +771,7 @@ std::vector<ConstraintTable> measure_constraints(const std::string& cell, const 
     }
 
     std::map<Key, TaskResult> measured;
-    std::map<CheckKey, TaskResult> checked;
+    std::map<CheckKey, CheckVerdict> checked;
     std::vector<ConstraintTable> out(constraints.size());
     std::vector<bool> done(constraints.size(), false);
     auto run = [&](const std::vector<Task>& tasks, const std::string& stage) {
@@ -893,65 +905,95 @@ std::vector<ConstraintTable> measure_constraints(const std::string& cell, const 
         }
 
         // the own check: v + b passes in every state, v - b fails in at least one
-        std::vector<Task> checks;
-        std::vector<std::pair<std::size_t, CheckPoint>> where;
+        struct Pending {
+            std::size_t c;
+            CheckPoint point;
+            double plus, minus;
+            std::size_t lead;
+        };
+        std::vector<Pending> pending;
         for (std::size_t c = 0; c < constraints.size(); ++c) {
             if (done[c])
                 continue;
             auto points = constraint_check_points(out[c].values);
             out[c].checked = static_cast<int>(points.size());
+            std::size_t columns = std::max<std::size_t>(1, grids[c].constrained.size());
             for (const auto& point : points) {
                 double value = out[c].values.interpolate(point.related, point.constrained);
                 auto [plus, minus] = check_offsets(value, limits);
-                for (std::size_t s = 0; s < constraints[c].states.size(); ++s) {
-                    Task task = bisect(c, s, point.related, point.constrained, value, false);
+                // the lower trial goes first to the state that set the table's entry at the point's lower corner
+                std::size_t lead = out[c].states.at(point.i * columns + (constraints[c].pulse ? 0 : point.j));
+                pending.push_back({c, point, plus, minus, lead});
+            }
+        }
+        auto verdict_of = [&](const Pending& p, std::size_t s) -> CheckVerdict& {
+            return checked[CheckKey{p.c, s, p.point.related, p.point.constrained, p.plus, p.minus}];
+        };
+
+        // checks of one state and related slew follow each other and share the first one's far run
+        auto run_checks = [&](const std::vector<Pending>& points, bool lower_stage, const std::string& stage) {
+            std::map<std::tuple<std::size_t, std::size_t, double>, std::vector<Task>> groups;
+            for (const auto& p : points)
+                for (std::size_t s = 0; s < constraints[p.c].states.size(); ++s) {
+                    CheckVerdict& verdict = verdict_of(p, s);
+                    bool upper = verdict.plus < 0 && !lower_stage;
+                    bool lower = verdict.minus < 0 && (lower_stage || s == p.lead);
+                    if (!upper && !lower)
+                        continue;
+                    Task task = bisect(p.c, s, p.point.related, p.point.constrained, 0, false);
                     task.kind = Task::Kind::check;
-                    task.plus = plus;
-                    task.minus = minus;
-                    checks.push_back(task);
-                    where.emplace_back(c, point);
+                    task.plus = p.plus;
+                    task.minus = p.minus;
+                    task.upper = upper;
+                    task.lower = lower;
+                    groups[{p.c, s, p.point.related}].push_back(task);
                 }
+            std::vector<Task> tasks;
+            for (auto& [key, group] : groups)
+                for (std::size_t k = 0; k < group.size(); ++k) {
+                    group[k].chained = k > 0;
+                    tasks.push_back(group[k]);
+                }
+            auto results = run(tasks, stage);
+            for (std::size_t k = 0; k < tasks.size(); ++k) {
+                const auto& task = tasks[k];
+                CheckVerdict& verdict = checked[CheckKey{task.constraint, task.state, task.related_slew,
+                                                         task.constrained_slew, task.plus, task.minus}];
+                if (task.upper)
+                    verdict.plus = results[k].plus_passes;
+                if (task.lower)
+                    verdict.minus = results[k].minus_passes;
             }
-        }
-        // a check point whose value and offsets are unchanged since an earlier round keeps its verdicts
-        std::vector<Task> fresh;
-        std::vector<std::size_t> fresh_index;
-        std::vector<TaskResult> verdicts(checks.size());
-        std::vector<bool> known(checks.size(), false);
-        for (std::size_t k = 0; k < checks.size(); ++k) {
-            const auto& task = checks[k];
-            auto found = checked.find(CheckKey{task.constraint, task.state, task.related_slew, task.constrained_slew,
-                                               task.plus, task.minus});
-            if (found != checked.end()) {
-                verdicts[k] = found->second;
-                verdicts[k].trials = 0;
-                known[k] = true;
-            } else {
-                fresh.push_back(task);
-                fresh_index.push_back(k);
+        };
+        auto judge = [&](const Pending& p, bool& plus_passes, bool& minus_fails, bool& open) {
+            plus_passes = true;
+            minus_fails = false;
+            open = false;
+            for (std::size_t s = 0; s < constraints[p.c].states.size(); ++s) {
+                const CheckVerdict& verdict = verdict_of(p, s);
+                plus_passes = plus_passes && verdict.plus == 1;
+                minus_fails = minus_fails || verdict.minus == 0;
+                open = open || verdict.minus < 0;
             }
+        };
+        run_checks(pending, false, "check" + suffix);
+
+        // where the lead state's lower trial passed, the other states try theirs
+        std::vector<Pending> open_points;
+        for (const auto& p : pending) {
+            bool plus_passes, minus_fails, open;
+            judge(p, plus_passes, minus_fails, open);
+            if (!minus_fails && open)
+                open_points.push_back(p);
         }
-        auto fresh_verdicts = run(fresh, "check" + suffix);
-        for (std::size_t k = 0; k < fresh.size(); ++k) {
-            verdicts[fresh_index[k]] = fresh_verdicts[k];
-            const auto& task = fresh[k];
-            checked[CheckKey{task.constraint, task.state, task.related_slew, task.constrained_slew, task.plus,
-                             task.minus}] = fresh_verdicts[k];
-        }
+        run_checks(open_points, true, "lower" + suffix);
+
         std::map<std::size_t, std::vector<CheckPoint>> missed;
-        for (std::size_t k = 0; k < checks.size();) {
-            // the states of one point follow each other
-            std::size_t c = where[k].first;
-            const CheckPoint& point = where[k].second;
-            bool plus_passes = true, minus_fails = false;
-            std::size_t states = constraints[c].states.size();
-            for (std::size_t s = 0; s < states; ++s) {
-                plus_passes = plus_passes && verdicts[k + s].plus_passes;
-                minus_fails = minus_fails || !verdicts[k + s].minus_passes;
-            }
+        for (const auto& p : pending) {
+            bool plus_passes, minus_fails, open;
+            judge(p, plus_passes, minus_fails, open);
             if (!plus_passes || !minus_fails)
-                missed[c].push_back(point);
-            k += states;
+                missed[p.c].push_back(p.point);
         }
 
         // a point that missed is bisected for its error, with the cell's edge middles where only a centre missed

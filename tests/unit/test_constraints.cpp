@@ -387,6 +387,7 @@ struct Step {
     double plus = 0, minus = 0;
     double half = 0;
     bool confirm = false;
+    bool upper = true, lower = true;
 };
 
 std::string step_deck(const std::vector<Step>& steps)
@@ -406,6 +407,8 @@ std::string step_deck(const std::vector<Step>& steps)
         vectors["minuses"].push_back(step.minus);
         vectors["halves"].push_back(step.half > 0 ? step.half : ConstraintLimits{}.first_half_width);
         vectors["confirms"].push_back(step.confirm ? 1 : 0);
+        vectors["uppers"].push_back(step.upper ? 1 : 0);
+        vectors["lowers"].push_back(step.lower ? 1 : 0);
     }
     std::string lines = "let count = " + std::to_string(steps.size()) + "\n";
     for (const auto& [name, values] : vectors)
@@ -437,6 +440,8 @@ std::vector<Task> tasks_of(const std::vector<Step>& steps)
         task.seed = step.seed;
         task.chained = step.chained;
         task.confirm = step.confirm;
+        task.upper = step.upper;
+        task.lower = step.lower;
         task.plus = step.plus;
         task.minus = step.minus;
         out.push_back(task);
@@ -534,8 +539,14 @@ protected:
         floored.seed = 100 * ps - 0.25 * ps;
         floored.half = 0.25 * ps;
 
+        // checks after the one at 8: upper trial alone, then a lower trial alone sharing its far run
+        Step upper_only = inside, lower_only = inside;
+        upper_only.lower = false;
+        lower_only.upper = false;
+        lower_only.chained = true;
+
         values_ = {t2, high_inside, low_inside, pulse_below, pulse_above, setup_above, first, chained,
-                   inside, reverse, below_range, same, lower, higher, floored};
+                   inside, reverse, below_range, same, lower, higher, floored, upper_only, lower_only};
         failing_ = {{"high_past", high_past}, {"low_past", low_past}, {"beyond", beyond}, {"setup_below", setup_below}};
 
         std::map<std::string, std::vector<Step>> decks{{"values", values_}};
@@ -696,6 +707,18 @@ TEST_F(ConstraintSearch, CheckReportsBothTrials)
     EXPECT_FALSE(results("values").has("value[8]"));
 }
 
+// a check runs only the trials it is asked for, and one chained to the check before it skips its far run
+TEST_F(ConstraintSearch, CheckRunsTheTrialsAskedFor)
+{
+    auto found = values();
+    EXPECT_TRUE(found[15].plus_passes);
+    EXPECT_FALSE(results("values").has("minus[15]"));
+    EXPECT_EQ(found[15].trials, 2);
+    EXPECT_FALSE(found[16].minus_passes);
+    EXPECT_FALSE(results("values").has("plus[16]"));
+    EXPECT_EQ(found[16].trials, 1);
+}
+
 // a check whose lower offset lies below the narrowest pulse counts it as failing without a run
 TEST_F(ConstraintSearch, CheckBelowTheNarrowestPulse)
 {
@@ -814,9 +837,9 @@ struct Synthetic {
                     result.low = result.value - 0.5 * ps;
                     result.trials = task.confirm ? 3 : 12;
                 } else {
-                    result.plus_passes = task.plus >= value;
-                    result.minus_passes = task.minus >= value;
-                    result.trials = 2;
+                    result.plus_passes = task.upper && task.plus >= value;
+                    result.minus_passes = task.lower && task.minus >= value;
+                    result.trials = (task.chained ? 0 : 1) + task.upper + task.lower;
                 }
                 out.push_back(result);
             }
@@ -1390,4 +1413,52 @@ TEST(ConstraintDriver, LargerMissesCutIntoMoreParts)
         std::cout << "bump of " << height << " ps: miss " << ratio << " bounds, " << between
                   << " related slews added between 10 and 50 ps\n";
     }
+}
+
+// The lower trial of a check point runs first in the state that set the table's entry at the point's lower
+// corner. Only where it passes there do the other states run theirs, in either order of the two states.
+TEST(ConstraintDriver, LowerTrialInTheLeadStateFirst)
+{
+    for (int lead : {0, 1}) {
+        Synthetic synthetic;
+        Surface high = [](double r, double c) { return 80 + 0.5 * r + 0.25 * c; };
+        Surface low = [](double r, double c) { return 60 + 0.5 * r + 0.25 * c; };
+        synthetic.states = lead == 0 ? std::vector<Surface>{high, low} : std::vector<Surface>{low, high};
+        auto table = drive(synthetic).front();
+        EXPECT_TRUE(table.passed);
+        std::size_t lower_in_lead = 0, lower_elsewhere = 0, upper = 0;
+        for (const auto& task : synthetic.seen) {
+            if (task.kind != Task::Kind::check)
+                continue;
+            upper += task.upper;
+            if (task.lower)
+                (static_cast<int>(task.state) == lead ? lower_in_lead : lower_elsewhere) += 1;
+        }
+        EXPECT_EQ(upper, 32u) << lead;           // 16 points, 2 states
+        EXPECT_EQ(lower_in_lead, 16u) << lead;
+        EXPECT_EQ(lower_elsewhere, 0u) << lead;  // the lead state's lower trial always fails here
+    }
+}
+
+// where two states cross inside an interval, the lead state's lower trial passes at its middle, so the other
+// state's lower trial is run there too before the point is called a miss
+TEST(ConstraintDriver, LowerTrialMovesToTheOtherStateWhereTheLeadPasses)
+{
+    Synthetic synthetic;
+    synthetic.states = {[](double r, double) { return 100 + 2 * (r - 40); },
+                        [](double r, double) { return 100 - 2 * (r - 40); }};
+    ConstraintLimits one_round;
+    one_round.rounds = 0;
+    auto table = drive(synthetic, one_round).front();
+    std::size_t lower_elsewhere = 0;
+    for (const auto& task : synthetic.seen)
+        if (task.kind == Task::Kind::check && !task.upper && task.lower) {
+            ++lower_elsewhere;
+            EXPECT_EQ(task.state, 0u);  // the related middle 30 ps, whose lower corner state 1 sets
+        }
+    EXPECT_EQ(lower_elsewhere, 5u);     // three grid-line middles and two centres at related 30 ps
+    EXPECT_FALSE(table.passed);
+    for (const auto& miss : table.misses)
+        std::cout << "miss at " << miss.related_slew / ps << "/" << miss.constrained_slew / ps << " ps: table "
+                  << miss.table / ps << ", direct " << miss.direct / ps << " ps\n";
 }
