@@ -1462,3 +1462,25 @@ TEST(ConstraintDriver, LowerTrialMovesToTheOtherStateWhereTheLeadPasses)
         std::cout << "miss at " << miss.related_slew / ps << "/" << miss.constrained_slew / ps << " ps: table "
                   << miss.table / ps << ", direct " << miss.direct / ps << " ps\n";
 }
+
+// checks share a far run within one state and related slew, except on data pushout, which is timed from the
+// data edge and so depends on the data's slew
+TEST(ConstraintDriver, ChecksShareFarRunsExceptOnDataPushout)
+{
+    for (auto criterion : {Criterion::clock_pushout, Criterion::data_pushout}) {
+        Synthetic synthetic;
+        synthetic.states = {[](double r, double c) { return 80 + 0.5 * r + 0.25 * c; }};
+        Constraint constraint = synthetic_constraint(1);
+        constraint.states[0].criterion = criterion;
+        measure_constraints("synthetic", {constraint}, {grid}, {}, synthetic.runner());
+        std::size_t shared = 0, checks = 0;
+        for (const auto& task : synthetic.seen)
+            if (task.kind == Task::Kind::check) {
+                ++checks;
+                shared += task.chained;
+            }
+        EXPECT_EQ(checks, 16u);
+        // five related slews carry checks (10, 30, 50, 70, 90 ps), so eleven checks reuse a far run
+        EXPECT_EQ(shared, criterion == Criterion::data_pushout ? 0u : 11u) << criterion_name(criterion);
+    }
+}
