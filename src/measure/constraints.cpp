@@ -1038,14 +1038,15 @@ std::vector<ConstraintTable> measure_constraints(const std::string& cell, const 
                 double second = constraints[c].pulse ? 0 : constrained;
                 return std::fabs(table.values.interpolate(related, second) - largest(c, related, second).first);
             };
-            // Each missed interval is cut into k equal parts, k from the square root of the miss over its bound
-            // (2 to 4), because a curved table's error falls with the square of the interval.
+            // Each missed interval is cut into k equal parts, because a curved table's error falls with the
+            // square of the interval: k is the square root of twice the miss over its bound, from 2 to 6. The
+            // factor of two keeps a miss just past its bound from being cut into parts that miss again.
             std::map<std::size_t, int> parts_related, parts_constrained;
             auto parts = [&](double related, double constrained) {
                 double second = constraints[c].pulse ? 0 : constrained;
                 double direct = largest(c, related, second).first;
                 double ratio = error(related, constrained) / check_bound(direct, limits);
-                return std::clamp(static_cast<int>(std::ceil(std::sqrt(ratio))), 2, 4);
+                return std::clamp(static_cast<int>(std::ceil(std::sqrt(2 * ratio))), 2, 6);
             };
             auto cut = [](std::map<std::size_t, int>& into, std::size_t interval, int k) {
                 into[interval] = std::max(into[interval], k);

@@ -1015,7 +1015,7 @@ TEST(ConstraintDriver, PessimisticMiddleJustInsideTheBoundPasses)
 TEST(ConstraintDriver, StillMissingAfterThreeRoundsFails)
 {
     Synthetic synthetic;
-    synthetic.states = {[](double r, double) { return 100 + 100 * std::sqrt(std::fabs(r - 50) / 40); }};
+    synthetic.states = {[](double r, double) { return 100 + 2000 * std::sqrt(std::fabs(r - 50) / 40); }};
     ConstraintLimits limits;
     auto table = drive(synthetic, limits).front();
     EXPECT_FALSE(table.passed);
@@ -1025,7 +1025,7 @@ TEST(ConstraintDriver, StillMissingAfterThreeRoundsFails)
     for (const auto& miss : table.misses) {
         rounds.insert(miss.round);
         double r = miss.related_slew / ps;
-        EXPECT_NEAR(miss.direct, bisected((100 + 100 * std::sqrt(std::fabs(r - 50) / 40)) * ps), 1e-18) << r;
+        EXPECT_NEAR(miss.direct, bisected((100 + 2000 * std::sqrt(std::fabs(r - 50) / 40)) * ps), 1e-18) << r;
         EXPECT_GT(miss.direct - miss.table, check_bound(miss.table, limits)) << r;
     }
     EXPECT_EQ(rounds, (std::set<int>{0, 1, 2, 3}));
@@ -1394,11 +1394,11 @@ TEST(ConstraintStepLimit, MovesNoValueBeyondTheResolution)
     std::filesystem::remove_all(pool.run_root);
 }
 
-// a miss of more than nine times its bound cuts its interval into four parts in one round, one of four to nine
-// times into three, and one under four times into two
+// a miss of r times its bound cuts its interval into ceil(sqrt(2 r)) parts in one round, from 2 to 6
 TEST(ConstraintDriver, LargerMissesCutIntoMoreParts)
 {
-    for (const auto& [height, added] : std::vector<std::pair<double, std::size_t>>{{20, 3}, {14, 2}, {6, 1}}) {
+    for (const auto& [height, added] :
+         std::vector<std::pair<double, std::size_t>>{{40, 5}, {20, 4}, {14, 3}, {6, 2}, {3.5, 1}}) {
         Synthetic synthetic = bumped(10, height);
         ConstraintLimits one_round;
         one_round.rounds = 1;
