@@ -1,5 +1,7 @@
 #include "measure/bench.hpp"
 
+#include "spice/deck.hpp"
+
 #include <algorithm>
 #include <cstdlib>
 #include <filesystem>
@@ -79,6 +81,24 @@ double full_ramp(double slew, double lower, double upper, double derate)
         throw Error("bad ramp: slew " + std::to_string(slew) + ", thresholds " + std::to_string(lower) + " to "
                     + std::to_string(upper) + ", derate " + std::to_string(derate));
     return slew * derate / (upper - lower);
+}
+
+std::map<std::string, std::string> deck_values(const Bench& bench, const std::string& title)
+{
+    std::string models = bench.models;
+    for (const auto& include : bench.includes)
+        models += ".include \"" + include + "\"\n";
+    return {
+        {"TITLE", title},
+        {"MODELS", models},
+        {"NETLIST", bench.netlist},
+        {"TEMPERATURE", spice::number(bench.corner.temperature)},
+        {"RELTOL", "1e-4"},
+        {"VDD", spice::number(bench.corner.vdd)},
+        {"SUPPLIES", supply_lines(bench)},
+        {"PORTS", port_list(bench)},
+        {"CELL", bench.cell},
+    };
 }
 
 }

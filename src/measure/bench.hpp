@@ -1,6 +1,7 @@
 #pragma once
 
 #include <algorithm>
+#include <map>
 
 #include <string>
 #include <vector>
@@ -58,6 +59,10 @@ std::string supply_lines(const Bench& bench);
 
 // the subcircuit's ports in order, for the instance line
 std::string port_list(const Bench& bench);
+
+// the template keys that every cell deck fills alike: TITLE, MODELS, NETLIST, TEMPERATURE, RELTOL, VDD,
+// SUPPLIES, PORTS and CELL
+std::map<std::string, std::string> deck_values(const Bench& bench, const std::string& title);
 
 // shares points out over the bench's workers, point k to deck k mod decks so that slow and fast points mix,
 // in at most `most` decks (0: no limit), runs the decks and returns the results in point order

@@ -549,27 +549,14 @@ std::string constraint_deck(const Bench& bench, const recognise::Function& funct
     };
     std::string search = spice::fill(spice::deck_template("search.sp"), search_values, "decks/search.sp");
 
-    std::map<std::string, std::string> values{
-        {"TITLE", title},
-        {"MODELS", bench.models + [&] {
-             std::string text;
-             for (const auto& include : bench.includes)
-                 text += ".include \"" + include + "\"\n";
-             return text;
-         }()},
-        {"NETLIST", bench.netlist},
-        {"TEMPERATURE", spice::number(bench.corner.temperature)},
-        {"RELTOL", "1e-4"},
-        {"VDD", spice::number(vdd)},
+    auto values = deck_values(bench, title);
+    values.insert({
         {"PARAMS", params.str()},
-        {"SUPPLIES", supply_lines(bench)},
         {"SOURCES", sources.str()},
-        {"PORTS", port_list(bench)},
-        {"CELL", bench.cell},
         {"LOADS", loads.str()},
         {"VECTORS", vectors.str()},
         {"SEARCH", search},
-    };
+    });
     return spice::fill(spice::deck_template("constraint.sp"), values, "decks/constraint.sp");
 }
 

@@ -179,24 +179,11 @@ std::string points_deck(const Bench& bench, const std::vector<Point>& points, co
     current << "\n";
 
     double vdd = bench.corner.vdd;
-    std::map<std::string, std::string> values{
-        {"TITLE", title},
-        {"MODELS", bench.models + [&] {
-             std::string text;
-             for (const auto& include : bench.includes)
-                 text += ".include \"" + include + "\"\n";
-             return text;
-         }()},
-        {"NETLIST", bench.netlist},
-        {"TEMPERATURE", spice::number(bench.corner.temperature)},
-        {"RELTOL", "1e-4"},
-        {"VDD", spice::number(vdd)},
+    auto values = deck_values(bench, title);
+    values.insert({
         {"SIDE_RAMP", ramp_of(bench, side_slew)},
         {"PARAMS", params.str()},
-        {"SUPPLIES", supply_lines(bench)},
         {"SOURCES", sources.str()},
-        {"PORTS", port_list(bench)},
-        {"CELL", bench.cell},
         {"LOADS", loads.str()},
         {"VECTORS", vectors.str()},
         {"SELECT", select.str()},
@@ -213,7 +200,7 @@ std::string points_deck(const Bench& bench, const std::vector<Point>& points, co
         {"LOW_FALL", spice::number(t.slew_lower_fall * vdd)},
         {"HIGH_FALL", spice::number(t.slew_upper_fall * vdd)},
         {"DERATE", spice::number(t.slew_derate)},
-    };
+    });
     return spice::fill(spice::deck_template("cell.sp"), values, "decks/cell.sp");
 }
 
