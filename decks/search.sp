@@ -23,15 +23,6 @@ while task < count
     let plus = -1
     let minus = -1
 
-    * a check chained to the one before it shares that task's state and related slew, and so its far run
-    if (kinds[task] = 1) & (chains[task] = 1)
-      let phase = 4
-      let x = pluses[task]
-      if uppers[task] = 0
-        let phase = 5
-        let x = minuses[task]
-      end
-    end
   end
 
   * nothing narrower than the narrowest full-swing pulse can be run, and the table cannot lie below it

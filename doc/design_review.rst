@@ -253,9 +253,10 @@ done with each:
      - C4, the CI budget: the sample's own check alone is about 1200 trials a dfxtp_1 table.
      - high
      - A seeded run confirms each grid point in a far run and two trials, and a state below the table ends
-       after one. The check keeps every point and state, because it is the gate, but checks of one state and
-       related slew share a far run (except on data pushout), and the lower trial runs in the state that set
-       the nearby table entry first. The CI time of the landing is given in its closing note.
+       after one. The check keeps every point and state, because it is the gate, and its lower trial runs
+       first in the state that set the nearby table entry. Sharing far runs between checks was tried and
+       dropped, because it moved the recovery checks of dfrtp_4 by up to 2 ps. The CI time of the landing is
+       given in its closing note.
    * - F3
      - C4 leaves the unseeded path out of CI, and a sample table missing from the committed file would fall
        back to full cost unnoticed.

@@ -181,10 +181,10 @@ of every cell, in every state. The bilinear value v must lie within b of the tru
 5% of c or 2 ps, whichever is larger. Because the verdict is monotonic in the offset, two trials settle it:
 the offset that makes v the lowest allowed value must pass in every state, and the one that makes it the
 highest allowed value must fail in at least one. The lower trial runs first in the state that set the table's
-entry at the point's lower corner, and in the other states only where it passes there. Checks of one state
-and related slew share one far run, because with the moving edge half a slot away its slew reaches neither the
-clock-to-output delay nor the settled levels. Data pushout is timed from the data edge, whose slew it depends
-on, so those checks keep a far run each. A point that misses is bisected in every state for its error. The interval of a missed grid-line middle is cut into k equal parts on its axis, where k is the square
+entry at the point's lower corner, and in the other states only where it passes there. Every check runs a
+far run of its own. Shared between the checks of one state and related slew, the far run of another
+constrained slew moved the recovery checks of dfrtp_4 by up to 2 ps against their bisections (dfrtp_4 at
+commit 47bf35e). A point that misses is bisected in every state for its error. The interval of a missed grid-line middle is cut into k equal parts on its axis, where k is the square
 root of the miss over its bound, rounded up and held between 2 and 4, because the error of a curved table
 falls with the square of the interval. Where only a cell's centre misses, the middles of the cell's edges are
 bisected as well, and the axis whose middles miss by more is cut. A pulse

@@ -917,11 +917,10 @@ std::vector<ConstraintTable> measure_constraints(const std::string& cell, const 
             return checked[CheckKey{p.c, s, p.point.related, p.point.constrained, p.plus, p.minus}];
         };
 
-        // Checks of one state and related slew follow each other and share the first one's far run, because
-        // with the moving edge half a slot away its slew reaches neither the clock's delay nor the settled
-        // levels. Data pushout is timed from the data edge, whose slew it does depend on, so it shares nothing.
+        // every check keeps a far run of its own: shared within a state and related slew, the far run of
+        // another constrained slew moved the recovery checks of dfrtp_4 by up to 2 ps against their bisections
         auto run_checks = [&](const std::vector<Pending>& points, bool lower_stage, const std::string& stage) {
-            std::map<std::tuple<std::size_t, std::size_t, double, double>, std::vector<Task>> groups;
+            std::vector<Task> tasks;
             for (const auto& p : points)
                 for (std::size_t s = 0; s < constraints[p.c].states.size(); ++s) {
                     CheckVerdict& verdict = verdict_of(p, s);
@@ -935,14 +934,7 @@ std::vector<ConstraintTable> measure_constraints(const std::string& cell, const 
                     task.minus = p.minus;
                     task.upper = upper;
                     task.lower = lower;
-                    bool own = constraints[p.c].states[s].criterion == Criterion::data_pushout;
-                    groups[{p.c, s, p.point.related, own ? p.point.constrained : 0.0}].push_back(task);
-                }
-            std::vector<Task> tasks;
-            for (auto& [key, group] : groups)
-                for (std::size_t k = 0; k < group.size(); ++k) {
-                    group[k].chained = k > 0;
-                    tasks.push_back(group[k]);
+                    tasks.push_back(task);
                 }
             auto results = run(tasks, stage);
             for (std::size_t k = 0; k < tasks.size(); ++k) {

@@ -60,8 +60,7 @@ struct Task {
     double seed = 0;              // bisect: centre of the first bracket
     double half_width = 0;        // bisect: half the first bracket, 0 for the limits' own
     bool confirm = false;         // bisect: a bracket about an earlier value; a low end that passes ends the task
-    bool chained = false;         // bisect: seeded from the result of the task before it in its sequence;
-                                  // check: shares the far run of the task before it (same state and related slew)
+    bool chained = false;         // bisect: seeded from the result of the task before it in its sequence
     bool pass_fail = false;       // bisect: the criterion without its 10% pushout or disturbance bound
     double plus = 0, minus = 0;   // check: offsets that must pass and fail
     bool upper = true, lower = true;  // check: whether the trial at plus, and at minus, is run

@@ -539,11 +539,10 @@ protected:
         floored.seed = 100 * ps - 0.25 * ps;
         floored.half = 0.25 * ps;
 
-        // checks after the one at 8: upper trial alone, then a lower trial alone sharing its far run
+        // checks after the one at 8: upper trial alone, then lower trial alone
         Step upper_only = inside, lower_only = inside;
         upper_only.lower = false;
         lower_only.upper = false;
-        lower_only.chained = true;
 
         values_ = {t2, high_inside, low_inside, pulse_below, pulse_above, setup_above, first, chained,
                    inside, reverse, below_range, same, lower, higher, floored, upper_only, lower_only};
@@ -707,7 +706,7 @@ TEST_F(ConstraintSearch, CheckReportsBothTrials)
     EXPECT_FALSE(results("values").has("value[8]"));
 }
 
-// a check runs only the trials it is asked for, and one chained to the check before it skips its far run
+// a check runs its far run and only the trials it is asked for
 TEST_F(ConstraintSearch, CheckRunsTheTrialsAskedFor)
 {
     auto found = values();
@@ -716,7 +715,7 @@ TEST_F(ConstraintSearch, CheckRunsTheTrialsAskedFor)
     EXPECT_EQ(found[15].trials, 2);
     EXPECT_FALSE(found[16].minus_passes);
     EXPECT_FALSE(results("values").has("plus[16]"));
-    EXPECT_EQ(found[16].trials, 1);
+    EXPECT_EQ(found[16].trials, 2);
 }
 
 // a check whose lower offset lies below the narrowest pulse counts it as failing without a run
@@ -1463,24 +1462,21 @@ TEST(ConstraintDriver, LowerTrialMovesToTheOtherStateWhereTheLeadPasses)
                   << miss.table / ps << ", direct " << miss.direct / ps << " ps\n";
 }
 
-// checks share a far run within one state and related slew, except on data pushout, which is timed from the
-// data edge and so depends on the data's slew
-TEST(ConstraintDriver, ChecksShareFarRunsExceptOnDataPushout)
+// every check keeps a far run of its own, whatever its criterion
+TEST(ConstraintDriver, ChecksKeepTheirOwnFarRuns)
 {
-    for (auto criterion : {Criterion::clock_pushout, Criterion::data_pushout}) {
+    for (auto criterion : {Criterion::clock_pushout, Criterion::data_pushout, Criterion::still}) {
         Synthetic synthetic;
         synthetic.states = {[](double r, double c) { return 80 + 0.5 * r + 0.25 * c; }};
         Constraint constraint = synthetic_constraint(1);
         constraint.states[0].criterion = criterion;
         measure_constraints("synthetic", {constraint}, {grid}, {}, synthetic.runner());
-        std::size_t shared = 0, checks = 0;
+        std::size_t checks = 0;
         for (const auto& task : synthetic.seen)
             if (task.kind == Task::Kind::check) {
                 ++checks;
-                shared += task.chained;
+                EXPECT_FALSE(task.chained) << criterion_name(criterion);
             }
         EXPECT_EQ(checks, 16u);
-        // five related slews carry checks (10, 30, 50, 70, 90 ps), so eleven checks reuse a far run
-        EXPECT_EQ(shared, criterion == Criterion::data_pushout ? 0u : 11u) << criterion_name(criterion);
     }
 }
