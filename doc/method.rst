@@ -184,7 +184,8 @@ highest allowed value must fail in at least one. The lower trial runs first in t
 entry at the point's lower corner, and in the other states only where it passes there. Every check runs a
 far run of its own. Shared between the checks of one state and related slew, the far run of another
 constrained slew moved the recovery checks of dfrtp_4 by up to 2 ps against their bisections (dfrtp_4 at
-commit 47bf35e). A point that misses is bisected in every state for its error. The interval of a missed grid-line middle is cut into k equal parts on its axis, where k is the square
+commit e9e144c), and 150 points of that table missed in its last round although their bisected values lay on
+the table. A point that misses is bisected in every state for its error. The interval of a missed grid-line middle is cut into k equal parts on its axis, where k is the square
 root of the miss over its bound, rounded up and held between 2 and 4, because the error of a curved table
 falls with the square of the interval. Where only a cell's centre misses, the middles of the cell's edges are
 bisected as well, and the axis whose middles miss by more is cut. A pulse
