@@ -1,0 +1,149 @@
+Benchmark
+=========
+
+The cost of characterising a cell at tt_025C_1v80 is counted in transients (``runs`` in the ``.meta`` file)
+and in core-minutes, the processor time of every ngspice run of a stage (``cpu_seconds`` in the ``.meta``
+file, read from the operating system after the stage). Each stage loads the models once a deck, about 8 s.
+
+Release runs
+------------
+
+The figures below come from ``settle characterise`` with 8 workers on an 8-core machine, one cell after
+another. dfxtp_1 was run at commit bf9c516, beside another run of 2 workers, so its core-minutes are
+inflated by the sharing. dfrtp_4, dlxtp_1 and dlclkp_1 were run at commit 9e674a6 with the machine to
+themselves. Their Liberty files are the committed ones under ``liberty/tt_025C_1v80/``.
+
+.. list-table:: Transients and core-minutes per cell
+   :header-rows: 1
+
+   * - Cell
+     - Delay and slew runs
+     - Constraint runs
+     - Decks
+     - Core-minutes, delay tables
+     - Core-minutes, capacitance
+     - Core-minutes, constraints
+     - Wall minutes
+   * - dfxtp_1
+     - 169
+     - 9240
+     - 73
+     - 4.0
+     - 0.15
+     - 86.0
+     - 16.1
+   * - dfrtp_4
+     - 1325
+     - 11584
+     - 131
+     - 16.2
+     - 0.17
+     - 125.6
+     - 19.9
+   * - dlxtp_1
+     - 338
+     - 5774
+     - 74
+     - 3.3
+     - 0.13
+     - 28.5
+     - 4.8
+   * - dlclkp_1
+     - 195
+     - 3515
+     - 82
+     - 3.3
+     - 0.13
+     - 23.3
+     - 4.1
+
+.. list-table:: Constraint runs per timing type, with the grids that the own check left
+   :header-rows: 1
+
+   * - Cell
+     - Timing type
+     - Tables
+     - Runs
+     - Grids
+   * - dfxtp_1
+     - setup_rising
+     - 2
+     - 4422
+     - 9x7, 8x4
+   * - dfxtp_1
+     - hold_rising
+     - 2
+     - 4656
+     - 8x7, 7x6
+   * - dfxtp_1
+     - min_pulse_width
+     - 2
+     - 162
+     - 4, 4
+   * - dfrtp_4
+     - setup_rising
+     - 2
+     - 4164
+     - 10x7, 9x4
+   * - dfrtp_4
+     - hold_rising
+     - 2
+     - 5125
+     - 9x8, 9x6
+   * - dfrtp_4
+     - recovery_rising
+     - 1
+     - 1547
+     - 11x6
+   * - dfrtp_4
+     - removal_rising
+     - 1
+     - 178
+     - 3x3
+   * - dfrtp_4
+     - min_pulse_width
+     - 3
+     - 570
+     - 4, 4, 6
+   * - dlxtp_1
+     - setup_falling
+     - 2
+     - 2551
+     - 6x7, 9x8
+   * - dlxtp_1
+     - hold_falling
+     - 2
+     - 3148
+     - 7x9, 9x9
+   * - dlxtp_1
+     - min_pulse_width
+     - 1
+     - 75
+     - 4
+   * - dlclkp_1
+     - setup_rising
+     - 2
+     - 949
+     - 6x4, 7x3
+   * - dlclkp_1
+     - hold_rising
+     - 2
+     - 2485
+     - 10x7, 9x5
+   * - dlclkp_1
+     - min_pulse_width
+     - 1
+     - 81
+     - 4
+
+The template's 3 by 3 grids are refined by the own check to between 6 and 11 slews on an axis wherever the
+table bends, and the bisections and checks of the new points make up most of the constraint runs. The tables
+of setup and hold of a flip-flop are bisected in two states each (the two stored values), which doubles them.
+sdfxtp_1 and edfxtp_1 were not characterised for constraints here (``signoff/pending``).
+
+CI sample
+---------
+
+``make sample`` takes the constraint grids of dfxtp_1 and dfrtp_4 from their committed files and confirms
+each grid point (Method, section Constraint check), and then checks every check point afresh. Its figures are
+given in the closing note of the landing, from ``.ci/run`` on 2 cores.
