@@ -11,7 +11,7 @@ Release runs
 The figures below come from ``settle characterise`` with 8 workers on an 8-core machine, one cell after
 another. dfxtp_1 was run at commit bf9c516, beside another run of 2 workers, so its core-minutes are
 inflated by the sharing. dfrtp_4, dlxtp_1 and dlclkp_1 were run at commit 9e674a6 with the machine to
-themselves. Their Liberty files are the committed ones under ``liberty/tt_025C_1v80/``.
+themselves, and edfxtp_1 after them on six cores beside the CI run of the landing. Their Liberty files are the committed ones under ``liberty/tt_025C_1v80/``.
 
 .. list-table:: Transients and core-minutes per cell
    :header-rows: 1
@@ -56,6 +56,14 @@ themselves. Their Liberty files are the committed ones under ``liberty/tt_025C_1
      - 0.13
      - 23.3
      - 4.1
+   * - edfxtp_1
+     - 169
+     - 9491
+     - 87
+     - 4.0
+     - 0.25
+     - 141.4
+     - 25.3
 
 .. list-table:: Constraint runs per timing type, with the grids that the own check left
    :header-rows: 1
@@ -135,11 +143,26 @@ themselves. Their Liberty files are the committed ones under ``liberty/tt_025C_1
      - 1
      - 81
      - 4
+   * - edfxtp_1
+     - setup_rising
+     - 4
+     - 3595
+     - 8x4, 5x3 (D), 5x4, 5x4 (DE)
+   * - edfxtp_1
+     - hold_rising
+     - 4
+     - 5716
+     - 8x5, 6x3 (D), 8x6, 6x5 (DE)
+   * - edfxtp_1
+     - min_pulse_width
+     - 2
+     - 160
+     - 4, 4
 
 The template's 3 by 3 grids are refined by the own check to between 6 and 11 slews on an axis wherever the
 table bends, and the bisections and checks of the new points make up most of the constraint runs. The tables
 of setup and hold of a flip-flop are bisected in two states each (the two stored values), which doubles them.
-sdfxtp_1 and edfxtp_1 were not characterised for constraints here (``signoff/pending``).
+sdfxtp_1 was not characterised for constraints here (``signoff/pending``).
 
 CI sample
 ---------
