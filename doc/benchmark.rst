@@ -58,7 +58,7 @@ themselves, and edfxtp_1 after them on six cores beside the CI run of the landin
      - 4.1
    * - edfxtp_1
      - 169
-     - 9491
+     - 9471
      - 87
      - 4.0
      - 0.25
