@@ -5,9 +5,9 @@ Every delay and slew entry of the written Liberty is compared with the same entr
 
 The median and the 90th percentile are taken over the absolute error of the class. The 90th percentile is the nearest-rank value, the smallest absolute error that at least 90% of the entries do not exceed. The worst error is the entry of largest absolute error, given with its sign.
 
-This page and its figures were written by settle accuracy. The figures come from this run: signoff run on the library of commit 7a33aa8 after make sample. A histogram of the signed error of each row is written with this table, named after the class and kind (for example CLK-GCLK_combinational.delay.svg).
+This page and its figures were written by settle accuracy. The figures come from this run: signoff run of signoff/sky130_fd_sc_hd.toml on the library of commit 4a0212f. A histogram of the signed error of each row is written with this table, named after the class and kind (for example CLK-GCLK_combinational.delay.svg).
 
-.. list-table:: Error against the kit's tables (signoff run on the library of commit 7a33aa8 after make sample)
+.. list-table:: Error against the kit's tables (signoff run of signoff/sky130_fd_sc_hd.toml on the library of commit 4a0212f)
    :header-rows: 1
 
    * - Class
@@ -21,42 +21,42 @@ This page and its figures were written by settle accuracy. The figures come from
      - delay
      - 112
      - 1.92
-     - 7.07
-     - +8.32
+     - 7.08
+     - +8.36
      - ``sky130_fd_sc_hd__dlclkp_1`` ``cell_rise`` (0 6)
    * - ``CLK-GCLK combinational``
      - slew
      - 112
-     - 5.50
-     - 9.18
+     - 5.37
+     - 9.21
      - +10.12
-     - ``sky130_fd_sc_hd__dlclkp_1`` ``rise_transition`` (2 0)
+     - ``sky130_fd_sc_hd__dlclkp_1`` ``rise_transition`` (0 0)
    * - ``CLK-Q rising_edge``
      - delay
      - 392
      - 3.60
-     - 8.89
-     - +17.75
+     - 8.88
+     - +17.76
      - ``sky130_fd_sc_hd__edfxtp_1`` ``cell_rise`` (0 6)
    * - ``CLK-Q rising_edge``
      - slew
      - 392
-     - 6.78
-     - 15.24
+     - 6.79
+     - 15.29
      - +21.51
      - ``sky130_fd_sc_hd__edfxtp_1`` ``rise_transition`` (6 6)
    * - ``D-Q combinational``
      - delay
      - 98
      - 6.77
-     - 11.04
-     - +12.47
+     - 11.05
+     - +12.50
      - ``sky130_fd_sc_hd__dlxtp_1`` ``cell_rise`` (1 6)
    * - ``D-Q combinational``
      - slew
      - 98
-     - 8.78
-     - 14.03
+     - 8.65
+     - 14.10
      - +14.56
      - ``sky130_fd_sc_hd__dlxtp_1`` ``rise_transition`` (6 6)
    * - ``GATE-Q rising_edge``
@@ -64,19 +64,19 @@ This page and its figures were written by settle accuracy. The figures come from
      - 98
      - 4.24
      - 9.32
-     - +11.89
+     - +11.91
      - ``sky130_fd_sc_hd__dlxtp_1`` ``cell_rise`` (1 6)
    * - ``GATE-Q rising_edge``
      - slew
      - 98
-     - 8.82
-     - 13.96
-     - +14.25
-     - ``sky130_fd_sc_hd__dlxtp_1`` ``rise_transition`` (3 4)
+     - 8.86
+     - 14.06
+     - +14.26
+     - ``sky130_fd_sc_hd__dlxtp_1`` ``rise_transition`` (4 5)
    * - ``RESET_B-Q clear``
      - delay
      - 81
-     - 1.13
+     - 1.14
      - 3.03
      - -3.73
      - ``sky130_fd_sc_hd__dfrtp_4`` ``cell_fall`` (0 8)
@@ -87,3 +87,80 @@ This page and its figures were written by settle accuracy. The figures come from
      - 10.59
      - +12.35
      - ``sky130_fd_sc_hd__dfrtp_4`` ``fall_transition`` (6 0)
+
+Constraints
+-----------
+
+Setup, hold, recovery, removal and pulse-width entries (rise_constraint, fall_constraint) are compared in the same way, but their error is own - kit in picoseconds, because a constraint can be negative or cross zero, where an error in percent means nothing. They are grouped by timing type alone, over every cell and pin, with the rise and fall tables together. The median, the 90th percentile and the worst error are taken as for the delays, in picoseconds, and the worst entry is named with its arc. Their histograms are named after the timing type (for example hold_falling.constraint.svg).
+
+The median in percent is that of the absolute error divided by the magnitude of the kit value, taken only over the entries whose kit value is at least 20 ps in magnitude. 94 of the 1179 constraint entries lie below that and are left out of it (column Under 20 ps), but they are kept in the figures in picoseconds.
+
+The sign-off compares constraints with the kit only roughly and records the median of their error as kit_median_error_tt_025C_1v80_constraints_pct. The project's own definitions differ from the kit's in places. A hold whose output stands still is judged by where the output and the storage nodes settle, and a pulse width is never narrower than the two full ramps of its slew, so a difference there is not by itself an error. Every constraint table is checked against direct bisection by settle check-constraints, which is a separate gate. The constraint figures on this page are a record and gate nothing.
+
+.. list-table:: Constraint error against the kit's tables (signoff run of signoff/sky130_fd_sc_hd.toml on the library of commit 4a0212f)
+   :header-rows: 1
+
+   * - Timing type
+     - Entries
+     - Median (ps)
+     - 90th percentile (ps)
+     - Worst (ps)
+     - Worst entry
+     - Median (%)
+     - Under 20 ps
+   * - ``hold_falling``
+     - 144
+     - 20.73
+     - 46.84
+     - +83.60
+     - ``sky130_fd_sc_hd__dlxtp_1`` ``GATE-D`` ``rise_constraint`` (6 8)
+     - 14.53
+     - 12
+   * - ``hold_rising``
+     - 475
+     - 14.61
+     - 45.65
+     - -124.27
+     - ``sky130_fd_sc_hd__edfxtp_1`` ``CLK-D`` ``fall_constraint`` (5 2)
+     - 11.32
+     - 44
+   * - ``min_pulse_width``
+     - 38
+     - 2.01
+     - 124.89
+     - -229.05
+     - ``sky130_fd_sc_hd__edfxtp_1`` ``CLK-CLK`` ``rise_constraint`` (1)
+     - 0.86
+     - 0
+   * - ``recovery_rising``
+     - 66
+     - 11.87
+     - 28.53
+     - +46.57
+     - ``sky130_fd_sc_hd__dfrtp_4`` ``CLK-RESET_B`` ``rise_constraint`` (10 0)
+     - 5.91
+     - 3
+   * - ``removal_rising``
+     - 9
+     - 25.29
+     - 56.72
+     - -56.72
+     - ``sky130_fd_sc_hd__dfrtp_4`` ``CLK-RESET_B`` ``rise_constraint`` (2 0)
+     - 4.06
+     - 0
+   * - ``setup_falling``
+     - 114
+     - 16.36
+     - 43.32
+     - -62.27
+     - ``sky130_fd_sc_hd__dlxtp_1`` ``GATE-D`` ``fall_constraint`` (8 0)
+     - 11.44
+     - 8
+   * - ``setup_rising``
+     - 333
+     - 21.37
+     - 86.10
+     - +168.80
+     - ``sky130_fd_sc_hd__edfxtp_1`` ``CLK-D`` ``fall_constraint`` (4 2)
+     - 16.28
+     - 27
