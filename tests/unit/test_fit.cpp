@@ -1,0 +1,440 @@
+#include <gtest/gtest.h>
+
+#include <cmath>
+#include <functional>
+#include <limits>
+
+#include "fit/metastability.hpp"
+#include "support.hpp"
+
+using namespace settle;
+using namespace settle::fit;
+
+namespace {
+
+const double tau = 65e-12;
+const double ps = 1e-12;
+
+std::string error_of_fit(const std::function<void()>& body)
+{
+    return support::error_of<fit::Error>(body);
+}
+
+// 1e-13 to 1e-16 s, two a decade
+std::vector<double> sweep_distances(double first = -13, double last = -16)
+{
+    std::vector<double> out;
+    for (double exponent = first; exponent >= last - 1e-9; exponent -= 0.5)
+        out.push_back(std::pow(10.0, exponent));
+    return out;
+}
+
+void add_side(std::vector<Resolution>& points, int edge, int side, double intercept, double slope,
+              const std::vector<double>& distances)
+{
+    for (double distance : distances) {
+        Resolution point;
+        point.edge = edge;
+        point.side = side;
+        point.distance = distance;
+        point.time = intercept - slope * std::log(distance);
+        points.push_back(point);
+    }
+}
+
+const std::map<std::pair<int, int>, double> intercepts = {
+    {{rising, early}, -1.745e-9},
+    {{rising, late}, -1.760e-9},
+    {{falling, early}, -1.738e-9},
+    {{falling, late}, -1.752e-9},
+};
+
+std::vector<Resolution> exact_sweep()
+{
+    std::vector<Resolution> points;
+    for (const auto& [group, intercept] : intercepts)
+        add_side(points, group.first, group.second, intercept, tau, sweep_distances());
+    return points;
+}
+
+// a side whose distance at time t is scale exp(-t / tau)
+double intercept_for(double scale)
+{
+    return tau * std::log(scale);
+}
+
+Pair pair_at(double delta, bool opposite, double mean)
+{
+    Pair pair;
+    pair.delta = delta;
+    pair.opposite = opposite;
+    pair.early = mean + 1 * ps;
+    pair.late = mean - 1 * ps;
+    return pair;
+}
+
+// decades from 1e-12 s with t_r growing by tau ln 10 each decade, then a short growth and a pair that agrees
+std::vector<Pair> floor_pairs(double last_growth)
+{
+    std::vector<Pair> pairs;
+    double mean = 100 * ps;
+    double delta = 1e-12;
+    for (int i = 0; i < 7; ++i) {
+        pairs.push_back(pair_at(delta, true, mean));
+        mean += tau * std::log(10.0);
+        delta /= 10;
+    }
+    mean += last_growth - tau * std::log(10.0);
+    pairs.push_back(pair_at(delta, true, mean));
+    pairs.push_back(pair_at(delta / 10, false, 0));
+    return pairs;
+}
+
+Waveform diverging(double step, double end, double sign, double stop = 1)
+{
+    Waveform wave;
+    for (double t = 0; t <= end + 1e-18; t += step) {
+        double difference = 1e-6 * std::exp(std::min(t, stop) / 60e-12);
+        wave.time.push_back(t);
+        wave.value.push_back(0.4 + 2e8 * t + sign * difference / 2);
+    }
+    return wave;
+}
+
+}
+
+TEST(Fit, RecoversTauAndIntercepts)
+{
+    auto fit = fit_tau(exact_sweep());
+
+    EXPECT_NEAR(fit.tau, tau, tau * 1e-6);
+    EXPECT_EQ(fit.points, 28u);
+    ASSERT_EQ(fit.intercept.size(), 4u);
+    for (const auto& [group, intercept] : intercepts)
+        EXPECT_NEAR(fit.intercept.at(group), intercept, std::abs(intercept) * 1e-6);
+    EXPECT_LT(fit.worst_residual, 1e-18);
+    EXPECT_TRUE(residuals_pass(fit));
+    EXPECT_NEAR(predicted_time(fit, falling, late, 1e-15), -1.752e-9 - tau * std::log(1e-15), 1e-18);
+}
+
+TEST(Fit, FloorAndValidityWindow)
+{
+    auto floor = floor_of(floor_pairs(10 * ps));
+    EXPECT_NEAR(floor.floor, 1e-19, 1e-31);
+    EXPECT_NEAR(floor.tau_estimate, tau, tau * 1e-9);
+
+    // 1e-12 s is under two tau, 1e-18 s under a hundred floors
+    auto window = validity_window(floor_pairs(10 * ps), floor);
+    ASSERT_EQ(window.size(), 5u);
+    EXPECT_NEAR(window.front(), 1e-13, 1e-25);
+    EXPECT_NEAR(window.back(), 1e-17, 1e-29);
+
+    Floor given;
+    given.floor = 1e-19;
+    given.tau_estimate = tau;
+    std::vector<Pair> edges = {
+        pair_at(0.9999e-17, true, 500 * ps),
+        pair_at(1.0001e-17, true, 500 * ps),
+        pair_at(1e-13, true, 500 * ps),
+        pair_at(2e-13, true, 500 * ps),
+        pair_at(3e-13, true, 500 * ps),
+        pair_at(4e-13, true, 500 * ps),
+        pair_at(5e-13, false, 500 * ps),
+    };
+    edges[2].late = 2 * tau * (1 - 1e-4);
+    edges[3].late = 2 * tau * (1 + 1e-4);
+    edges[4].early = 2 * tau * (1 - 1e-4);
+    edges[5].early = 2 * tau * (1 + 1e-4);
+    window = validity_window(edges, given);
+    EXPECT_EQ(window, (std::vector<double>{1.0001e-17, 2e-13, 4e-13}));
+}
+
+TEST(Fit, FloorOnGrowthLimit)
+{
+    double half = tau * std::log(10.0) / 2;
+    auto floor = floor_of(floor_pairs(half * (1 - 1e-3)));
+    EXPECT_NEAR(floor.floor, 1e-19, 1e-31);
+
+    floor = floor_of(floor_pairs(half * (1 + 1e-3)));
+    EXPECT_NEAR(floor.floor, 1e-20, 1e-32);
+}
+
+TEST(Fit, FloorEstimateIsTheMedian)
+{
+    for (auto order : {std::vector<double>{150, 140, 165}, std::vector<double>{165, 150, 140}}) {
+        std::vector<Pair> pairs;
+        double mean = 100 * ps;
+        double delta = 1e-12;
+        pairs.push_back(pair_at(delta, true, mean));
+        for (double growth : order) {
+            mean += growth * ps;
+            delta /= 10;
+            pairs.push_back(pair_at(delta, true, mean));
+        }
+        pairs.push_back(pair_at(delta / 10, false, 0));
+        EXPECT_NEAR(floor_of(pairs).tau_estimate, 150 * ps / std::log(10.0), 1e-20);
+    }
+}
+
+TEST(Fit, FloorSearchFailures)
+{
+    // never reaches a floor
+    auto pairs = floor_pairs(tau * std::log(10.0));
+    pairs.back().opposite = true;
+    pairs.back().early = pairs[pairs.size() - 2].early + tau * std::log(10.0);
+    pairs.back().late = pairs[pairs.size() - 2].late + tau * std::log(10.0);
+    EXPECT_NE(error_of_fit([&] { floor_of(pairs); }).find("without a floor"), std::string::npos);
+
+    // three opposite pairs ahead of the floor are enough, two are not
+    std::vector<Pair> short_pairs = {pair_at(1e-12, true, 100 * ps), pair_at(1e-13, true, 250 * ps),
+                                     pair_at(1e-14, true, 400 * ps), pair_at(1e-15, false, 0)};
+    EXPECT_NEAR(floor_of(short_pairs).floor, 1e-15, 1e-27);
+    short_pairs.erase(short_pairs.begin());
+    EXPECT_NE(error_of_fit([&] { floor_of(short_pairs); }), "");
+
+    // garbled
+    EXPECT_NE(error_of_fit([] { floor_of({}); }), "");
+    pairs = floor_pairs(10 * ps);
+    pairs[3].delta = pairs[3].delta * 2;
+    EXPECT_NE(error_of_fit([&] { floor_of(pairs); }).find("decade"), std::string::npos);
+    pairs = floor_pairs(10 * ps);
+    pairs[2].late = std::numeric_limits<double>::quiet_NaN();
+    EXPECT_NE(error_of_fit([&] { floor_of(pairs); }), "");
+}
+
+// sides of one edge at 3e-13 and 1e-13 exp(-t / tau) s, so T0 = 4e-13 s and at t_r = 300 ps the width is
+// 4e-13 exp(-300 / 65) = 4e-13 * 0.00989837560720391 = 3.959350242881564e-15 s
+TEST(Fit, T0AndWidthByHand)
+{
+    std::vector<Resolution> points;
+    auto distances = sweep_distances(-13, -18);
+    add_side(points, rising, early, intercept_for(3e-13), tau, distances);
+    add_side(points, rising, late, intercept_for(1e-13), tau, distances);
+    auto fit = fit_tau(points);
+    ASSERT_NEAR(fit.tau, tau, tau * 1e-9);
+
+    double width = distance_at(points, rising, early, 300 * ps) + distance_at(points, rising, late, 300 * ps);
+    EXPECT_NEAR(width, 3.959350242881564e-15, 3.96e-15 * 1e-9);
+
+    std::vector<std::pair<double, double>> widths;
+    for (double t : {250 * ps, 300 * ps, 350 * ps, 400 * ps})
+        widths.push_back({t, distance_at(points, rising, early, t) + distance_at(points, rising, late, t)});
+    double t0 = fit_t0(widths, fit.tau);
+    EXPECT_NEAR(t0, 4e-13, 4e-13 * 1e-9);
+    EXPECT_NEAR(predicted_width(t0, fit.tau, 300 * ps), 3.959350242881564e-15, 3.96e-15 * 1e-9);
+}
+
+TEST(Fit, DistanceOutsideTheSweep)
+{
+    auto points = exact_sweep();
+    double first = -1.745e-9 - tau * std::log(1e-13);
+    double last = -1.745e-9 - tau * std::log(1e-16);
+    EXPECT_NEAR(distance_at(points, rising, early, first), 1e-13, 1e-22);
+    EXPECT_NEAR(distance_at(points, rising, early, last), 1e-16, 1e-25);
+    EXPECT_NE(error_of_fit([&] { distance_at(points, rising, early, first - 0.01 * ps); }), "");
+    EXPECT_NE(error_of_fit([&] { distance_at(points, rising, early, last + 0.01 * ps); }), "");
+}
+
+TEST(Fit, PublishedEdgeFollowsT0)
+{
+    auto choose = [](double rising_early, double falling_early) {
+        std::vector<Resolution> points;
+        auto distances = sweep_distances(-13, -18);
+        add_side(points, rising, early, intercept_for(rising_early), tau, distances);
+        add_side(points, rising, late, intercept_for(1e-13), tau, distances);
+        add_side(points, falling, early, intercept_for(falling_early), tau, distances);
+        add_side(points, falling, late, intercept_for(1e-13), tau, distances);
+        auto fit = fit_tau(points);
+        std::array<double, 2> t0{};
+        for (int edge : {rising, falling}) {
+            std::vector<std::pair<double, double>> widths;
+            for (double t : {250 * ps, 300 * ps, 350 * ps})
+                widths.push_back({t, distance_at(points, edge, early, t) + distance_at(points, edge, late, t)});
+            t0[edge] = fit_t0(widths, fit.tau);
+        }
+        return published_edge(t0);
+    };
+
+    auto chosen = choose(3e-13, 2e-13);
+    EXPECT_EQ(chosen.first, rising);
+    EXPECT_NEAR(chosen.second, 4e-13, 4e-13 * 1e-9);
+
+    chosen = choose(2e-13, 3e-13);
+    EXPECT_EQ(chosen.first, falling);
+    EXPECT_NEAR(chosen.second, 4e-13, 4e-13 * 1e-9);
+
+    EXPECT_EQ(published_edge({3e-13, 2e-13}).first, rising);
+    EXPECT_EQ(published_edge({2e-13, 3e-13}).first, falling);
+    EXPECT_NE(error_of_fit([] { published_edge({0, 2e-13}); }), "");
+}
+
+TEST(Fit, WidthRatios)
+{
+    EXPECT_FALSE(check_width_ratios({{1.0501e-15, 1e-15}}).pass);
+    EXPECT_FALSE(check_width_ratios({{1e-15, 1.0501e-15}}).pass);
+    EXPECT_TRUE(check_width_ratios({{1.0499e-15, 1e-15}}).pass);
+    EXPECT_TRUE(check_width_ratios({{1e-15, 1.0499e-15}}).pass);
+
+    auto worst = check_width_ratios({{1.02e-15, 1e-15}, {1e-15, 1.04e-15}});
+    EXPECT_EQ(worst.index, 1u);
+    EXPECT_NEAR(worst.value, 1.04, 1e-12);
+    worst = check_width_ratios({{1e-15, 1.04e-15}, {1.02e-15, 1e-15}});
+    EXPECT_EQ(worst.index, 0u);
+    EXPECT_NEAR(worst.value, 1.04, 1e-12);
+
+    EXPECT_NE(error_of_fit([] { check_width_ratios({{0, 1e-15}}); }), "");
+    EXPECT_NE(error_of_fit([] { check_width_ratios({{1e-15, -1e-15}}); }), "");
+    EXPECT_NE(error_of_fit([] { check_width_ratios({{std::nan(""), 1e-15}}); }), "");
+    EXPECT_NE(error_of_fit([] { check_width_ratios({}); }), "");
+}
+
+TEST(Fit, ResidualLimit)
+{
+    // residuals are linear in the move of one point, so a 1 ps move gives the scale
+    auto moved = [](double shift) {
+        auto points = exact_sweep();
+        points[10].time += shift;
+        return fit_tau(points);
+    };
+    double scale = moved(1 * ps).worst_residual / (1 * ps);
+    ASSERT_GT(scale, 0.5);
+
+    auto fit = moved(1.51 * ps / scale);
+    EXPECT_NEAR(fit.worst_residual, 1.51 * ps, 1e-4 * ps);
+    EXPECT_FALSE(residuals_pass(fit));
+
+    fit = moved(1.49 * ps / scale);
+    EXPECT_NEAR(fit.worst_residual, 1.49 * ps, 1e-4 * ps);
+    EXPECT_TRUE(residuals_pass(fit));
+
+    EXPECT_NE(error_of_fit([] { residuals_pass(TauFit{}); }), "");
+}
+
+TEST(Fit, UnseenOffsets)
+{
+    auto fit = fit_tau(exact_sweep());
+    auto direct_at = [&](double predicted, double direct_time) {
+        Resolution point;
+        point.edge = rising;
+        point.side = early;
+        point.distance = std::exp((fit.intercept.at({rising, early}) - predicted) / fit.tau);
+        point.time = direct_time;
+        return point;
+    };
+
+    // 5% rules at 500 ps, in both directions
+    double large = 500 * ps;
+    EXPECT_FALSE(check_unseen_offsets(fit, {direct_at(large, large / (1 + 0.05 * 1.001))}).pass);
+    EXPECT_TRUE(check_unseen_offsets(fit, {direct_at(large, large / (1 + 0.05 * 0.999))}).pass);
+    EXPECT_FALSE(check_unseen_offsets(fit, {direct_at(large, large / (1 - 0.05 * 1.001))}).pass);
+    EXPECT_TRUE(check_unseen_offsets(fit, {direct_at(large, large / (1 - 0.05 * 0.999))}).pass);
+    EXPECT_NEAR(check_unseen_offsets(fit, {direct_at(large, large / (1 + 0.05 * 1.001))}).value, 1.001, 1e-6);
+
+    // 2 ps rules at 20 ps
+    double small = 20 * ps;
+    auto worst = check_unseen_offsets(fit, {direct_at(small, small - 2.002 * ps)});
+    EXPECT_FALSE(worst.pass);
+    EXPECT_NEAR(worst.value, 1.001, 1e-6);
+    EXPECT_TRUE(check_unseen_offsets(fit, {direct_at(small, small - 1.998 * ps)}).pass);
+    EXPECT_FALSE(check_unseen_offsets(fit, {direct_at(small, small + 2.002 * ps)}).pass);
+    EXPECT_TRUE(check_unseen_offsets(fit, {direct_at(small, small + 1.998 * ps)}).pass);
+
+    // worst of two, both orders
+    auto smaller = direct_at(small, small + 1.0 * ps);
+    auto larger = direct_at(small, small - 1.6 * ps);
+    worst = check_unseen_offsets(fit, {smaller, larger});
+    EXPECT_EQ(worst.index, 1u);
+    EXPECT_NEAR(worst.value, 0.8, 1e-6);
+    worst = check_unseen_offsets(fit, {larger, smaller});
+    EXPECT_EQ(worst.index, 0u);
+    EXPECT_NEAR(worst.value, 0.8, 1e-6);
+    EXPECT_TRUE(worst.pass);
+
+    // no offsets, or one on a side the fit never saw
+    EXPECT_NE(error_of_fit([&] { check_unseen_offsets(fit, {}); }), "");
+    std::vector<Resolution> alone;
+    add_side(alone, rising, early, -1.745e-9, tau, sweep_distances());
+    auto one_side = fit_tau(alone);
+    auto late_point = direct_at(large, large);
+    late_point.side = late;
+    EXPECT_NE(error_of_fit([&] { check_unseen_offsets(one_side, {late_point}); }), "");
+}
+
+TEST(Fit, NonMonotonicSweep)
+{
+    auto points = exact_sweep();
+    EXPECT_NO_THROW(require_monotonic(points));
+
+    // the fifth falling late run comes back below the fourth
+    std::size_t base = 0;
+    while (points[base].edge != falling || points[base].side != late)
+        ++base;
+    points[base + 4].time = points[base + 3].time - 0.1 * ps;
+    auto message = error_of_fit([&] { require_monotonic(points); });
+    EXPECT_NE(message.find("falling data, late side"), std::string::npos) << message;
+    EXPECT_NE(message.find("1e-15 s"), std::string::npos) << message;
+
+    points = exact_sweep();
+    points[base + 4].time = points[base + 3].time;
+    EXPECT_NE(error_of_fit([&] { require_monotonic(points); }), "");
+}
+
+TEST(Fit, DivergenceTau)
+{
+    auto a = diverging(1 * ps, 600 * ps, +1);
+    auto b = diverging(0.7 * ps, 600 * ps, -1);
+    double measured = divergence_tau(a, b);
+    EXPECT_NEAR(measured, 60 * ps, 60 * ps * 0.005);
+
+    // five points between 10 uV and 1 mV are enough, four are not
+    EXPECT_NEAR(divergence_tau(diverging(55 * ps, 600 * ps, +1), b), 60 * ps, 60 * ps * 0.005);
+    EXPECT_NE(error_of_fit([&] { divergence_tau(diverging(70 * ps, 600 * ps, +1), b); }), "");
+
+    // stops at 148 uV
+    auto flat_a = diverging(1 * ps, 600 * ps, +1, 300 * ps);
+    auto flat_b = diverging(0.7 * ps, 600 * ps, -1, 300 * ps);
+    EXPECT_NE(error_of_fit([&] { divergence_tau(flat_a, flat_b); }).find("never diverge"), std::string::npos);
+
+    auto garbled = a;
+    garbled.value[200] = std::nan("");
+    EXPECT_NE(error_of_fit([&] { divergence_tau(garbled, b); }), "");
+    garbled = a;
+    garbled.time.pop_back();
+    EXPECT_NE(error_of_fit([&] { divergence_tau(garbled, b); }), "");
+}
+
+TEST(Fit, TausAgree)
+{
+    double fitted = 60 * ps;
+    EXPECT_FALSE(taus_agree(fitted, fitted * 1.1501));
+    EXPECT_TRUE(taus_agree(fitted, fitted * 1.1499));
+    EXPECT_FALSE(taus_agree(fitted, fitted * 0.8499));
+    EXPECT_TRUE(taus_agree(fitted, fitted * 0.8501));
+    EXPECT_NE(error_of_fit([&] { taus_agree(fitted, 0); }), "");
+}
+
+TEST(Fit, GarbledSweep)
+{
+    auto points = exact_sweep();
+    points[5].time = std::nan("");
+    EXPECT_NE(error_of_fit([&] { fit_tau(points); }), "");
+    EXPECT_NE(error_of_fit([&] { require_monotonic(points); }), "");
+
+    points = exact_sweep();
+    points[5].distance = 0;
+    EXPECT_NE(error_of_fit([&] { fit_tau(points); }), "");
+    EXPECT_NE(error_of_fit([&] { distance_at(points, rising, early, 300 * ps); }), "");
+
+    // one more point than unknowns fits, as many as the unknowns do not
+    std::vector<Resolution> few;
+    add_side(few, rising, early, -1.745e-9, tau, {1e-13, 1e-14, 1e-15});
+    EXPECT_NEAR(fit_tau(few).tau, tau, tau * 1e-6);
+    few.pop_back();
+    EXPECT_NE(error_of_fit([&] { fit_tau(few); }), "");
+
+    // one distance only
+    few.clear();
+    add_side(few, rising, early, -1.745e-9, tau, {1e-14, 1e-14, 1e-14});
+    EXPECT_NE(error_of_fit([&] { fit_tau(few); }), "");
+    EXPECT_NE(error_of_fit([] { fit_tau({}); }), "");
+}
