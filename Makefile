@@ -27,8 +27,9 @@ MERGED := build/lib/$(LIBRARY)__$(CORNER).lib
 PACKAGES := cmake g++ make libboost-dev libboost-program-options-dev libboost-graph-dev libeigen3-dev libgtest-dev \
             gnuplot-nox python3
 
-.PHONY: all packages settle test lib sample sample-names check check-constraints check-yosys check-capacitance accuracy release clean
-.PRECIOUS: build/extracted/%.spice build/cells/%.function
+.PHONY: all packages settle test lib sample sample-names check check-constraints check-metastability check-yosys \
+        check-capacitance accuracy release remeasure-metastability clean
+.PRECIOUS: build/extracted/%.spice build/reference/%.spice build/cells/%.function
 
 all: lib
 
@@ -53,15 +54,27 @@ test: settle
 build/extracted/%.spice:
 	signoff extract $(SIGNOFF_CONFIG) $*
 
+# a second extraction, which the metastability playback simulates, so that a change to the characteriser's
+# input netlist shows up as a difference in value
+build/reference/%.spice:
+	signoff extract $(SIGNOFF_CONFIG) $* --to build/reference --out build/reference/log/$*
+
 build/cells/%.function: build/extracted/%.spice | settle
 	$(SETTLE) recognise --cdl $(CDL) --spice $< --cell $* --output $@
 
 # each cell uses every core, so cells are run one after another; with SEED set, the constraint grids and
 # first brackets come from the committed file of the cell
-build/cells/$(CORNER)/%.lib: build/cells/%.function build/extracted/%.spice | settle
+# the metastability of the closing loop is measured after the tables, and its tau and T0 are added to the
+# Liberty when every gate passes
+METASTABILITY = $(SETTLE) metastability --liberty $(KIT)/lib/sky130_fd_sc_hd__$(CORNER).lib \
+    --spice build/extracted/$(1).spice --reference build/reference/$(1).spice --cell $(1) \
+    --function build/cells/$(1).function --corner $(CORNER) --meta build/cells/$(CORNER)/$(1).meta --jobs $(JOBS)
+
+build/cells/$(CORNER)/%.lib: build/cells/%.function build/extracted/%.spice build/reference/%.spice | settle
 	$(SETTLE) characterise --liberty $(KIT)/lib/sky130_fd_sc_hd__$(CORNER).lib --lef $(LEF) \
 	    --spice build/extracted/$*.spice --cell $* --function $< --corner $(CORNER) \
 	    $(if $(SEED),--seed-liberty liberty/$(CORNER)/$*.lib) --jobs $(JOBS) --output $@
+	$(call METASTABILITY,$*) --annotate $@ || { rm -f $@; exit 1; }
 
 $(MERGED): $(FRESH:%=build/cells/$(CORNER)/%.lib) $(KEPT:%=liberty/$(CORNER)/%.lib) | settle
 	$(SETTLE) merge --liberty $(KIT)/lib/sky130_fd_sc_hd__$(CORNER).lib --name $(LIBRARY)__$(CORNER) \
@@ -72,16 +85,26 @@ lib: settle $(MERGED)
 # the fixed CI sample afresh, merged with the committed files of the other cells
 sample: settle
 	rm -f $(SAMPLE:%=build/cells/$(CORNER)/%.lib) $(SAMPLE:%=build/cells/$(CORNER)/%.meta) \
-	    $(SAMPLE:%=build/cells/%.function) $(MERGED)
+	    $(SAMPLE:%=build/cells/%.function) $(SAMPLE:%=build/reference/%.spice) $(MERGED)
 	$(MAKE) lib FRESH="$(SAMPLE)" SEED=1
 
 sample-names:
 	@echo $(SAMPLE)
 
+# the metastability of one cell again, on whatever build/extracted holds, without touching its Liberty
+remeasure-metastability:
+	$(call METASTABILITY,$(CELL))
+
 # the own check of the sample's constraint tables, an accuracy gate
 check-constraints: | settle
 	$(SETTLE) check-constraints --meta $(SAMPLE:%=build/cells/$(CORNER)/%.meta) \
 	    --report build/check/constraints.$(CORNER).txt
+
+# the own check of the sample's metastability, an accuracy gate: the fit again from the measured points, then
+# the unseen offsets and widths, the divergence tau and the load check; it uses the settle already built
+check-metastability:
+	$(SETTLE) check-metastability --meta $(SAMPLE:%=build/cells/$(CORNER)/%.meta) \
+	    --report build/check/metastability.$(CORNER).txt
 
 check: lib
 	signoff run $(SIGNOFF_CONFIG)

@@ -16,6 +16,8 @@ int main(int argc, char** argv)
         {"accuracy", accuracy_command},
         {"check-capacitance", check_capacitance_command},
         {"check-constraints", check_constraints_command},
+        {"metastability", metastability_command},
+        {"check-metastability", check_metastability_command},
     };
     std::vector<std::string> args(argv + 1, argv + argc);
     std::string command = args.empty() ? "" : args.front();

@@ -45,5 +45,7 @@ int merge_command(const std::vector<std::string>& args);
 int accuracy_command(const std::vector<std::string>& args);
 int check_capacitance_command(const std::vector<std::string>& args);
 int check_constraints_command(const std::vector<std::string>& args);
+int metastability_command(const std::vector<std::string>& args);
+int check_metastability_command(const std::vector<std::string>& args);
 
 }

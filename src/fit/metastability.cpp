@@ -99,7 +99,8 @@ Floor floor_of(const std::vector<Pair>& pairs)
 
     // first pair that fails
     // the growth of each decade is judged by the pairs ahead of it alone, so the estimate at the floor is exactly
-    // the published one
+    // the published one. Each side is judged on its own and in both directions, because an error in the balance
+    // slows one side's growth and speeds the other's while their mean stays near tau ln 10.
     std::vector<double> growths;
     for (std::size_t i = 0; i < pairs.size(); ++i) {
         bool failed = !pairs[i].opposite;
@@ -109,7 +110,8 @@ Floor floor_of(const std::vector<Pair>& pairs)
                 double estimate = views::median(growths);
                 if (estimate <= 0)
                     throw Error("resolution time does not grow ahead of delta " + seconds(pairs[i].delta));
-                failed = growth < estimate / 2;
+                for (double side : {pairs[i].early - pairs[i - 1].early, pairs[i].late - pairs[i - 1].late})
+                    failed = failed || std::abs(side - estimate) > estimate / 2;
             }
             if (!failed)
                 growths.push_back(growth);
@@ -128,7 +130,7 @@ Floor floor_of(const std::vector<Pair>& pairs)
     throw Error("floor search reached delta " + seconds(pairs.back().delta) + " without a floor");
 }
 
-std::vector<double> validity_window(const std::vector<Pair>& pairs, const Floor& floor)
+std::vector<double> validity_window(const std::vector<Pair>& pairs, const Floor& floor, double settle)
 {
     if (!positive(floor.floor) || !positive(floor.tau_estimate))
         throw Error("validity window without a floor and a tau estimate");
@@ -143,7 +145,8 @@ std::vector<double> validity_window(const std::vector<Pair>& pairs, const Floor&
             continue;
         if (!std::isfinite(pair.early) || !std::isfinite(pair.late))
             throw Error("validity window pair at delta " + seconds(pair.delta) + " has no finite resolution time");
-        if (pair.delta >= smallest && pair.early > 2 * floor.tau_estimate && pair.late > 2 * floor.tau_estimate)
+        double least = settle + 2 * floor.tau_estimate;
+        if (pair.delta >= smallest && pair.early > least && pair.late > least)
             out.push_back(pair.delta);
     }
     return out;

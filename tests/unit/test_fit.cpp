@@ -147,6 +147,13 @@ TEST(Fit, FloorAndValidityWindow)
     edges[5].early = 2 * tau * (1 + 1e-4);
     window = validity_window(edges, given);
     EXPECT_EQ(window, (std::vector<double>{1.0001e-17, 2e-13, 4e-13}));
+
+    // the same edges counted after a closing clock edge that takes 400 ps past its threshold
+    for (auto& pair : edges)
+        for (double* time : {&pair.early, &pair.late})
+            *time += 400 * ps;
+    EXPECT_EQ(validity_window(edges, given, 400 * ps), (std::vector<double>{1.0001e-17, 2e-13, 4e-13}));
+    EXPECT_EQ(validity_window(edges, given, 401 * ps), (std::vector<double>{1.0001e-17}));
 }
 
 TEST(Fit, FloorOnGrowthLimit)
@@ -157,6 +164,27 @@ TEST(Fit, FloorOnGrowthLimit)
 
     floor = floor_of(floor_pairs(half * (1 + 1e-3)));
     EXPECT_NEAR(floor.floor, 1e-20, 1e-32);
+}
+
+TEST(Fit, FloorOnOneSideGrowingApart)
+{
+    // the mean growth stays at tau ln 10 while one side grows 0.1% past one and a half times it
+    double decade = tau * std::log(10.0);
+    for (bool early : {true, false}) {
+        auto pairs = floor_pairs(decade);
+        double shift = (decade / 2) * (1 + 1e-3);
+        Pair& last = pairs[pairs.size() - 2];
+        (early ? last.early : last.late) += shift;
+        (early ? last.late : last.early) -= shift;
+        EXPECT_NEAR(floor_of(pairs).floor, 1e-19, 1e-31);
+
+        pairs = floor_pairs(decade);
+        shift = (decade / 2) * (1 - 1e-3);
+        Pair& inside = pairs[pairs.size() - 2];
+        (early ? inside.early : inside.late) += shift;
+        (early ? inside.late : inside.early) -= shift;
+        EXPECT_NEAR(floor_of(pairs).floor, 1e-20, 1e-32);
+    }
 }
 
 TEST(Fit, FloorEstimateIsTheMedian)

@@ -1,0 +1,83 @@
+#include "commands/commands.hpp"
+
+#include <cmath>
+#include <filesystem>
+#include <fstream>
+#include <iostream>
+#include <sstream>
+
+#include "liberty/write_table.hpp"
+#include "measure/metastability.hpp"
+
+namespace fs = std::filesystem;
+
+namespace settle::commands {
+
+namespace {
+
+std::string number(double value) { return std::isfinite(value) ? liberty::format_number(value) : "none"; }
+
+std::string ps(double seconds) { return std::isfinite(seconds) ? number(std::round(seconds * 1e15) / 1e3) + " ps" : "none"; }
+
+std::string verdict(bool pass) { return pass ? "pass" : "MISS"; }
+
+}
+
+int check_metastability_command(const std::vector<std::string>& args)
+{
+    po::options_description options("settle check-metastability");
+    options.add_options()("help", "this text")
+        ("meta", po::value<std::vector<std::string>>()->multitoken()->required(), ".meta files of the cells")
+        ("report", po::value<std::string>()->required(), "the report to write");
+    auto values = parse(args, options);
+
+    std::ostringstream report;
+    bool passed = true;
+    for (const auto& path : values["meta"].as<std::vector<std::string>>()) {
+        std::ifstream in(path);
+        if (!in)
+            throw std::runtime_error(path + ": cannot be read");
+        std::ostringstream text;
+        text << in.rdbuf();
+
+        // the fit and every gate again, from the measured points alone
+        auto result = measure::read_metastability(text.str(), path);
+        measure::judge(result);
+        const auto& fit = result.fit;
+        report << path << "\n"
+               << "  tau " << ps(fit.tau) << " by the fit over " << fit.points << " points, worst residual "
+               << ps(fit.worst_residual) << " (" << (result.residuals_pass ? "under" : "over")
+               << " 1.5 ps, reported)\n"
+               << "  T0 " << ps(result.t0[result.published]) << " on the "
+               << (result.published == fit::rising ? "rising" : "falling") << " data edge, the other "
+               << ps(result.t0[1 - result.published]) << "\n";
+        for (int edge = 0; edge < 2; ++edge) {
+            const auto& e = result.edges[edge];
+            double apart = std::abs(e.repeat - e.balance);
+            report << "  " << (edge == fit::rising ? "rising" : "falling") << " data edge: balance "
+                   << ps(e.balance) << ", floor " << e.floor.floor << " s, repeat with a perturbed step "
+                   << (e.repeat_found ? number(apart) + " s away (" +
+                                            number(apart / e.floor.floor) + " floors, reported)"
+                                      : "not found within its widened bracket (reported)")
+                   << "\n";
+        }
+        report << "  unseen offsets: worst error " << number(result.offsets_check.value)
+               << " of its bound, " << verdict(result.offsets_check.pass) << "\n"
+               << "  window widths: worst ratio " << number(result.widths_check.value) << " (1.05), "
+               << verdict(result.widths_check.pass) << "\n"
+               << "  divergence tau " << ps(result.divergence_tau) << " against " << ps(fit.tau) << " (15%), "
+               << verdict(result.taus_pass) << "\n"
+               << "  widths at " << ps(result.load_time) << ": smallest load " << number(result.small_load_width)
+               << " s, largest " << number(result.large_load_width) << " s (5%), " << verdict(result.load_pass) << "\n";
+        passed = passed && result.gates_pass();
+    }
+    report << (passed ? "every gate passes\n" : "a gate misses\n");
+    fs::path out(values["report"].as<std::string>());
+    if (out.has_parent_path())
+        fs::create_directories(out.parent_path());
+    write_atomically(out.string(), report.str());
+    std::cout << report.str();
+    return passed ? 0 : 1;
+}
+
+}

@@ -1,0 +1,110 @@
+#pragma once
+
+#include <array>
+#include <string>
+#include <vector>
+
+#include "fit/metastability.hpp"
+#include "measure/bench.hpp"
+#include "measure/points.hpp"
+#include "recognise/function.hpp"
+
+namespace settle::measure {
+
+// how the closing loop of a cell is driven and watched
+struct LoopStimulus {
+    std::string data;                   // the pin whose edge is moved
+    std::string output;                 // the output that shows the captured value
+    std::array<std::string, 2> nodes;   // the loop's storage nodes, as the instance sees them
+    Levels side;                        // every other input, at levels that pass the data to the loop
+    bool open_level = false;            // clock level at which the loop follows the data
+    bool flip_flop = false;             // a preceding capture sets the old value at the output
+    bool output_delay = true;           // false for a latch, whose output follows the data while it is open
+    std::array<bool, 2> early_high{};   // by data edge: the early side leaves the output high
+    std::array<int, 2> output_sign{};   // by data edge: +1 when the output crosses on the early side
+};
+
+// the stimulus of the loop that closes on the sampling edge; an input or output that cannot show it is an Error
+LoopStimulus loop_stimulus(const recognise::Function& function);
+
+// the limits of the search, with the plan's counts
+struct MetastabilityLimits {
+    int steps = 40;                      // bisection steps from the starting bracket
+    // starting bracket of the offset, 400 ps; no bisection step lands on zero, where the data and clock
+    // ramps of equal slew would put two breakpoints a rounding error apart and stall the time step
+    double low = -99.7e-12;
+    double high = 300.3e-12;
+    int first_doublings = 3;             // of the starting bracket, whose ends must then settle apart
+    int doublings = 24;                  // doublings outwards of the repeat's bracket while its ends agree
+    double largest_step = 5e-12;
+    double perturbed_step = 4.5e-12;     // the repeat's largest step
+    double first_delta = 1e-12;          // the floor pairs, by decades
+    int decades = 14;
+    double repeat_span = 1000;           // the repeat starts this many floors either side
+    int secant_rounds = 10;
+    double secant_tolerance = 0.3e-12;   // a window edge is found when t_r is this close
+    double stall_tolerance = 1e-12;      // or this close once the search no longer moves
+};
+
+// the slews, loads and times of one loop's runs
+struct LoopConditions {
+    double related_slew = 0;             // the clock's, seconds
+    double constrained_slew = 0;         // the data's
+    double load = 0;                     // farads, the sweep's
+    double largest_load = 0;             // the load check's
+};
+
+struct EdgeResult {
+    double balance = 0;                  // offset of the data edge before the closing edge, seconds
+    double bracket = 0;
+    int steps = 0;
+    double undisturbed = 0;              // clock-to-output delay with the data far ahead, 0 for a latch
+    std::vector<fit::Pair> pairs;        // floor pairs, by decades
+    std::vector<double> levels;          // storage-node difference at the output threshold, by pair
+    double level = 0;                    // the level at which every run is timed
+    fit::Floor floor;
+    double repeat = 0;                   // balance of the repeat with the perturbed step
+    bool repeat_found = false;
+    std::vector<double> window;          // distances inside the validity window
+    double reference_undisturbed = 0;
+};
+
+struct MetastabilityResult {
+    std::string cell;
+    LoopStimulus stimulus;
+    LoopConditions conditions;
+    std::array<EdgeResult, 2> edges;
+    fit::TauFit fit;
+    std::array<double, 2> t0{};
+    int published = fit::rising;
+    std::vector<fit::Resolution> sweep;      // the points shown to the fit
+    std::vector<fit::Resolution> unseen;     // direct runs at the unseen offsets, reference netlist
+    std::vector<std::pair<int, double>> fit_times;  // (edge, t_r) of the T0 fit
+    std::vector<std::array<double, 4>> widths;  // edge, t_r, predicted, direct
+    fit::Worst offsets_check, widths_check;
+    double divergence_tau = 0;
+    bool taus_pass = false;
+    bool residuals_pass = false;
+    double load_time = 0;                    // the load check's t_r, on the published edge
+    double large_load_balance = 0;
+    double small_load_width = 0, large_load_width = 0;
+    bool load_pass = false;
+    int runs = 0;
+    std::vector<std::string> notes;          // playback points that could not be measured, and why
+    bool gates_pass() const;                 // unseen offsets, widths, divergence tau and load
+    bool passed() const;                     // and the fit residuals
+};
+
+// fit, T0 and the gates again from the measured points alone
+void judge(MetastabilityResult& result);
+
+// the result as .meta lines, and back; a garbled or missing line is an Error
+std::string metastability_lines(const MetastabilityResult& result);
+MetastabilityResult read_metastability(const std::string& text, const std::string& source);
+
+// balance, floor, sweep and fit on the characteriser's netlist, then playback on the reference netlist
+MetastabilityResult measure_metastability(const Bench& bench, const Bench& reference,
+                                          const recognise::Function& function, const LoopConditions& conditions,
+                                          const MetastabilityLimits& limits = {});
+
+}
