@@ -170,3 +170,48 @@ CI sample
 ``make sample`` takes the constraint grids of dfxtp_1 and dfrtp_4 from their committed files and confirms
 each grid point (Method, section Constraint check), and then checks every check point afresh. Its figures are
 given in the closing note of the landing, from ``.ci/run`` on 2 cores.
+
+Metastability
+-------------
+
+The runs of ``settle metastability --jobs 2`` that gave the figures of Method, section Metastability, all six
+cells at once on the 8-core machine with twelve ngspice processes, so the core-minutes are inflated by the
+sharing. Core-minutes are the processor time of the command and its ngspice runs.
+
+.. list-table:: Transients and core-minutes of the metastability per cell
+   :header-rows: 1
+
+   * - Cell
+     - Transients
+     - Core-minutes
+     - Wall minutes
+   * - dfxtp_1
+     - 290
+     - 5.0
+     - 4.0
+   * - dfrtp_4
+     - 291
+     - 6.0
+     - 4.6
+   * - edfxtp_1
+     - 276
+     - 6.3
+     - 4.6
+   * - sdfxtp_1
+     - 286
+     - 6.2
+     - 4.5
+   * - dlxtp_1
+     - 295
+     - 3.8
+     - 3.4
+   * - dlclkp_1
+     - 282
+     - 3.9
+     - 3.3
+
+A transient holds the step at 5 ps and runs 4 ns past the closing edge (8 ns at the largest load). The two
+data edges of each stage run side by side, so two workers are the most a cell uses. The 290 runs of dfxtp_1 were 148 for
+the two balance decks (undisturbed runs, bisections and floor pairs), 55 for the repeats with a perturbed step,
+46 for the bisection at the largest load, 18 for the unseen offsets, 17 for the window edges and 6 for the
+undisturbed and divergence runs of the playback.

@@ -44,28 +44,40 @@ First review
      - high
      - A flip-flop is preset to the opposite value by a preceding cycle. A latch and a clock gate are timed on
        the storage-node difference. Offsets are taken from the closing edge.
-     - Not built yet: the resolution deck, listed as ``settle:metastability:fit``.
+     - Both sides of one data edge start from the data's old value, and every run is timed on the storage
+       nodes (Method, section Resolution time). ``fit::require_monotonic`` makes a sweep whose resolution
+       time does not grow on every edge and side an error (``Fit.NonMonotonicSweep``), and it runs on every
+       cell, so the sweeps of dfxtp_1 and dfrtp_4 in CI and of dlxtp_1 in the release runs give finite,
+       monotonic times on both sides. ``Metastability.LoopStimulusOfTheSixCells`` fixes the closing edge and
+       the side on which each output crosses.
    * - R4
      - A 48-step balance bisection passed through ``$&`` substitution, which keeps six digits, so the balance
        found was a rounding boundary and the fit mispredicted a point at 1e-18 s by 23%.
      - high
      - Coarse part plus residual, re-anchored every step, results printed at ``numdgt`` 17, the floor measured
        with plus and minus delta pairs and repeated with a perturbed time step.
-     - Not built yet: the balance deck, listed as ``settle:metastability:balance``. The six-digit limit of
-       ``$&`` was seen again in this project's decks (``echo`` of a vector prints 1.23457E-10).
+     - ``Metastability.RoundTripKeepsEveryMeasuredNumber`` requires the printed balance to keep at least 15
+       significant digits and to differ from its six-digit rounding. The repeat with a perturbed step runs on
+       every cell but lands 1.6e-14 to 6.4e-14 s away, far outside the floor, and stands on
+       ``signoff/pending`` as ``settle:metastability:balance_repeat``.
    * - R5
      - Points at offsets of 0.56 to 10 ps lie outside the logarithmic range, where the law is 35% off at
        10 ps, so the worst-point check fails a clean cell.
      - high
      - The sweep and the points withheld from the fit lie inside the validity window only.
-     - Not built yet, listed as ``settle:metastability:fit``.
+     - ``Fit.FloorAndValidityWindow`` keeps and drops points just either side of each window limit, and
+       ``make check-metastability`` gates the unseen offsets of dfxtp_1 and dfrtp_4 in CI
+       (``Metastability.UnseenOffsetBound`` puts errors just past and just inside the bound).
    * - R6
      - Inside the window the width is under 0.6 ps, so a 2 ps bound cannot fail, and a fit that uses log10
        for both fitting and prediction agrees with itself.
      - high
      - Predictions are judged on the time axis, tau is measured a second time from the divergence of two
        runs within 15%, and MTBF is compared with a hand calculation.
-     - Not built yet, listed as ``settle:metastability:divergence_tau`` and ``settle:faults:log10_fit``.
+     - ``make check-metastability`` compares the divergence tau with the fit in CI (``Fit.DivergenceTau``,
+       ``Fit.TausAgree`` and ``Metastability.DivergenceTauBound`` just past 15% either way), and the planted
+       fault ``log10_fit`` is caught by it. The MTBF hand calculation comes with the datasheet
+       (``settle:views:datasheet``).
    * - R7
      - Icarus 13 ignores ``$setuphold`` and ``$width`` with a warning, so no Icarus testbench can see a
        timing check fire.
@@ -129,14 +141,18 @@ stands on ``signoff/pending`` until then.
      - high
      - State the load, slews and data edge of the sweep, publish the worse edge, and have the datasheet
        correct t_r for the clock-to-Q delay at the actual load.
-     - Not built yet: ``settle:metastability:t0_conditions``.
+     - T0 is written with its load, slews and data edge in the ``.meta`` file, and the load check compares
+       the window widths at the largest and smallest loads in CI (``Metastability.LoadBound``). The
+       datasheet's correction for the actual load waits for the datasheet
+       (``settle:metastability:t0_conditions``).
    * - 4
      - Judging window predictions on the time axis within 5% of t_r allows one whole tau at 1.3 ns, so a width
        wrong by 2.7 times passes.
      - high
      - Compare predicted and direct window widths as a ratio at each withheld resolution time, worst within
        5%, and keep the time bound for clock-to-Q.
-     - Not built yet: ``settle:metastability:window_ratio``.
+     - ``Fit.WidthRatios`` and ``Metastability.WidthBound`` (5.01% and 4.99% either way), and the width
+       gate of ``make check-metastability`` in CI.
    * - 5
      - A 3 by 3 constraint table has four cells, and one off-grid direct bisection checks one of them.
      - medium
@@ -166,7 +182,8 @@ A third reading of the plan, by one reviewer with only the specification and the
        closing edge moves the balance by about the whole window.
      - high
      - Both sides of one data edge start from the same stored value.
-     - Not built yet: ``settle:metastability:fit``.
+     - The sweeps of dfxtp_1 and dfrtp_4 in CI, whose sides must each be monotonic (``Fit.NonMonotonicSweep``),
+       and ``Metastability.LoopStimulusOfTheSixCells``.
    * - T2
      - The kit's dfxtp_1 setup fall differs by 216 ps between neighbouring data slews, so a fixed bracket of
        50 ps either side of the neighbour holds no answer.
@@ -180,12 +197,15 @@ A third reading of the plan, by one reviewer with only the specification and the
      - A 5% width ratio is 3.2 ps of t_r, and the fits drift over the window.
      - high
      - The window ends a hundred floors out, and fit residuals stay under 1.5 ps.
-     - Not built yet: ``settle:metastability:window_ratio``.
+     - ``Fit.ResidualLimit`` (1.51 and 1.49 ps), ``Fit.FloorOnOneSideGrowingApart``, ``Fit.FloorAndValidityWindow``
+       and the width gate in CI. The window ends a thousand floors out (review of the metastability as built).
+       A loop whose residuals exceed 1.5 ps is left out of the Liberty and stands on ``signoff/pending``.
    * - T4
      - T0 chosen at t_r = 0 publishes the optimistic edge.
      - high
      - One tau over both edges and sides, T0 per edge, widths compared at the middle resolution time.
-     - Not built yet: ``settle:metastability:t0_conditions``.
+     - ``Fit.PublishedEdgeFollowsT0`` (unequal intercepts in both orders), ``Fit.T0AndWidthByHand`` and the
+       load check on dfxtp_1 in CI.
    * - T5
      - Cell centres alone miss curvature that cancels at the centre (the kit's dfxtp_1 setup rise is 6.2 ps
        optimistic at a grid-line middle).
@@ -291,3 +311,80 @@ done with each:
 
 C1 (the still criterion judging storage nodes where they settle) and C6 (the bound taken on the true
 constraint, upper trial in every state, lower in at least one) drew no finding.
+
+Review of the metastability as built
+------------------------------------
+
+The metastability was built with these departures from the plan's section Metastability, each with the
+measurement that led to it (Method, section Metastability):
+
+* The data edge is a behavioural ramp and the time step is held at 5 ps, so that nearby offsets share their
+  time points. With the adaptive step the pairs of dfxtp_1 settled alike at 1e-17 s.
+* Every run is timed on the storage-node difference at the level the output has at its threshold in the
+  first pair, because the output of dfxtp_1 crosses early on a falling D.
+* The validity window starts two tau after the end of the closing clock ramp, and ends a thousand floors
+  from the balance instead of a hundred, because nearer the floor neighbouring runs jump by up to 3 ps.
+* The floor is judged on each side of a pair in both directions.
+* The repeat with a perturbed step is reported and listed, because it moves the balance by 1.6e-14 to
+  6.4e-14 s on every cell.
+* A window edge keeps its closest run within 1 ps when the secant search circles near the floor.
+
+One reviewer who read only the specification, the plan and that amendment judged them, without runs. The
+findings and what became of them:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 8 50
+
+   * - Case
+     - Finding
+     - Severity
+     - Outcome
+   * - M1
+     - The playback assumes that the balance carries over to another deck and netlist, so a changed stop time
+       or time point would put both runs of a pair on one side of a clean cell.
+     - high
+     - The playback decks are the characterisation decks on the second extraction, with the same time points
+       and stop time, and on a clean extraction the two netlists are the same text. A pair that settles alike
+       misses its gate, so such a change fails loudly. The largest load, whose runs go on longer, has its own
+       bisected balance. A second bisection on the reference netlist with a bound on the distance between
+       the balances is not built and stands on ``signoff/pending`` (``settle:metastability:reference_balance``).
+   * - M2
+     - The playback no longer times clock-to-Q at the output, which the specification names, so an output
+       that leaves the logarithmic law is not seen.
+     - high
+     - Kept open on ``signoff/pending`` (``settle:metastability:output_timing``). The reason for timing the
+       nodes is measured (the output of dfxtp_1 crosses with a node difference of 0.05 V at 1e-22 s on a
+       falling D), and the output's own crossing is not gated.
+   * - M3
+     - The latch's side and origin: its output follows the data while it is open, and its resolution time
+       has no undisturbed delay subtracted, unlike the other cells.
+     - medium
+     - The side is taken from the runs, not assumed: when the first run of the first pair shows no output
+       crossing, the other run sets the level. The latch's resolution time is counted from the closing edge,
+       and its T0 is stated with that origin in the ``.meta`` file.
+   * - M4
+     - On the side that keeps its value the node difference passes the level on its way towards balance,
+       and a first crossing would not depend on the offset.
+     - medium
+     - The level is timed at its last crossing (``cross=last``), after the difference has come back, and
+       every sweep must grow monotonically (``Fit.NonMonotonicSweep``).
+   * - M5
+     - The window start has no stated origin and may leave too few decades for a fit with five unknowns.
+     - medium
+     - The start is counted from the clock's threshold crossing, in the same time as t_r. Fewer than two
+       decades inside the window is an error, and a fit with no more points than unknowns throws
+       (``Fit.GarbledSweep``).
+   * - M6
+     - The perturbed-step repeat is a permanent pending row, its doubling has no count, and nothing tests
+       that distances from the balance do not depend on the step.
+     - medium
+     - The doubling is capped at 24. Repeating the window pairs around the perturbed balance and gating
+       their resolution times is not built, and the repeat stands on ``signoff/pending``
+       (``settle:metastability:balance_repeat``).
+   * - M7
+     - A window edge kept 1 ps from its resolution time is a width error of 1/tau, 1.6% at the smallest
+       tau measured (62.7 ps, edfxtp_1), not 1.4%.
+     - low
+     - The method states the bound with the smallest tau. Interpolating between the two runs that bracket
+       the resolution time is not built.

@@ -392,3 +392,238 @@ the falling one, so the written rise and fall values agree within 0.02% on these
 2.036561 and 2.036478 fF) and within 0.05% on all six. The swapped copies of the three files pass with every
 ratio changed by less than 0.02%. The second method does tell the edges apart (dfxtp_1 CLK rises at 1.679 fF
 and falls at 1.542 fF), but the written file holds no difference to compare it with.
+
+Metastability
+-------------
+
+``settle metastability`` measures the loop that closes on the sampling edge, the first loop that
+recognition reports. The data pin is the first data input that passes straight to the loop, with every other
+input at levels that let it, and the output is the first one that shows the stored value.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Data
+     - Closing edge
+     - Output crosses its threshold on
+   * - dfxtp_1, dfrtp_4, edfxtp_1 (DE high), sdfxtp_1 (SCE low)
+     - D
+     - CLK rising
+     - the early side of both data edges
+   * - dlxtp_1
+     - D
+     - GATE falling
+     - the late side of both data edges
+   * - dlclkp_1
+     - GATE
+     - CLK rising
+     - the early side of a rising GATE, the late side of a falling one
+
+Both sides of one data edge start from the value that the data held before its edge. A flip-flop captures
+it in a preceding clock cycle, and a latch and the clock gate hold it from the operating point with the loop
+open. The offset is the time from the data's threshold crossing to the closing edge's, positive when the data
+comes first (the early side). Runs are made at the middle slews of the data pin's setup table (0.5 ns for
+clock and data on every cell) and at the smallest load of the output's delay table.
+
+The deck frame is ``decks/metastability.sp`` and one transient with its measures is ``decks/run.sp``. The
+data edge is a behavioural source, ``vdd*min(max((time - start + coarse + resid)/ramp, 0), 1)``, with no
+breakpoints, and the time step is held at 5 ps by a ``trtol`` far above any truncation error. Runs at
+nearby offsets then take the same time points and differ smoothly. With ngspice's adaptive step and a
+piecewise-linear data source, pairs of runs at 1e-17 s either side of the balance of dfxtp_1 settled alike,
+while with the held step they stay apart down to 1e-21 s. ``reltol`` is 1e-7 and ``vntol`` 1e-11, because
+the Newton tolerance limits how finely the balance is resolved. A transient costs about 0.7 s on dfxtp_1.
+
+Balance and floor
+~~~~~~~~~~~~~~~~~
+
+``decks/balance.sp`` first times the undisturbed output edge, with the data 1.83 ns away on the side where
+the output crosses. It then bisects the offset on the final value of the output, starting from -99.7 to
+300.3 ps (no midpoint lands on zero, where data and clock ramps of equal slew would put two time points a
+rounding error apart). The two ends must settle apart. A bracket whose ends agree is widened outwards by
+doubling, at most three times, and is an error after that. The bisection takes 43 steps. Each offset goes in
+as a six-digit coarse part and a residual, the coarse part re-anchored every step, because ``$&``
+substitution keeps six digits. The balance is printed as the same two parts and added up in double
+precision.
+
+The floor is found with pairs of runs at plus and minus delta, delta falling by decades from 1 ps to 1e-23 s.
+It is the first delta whose pair settles alike, or on either of whose sides the resolution time grew by less
+than half or more than one and a half of tau ln 10 over the decade, with tau estimated from the median decade
+growth ahead of it. Judging each side catches a balance that is a few floors off, which slows one side's
+growth and speeds the other's while their mean stays straight.
+
+A second bisection with the largest step cut to 4.5 ps starts a thousand floors either side of the balance,
+doubles its bracket outwards while the ends agree, and stops once the bracket is a hundredth of its distance
+from the first balance. It finds the balance 1.6e-14 to 6.4e-14 s away on every cell, far more than the floor.
+The balance's absolute position therefore carries the time step's truncation error, tens of femtoseconds,
+while offsets from it are resolved to the floor because every run of one deck and of the playback takes the
+same time points. The repeat is reported in the ``.meta`` file and stands on ``signoff/pending``.
+
+Resolution time
+~~~~~~~~~~~~~~~
+
+Every run is timed on the loop's two storage nodes, at the moment their difference reaches the value it has
+when the output crosses its threshold in the first pair (1 ps from the balance). The undisturbed
+clock-to-output delay at the sweep's load is subtracted on the flip-flops and the clock gate, so the resolution
+time equals the clock-to-output delay less the undisturbed delay at the first pair, and the output stage's
+load drops out of it. A latch's output follows the data while it is open, so its resolution time is counted
+from the closing edge. The output's own crossing is not used further in, because on the falling data edge of
+dfxtp_1 the output crosses its threshold while the loop is still near balance: the node difference at the
+crossing falls from 1.33 V at 1 ps to 0.05 V at 1e-22 s, and the output's crossing time stops growing with
+the logarithm.
+
+The sweep is made of the floor pairs inside the validity window. The window keeps the decades whose
+resolution time on both sides exceeds two tau after the end of the closing clock ramp (417 ps past its
+threshold at these slews), and that are at least a thousand floors from the balance. Regeneration that starts
+while the clock is still ramping grows more slowly: on the early side of a rising D on dfxtp_1 the decade
+growth climbs from 152 ps at 1 ps to 164 ps at 0.01 ps. Nearer the floor than a thousand floors, runs at
+neighbouring offsets jump by up to 3 ps (dfxtp_1, rising D, at 1e-22 s with a floor of 1e-24 s), which the
+playback's window search cannot resolve and which bends the fit by more than its residual bound.
+Resolution time must grow monotonically as the offset
+shrinks on every edge and side, and a sweep that does not is an error.
+
+Fit and playback
+~~~~~~~~~~~~~~~~
+
+One tau is fitted over both data edges and both sides with an intercept for each (Eigen,
+``ColPivHouseholderQR``). T0 of each edge is fitted with that tau from the sweep's window widths at six of
+nine resolution times spread over the range that both sides cover, and the larger T0 is published with its
+edge. The remaining three resolution times, and the offsets halfway between the sweep's decades, are never
+shown to the fit.
+
+The playback runs on a netlist extracted again into ``build/reference/``. The unseen offsets are run as pairs
+(``decks/resolution.sp``) and the window edges at the unseen resolution times are found by a secant search
+in the logarithm of the distance, started from the sweep (``decks/playback.sp``). A search stops within
+0.3 ps of its resolution time, or keeps its closest run if that lies within 1 ps after ten rounds. Near the
+floor neighbouring runs differ by up to 3 ps, so such a run changes the width by at most 1/tau of a
+picosecond, 1.6% at the smallest tau measured. The divergence
+pair sits at the window's smallest distance either side of the balance of the published edge, and tau is the
+slope of the logarithm of the difference of the first storage node between the two runs, while that
+difference lies between 10 uV and 1 mV. The load check bisects the balance again at the largest load of the
+delay table and finds both window edges at the middle resolution time of the published edge's fit, at both
+loads.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Bound
+   * - fit residuals
+     - every residual under 1.5 ps
+   * - resolution time at the unseen offsets
+     - within 5% of the direct run or 2 ps, whichever is larger, worst point
+   * - window width at the unseen resolution times
+     - predicted over direct within 1.05 either way, worst point
+   * - divergence tau
+     - within 15% of the fitted tau
+   * - window width at the largest load
+     - within 1.05 of the width at the smallest load
+
+The last four are the accuracy gates of ``settle check-metastability``, which fits again from the measured
+points in the ``.meta`` file and fails when one misses. A loop that misses any of the five is left out of the
+written Liberty and stands on ``signoff/pending`` with its error. A loop that passes gets
+``metastability_tau`` and ``metastability_t0`` in the library's time unit, declared as float attributes of
+cells. OpenSTA 3.1.0 and Yosys 0.69 read such a file with no message.
+
+Results at tt_025C_1v80
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The figures come from ``settle metastability --jobs 2`` on the six cells at the commit that added this
+section, all six at once on the 8-core machine, and from ``settle check-metastability`` over their ``.meta``
+files. Tau is fitted over both data edges and both sides. T0 is published on the edge named, with the other
+edge's beside it, at 0.5 ns clock and data slews and 0.0005 pF. Offsets in the window run from the decade
+named to the smallest one kept, and the floors are those of the rising and falling data edges.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Tau, fit (ps)
+     - Tau, divergence (ps)
+     - T0 (ps)
+     - Floors (s)
+     - Window (s)
+     - Worst residual (ps)
+     - Worst unseen t_r error
+     - Worst width ratio
+     - Largest over smallest load
+     - Runs
+     - In the Liberty
+   * - dfxtp_1
+     - 71.81
+     - 70.95
+     - 37.95 rising (10.40)
+     - 1e-24, 1e-21
+     - 1e-15 to 1e-21, 1e-15 to 1e-18
+     - 1.75
+     - 1.26 ps (0.15%)
+     - 1.019
+     - 1.003
+     - 290
+     - no, residual
+   * - dfrtp_4
+     - 78.45
+     - 78.47
+     - 80.95 rising (17.03)
+     - 1e-23, 1e-22
+     - 1e-15 to 1e-20, 1e-15 to 1e-19
+     - 1.15
+     - 0.86 ps (0.11%)
+     - 1.005
+     - 1.024
+     - 291
+     - yes
+   * - edfxtp_1
+     - 62.74
+     - 62.57
+     - 98.69 falling (70.91)
+     - 1e-22, 1e-21
+     - 1e-16 to 1e-19, 1e-15 to 1e-18
+     - 0.62
+     - 0.29 ps (0.05%)
+     - 1.005
+     - 1.008
+     - 276
+     - yes
+   * - sdfxtp_1
+     - 71.34
+     - 71.31
+     - 44.19 rising (11.88)
+     - 1e-21, 1e-23
+     - 1e-15 to 1e-18, 1e-15 to 1e-20
+     - 2.12
+     - 1.32 ps (0.16%)
+     - 1.021
+     - 1.003
+     - 286
+     - no, residual
+   * - dlxtp_1
+     - 64.09
+     - 64.08
+     - 5442 falling (651.2)
+     - 1e-21, 1e-23
+     - 1e-14 to 1e-18, 1e-13 to 1e-20
+     - 0.64
+     - 0.36 ps (0.05%)
+     - 1.004
+     - 0.502
+     - 295
+     - no, load
+   * - dlclkp_1
+     - 63.89
+     - 63.57
+     - 618.2 rising (23.21)
+     - 1e-21, 1e-22
+     - 1e-15 to 1e-18, 1e-15 to 1e-19
+     - 1.12
+     - 0.66 ps (0.10%)
+     - 1.010
+     - 1.000
+     - 282
+     - yes
+
+The latch's T0 is counted from its closing edge and includes no undisturbed delay, so it is not comparable
+with the flip-flops'. Its window at the largest load is half as wide as at the smallest, so the output's load
+reaches its storage nodes, and its T0 holds only at the load stated. The two residual misses come from the
+fit's one tau: on dfxtp_1 the decade growth is 165.0 to 166.1 ps on a rising D and 164.1 to 164.6 ps on a
+falling one, so one slope leaves up to 1.75 ps over the rising edge's six decades.

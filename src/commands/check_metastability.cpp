@@ -5,6 +5,7 @@
 #include <fstream>
 #include <iostream>
 #include <sstream>
+#include <vector>
 
 #include "liberty/write_table.hpp"
 #include "measure/metastability.hpp"
@@ -61,8 +62,22 @@ int check_metastability_command(const std::vector<std::string>& args)
                                       : "not found within its widened bracket (reported)")
                    << "\n";
         }
-        report << "  unseen offsets: worst error " << number(result.offsets_check.value)
-               << " of its bound, " << verdict(result.offsets_check.pass) << "\n"
+        std::string worst_point;
+        {
+            std::vector<fit::Resolution> finite;
+            for (const auto& point : result.unseen)
+                if (std::isfinite(point.time))
+                    finite.push_back(point);
+            if (!finite.empty() && result.offsets_check.index < finite.size()) {
+                const auto& point = finite[result.offsets_check.index];
+                double error = fit::predicted_time(fit, point.edge, point.side, point.distance) - point.time;
+                worst_point = ", " + ps(error) + " (" + number(std::round(1e4 * error / point.time) / 1e2) + "%) at "
+                              + number(point.distance) + " s on the " + (point.side == fit::early ? "early" : "late")
+                              + " side of a " + (point.edge == fit::rising ? "rising" : "falling") + " edge";
+            }
+        }
+        report << "  unseen offsets: worst error " << number(result.offsets_check.value) << " of its bound"
+               << worst_point << ", " << verdict(result.offsets_check.pass) << "\n"
                << "  window widths: worst ratio " << number(result.widths_check.value) << " (1.05), "
                << verdict(result.widths_check.pass) << "\n"
                << "  divergence tau " << ps(result.divergence_tau) << " against " << ps(fit.tau) << " (15%), "

@@ -136,7 +136,7 @@ std::vector<double> validity_window(const std::vector<Pair>& pairs, const Floor&
         throw Error("validity window without a floor and a tau estimate");
 
     // deltas made by repeated division land a rounding error either side of a whole number of floors
-    double smallest = 100 * floor.floor * (1 - 1e-9);
+    double smallest = 1000 * floor.floor * (1 - 1e-9);
     std::vector<double> out;
     for (const auto& pair : pairs) {
         if (!positive(pair.delta))

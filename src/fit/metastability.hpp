@@ -43,7 +43,7 @@ struct Floor {
 // decade. Pairs that never reach a floor, or fewer than three opposite pairs ahead of it, are an Error.
 Floor floor_of(const std::vector<Pair>& pairs);
 
-// the distances of the validity window: t_r on both sides above settle plus two tau, and a hundred floors or
+// the distances of the validity window: t_r on both sides above settle plus two tau, and a thousand floors or
 // more; settle is the time the closing clock edge takes past its threshold, during which the loop's gain is
 // still rising
 std::vector<double> validity_window(const std::vector<Pair>& pairs, const Floor& floor, double settle = 0);

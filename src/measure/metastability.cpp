@@ -169,6 +169,24 @@ std::string deck_of(const Edge& e, const std::string& control_name, const std::m
     return spice::fill(spice::deck_template("metastability.sp"), frame, "decks/metastability.sp");
 }
 
+// the keys of decks/balance.sp: a bracket, how far it may widen, and when the bisection stops
+std::map<std::string, std::string> balance_control(const Edge& e, const std::string& low, const std::string& high,
+                                                   int doublings, int steps, double resolution, double relative,
+                                                   const std::string& origin)
+{
+    return {
+        {"FAR", spice::number(e.stimulus.output_sign[e.edge] * e.time.far)},
+        {"LOW", low},
+        {"HIGH", high},
+        {"EARLY_HIGH", e.stimulus.early_high[e.edge] ? "1" : "0"},
+        {"DOUBLINGS", std::to_string(doublings)},
+        {"STEPS", std::to_string(steps)},
+        {"RESOLUTION", spice::number(resolution)},
+        {"RELATIVE", spice::number(relative)},
+        {"ORIGIN", origin},
+    };
+}
+
 // the output side's delay, and the other side's on the storage nodes, less the undisturbed delay
 struct PairTimes {
     fit::Pair pair;
@@ -427,17 +445,8 @@ MetastabilityResult measure_metastability(const Bench& bench, const Bench& refer
     std::vector<double> deltas = decades(limits.first_delta, limits.decades);
     std::vector<spice::Job> jobs;
     for (const auto& e : edges) {
-        std::map<std::string, std::string> control{
-            {"FAR", spice::number(s.output_sign[e.edge] * e.time.far)},
-            {"LOW", spice::number(limits.low)},
-            {"HIGH", spice::number(limits.high)},
-            {"EARLY_HIGH", s.early_high[e.edge] ? "1" : "0"},
-            {"DOUBLINGS", std::to_string(limits.first_doublings)},
-            {"STEPS", std::to_string(limits.steps + limits.first_doublings)},
-            {"RESOLUTION", "0"},
-            {"RELATIVE", "0"},
-            {"ORIGIN", "0"},
-        };
+        auto control = balance_control(e, spice::number(limits.low), spice::number(limits.high), limits.first_doublings,
+                                       limits.steps + limits.first_doublings, 0, 0, "0");
         std::string vectors = "let load = " + spice::number(conditions.load) + "\nlet pairs = "
                               + std::to_string(deltas.size()) + "\n" + precise_vector("deltas", deltas);
         std::string stage = "balance_" + name(e.edge);
@@ -485,17 +494,8 @@ MetastabilityResult measure_metastability(const Bench& bench, const Bench& refer
     for (const auto& e : edges) {
         const auto& er = result.edges[e.edge];
         double span = limits.repeat_span * er.floor.floor;
-        std::map<std::string, std::string> control{
-            {"FAR", spice::number(s.output_sign[e.edge] * e.time.far)},
-            {"LOW", precise(er.balance - span)},
-            {"HIGH", precise(er.balance + span)},
-            {"EARLY_HIGH", s.early_high[e.edge] ? "1" : "0"},
-            {"DOUBLINGS", std::to_string(limits.doublings)},
-            {"STEPS", "60"},
-            {"RESOLUTION", spice::number(er.floor.floor / 4)},
-            {"RELATIVE", "0.01"},
-            {"ORIGIN", precise(er.balance)},
-        };
+        auto control = balance_control(e, precise(er.balance - span), precise(er.balance + span), limits.doublings, 60,
+                                       er.floor.floor / 4, 0.01, precise(er.balance));
         std::string vectors = "let load = " + spice::number(conditions.load) + "\nlet pairs = 0\n"
                               + precise_vector("deltas", {0});
         std::string stage = "repeat_" + name(e.edge);
@@ -570,17 +570,8 @@ MetastabilityResult measure_metastability(const Bench& bench, const Bench& refer
     }
     {
         const auto& e = heavy[result.published];
-        std::map<std::string, std::string> control{
-            {"FAR", spice::number(s.output_sign[e.edge] * e.time.far)},
-            {"LOW", spice::number(limits.low)},
-            {"HIGH", spice::number(limits.high)},
-            {"EARLY_HIGH", s.early_high[e.edge] ? "1" : "0"},
-            {"DOUBLINGS", std::to_string(limits.first_doublings)},
-            {"STEPS", std::to_string(limits.steps + limits.first_doublings)},
-            {"RESOLUTION", "0"},
-            {"RELATIVE", "0"},
-            {"ORIGIN", "0"},
-        };
+        auto control = balance_control(e, spice::number(limits.low), spice::number(limits.high), limits.first_doublings,
+                                       limits.steps + limits.first_doublings, 0, 0, "0");
         std::string vectors = "let load = " + spice::number(conditions.largest_load) + "\nlet pairs = 0\n"
                               + precise_vector("deltas", {0});
         std::string stage = "balance_largest_load_" + name(e.edge);

@@ -123,14 +123,14 @@ TEST(Fit, FloorAndValidityWindow)
     EXPECT_NEAR(floor.floor, 1e-19, 1e-31);
     EXPECT_NEAR(floor.tau_estimate, tau, tau * 1e-9);
 
-    // 1e-12 s is under two tau, 1e-18 s under a hundred floors
+    // 1e-12 s is under two tau, 1e-17 s under a thousand floors
     auto window = validity_window(floor_pairs(10 * ps), floor);
-    ASSERT_EQ(window.size(), 5u);
+    ASSERT_EQ(window.size(), 4u);
     EXPECT_NEAR(window.front(), 1e-13, 1e-25);
-    EXPECT_NEAR(window.back(), 1e-17, 1e-29);
+    EXPECT_NEAR(window.back(), 1e-16, 1e-28);
 
     Floor given;
-    given.floor = 1e-19;
+    given.floor = 1e-20;
     given.tau_estimate = tau;
     std::vector<Pair> edges = {
         pair_at(0.9999e-17, true, 500 * ps),
