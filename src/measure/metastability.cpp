@@ -310,6 +310,20 @@ EdgeSearch search_of(int edge, int side, double target, double load, double undi
     return search;
 }
 
+// the run closest to the search's resolution time, kept when it lies within tolerance
+bool keep_closest(EdgeSearch& search, double tolerance)
+{
+    std::size_t best = 0;
+    for (std::size_t k = 1; k < search.times.size(); ++k)
+        if (std::abs(search.times[k] - search.target) < std::abs(search.times[best] - search.target))
+            best = k;
+    if (std::abs(search.times[best] - search.target) >= tolerance)
+        return false;
+    search.done = true;
+    search.found = search.distances[best];
+    return true;
+}
+
 }
 
 LoopStimulus loop_stimulus(const recognise::Function& function)
@@ -718,17 +732,9 @@ MetastabilityResult measure_metastability(const Bench& bench, const Bench& refer
             // near the floor the step falls below what the runs resolve: the closest run within the stall
             // tolerance is kept
             if (std::abs(next / search.distances.back() - 1) < 1e-4) {
-                std::size_t best = 0;
-                for (std::size_t k = 1; k < search.times.size(); ++k)
-                    if (std::abs(search.times[k] - search.target) < std::abs(search.times[best] - search.target))
-                        best = k;
-                if (std::abs(search.times[best] - search.target) < limits.stall_tolerance) {
-                    search.done = true;
-                    search.found = search.distances[best];
-                } else {
+                if (!keep_closest(search, limits.stall_tolerance)) {
                     search.failed = true;
-                    search.reason = "the search stalled " + std::to_string((search.times[best] - search.target) * 1e12)
-                                    + " ps from its resolution time";
+                    search.reason = "the search stalled more than 1 ps from its resolution time";
                 }
                 continue;
             }
@@ -738,18 +744,9 @@ MetastabilityResult measure_metastability(const Bench& bench, const Bench& refer
 
     // near the floor the runs jump by picoseconds between neighbouring offsets, and the search may circle: the
     // closest run is kept when it lies within the stall tolerance
-    for (auto& search : searches) {
-        if (search.done || search.failed || search.times.empty())
-            continue;
-        std::size_t best = 0;
-        for (std::size_t k = 1; k < search.times.size(); ++k)
-            if (std::abs(search.times[k] - search.target) < std::abs(search.times[best] - search.target))
-                best = k;
-        if (std::abs(search.times[best] - search.target) < limits.stall_tolerance) {
-            search.done = true;
-            search.found = search.distances[best];
-        }
-    }
+    for (auto& search : searches)
+        if (!search.done && !search.failed && !search.times.empty())
+            keep_closest(search, limits.stall_tolerance);
 
     // widths from the edges found
     for (std::size_t k = 0; k + 1 < load_searches; k += 2) {

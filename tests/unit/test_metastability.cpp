@@ -532,7 +532,7 @@ TEST(Metastability, CheckCommandBadInput)
 
 // loop_stimulus
 
-// Expected stimulus, worked out from each .function by hand. The flip-flops' master loop is open while CLK is
+// Expected stimulus, worked out by reading each .function file. The flip-flops' master loop is open while CLK is
 // low and closes on its rising edge. A preceding capture shows the old value at Q, so Q crosses on the early side
 // of either data edge (sign +1), and the early side leaves Q high after a rising D. dfrtp_4 holds RESET_B high
 // against its clear, sdfxtp_1 holds SCE low (SCD low as the first passing level), edfxtp_1 holds DE high.
