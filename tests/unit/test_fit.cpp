@@ -263,6 +263,23 @@ TEST(Fit, DistanceOutsideTheSweep)
     EXPECT_NE(error_of_fit([&] { distance_at(points, rising, early, last + 0.01 * ps); }), "");
 }
 
+TEST(Fit, DistanceBetweenUnevenPoints)
+{
+    // three points of one side whose times do not follow one slope, so each interval has its own; the time
+    // asked lies off the points and in the last interval, where straight interpolation in ln distance gives
+    // ln d = ln 1e-15 + (520 - 470) / (640 - 470) * (ln 1e-17 - ln 1e-15) by hand
+    std::vector<Resolution> points{{rising, early, 1e-13, 300 * ps},
+                                   {rising, early, 1e-15, 470 * ps},
+                                   {rising, early, 1e-17, 640 * ps},
+                                   {rising, late, 1e-13, 310 * ps}};
+    double expected = std::exp(std::log(1e-15) + (50.0 / 170.0) * (std::log(1e-17) - std::log(1e-15)));
+    EXPECT_NEAR(distance_at(points, rising, early, 520 * ps), expected, expected * 1e-12);
+
+    // and in the first interval, whose slope differs
+    expected = std::exp(std::log(1e-13) + (100.0 / 170.0) * (std::log(1e-15) - std::log(1e-13)));
+    EXPECT_NEAR(distance_at(points, rising, early, 400 * ps), expected, expected * 1e-12);
+}
+
 TEST(Fit, PublishedEdgeFollowsT0)
 {
     auto choose = [](double rising_early, double falling_early) {
