@@ -348,7 +348,7 @@ findings and what became of them:
        and stop time, and on a clean extraction the two netlists are the same text. A pair that settles alike
        misses its gate, so such a change fails loudly. The largest load, whose runs go on longer, has its own
        bisected balance. A second bisection on the reference netlist with a bound on the distance between
-       the balances is not built and stands on ``signoff/pending`` (``settle:metastability:reference_balance``).
+       the balances is not built and stands on ``signoff/pending`` (``settle:metastability:second_balance``).
    * - M2
      - The playback no longer times clock-to-Q at the output, which the specification names, so an output
        that leaves the logarithmic law is not seen.
