@@ -267,7 +267,7 @@ TEST(Fit, DistanceBetweenUnevenPoints)
 {
     // three points of one side whose times do not follow one slope, so each interval has its own; the time
     // asked lies off the points and in the last interval, where straight interpolation in ln distance gives
-    // ln d = ln 1e-15 + (520 - 470) / (640 - 470) * (ln 1e-17 - ln 1e-15) by hand
+    // ln d = ln 1e-15 + (520 - 470) / (640 - 470) * (ln 1e-17 - ln 1e-15)
     std::vector<Resolution> points{{rising, early, 1e-13, 300 * ps},
                                    {rising, early, 1e-15, 470 * ps},
                                    {rising, early, 1e-17, 640 * ps},
