@@ -1,16 +1,12 @@
 #include "commands/commands.hpp"
 
 #include <cmath>
-#include <filesystem>
-#include <fstream>
 #include <iostream>
 #include <sstream>
 #include <vector>
 
 #include "liberty/write_table.hpp"
 #include "measure/metastability.hpp"
-
-namespace fs = std::filesystem;
 
 namespace settle::commands {
 
@@ -35,14 +31,8 @@ int check_metastability_command(const std::vector<std::string>& args)
     std::ostringstream report;
     bool passed = true;
     for (const auto& path : values["meta"].as<std::vector<std::string>>()) {
-        std::ifstream in(path);
-        if (!in)
-            throw std::runtime_error(path + ": cannot be read");
-        std::ostringstream text;
-        text << in.rdbuf();
-
         // the fit and every gate again, from the measured points alone
-        auto result = measure::read_metastability(text.str(), path);
+        auto result = measure::read_metastability(read_text(path), path);
         measure::judge(result);
         const auto& fit = result.fit;
         report << path << "\n"
@@ -87,10 +77,7 @@ int check_metastability_command(const std::vector<std::string>& args)
         passed = passed && result.gates_pass();
     }
     report << (passed ? "every gate passes\n" : "a gate misses\n");
-    fs::path out(values["report"].as<std::string>());
-    if (out.has_parent_path())
-        fs::create_directories(out.parent_path());
-    write_atomically(out.string(), report.str());
+    write_atomically(values["report"].as<std::string>(), report.str());
     std::cout << report.str();
     return passed ? 0 : 1;
 }

@@ -25,6 +25,9 @@ po::variables_map parse(const std::vector<std::string>& args, const po::options_
 // "0.01, 0.05 0.1" -> numbers, each positive
 std::vector<double> number_list(const std::string& text, const std::string& option);
 
+// the whole file; one that cannot be read is an error
+std::string read_text(const std::string& path);
+
 // through a .partial file, so that a failed run leaves no file behind
 void write_atomically(const std::string& path, const std::string& text);
 

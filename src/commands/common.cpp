@@ -48,6 +48,16 @@ std::vector<double> number_list(const std::string& text, const std::string& opti
     return out;
 }
 
+std::string read_text(const std::string& path)
+{
+    std::ifstream in(path);
+    if (!in)
+        throw std::runtime_error(path + ": cannot be read");
+    std::ostringstream text;
+    text << in.rdbuf();
+    return text.str();
+}
+
 void write_atomically(const std::string& path, const std::string& text)
 {
     fs::path target(path);

@@ -3,7 +3,6 @@
 #include <algorithm>
 #include <cmath>
 #include <filesystem>
-#include <fstream>
 #include <iostream>
 #include <sstream>
 
@@ -18,16 +17,6 @@ namespace fs = std::filesystem;
 namespace settle::commands {
 
 namespace {
-
-std::string read_text(const std::string& path)
-{
-    std::ifstream in(path);
-    if (!in)
-        throw std::runtime_error(path + ": cannot be read");
-    std::ostringstream text;
-    text << in.rdbuf();
-    return text.str();
-}
 
 // the .meta text without earlier metastability lines
 std::string without_metastability(const std::string& text)
@@ -143,7 +132,7 @@ int metastability_command(const std::vector<std::string>& args)
         return 0;
     std::string lib_path = values["annotate"].as<std::string>();
     if (!result.passed()) {
-        std::cerr << cell << ": the metastability of its loop misses a gate and is left out of " << lib_path << ", see "
+        std::cerr << cell << ": the metastability of its loop misses a check and is left out of " << lib_path << ", see "
                   << meta_path << "\n";
         return 0;
     }

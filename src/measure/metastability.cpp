@@ -394,13 +394,15 @@ bool MetastabilityResult::gates_pass() const
 
 bool MetastabilityResult::passed() const { return residuals_pass && gates_pass(); }
 
-void judge(MetastabilityResult& result)
+namespace {
+
+// one tau over both edges and sides, then T0 of each edge from the sweep's widths at the resolution times
+// shown to the fit
+void fit_sweep(MetastabilityResult& result)
 {
     fit::require_monotonic(result.sweep);
     result.fit = fit::fit_tau(result.sweep);
     result.residuals_pass = fit::residuals_pass(result.fit);
-
-    // T0 of each edge from the sweep's widths at the resolution times shown to the fit
     for (int edge = 0; edge < 2; ++edge) {
         std::vector<std::pair<double, double>> widths;
         for (const auto& [time_edge, time] : result.fit_times)
@@ -410,6 +412,13 @@ void judge(MetastabilityResult& result)
         result.t0[edge] = fit::fit_t0(widths, result.fit.tau);
     }
     result.published = fit::published_edge(result.t0).first;
+}
+
+}
+
+void judge(MetastabilityResult& result)
+{
+    fit_sweep(result);
 
     // unseen offsets, each pair that settled alike counting as a miss
     std::vector<fit::Resolution> finite;
@@ -524,10 +533,7 @@ MetastabilityResult measure_metastability(const Bench& bench, const Bench& refer
         result.runs += 3 + static_cast<int>(r.get("steps") + r.get("doublings"));
     }
 
-    // one tau over both edges and sides, then T0 of each edge from widths on the sweep
-    fit::require_monotonic(result.sweep);
-    result.fit = fit::fit_tau(result.sweep);
-    result.residuals_pass = fit::residuals_pass(result.fit);
+    // nine resolution times an edge over the range both sides cover, every third left for the playback
     std::array<std::vector<double>, 2> unseen_times;
     for (int edge = 0; edge < 2; ++edge) {
         double low = -1e9, high = 1e9;
@@ -541,22 +547,16 @@ MetastabilityResult measure_metastability(const Bench& bench, const Bench& refer
             low = std::max(low, least);
             high = std::min(high, most);
         }
-        std::vector<std::pair<double, double>> widths;
         const int count = 9;
         for (int k = 0; k < count; ++k) {
             double time = low + (high - low) * (0.05 + 0.9 * k / (count - 1));
-            if (k % 3 == 2) {
+            if (k % 3 == 2)
                 unseen_times[edge].push_back(time);
-                continue;
-            }
-            double width = fit::distance_at(result.sweep, edge, fit::early, time)
-                           + fit::distance_at(result.sweep, edge, fit::late, time);
-            widths.push_back({time, width});
-            result.fit_times.push_back({edge, time});
+            else
+                result.fit_times.push_back({edge, time});
         }
-        result.t0[edge] = fit::fit_t0(widths, result.fit.tau);
     }
-    result.published = fit::published_edge(result.t0).first;
+    fit_sweep(result);
 
     // playback on the reference netlist: undisturbed delay, the divergence pair and the unseen offsets of each
     // edge, and the balance of the published edge at the largest load
