@@ -1,6 +1,8 @@
 #include "spice/pool.hpp"
 
+#include <algorithm>
 #include <atomic>
+#include <cctype>
 #include <cerrno>
 #include <cstring>
 #include <fcntl.h>
@@ -36,6 +38,57 @@ std::string read_file(const fs::path& path)
     return text.str();
 }
 
+std::vector<std::string> words_of(const std::string& name)
+{
+    std::vector<std::string> words;
+    std::istringstream in(name);
+    std::string word;
+    while (std::getline(in, word, '_'))
+        words.push_back(word);
+    return words;
+}
+
+std::string joined(const std::vector<std::string>& words, const std::string& between)
+{
+    std::string text;
+    for (const auto& word : words)
+        text += (text.empty() ? "" : between) + word;
+    return text;
+}
+
+bool is_number(const std::string& word)
+{
+    return !word.empty() && std::all_of(word.begin(), word.end(), [](unsigned char c) { return std::isdigit(c); });
+}
+
+}
+
+std::string stage_of(const std::vector<Job>& jobs)
+{
+    if (jobs.empty())
+        return "";
+    auto shared = words_of(jobs.front().name);
+    for (const auto& job : jobs) {
+        auto words = words_of(job.name);
+        std::size_t k = 0;
+        while (k < shared.size() && k < words.size() && shared[k] == words[k])
+            ++k;
+        shared.resize(k);
+    }
+    if (jobs.size() == 1 && shared.size() > 1 && is_number(shared.back()))
+        shared.pop_back();
+    if (!shared.empty())
+        return joined(shared, "_");
+
+    // nothing shared
+    std::vector<std::string> firsts;
+    for (const auto& job : jobs) {
+        auto words = words_of(job.name);
+        std::string first = words.empty() ? "" : words.front();
+        if (std::find(firsts.begin(), firsts.end(), first) == firsts.end())
+            firsts.push_back(first);
+    }
+    return joined(firsts, ", ");
 }
 
 int run_program(const std::vector<std::string>& command, const std::string& folder, const std::string& log)
@@ -83,11 +136,18 @@ int default_workers()
     return cores ? static_cast<int>(cores) : 1;
 }
 
-std::vector<Outcome> run(const std::vector<Job>& jobs, const PoolOptions& options)
+std::vector<Outcome> run(const std::vector<Job>& jobs, const PoolOptions& options, const std::string& stage)
 {
     int workers = options.workers > 0 ? options.workers : default_workers();
     if (workers > static_cast<int>(jobs.size()))
         workers = static_cast<int>(jobs.size());
+
+    // a stage that the caller opened keeps the line
+    Progress* progress = options.progress;
+    if (progress && (jobs.empty() || progress->open()))
+        progress = nullptr;
+    if (progress)
+        progress->begin(stage.empty() ? stage_of(jobs) : stage, static_cast<long>(jobs.size()), "decks");
 
     std::vector<Outcome> outcomes(jobs.size());
     std::atomic<std::size_t> next{0};
@@ -127,6 +187,8 @@ std::vector<Outcome> run(const std::vector<Job>& jobs, const PoolOptions& option
                     throw Error(where + ": ngspice exited with status " + std::to_string(status)
                                 + ", log in " + (folder / log).string());
                 outcomes[job] = Outcome{jobs[job].name, folder.string(), results};
+                if (progress)
+                    progress->add();
             } catch (const std::exception& error) {
                 std::lock_guard<std::mutex> lock(guard);
                 if (!failed.exchange(true))
@@ -141,6 +203,8 @@ std::vector<Outcome> run(const std::vector<Job>& jobs, const PoolOptions& option
         threads.emplace_back(work, index);
     for (auto& thread : threads)
         thread.join();
+    if (progress)
+        progress->end();
     if (failed)
         throw Error(first_error);
     return outcomes;

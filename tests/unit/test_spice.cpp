@@ -2,6 +2,7 @@
 
 #include <filesystem>
 #include <fstream>
+#include <sstream>
 
 #include "spice/deck.hpp"
 #include "spice/pool.hpp"
@@ -126,4 +127,76 @@ TEST(Pool, MissingSimulatorFails)
     auto options = fake_pool("missing", 1);
     options.ngspice = "no-such-simulator-here";
     EXPECT_THROW(run({{"a", "*out settle k = 1\n"}}, options), Error);
+}
+
+TEST(Pool, ReportsDecksDone)
+{
+    std::ostringstream out;
+    Progress progress(out, false, "cell");
+    auto options = fake_pool("progress", 2);
+    options.progress = &progress;
+    std::vector<Job> jobs;
+    for (int k = 1; k <= 5; ++k)
+        jobs.push_back({"nldm1_" + std::to_string(k), "*out settle k = 1\n"});
+    run(jobs, options);
+    EXPECT_FALSE(progress.open());
+    EXPECT_EQ(out.str().find("cell nldm1: 0 of 5 decks, "), 0u);
+    EXPECT_NE(out.str().find("\ncell nldm1: 5 of 5 decks, "), std::string::npos);
+
+    run(jobs, options, "check0");
+    EXPECT_NE(out.str().find("\ncell check0: 5 of 5 decks, "), std::string::npos);
+}
+
+TEST(Pool, FailureEndsTheStage)
+{
+    std::ostringstream out;
+    Progress progress(out, false, "cell");
+    auto options = fake_pool("progress_failed", 1);
+    options.progress = &progress;
+    std::vector<Job> jobs{{"a_1", "*out settle k = 1\n"}, {"a_2", "*exit 3\n"}, {"a_3", "*out settle k = 1\n"}};
+    EXPECT_THROW(run(jobs, options), Error);
+    EXPECT_FALSE(progress.open());
+    EXPECT_NE(out.str().find("\ncell a: 1 of 3 decks, "), std::string::npos);
+}
+
+TEST(Pool, StageOfTheCallerKeepsTheLine)
+{
+    std::ostringstream out;
+    Progress progress(out, false, "cell");
+    auto options = fake_pool("progress_open", 1);
+    options.progress = &progress;
+    progress.begin("constraint check0", 40, "trials");
+    run({{"constraint0_1", "*out settle k = 1\n"}}, options);
+    EXPECT_TRUE(progress.open());
+    progress.end();
+    EXPECT_EQ(out.str().find("decks"), std::string::npos);
+}
+
+TEST(Pool, NoReporterNoLine)
+{
+    auto options = fake_pool("progress_none", 1);
+    EXPECT_EQ(options.progress, nullptr);
+    EXPECT_EQ(run({{"a_1", "*out settle k = 1\n"}}, options).size(), 1u);
+}
+
+TEST(Pool, StageOfJobNames)
+{
+    auto jobs_of = [](std::vector<std::string> names) {
+        std::vector<Job> jobs;
+        for (const auto& name : names)
+            jobs.push_back({name, ""});
+        return jobs;
+    };
+    EXPECT_EQ(stage_of(jobs_of({"constraint0_1", "constraint0_2", "constraint0_12"})), "constraint0");
+    EXPECT_EQ(stage_of(jobs_of({"constraint0_1"})), "constraint0");
+    EXPECT_EQ(stage_of(jobs_of({"pin_rc_1", "pin_rc_2"})), "pin_rc");
+    EXPECT_EQ(stage_of(jobs_of({"pin_rc_1"})), "pin_rc");
+    EXPECT_EQ(stage_of(jobs_of({"balance_rise", "balance_fall"})), "balance");
+    EXPECT_EQ(stage_of(jobs_of({"balance_fall", "balance_rise"})), "balance");
+    EXPECT_EQ(stage_of(jobs_of({"balance_rise"})), "balance_rise");
+    EXPECT_EQ(stage_of(jobs_of({"window_rise_0", "window_rise_largest_load_0"})), "window_rise");
+    EXPECT_EQ(stage_of(jobs_of({"playback_rise", "unseen_rise", "playback_fall", "unseen_fall", "balance_largest_load_fall"})),
+              "playback, unseen, balance");
+    EXPECT_EQ(stage_of(jobs_of({"abc_1", "abd_1"})), "abc, abd");
+    EXPECT_EQ(stage_of({}), "");
 }
