@@ -14,6 +14,7 @@
 #include "measure/pin_rc.hpp"
 #include "netlist/netlist.hpp"
 #include "recognise/function.hpp"
+#include "spice/progress.hpp"
 
 namespace fs = std::filesystem;
 
@@ -38,6 +39,7 @@ int check_capacitance_command(const std::vector<std::string>& args)
     auto started = std::chrono::steady_clock::now();
 
     std::string cell = values["cell"].as<std::string>();
+    auto progress = spice::progress_on_stderr(cell);
     auto corner = measure::parse_corner(values["corner"].as<std::string>());
     std::string models = measure::kit_models(values["kit"].as<std::string>(), corner.process);
 
@@ -58,10 +60,12 @@ int check_capacitance_command(const std::vector<std::string>& args)
     auto netlist = netlist::read(spice_path);
     auto bench = measure::cell_bench(function, netlist.cell(cell), spice_path, corner, models, header.thresholds);
     set_pool(bench, values);
+    bench.pool.progress = progress.get();
 
     // second simulation
     measure::PinRcSetup setup;
     auto second = measure::measure_pin_rc(bench, measure::capacitance_stimuli(function), setup);
+    progress.reset();
     std::ostringstream report;
     char line[200];
     report << "cell " << cell << "\ncorner " << corner.name << "\nliberty " << liberty_path << "\nnetlist "

@@ -11,6 +11,7 @@
 #include "measure/arcs.hpp"
 #include "measure/metastability.hpp"
 #include "netlist/netlist.hpp"
+#include "spice/progress.hpp"
 
 namespace fs = std::filesystem;
 
@@ -72,6 +73,7 @@ int metastability_command(const std::vector<std::string>& args)
     auto values = parse(args, options);
 
     std::string cell = values["cell"].as<std::string>();
+    auto progress = spice::progress_on_stderr(cell);
     auto corner = measure::parse_corner(values["corner"].as<std::string>());
     std::string models = measure::kit_models(values["kit"].as<std::string>(), corner.process);
     std::string template_path = values["liberty"].as<std::string>();
@@ -118,7 +120,10 @@ int metastability_command(const std::vector<std::string>& args)
     conditions.load = *std::min_element(delay->index_2.begin(), delay->index_2.end()) * header.capacitance_unit;
     conditions.largest_load = *std::max_element(delay->index_2.begin(), delay->index_2.end()) * header.capacitance_unit;
 
+    bench.pool.progress = progress.get();
+    reference.pool.progress = progress.get();
     auto result = measure::measure_metastability(bench, reference, function, conditions);
+    progress.reset();
     write_atomically(meta_path, without_metastability(meta) + measure::metastability_lines(result));
 
     auto ps = [](double seconds) {

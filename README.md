@@ -42,6 +42,8 @@ The Makefile runs these steps for the six cells in `CELLS`. `characterise` write
 
 `--slew-times` and `--output-loads` replace the template's grids, in the library's units, as in the reference characteriser. `--jobs` sets the number of ngspice workers and `--runs` the folder of their run folders (`build/runs/CORNER/CELL/NNN/`).
 
+`metastability` and `check-capacitance` report their progress on standard error, one stage for each batch of decks that the workers run. The line reads `CELL STAGE: DONE of PLANNED decks, M.M min`, in which the stage is the part of the batch's deck names that they share (`balance`, `pin_rc`) and the minutes count from the start of the command. On a terminal the line is rewritten in place. Otherwise, as in a CI log, a line is written when a stage begins and ends and once a minute while it runs, so that a long deck still shows. `SETTLE_PROGRESS=0` turns the line off, and a value other than 0 or 1 is refused.
+
 On a cluster, the same command lines, one for each cell and corner, can be submitted as a Slurm job array and merged afterwards. That path is not built here.
 
 ## Layout
