@@ -34,7 +34,7 @@ Progress::~Progress()
 {
     end();
     std::lock_guard<std::mutex> lock(guard_);
-    if (terminal_ && width_ > 0)
+    if (terminal_ && !drawn_.empty())
         out_ << "\n" << std::flush;
 }
 
@@ -136,12 +136,9 @@ void Progress::draw(double now)
         return;
 
     // a shorter line is padded with blanks to cover the longer one before it
-    std::size_t width = text.size();
-    if (text.size() < width_)
-        text.append(width_ - text.size(), ' ');
-    out_ << "\r" + text << std::flush;
-    drawn_ = text.substr(0, width);
-    width_ = width;
+    std::string blanks(text.size() < drawn_.size() ? drawn_.size() - text.size() : 0, ' ');
+    out_ << "\r" + text + blanks << std::flush;
+    drawn_ = text;
 }
 
 void Progress::stop_ticker()

@@ -58,7 +58,6 @@ private:
     double last_draw_ = 0;
     double next_line_ = 0;
     std::string drawn_;
-    std::size_t width_ = 0;
 };
 
 // a reporter on stderr, rewriting its line when stderr is a terminal; none when SETTLE_PROGRESS is 0, and
