@@ -90,10 +90,17 @@ in its slot, or that prints any ngspice error, voids its deck. No value is put i
 transient's plot is destroyed. Without that, an ngspice process of a 211-point dfrtp_4 deck had grown to
 880 MB, and a 60-point part of the same deck peaked at 131 MB against 80 MB with it.
 
-Input capacitance is the charge that the pin's source delivers over the swing of its ramp and the half slot
-after it, divided by the supply, in every state of the other inputs after one full cycle. The largest rise
-and fall values are written as ``rise_capacitance`` and ``fall_capacitance``, and their mean as
-``capacitance``.
+Input capacitance is the charge that the pin's source delivers over its ramp, divided by the supply, in every
+state of the other inputs after one full cycle. The rising ramp gives ``rise_capacitance`` and the falling
+ramp ``fall_capacitance``, each the largest of any state, and their mean is written as ``capacitance``. The
+charge is integrated from the start of the ramp to its end, where the source holds the pin at the rail. A
+window that runs on until the cell has settled takes the charge between two settled states, which is the
+same on both edges, so rise and fall would agree and a swap of the two could not be seen. With the window
+running half a slot past the ramp, rise and fall agreed within 0.05% on all six cells. At the template's
+smallest slew (10 ps, a 16.7 ps ramp) dfxtp_1 CLK draws 1.603 fF on the rising ramp and 1.555 fF on the
+falling one, against 2.031 fF on both with the half-slot window. Over the six cells the half-slot values are
+1.024 (dfrtp_4 RESET_B) to 1.329 (dlxtp_1 D fall) times the ramp values, close to the factor of 1.35 within
+which the sign-off compares pin capacitance with its own charge over swing.
 
 Grids
 -----
@@ -255,8 +262,8 @@ Spread and bound
 ~~~~~~~~~~~~~~~~
 
 The table gives the runs of ``settle check-capacitance --jobs 2`` at tt_025C_1v80 on the extracted
-netlists in ``tests/fixtures/extracted``, with the written values of the committed Liberty files. Values are
-in fF.
+netlists in ``tests/fixtures/extracted``, with the written values that the committed Liberty files held
+while the charge window ran half a slot past the ramp. Values are in fF.
 
 .. list-table::
    :header-rows: 1
@@ -381,17 +388,22 @@ sdfxtp_1, edfxtp_1 and dlclkp_1 were run the same way after the bound was set, a
      - 1.049 to 1.214
      - 15 s
 
-Note that the bound does not give every pin the same margin. A written value may be 40% high on RESET_B
-and still pass, but only 5% high on the fall of dlxtp_1 D. The check is meant for gross errors, such as a
-wrong unit or a factor of 2.
+With the charge taken over the ramp alone, the same runs on the six committed files give written over
+second between 0.926 (sdfxtp_1 D rise) and 1.008 (sdfxtp_1 CLK fall), and every pin and edge passes. A
+written value may therefore be 38% high or 23% low on any pin and still pass. The check is meant for gross
+errors, such as a wrong unit or a factor of 2.
 
 Every written value of dfxtp_1, dlxtp_1 and dfrtp_4 doubled (a copy of each of their files with all three
-capacitances doubled) gives ratios of 1.998 to 2.675, and all fourteen pins and edges miss. Rise and fall
-swapped cannot be seen. After a full cycle the charge drawn on the rising swing equals the charge returned on
-the falling one, so the written rise and fall values agree within 0.02% on these three cells (dfxtp_1 CLK
-2.036561 and 2.036478 fF) and within 0.05% on all six. The swapped copies of the three files pass with every
-ratio changed by less than 0.02%. The second method does tell the edges apart (dfxtp_1 CLK rises at 1.679 fF
-and falls at 1.542 fF), but the written file holds no difference to compare it with.
+capacitances doubled) gives ratios of 1.998 to 2.675, and all fourteen pins and edges miss.
+
+Rise and fall swapped are caught by comparing the written rise over fall with the second's. Where the
+second's larger edge exceeds its smaller one by more than 3%, the written edges must differ in the same
+sense. A pin whose second edges lie closer is reported as not judged and does not fail. On the six cells
+the second's rise over fall is 1.063 to 1.092 on the judged pins and 1.006 to 1.015 on the others (RESET_B
+of dfrtp_4, D of dfxtp_1 and dfrtp_4), so the threshold lies in the gap between the two groups, and the
+written rise over fall is 1.000 to 1.039. A copy of the committed dfxtp_1 file with rise and fall swapped on both pins misses
+on the sense of CLK alone, while every ratio still passes. The checks of the six cells took 13 s (dlxtp_1)
+to 76 s (sdfxtp_1) on two workers.
 
 Metastability
 -------------

@@ -66,8 +66,9 @@ int check_capacitance_command(const std::vector<std::string>& args)
     char line[200];
     report << "cell " << cell << "\ncorner " << corner.name << "\nliberty " << liberty_path << "\nnetlist "
            << values["spice"].as<std::string>() << "\n";
-    std::snprintf(line, sizeof line, "resistor %g ohm, calibration %g fF, step %g ps, bound %g\n", setup.resistor,
-                  setup.calibration * 1e15, setup.step * 1e12, measure::capacitance_bound);
+    std::snprintf(line, sizeof line, "resistor %g ohm, calibration %g fF, step %g ps, bound %g, sense threshold %g\n",
+                  setup.resistor, setup.calibration * 1e15, setup.step * 1e12, measure::capacitance_bound,
+                  measure::sense_threshold);
     report << line;
     int runs = 0;
     for (const auto& pin : second) {
@@ -89,9 +90,20 @@ int check_capacitance_command(const std::vector<std::string>& args)
         verdicts << line;
         misses += check.passed ? 0 : 1;
     }
+
+    // rise against fall
+    auto senses = measure::compare_sense(checks, measure::sense_threshold);
+    for (const auto& sense : senses) {
+        std::snprintf(line, sizeof line, "%-8s sense written rise/fall %.4f second rise/fall %.4f %s\n",
+                      sense.pin.c_str(), sense.written, sense.second,
+                      !sense.judged ? "not judged" : sense.passed ? "pass" : "miss");
+        verdicts << line;
+        misses += sense.passed ? 0 : 1;
+    }
     double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - started).count();
     verdicts << "runs " << runs << "\nwall_seconds " << liberty::format_number(std::round(seconds)) << "\n"
-             << (misses ? "MISS " + std::to_string(misses) + " of " + std::to_string(checks.size()) : std::string("PASS"))
+             << (misses ? "MISS " + std::to_string(misses) + " of " + std::to_string(checks.size() + senses.size())
+                    : std::string("PASS"))
              << "\n";
     report << verdicts.str();
 

@@ -292,4 +292,40 @@ std::vector<CapacitanceCheck> compare_capacitance(const liberty::Group& library,
     return out;
 }
 
+std::vector<SenseCheck> compare_sense(const std::vector<CapacitanceCheck>& checks, double threshold)
+{
+    if (!(threshold >= 1) || !std::isfinite(threshold))
+        throw Error("the sense threshold must be a number of 1 or more");
+
+    // rise and fall of each pin, pins in the order of the checks
+    std::vector<std::string> order;
+    std::map<std::string, std::map<std::string, const CapacitanceCheck*>> edges;
+    for (const auto& check : checks) {
+        if (check.edge != "rise" && check.edge != "fall")
+            throw Error("pin " + check.pin + ": unknown edge " + check.edge);
+        for (double value : {check.written, check.second})
+            if (!(value > 0) || !std::isfinite(value))
+                throw Error("pin " + check.pin + ": " + check.edge + " capacitance is not a positive number");
+        if (!edges.count(check.pin))
+            order.push_back(check.pin);
+        if (!edges[check.pin].emplace(check.edge, &check).second)
+            throw Error("pin " + check.pin + ": two " + check.edge + " values");
+    }
+
+    std::vector<SenseCheck> out;
+    for (const auto& pin : order) {
+        const auto& both = edges.at(pin);
+        if (both.size() != 2)
+            throw Error("pin " + pin + ": no " + (both.count("rise") ? "fall" : "rise") + " value");
+        const auto& rise = *both.at("rise");
+        const auto& fall = *both.at("fall");
+        SenseCheck check{pin, rise.written / fall.written, rise.second / fall.second, false, false};
+        check.judged = std::max(check.second, 1 / check.second) > threshold;
+        bool same = check.second > 1 ? check.written > 1 : check.written < 1;
+        check.passed = !check.judged || same;
+        out.push_back(check);
+    }
+    return out;
+}
+
 }

@@ -74,4 +74,19 @@ std::vector<CapacitanceCheck> compare_capacitance(const liberty::Group& library,
                                                   const std::vector<PinRc>& second, double bound,
                                                   const std::string& source);
 
+// the written edges must differ in the second's sense wherever the second's larger edge exceeds its smaller
+// one by more than this (dfxtp_1 CLK 1.089, D 1.015)
+constexpr double sense_threshold = 1.03;
+
+struct SenseCheck {
+    std::string pin;
+    double written = 0, second = 0;  // rise over fall
+    bool judged = false;             // the second's edges lie further apart than the threshold
+    bool passed = false;
+};
+
+// rise against fall of each pin, from the checks of compare_capacitance; a pin without exactly one rise and
+// one fall, or with a value that is not a positive number, is an Error
+std::vector<SenseCheck> compare_sense(const std::vector<CapacitanceCheck>& checks, double threshold);
+
 }

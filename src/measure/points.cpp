@@ -112,6 +112,13 @@ std::string points_deck(const Bench& bench, const std::vector<Point>& points, co
         fall_starts.push_back(point.fall_slot * slot);
         fall_ends.push_back((point.fall_slot + 0.5) * slot);
 
+        // charge is taken over the ramp alone. A window that lets the cell settle takes the charge between
+        // two settled states, which is the same on both edges.
+        if (point.kind == Point::Kind::charge) {
+            rise_ends.back() = rise_starts.back() + ramp;
+            fall_ends.back() = fall_starts.back() + ramp;
+        }
+
         // an edge that is not timed gets slot 0's window and no meas
         auto related_at = [&](int timed) {
             if (timed == 0)
