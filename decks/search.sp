@@ -18,6 +18,7 @@ let failed = 0
 let clamped = 0
 while task < count
   if phase = 0
+{{PREFACE}}
 {{LOAD}}
     let x = fars[task]
     let plus = -1
@@ -33,10 +34,20 @@ while task < count
   end
 
   let was = -1
+  let bad = 0
   if done = 0
 {{TRIAL}}
     let trials = trials + 1
     let was = phase
+  end
+
+  * a storage node away from its rail at time zero voids the task's table
+  if bad > 0
+    echo settle rail_error[$&task] = $&bad
+    echo settle rail_level[$&task] = $bad_level
+    let was = -1
+    let done = 1
+    let failed = 1
   end
 
   * far run: the reference, which must show the expected event

@@ -1,10 +1,24 @@
   alterparam offset = $&x
+
+  * the far run keeps the whole slot; a trial ends once its verdict can no longer change, counted from the later
+  * of the timed edge and the end of the constrained ramp
+  let stop = far_stop
+  if (phase > 0) & (early = 1)
+    let moving_end = moving_at + direction*x + moving_ramp
+    let reference = (timed_end + moving_end + abs(timed_end - moving_end))/2
+    let stop = reference + after
+    if stop > far_stop
+      let stop = far_stop
+    end
+  end
   reset
   save {{SAVE}}
   tran $&const.step $&const.stop 0 $&const.largest
 {{OUTPUT}}
   let last = length(vout) - 1
   let verdict = 0
+  let bad = 0
+{{RAILS}}
 
   * pushout: the output leaves its old level and lands on the expected one, within 10% of the far delay
   if const.mode < 2
@@ -40,15 +54,24 @@
     end
   end
 
+  * the far run's settling after the timed edge, up to its own constrained edge where that comes later
+  if const.phase = 0
+{{SETTLE}}
+  end
+
   set trial_verdict = "$&verdict"
+  set trial_bad = "$&bad"
   setplot const
   destroy all
   let pass = $trial_verdict
+  let bad = $trial_bad
   if phase = 0
+    let far_delay = 0
     if mode < 2
       let far_delay = $trial_delay
     end
     if mode = 2
 {{KEEP}}
     end
+    let after = (mode lt 2)*{{PUSHOUT}}*far_delay + $far_settle
   end

@@ -16,9 +16,14 @@
 #include "measure/constraints.hpp"
 #include "measure/library.hpp"
 #include "measure/nldm.hpp"
+#include "measure/sessions.hpp"
+#include "measure/circuit.hpp"
 #include "netlist/netlist.hpp"
 #include "recognise/function.hpp"
+#include "recognise/storage.hpp"
 #include "spice/pool.hpp"
+#include "spice/progress.hpp"
+#include "spice/session.hpp"
 
 #include <sys/resource.h>
 
@@ -161,8 +166,13 @@ int characterise_command(const std::vector<std::string>& args)
         bench.includes.push_back(fs::absolute(include).string());
     set_pool(bench, values);
 
-    // arcs on the template's grids
+    // one circuit for every table, loaded once a worker
     auto arcs = measure::delay_arcs(function);
+    auto pins = measure::capacitance_stimuli(function);
+    auto constraints = measure::constraints_of(function);
+    measure::open_sessions(bench, subckt, function, constraints);
+
+    // arcs on the template's grids
     measure::CellResult result;
     result.cell = cell;
     result.area = liberty::lef_area(values["lef"].as<std::string>(), cell);
@@ -190,17 +200,23 @@ int characterise_command(const std::vector<std::string>& args)
         first_load = *std::min_element(loads.begin(), loads.end());
         axes.push_back({slews, loads});
     }
-    double cpu = child_seconds();
+    auto progress = spice::progress_on_stderr(cell);
+    bench.pool.progress = progress.get();
+    auto processor = [&] { return child_seconds() + bench.sessions->cpu_seconds(); };
+    double cpu = processor();
     std::map<std::string, double> cpu_seconds;
+    if (progress)
+        progress->begin("delay tables", 0, "points");
     auto measured = measure::measure_tables(bench, arcs, axes, measure::RefineLimits{});
     result.arcs = measured;
-    cpu_seconds["tables"] = child_seconds() - cpu;
-    cpu = child_seconds();
-    result.capacitance = measure::measure_capacitance(bench, measure::capacitance_stimuli(function), first_slew, first_load);
-    cpu_seconds["capacitance"] = child_seconds() - cpu;
+    cpu_seconds["tables"] = processor() - cpu;
+    cpu = processor();
+    if (progress)
+        progress->begin("capacitance", 0, "points");
+    result.capacitance = measure::measure_capacitance(bench, pins, first_slew, first_load);
+    cpu_seconds["capacitance"] = processor() - cpu;
 
     // constraints on the template's grids, at the smallest load
-    auto constraints = measure::constraints_of(function);
     std::vector<measure::ConstraintAxes> constraint_axes;
     for (const auto& constraint : constraints) {
         const auto& grid = cell_template.grid(constraint.pin, constraint.related_pin, constraint.timing_type,
@@ -217,13 +233,16 @@ int characterise_command(const std::vector<std::string>& args)
             grid.template_name;
         constraint_axes.push_back(axis);
     }
-    cpu = child_seconds();
+    cpu = processor();
     std::vector<liberty::Table> seeds;
     if (values.count("seed-liberty"))
         seeds = seed_tables(values["seed-liberty"].as<std::string>(), cell, constraints);
+    if (progress)
+        progress->begin("constraints", 0, "tasks");
     result.constraints = measure::measure_constraints(bench, function, constraints, constraint_axes, first_load,
                                                       measure::ConstraintLimits{}, seeds);
-    cpu_seconds["constraints"] = child_seconds() - cpu;
+    cpu_seconds["constraints"] = processor() - cpu;
+    progress.reset();
 
     // report
     std::ostringstream meta;
@@ -250,12 +269,19 @@ int characterise_command(const std::vector<std::string>& args)
                 meta << " " << state;
             meta << "\n";
         }
+        if (!tables.error.empty())
+            meta << "arc_error " << name << ": " << tables.error << "\n";
         runs += tables.runs;
         passed = passed && tables.passed;
     }
     for (const auto& c : result.capacitance) {
-        meta << "capacitance " << c.pin << " rise " << liberty::format_number(c.rise / capacitance) << " fall "
-             << liberty::format_number(c.fall / capacitance) << "\n";
+        if (!c.error.empty()) {
+            meta << "capacitance_error " << c.pin << ": " << c.error << "\n";
+            passed = false;
+        } else {
+            meta << "capacitance " << c.pin << " rise " << liberty::format_number(c.rise / capacitance) << " fall "
+                 << liberty::format_number(c.fall / capacitance) << "\n";
+        }
         runs += c.runs;
     }
     meta << "constraints " << result.constraints.size() << "\n";
@@ -264,10 +290,17 @@ int characterise_command(const std::vector<std::string>& args)
         std::string name = constraint.name();
         meta << "constraint " << name << " grid " << table.values.index_1.size() << "x"
              << std::max<std::size_t>(1, table.values.index_2.size()) << " rounds " << table.rounds << " runs "
-             << table.runs << " checked " << table.checked << " " << (table.passed ? "pass" : "miss") << "\n";
+             << table.runs << " checked " << table.checked << " "
+             << (!table.error.empty() ? "void" : table.passed ? "pass" : "miss") << "\n";
+        if (!table.error.empty())
+            meta << "constraint_error " << name << ": " << table.error << "\n";
         for (std::size_t k = 0; k < constraint.states.size(); ++k)
             meta << "constraint_state " << name << " " << k << " " << constraint.states[k].state << " "
                  << measure::criterion_name(constraint.states[k].criterion) << "\n";
+        if (!table.error.empty()) {
+            runs += table.runs;
+            continue;
+        }
         meta << "largest " << name;
         for (std::size_t state : table.states)
             meta << " " << state;
@@ -297,11 +330,17 @@ int characterise_command(const std::vector<std::string>& args)
 
     if (!passed) {
         for (const auto& tables : measured)
-            if (!tables.passed)
+            if (!tables.error.empty())
+                std::cerr << cell << ": the tables of " << tables.arc.related_pin << " to " << tables.arc.pin
+                          << " are void: " << tables.error << "\n";
+            else if (!tables.passed)
                 std::cerr << cell << ": " << tables.arc.related_pin << " to " << tables.arc.pin
                           << " still misses between grid points after " << tables.rounds << " rounds, worst "
                           << liberty::format_number(tables.worst_miss) << " of the bound at " << tables.worst_where
                           << "\n";
+        for (const auto& c : result.capacitance)
+            if (!c.error.empty())
+                std::cerr << cell << ": the capacitance of " << c.pin << " is void: " << c.error << "\n";
         std::cerr << cell << ": no Liberty written, see " << meta_path << "\n";
         return 3;
     }
@@ -309,7 +348,10 @@ int characterise_command(const std::vector<std::string>& args)
     std::string name = values.count("library-name") ? values["library-name"].as<std::string>()
                                                     : "settle_" + header.name;
     for (const auto& table : result.constraints)
-        if (!table.passed)
+        if (!table.error.empty())
+            std::cerr << cell << ": " << table.constraint.name() << " is void and left out of the library: "
+                      << table.error << "\n";
+        else if (!table.passed)
             std::cerr << cell << ": " << table.constraint.name() << " still misses the own check after " << table.rounds
                       << " rounds and is left out of the library, see " << meta_path << "\n";
     write_atomically(output, liberty_text(measure::cell_library(header, result, name)));

@@ -191,11 +191,15 @@ void read_meta(const std::string& path, Reading& reading)
             else if (!integer(words[8], table.rounds) || !integer(words[10], runs)
                      || !integer(words[12], table.checked))
                 at("rounds, runs or checked of " + table.name + " is not a whole number");
-            else if (words[13] != "pass" && words[13] != "miss")
-                at("status \"" + words[13] + "\" of " + table.name + " is neither pass nor miss");
+            else if (words[13] != "pass" && words[13] != "miss" && words[13] != "void")
+                at("status \"" + words[13] + "\" of " + table.name + " is neither pass, miss nor void");
             else if (by_name.count(table.name))
                 at("a second constraint line of " + table.name);
-            else {
+            else if (words[13] == "void") {
+                at(table.name + " is void, so it has no values to check");
+                by_name[table.name] = tables.size();
+                tables.push_back(table);
+            } else {
                 if (table.checked == 0)
                     at(table.name + " was checked at no point (checked 0)");
                 table.passed = words[13] == "pass" && table.checked > 0;

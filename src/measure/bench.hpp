@@ -2,6 +2,7 @@
 
 #include <algorithm>
 #include <map>
+#include <memory>
 
 #include <string>
 #include <vector>
@@ -10,6 +11,14 @@
 #include "netlist/netlist.hpp"
 #include "recognise/function.hpp"
 #include "spice/pool.hpp"
+
+namespace settle::spice {
+class Sessions;
+}
+
+namespace settle::recognise {
+class Player;
+}
 
 namespace settle::measure {
 
@@ -30,6 +39,16 @@ struct Error : std::runtime_error {
     using std::runtime_error::runtime_error;
 };
 
+// What the cell's one circuit holds, so that every table of the cell runs on it in one session: each input is a
+// piecewise-linear source with `boundaries` edges whose times, ramps and levels are parameters, each output a
+// load of its own, and each storage net a .nodeset whose level is a parameter.
+struct CircuitShape {
+    std::size_t boundaries = 1;
+    std::vector<std::string> storage;  // storage nets of every loop, as the simulated netlist names them
+    std::vector<std::vector<std::string>> loops;  // the same nets loop by loop, master first
+    std::vector<std::string> held;     // every node of the cell that is not an input or a supply, as the circuit names it
+};
+
 // what every deck of one cell at one corner shares
 struct Bench {
     std::string cell;
@@ -44,6 +63,9 @@ struct Bench {
     Corner corner;
     liberty::Thresholds thresholds;
     spice::PoolOptions pool;
+    CircuitShape shape;
+    std::shared_ptr<spice::Sessions> sessions;  // the cell's open sessions, one a worker
+    std::shared_ptr<const recognise::Player> player;  // the netlist at switch level, for the stored levels
 };
 
 // the bench of a recognised cell on its simulated netlist, with one ngspice thread a worker;

@@ -2,6 +2,7 @@
 
 #include <cmath>
 #include <functional>
+#include <map>
 #include <string>
 #include <vector>
 
@@ -32,6 +33,7 @@ struct ConstraintState {
     std::string state;            // e.g. "D=1 SCD=0 IQ=0", the other inputs and the stored value
     Criterion criterion = Criterion::still;
     int expected = 0;             // the output's level once the event is over
+    std::map<std::string, int> storage;  // each storage net's level before the first edge, by the netlist
 };
 
 struct Constraint {
@@ -48,6 +50,13 @@ struct Constraint {
 
 // every setup, hold, recovery, removal and pulse width that the recognised function implies
 std::vector<Constraint> constraints_of(const recognise::Function& function);
+
+// A trial starts from the operating point with the inputs at their levels before the first of its two edges,
+// so the stored value that the earlier slots leave is given to it: each state's storage levels at switch level
+// on the bench's netlist, with every holding loop set to give the outputs that the function expects. A storage
+// net left unknown is an Error.
+void expect_storage(const Bench& bench, const recognise::Function& function, std::vector<Constraint>& constraints);
+
 
 // one deck task: a bisection of one slew pair in one state, or the two trials of a check
 struct Task {
@@ -74,6 +83,7 @@ struct TaskResult {
     bool plus_passes = false;     // check
     bool minus_passes = false;
     int trials = 0;               // transients, the far run included
+    std::string error;            // why the task's table is void, or empty
 };
 
 using TaskRunner = std::function<std::vector<TaskResult>(const std::vector<Task>&, const std::string& stage)>;
@@ -87,7 +97,16 @@ struct ConstraintLimits {
     double resolution = 0.5e-12;
     double step_limit = 100e-12;  // the largest time step between edges
     int steps = 24;
+    bool operating_point = true;  // trials start from the operating point; false: from the preceding cycles
+    bool early_end = true;        // trials end once decided; false: each runs its whole slot, as the far run does
+    bool preface = true;          // with operating_point, every node starts where a run with preceding cycles left it
+    double lead = 1e-9;           // from the start of a run to the earliest start of the constrained ramp
+    double settle_band = 0.02;    // share of the supply within which a far run has settled
+    double rail_band = 0.1;       // share of the supply within which a storage node starts at its rail
 };
+
+// the edges a circuit needs for the constraints' trials
+std::size_t constraint_boundaries(const std::vector<Constraint>& constraints, const ConstraintLimits& limits);
 
 // a check point of the own check that missed, with its bisected value
 struct CheckMiss {
@@ -109,6 +128,7 @@ struct ConstraintTable {
     int rounds = 0;                        // rounds that added points
     int runs = 0;                          // transients
     bool passed = false;                   // every check point of the last round within its bound
+    std::string error;                     // why the table is void, or empty
 };
 
 // the table's index: related slews by constrained slews (seconds), a pulse table's second axis empty
@@ -148,11 +168,20 @@ std::vector<CheckPoint> constraint_check_points(const liberty::Table& table);
 // the index of the largest value; Error when the list is empty or holds a NaN
 std::size_t largest_of(const std::vector<double>& values);
 
-// the deck of these tasks, filled into decks/constraint.sp, and what it printed
+// the control lines of these tasks on the bench's circuit, filled into decks/constraint.sp
+std::string constraint_control(const Bench& bench, const recognise::Function& function,
+                               const std::vector<Constraint>& constraints, const std::vector<Task>& tasks, double load,
+                               const ConstraintLimits& limits, const std::string& title);
+
+// the same tasks as one deck for ngspice in batch mode, on a circuit just wide enough for them
 std::string constraint_deck(const Bench& bench, const recognise::Function& function,
                             const std::vector<Constraint>& constraints, const std::vector<Task>& tasks, double load,
                             const ConstraintLimits& limits, const std::string& title);
+
+// what the tasks printed; a task whose far run, bracket or starting levels failed carries the error, which
+// voids its table (storage: the circuit's storage nets, to name the one at the wrong rail)
 std::vector<TaskResult> task_results(const spice::Results& results, const std::vector<Task>& tasks,
-                                     const std::vector<Constraint>& constraints);
+                                     const std::vector<Constraint>& constraints,
+                                     const std::vector<std::string>& storage = {});
 
 }

@@ -157,4 +157,17 @@ private:
     std::vector<std::string> data_;
 };
 
+// the stored value after slots[0] to slots[last], each slot's side inputs moving ahead of the related pin
+inline int stored_after(const Model& model, const std::vector<Levels>& slots, const std::string& related,
+                        std::size_t last)
+{
+    int state = model.step(slots.front(), slots.front(), -1);
+    for (std::size_t slot = 1; slot <= last && slot < slots.size(); ++slot) {
+        Levels side = merged(slots[slot], {{related, slots[slot - 1].at(related)}});
+        state = model.step(slots[slot - 1], side, state);
+        state = model.step(side, slots[slot], state);
+    }
+    return state;
+}
+
 }

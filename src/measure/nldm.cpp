@@ -54,13 +54,6 @@ liberty::Table& table_of(ArcTables& tables, int table)
     }
 }
 
-void insert_sorted(std::vector<double>& axis, double value)
-{
-    auto at = std::lower_bound(axis.begin(), axis.end(), value);
-    if (at == axis.end() || *at != value)
-        axis.insert(at, value);
-}
-
 std::string format_point(double slew, double load)
 {
     char text[96];
@@ -141,6 +134,7 @@ std::vector<ArcTables> measure_tables(const std::string& cell, const std::vector
                     const auto& stimulus = arcs[a].stimuli[s];
                     points.push_back(point_of(stimulus, Point::Kind::delay, arcs[a].related_pin, arcs[a].pin,
                                               slew, load));
+                    points.back().table = arcs[a].related_pin + "_" + arcs[a].pin + "_" + arcs[a].timing_type;
                     keys.push_back(key);
                 }
         }
@@ -150,8 +144,18 @@ std::vector<ArcTables> measure_tables(const std::string& cell, const std::vector
                 throw Error(cell + ": " + std::to_string(results.size()) + " results for " + std::to_string(points.size())
                             + " points");
             for (std::size_t k = 0; k < keys.size(); ++k) {
+                std::size_t a = std::get<0>(keys[k]);
+                ++runs[a];
+                if (!results[k].error.empty()) {
+                    // a failure inside an arc's points voids that arc alone
+                    if (out[a].error.empty()) {
+                        out[a].arc = arcs[a];
+                        out[a].error = results[k].error;
+                    }
+                    done[a] = true;
+                    continue;
+                }
                 measured[keys[k]] = results[k];
-                ++runs[std::get<0>(keys[k])];
             }
         }
 
@@ -265,7 +269,7 @@ std::vector<ArcTables> measure_tables(const std::string& cell, const std::vector
 std::vector<PinCapacitance> measure_capacitance(const Bench& bench, const std::vector<PinStimuli>& pins,
                                                 double slew, double load)
 {
-    // a handful of points, so one deck and one loading of the models
+    // a handful of points a pin, so one session table a pin
     return measure_capacitance(bench.cell, bench.corner.vdd, pins, slew, load,
                                [&](const std::vector<Point>& points, const std::string& stage) {
                                    return run_points(bench, points, stage, 1);
@@ -280,6 +284,7 @@ std::vector<PinCapacitance> measure_capacitance(const std::string& cell, double 
     for (std::size_t p = 0; p < pins.size(); ++p)
         for (const auto& stimulus : pins[p].stimuli) {
             points.push_back(point_of(stimulus, Point::Kind::charge, pins[p].pin, "", round6(slew), round6(load)));
+            points.back().table = "capacitance_" + pins[p].pin;
             owner.push_back(p);
         }
     auto results = runner(points, "capacitance");
@@ -289,16 +294,21 @@ std::vector<PinCapacitance> measure_capacitance(const std::string& cell, double 
 
     std::vector<PinCapacitance> out;
     for (const auto& pin : pins)
-        out.push_back({pin.pin, 0, 0, 0});
+        out.push_back({pin.pin, 0, 0, 0, ""});
     for (std::size_t k = 0; k < points.size(); ++k) {
         auto& pin = out[owner[k]];
+        ++pin.runs;
+        if (!results[k].error.empty() || !pin.error.empty()) {
+            if (pin.error.empty())
+                pin.error = results[k].error;
+            continue;
+        }
         double rise = results[k].rise_charge / vdd;
         double fall = results[k].fall_charge / vdd;
         if (!(rise > 0) || !(fall > 0))
             throw Error(cell + ": pin " + pin.pin + " draws no charge over its swing");
         pin.rise = std::max(pin.rise, rise);
         pin.fall = std::max(pin.fall, fall);
-        ++pin.runs;
     }
     return out;
 }

@@ -7,6 +7,7 @@
 
 #include "liberty/table.hpp"
 #include "measure/arcs.hpp"
+#include "measure/axis.hpp"
 
 namespace settle::measure {
 
@@ -22,6 +23,7 @@ struct ArcTables {
     double worst_miss = 0;       // largest miss between grid points, as a share of its bound
     std::string worst_where;     // table and point of that miss
     bool passed = false;         // every check between grid points within half the arc bound
+    std::string error;           // why the arc's tables are void, or empty
 };
 
 struct RefineLimits {
@@ -50,6 +52,7 @@ struct PinCapacitance {
     std::string pin;
     double rise = 0, fall = 0;
     int runs = 0;
+    std::string error;           // why the pin's values are void, or empty
 };
 std::vector<PinCapacitance> measure_capacitance(const Bench& bench, const std::vector<PinStimuli>& pins,
                                                 double slew, double load);
@@ -59,7 +62,5 @@ std::vector<PinCapacitance> measure_capacitance(const std::string& cell, double 
 // the index of the largest value, NaN meaning a state that does not time the edge; Error when all are NaN
 std::size_t slowest_of(const std::vector<double>& values);
 
-// to six significant digits, the precision at which ngspice passes a parameter
-double round6(double value);
 
 }

@@ -5,7 +5,9 @@
 #include <set>
 #include <sstream>
 
+#include "measure/circuit.hpp"
 #include "spice/deck.hpp"
+#include "spice/session.hpp"
 
 namespace settle::measure {
 
@@ -32,17 +34,20 @@ double slot_length(const Bench& bench, double slew, double load)
     return 2 * (ramp + slot_base + load * slot_per_farad);
 }
 
-std::string points_deck(const Bench& bench, const std::vector<Point>& points, const std::string& title)
+std::size_t boundaries_of(const std::vector<Levels>& slots)
+{
+    return slots.empty() ? 0 : slots.size() - 1;
+}
+
+namespace {
+
+void validate(const Bench& bench, const std::vector<Point>& points, const std::string& title)
 {
     if (points.empty())
         throw Error(title + ": no points");
     const auto& t = bench.thresholds;
     if (t.slew_lower_rise != t.slew_lower_fall || t.slew_upper_rise != t.slew_upper_fall)
         throw Error(bench.cell + ": rise and fall slew thresholds differ, which the decks do not support");
-
-    std::size_t slots = 0;
-    for (const auto& point : points)
-        slots = std::max(slots, point.slots.size());
     for (const auto& point : points) {
         if (point.slots.empty())
             throw Error(title + ": a point without slots");
@@ -63,48 +68,75 @@ std::string points_deck(const Bench& bench, const std::vector<Point>& points, co
         if (point.kind == Point::Kind::charge && (point.rise_slot == 0 || point.fall_slot == 0))
             throw Error(title + ": a charge point needs both edges");
     }
+}
 
-    // parameters
-    std::ostringstream params;
-    for (const auto& input : bench.inputs) {
-        params << ".param related_" << input << "=0";
-        for (std::size_t slot = 0; slot < slots; ++slot)
-            params << " level_" << input << "_" << slot << "=0";
-        params << "\n";
-    }
-    for (const auto& output : bench.outputs)
-        params << ".param loaded_" << output << "=0\n";
+// the related pin switches at slot starts, the others half a slot earlier; edges past the stimulus come after
+// the stop and repeat its last level
+RunParameters parameters_of(const Bench& bench, const CircuitShape& shape, const Point& point, const std::string& title)
+{
+    if (boundaries_of(point.slots) > shape.boundaries)
+        throw Error(title + ": a point of " + std::to_string(point.slots.size()) + " slots on a circuit of "
+                    + std::to_string(shape.boundaries) + " edges an input");
+    double slot = slot_length(bench, point.slew, point.load);
+    double ramp = std::stod(ramp_of(bench, point.slew));
+    double side_ramp = std::stod(ramp_of(bench, side_slew));
+    double stop = slot * static_cast<double>(point.slots.size());
 
-    // inputs: the related pin switches at slot starts, the others half a slot earlier
-    std::ostringstream sources;
+    RunParameters run;
     for (const auto& input : bench.inputs) {
-        std::string level = "level_" + input + "_";
-        std::string ramp = "(related_" + input + "*ramp + (1 - related_" + input + ")*side_ramp)";
-        sources << "v_" << input << " " << input << " 0 pwl(0 '" << level << "0*vdd'\n";
-        for (std::size_t slot = 1; slot < slots; ++slot) {
-            std::string start = "(" + std::to_string(slot) + "*slot - (1 - related_" + input + ")*slot/2)";
-            sources << "+ '" << start << "' '" << level << slot - 1 << "*vdd'\n"
-                    << "+ '" << start << " + " << ramp << "' '" << level << slot << "*vdd'\n";
+        bool related = input == point.related;
+        InputEdges edges;
+        edges.level.assign(shape.boundaries + 1, point.slots.front().at(input) ? 1 : 0);
+        edges.at.assign(shape.boundaries + 1, 0);
+        edges.move.assign(shape.boundaries + 1, 0);
+        edges.ramp.assign(shape.boundaries + 1, side_ramp);
+        for (std::size_t b = 1; b <= shape.boundaries; ++b) {
+            if (b < point.slots.size()) {
+                edges.level[b] = point.slots[b].at(input) ? 1 : 0;
+                edges.at[b] = static_cast<double>(b) * slot - (related ? 0 : slot / 2);
+                edges.ramp[b] = related ? ramp : side_ramp;
+            } else {
+                edges.level[b] = edges.level[b - 1];
+                edges.at[b] = stop + static_cast<double>(b) * 1e-9;
+            }
         }
-        sources << "+ )\n";
+        run.inputs[input] = edges;
     }
+    if (point.kind == Point::Kind::delay)
+        run.loads[point.output] = point.load;
 
-    std::ostringstream loads;
-    for (const auto& output : bench.outputs)
-        loads << "c_" << output << " " << output << " 0 'max(load*loaded_" << output << ", 1e-18)'\n";
+    // a consistent first guess for the operating point: the point's own first cycles set the value that it times
+    if (bench.player && !shape.storage.empty())
+        for (const auto& [net, level] : storage_holding(bench, point.slots.front(), {}, true))
+            run.storage[net] = level > 0 ? 1 : 0;
+    return run;
+}
+
+CircuitShape shape_for(const Bench& bench, const std::vector<Point>& points)
+{
+    CircuitShape shape = bench.shape;
+    for (const auto& point : points)
+        shape.boundaries = std::max(shape.boundaries, boundaries_of(point.slots));
+    return shape;
+}
+
+std::string control_on(const Bench& bench, const CircuitShape& shape, const std::vector<Point>& points,
+                       const std::string& title)
+{
+    validate(bench, points, title);
+    const auto& t = bench.thresholds;
 
     // a vector a quantity, one entry a point
-    std::vector<double> kinds, stops, steps, largests, ramps, slot_lengths, load_values;
+    std::vector<RunParameters> runs;
+    std::vector<double> kinds, stops, steps, largests;
     std::vector<double> rise_starts, rise_ends, fall_starts, fall_ends, rise_inputs, fall_inputs, rise_timed, fall_timed;
     std::map<std::string, std::vector<double>> per_pin;
     for (const auto& point : points) {
+        runs.push_back(parameters_of(bench, shape, point, title));
         double slot = slot_length(bench, point.slew, point.load);
         double ramp = full_ramp(point.slew, t.slew_lower_rise, t.slew_upper_rise, t.slew_derate);
         kinds.push_back(point.kind == Point::Kind::delay ? 0 : 1);
-        slot_lengths.push_back(slot);
-        ramps.push_back(ramp);
-        load_values.push_back(point.load);
-        stops.push_back(slot * static_cast<double>(slots));
+        stops.push_back(slot * static_cast<double>(point.slots.size()));
         steps.push_back(std::max(ramp / 50, 0.5e-12));
         largests.push_back(std::max(ramp / 10, 100e-12));
         rise_starts.push_back(point.rise_slot * slot);
@@ -133,43 +165,31 @@ std::string points_deck(const Bench& bench, const std::vector<Point>& points, co
         fall_timed.push_back(point.fall_slot > 0 ? 1 : 0);
         if (point.kind == Point::Kind::charge && (rise_inputs.back() != 1 || fall_inputs.back() != 0))
             throw Error(title + ": a charge point must raise its pin at rise_slot and lower it at fall_slot");
-
-        for (const auto& input : bench.inputs) {
+        for (const auto& input : bench.inputs)
             per_pin["related_" + input].push_back(input == point.related ? 1 : 0);
-            for (std::size_t slot = 0; slot < slots; ++slot) {
-                const auto& levels = point.slots[std::min(slot, point.slots.size() - 1)];
-                per_pin["level_" + input + "_" + std::to_string(slot)].push_back(levels.at(input) ? 1 : 0);
-            }
-        }
         for (const auto& output : bench.outputs)
-            per_pin["loaded_" + output].push_back(output == point.output ? 1 : 0);
+            per_pin["timed_" + output].push_back(output == point.output ? 1 : 0);
     }
+    auto parameters = parameter_lines(bench, shape, runs, "point", 2);
 
     std::ostringstream vectors;
+    vectors << "* " << title << "\n";
     vectors << "let count = " << points.size() << "\n";
     vectors << vector_lines("kinds", kinds) << vector_lines("stops", stops) << vector_lines("steps", steps)
             << vector_lines("largests", largests) << vector_lines("rise_starts", rise_starts)
             << vector_lines("rise_ends", rise_ends) << vector_lines("fall_starts", fall_starts)
             << vector_lines("fall_ends", fall_ends) << vector_lines("rise_inputs", rise_inputs)
             << vector_lines("fall_inputs", fall_inputs) << vector_lines("rise_timed", rise_timed)
-            << vector_lines("fall_timed", fall_timed) << vector_lines("ramps", ramps)
-            << vector_lines("slots", slot_lengths) << vector_lines("loads", load_values);
+            << vector_lines("fall_timed", fall_timed);
     for (const auto& [name, values] : per_pin)
         vectors << vector_lines(name + "_all", values);
+    vectors << parameters.vectors;
 
-    std::ostringstream select, alter;
+    std::ostringstream select;
     for (const auto& input : bench.inputs)
         select << "  let select_" << input << " = related_" << input << "_all[point]\n";
     for (const auto& output : bench.outputs)
-        select << "  let timed_" << output << " = loaded_" << output << "_all[point]\n";
-    auto alter_one = [&](const std::string& parameter, const std::string& vector) {
-        alter << "  let value = " << vector << "[point]\n  alterparam " << parameter << " = $&value\n";
-    };
-    alter_one("ramp", "ramps");
-    alter_one("slot", "slots");
-    alter_one("load", "loads");
-    for (const auto& [name, values] : per_pin)
-        alter_one(name, name + "_all");
+        select << "  let timed_" << output << " = timed_" << output << "_all[point]\n";
 
     std::ostringstream input, output, current;
     input << "  let vin = 0";
@@ -186,18 +206,14 @@ std::string points_deck(const Bench& bench, const std::vector<Point>& points, co
     current << "\n";
 
     double vdd = bench.corner.vdd;
-    auto values = deck_values(bench, title);
-    values.insert({
-        {"SIDE_RAMP", ramp_of(bench, side_slew)},
-        {"PARAMS", params.str()},
-        {"SOURCES", sources.str()},
-        {"LOADS", loads.str()},
+    std::map<std::string, std::string> values{
         {"VECTORS", vectors.str()},
         {"SELECT", select.str()},
-        {"ALTER", alter.str()},
+        {"LOAD", parameters.load + (shape.held.empty() ? "" : "  alterparam hold = 0\n")},
         {"INPUT", input.str()},
         {"OUTPUT", output.str()},
         {"CURRENT", current.str()},
+        {"VDD", spice::number(vdd)},
         {"IN_RISE", spice::number(t.input_rise * vdd)},
         {"IN_FALL", spice::number((1 - t.input_fall) * vdd)},
         {"OUT_RISE", spice::number(t.output_rise * vdd)},
@@ -207,8 +223,21 @@ std::string points_deck(const Bench& bench, const std::vector<Point>& points, co
         {"LOW_FALL", spice::number(t.slew_lower_fall * vdd)},
         {"HIGH_FALL", spice::number(t.slew_upper_fall * vdd)},
         {"DERATE", spice::number(t.slew_derate)},
-    });
-    return spice::fill(spice::deck_template("cell.sp"), values, "decks/cell.sp");
+    };
+    return spice::fill(spice::deck_template("points.sp"), values, "decks/points.sp");
+}
+
+}
+
+std::string points_control(const Bench& bench, const std::vector<Point>& points, const std::string& title)
+{
+    return control_on(bench, bench.shape, points, title);
+}
+
+std::string points_deck(const Bench& bench, const std::vector<Point>& points, const std::string& title)
+{
+    CircuitShape shape = shape_for(bench, points);
+    return batch_deck(cell_circuit(bench, shape, title), control_on(bench, shape, points, title));
 }
 
 std::vector<PointResult> point_results(const spice::Results& results, const std::vector<Point>& points)
@@ -241,12 +270,62 @@ std::vector<PointResult> point_results(const spice::Results& results, const std:
 }
 
 std::vector<PointResult> run_points(const Bench& bench, const std::vector<Point>& points, const std::string& stage,
-                                    std::size_t most)
+                                    std::size_t shares)
 {
-    return run_shared<Point, PointResult>(
-        bench, points, stage, most,
-        [&](const std::vector<Point>& share, const std::string& title) { return points_deck(bench, share, title); },
-        point_results);
+    if (points.empty())
+        return {};
+    int workers = bench.sessions ? bench.sessions->workers() : 1;
+    std::size_t most = shares > 0 ? shares : static_cast<std::size_t>(std::max(workers, 1));
+
+    // each table's points dealt out in turn, k to share k mod n, so that slow and fast points mix
+    std::map<std::string, std::vector<std::size_t>> by_table;
+    std::vector<std::string> order;
+    for (std::size_t k = 0; k < points.size(); ++k) {
+        if (!by_table.count(points[k].table))
+            order.push_back(points[k].table);
+        by_table[points[k].table].push_back(k);
+    }
+    std::vector<spice::Table> tables;
+    std::vector<std::vector<std::size_t>> owners;
+    for (const auto& table : order) {
+        const auto& members = by_table[table];
+        std::size_t count = std::min(most, members.size());
+        for (std::size_t share = 0; share < count; ++share) {
+            std::vector<std::size_t> mine;
+            for (std::size_t k = share; k < members.size(); k += count)
+                mine.push_back(members[k]);
+            std::vector<Point> chosen;
+            for (std::size_t k : mine)
+                chosen.push_back(points[k]);
+            std::string name = table_name(stage + "_" + (table.empty() ? "points" : table) + "_" + std::to_string(share + 1));
+            tables.push_back({name, points_control(bench, chosen, bench.cell + " " + bench.corner.name + " " + name)});
+            owners.push_back(mine);
+        }
+    }
+
+    auto outcomes = run_tables(bench, tables, {stage, "points", "settle finished[", static_cast<long>(points.size())});
+    std::vector<PointResult> out(points.size());
+    for (std::size_t t = 0; t < tables.size(); ++t) {
+        std::vector<Point> chosen;
+        for (std::size_t k : owners[t])
+            chosen.push_back(points[k]);
+        std::vector<PointResult> results;
+        std::string error = outcomes[t].error;
+        if (error.empty()) {
+            try {
+                results = point_results(outcomes[t].results, chosen);
+            } catch (const std::exception& failure) {
+                error = failure.what();
+            }
+        }
+        for (std::size_t i = 0; i < owners[t].size(); ++i) {
+            if (error.empty())
+                out[owners[t][i]] = results[i];
+            else
+                out[owners[t][i]].error = error;
+        }
+    }
+    return out;
 }
 
 }

@@ -13,6 +13,7 @@
 #include "measure/bench.hpp"
 #include "measure/nldm.hpp"
 #include "measure/pin_rc.hpp"
+#include "measure/sessions.hpp"
 #include "measure/points.hpp"
 #include "netlist/netlist.hpp"
 #include "recognise/function.hpp"
@@ -47,6 +48,7 @@ Setting setting_of(const std::string& cell, const std::string& runs)
                            kit_models("sky130hd", "tt"), kit.header().thresholds);
     out.bench.pool.workers = 2;
     out.bench.pool.run_root = runs;
+    open_sessions(out.bench, netlist.cell(cell), out.function);
 
     auto cell_template = kit.cell(cell);
     const auto& header = kit.header();

@@ -168,6 +168,11 @@ TEST(CheckConstraints, StatusNeitherPassNorMissFails)
     expect_failure(check({"unknown_status"}), "unknown_status.meta:3: status \"passed\"");
 }
 
+TEST(CheckConstraints, VoidTableFails)
+{
+    expect_failure(check({"void"}), "void.meta:3: D CLK setup_rising rise is void");
+}
+
 TEST(CheckConstraints, UnknownTimingTypeFails)
 {
     expect_failure(check({"unknown_type"}), "unknown_type.meta:3: unknown timing type \"setup_rise\"");

@@ -123,7 +123,7 @@ TEST_F(Command, NgspiceErrorFails)
 {
     expect_failure(characterise({}, "SETTLE_FAKE_MODE=error"), ".sp");
     expect_failure(characterise({}, "SETTLE_FAKE_MODE=error"), "unknown subckt");
-    expect_failure(characterise({}, "SETTLE_FAKE_MODE=exit"), "exited with status 1");
+    expect_failure(characterise({}, "SETTLE_FAKE_MODE=exit"), "status 1");
 }
 
 TEST_F(Command, FailedMeasureFails)

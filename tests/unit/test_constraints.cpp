@@ -16,6 +16,7 @@
 #include "liberty/table.hpp"
 #include "liberty/template.hpp"
 #include "measure/bench.hpp"
+#include "measure/circuit.hpp"
 #include "measure/constraints.hpp"
 #include "netlist/netlist.hpp"
 #include "recognise/logic.hpp"
@@ -417,7 +418,7 @@ std::string step_deck(const std::vector<Step>& steps)
     // in a let, > would redirect the output, so the comparison is written ge
     ConstraintLimits limits;
     std::string search = spice::fill(spice::deck_template("search.sp"),
-                                     {{"LOAD", "    let edge = edges[task]\n    let sense = senses[task]\n"},
+                                     {{"PREFACE", ""}, {"LOAD", "    let edge = edges[task]\n    let sense = senses[task]\n"},
                                       {"TRIAL", "  let pass = (sense*x) ge (sense*edge)\n"},
                                       {"DOUBLINGS", std::to_string(limits.doublings)},
                                       {"RESOLUTION", spice::number(limits.resolution)},
@@ -642,24 +643,26 @@ TEST_F(ConstraintSearch, StepJustInsideTheLastDoubling)
     EXPECT_EQ(printed("doublings[2]"), 8);
 }
 
-// 0.3 ps past the reach of 8 doublings, on either side, is a bracket error and gives no value
+// 0.3 ps past the reach of 8 doublings, on either side, is a bracket error that voids the task's table
 TEST_F(ConstraintSearch, StepJustPastTheLastDoublingFails)
 {
     for (const std::string name : {"high_past", "low_past"}) {
         const auto& output = results(name);
         EXPECT_TRUE(output.has("bracket_error[0]")) << name;
         EXPECT_FALSE(output.has("value[0]")) << name;
-        EXPECT_THROW(task_results(output, tasks_of({failing_.at(name)}), one_constraint()), Error) << name;
+        auto found = task_results(output, tasks_of({failing_.at(name)}), one_constraint());
+        EXPECT_NE(found[0].error.find("bracket"), std::string::npos) << name << ": " << found[0].error;
     }
 }
 
-// a step beyond the largest offset fails the far run
+// a step beyond the largest offset fails the far run, which voids the task's table
 TEST_F(ConstraintSearch, StepBeyondTheFarRunFails)
 {
     const auto& output = results("beyond");
     EXPECT_TRUE(output.has("far_error[0]"));
     EXPECT_FALSE(output.has("value[0]"));
-    EXPECT_THROW(task_results(output, tasks_of({failing_.at("beyond")}), one_constraint()), Error);
+    auto found = task_results(output, tasks_of({failing_.at("beyond")}), one_constraint());
+    EXPECT_NE(found[0].error.find("far run"), std::string::npos) << found[0].error;
 }
 
 // below the range a pulse is clamped to the narrowest full-swing width, a setup is an error
@@ -671,7 +674,8 @@ TEST_F(ConstraintSearch, StepBelowTheRange)
 
     const auto& output = results("setup_below");
     EXPECT_TRUE(output.has("bracket_error[0]"));
-    EXPECT_THROW(task_results(output, tasks_of({failing_.at("setup_below")}), one_constraint()), Error);
+    auto failed = task_results(output, tasks_of({failing_.at("setup_below")}), one_constraint());
+    EXPECT_NE(failed[0].error.find("bracket"), std::string::npos) << failed[0].error;
 }
 
 // 0.3 ps above the bottom of the range is found, not clamped, with and without the floor
@@ -1118,7 +1122,9 @@ KitCell kit_cell(const std::string& cell, const liberty::Template& kit, const st
                            kit.header().thresholds);
     out.bench.pool.run_root = folder;
     out.bench.pool.workers = 2;
+    attach_netlist(out.bench, subckt, out.function);
     out.constraints = constraints_of(out.function);
+    expect_storage(out.bench, out.function, out.constraints);
     return out;
 }
 
@@ -1339,6 +1345,8 @@ TEST(ConstraintStepLimit, MovesNoValueBeyondTheResolution)
         functions[cell] = recognise::recognise(cdl.cell(cell));
         constraints[cell] = constraints_of(functions[cell]);
         benches.emplace(cell, bench_of(functions[cell], cell));
+        attach_netlist(benches.at(cell), cdl.cell(cell), functions[cell]);
+        expect_storage(benches.at(cell), functions[cell], constraints[cell]);
         for (const auto& c : cases) {
             if (c.cell != cell)
                 continue;

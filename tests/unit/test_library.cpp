@@ -41,7 +41,7 @@ measure::CellResult dfxtp()
     tables.cell_rise = tables.cell_fall = tables.rise_transition = tables.fall_transition = table;
     tables.cell_fall.values[0] = 250e-12;
     result.arcs = {tables};
-    result.capacitance = {{"CLK", 2e-15, 1.6e-15, 2}, {"D", 1.8e-15, 1.8e-15, 2}};
+    result.capacitance = {{"CLK", 2e-15, 1.6e-15, 2, ""}, {"D", 1.8e-15, 1.8e-15, 2, ""}};
     result.templates = {{"Q/CLK/rising_edge", "del_1_7_7"}};
     return result;
 }
@@ -125,7 +125,7 @@ measure::CellResult dlclkp()
     result.arcs.front().arc.pin = "GCLK";
     result.arcs.front().arc.timing_type = "combinational";
     result.arcs.front().arc.timing_sense = "positive_unate";
-    result.capacitance = {{"CLK", 4e-15, 4e-15, 2}, {"GATE", 1.8e-15, 1.8e-15, 2}};
+    result.capacitance = {{"CLK", 4e-15, 4e-15, 2, ""}, {"GATE", 1.8e-15, 1.8e-15, 2, ""}};
     result.templates = {{"GCLK/CLK/combinational", "del_1_7_7"}};
     result.internal_node = "M0";
     return result;
@@ -144,7 +144,7 @@ measure::CellResult dfrtp()
     clear.arc.timing_sense = "positive_unate";
     clear.cell_rise = clear.rise_transition = liberty::Table{};
     result.arcs.push_back(clear);
-    result.capacitance.push_back({"RESET_B", 3.5e-15, 3.5e-15, 2});
+    result.capacitance.push_back({"RESET_B", 3.5e-15, 3.5e-15, 2, ""});
     result.templates["Q/RESET_B/clear"] = "del_1_7_7";
     return result;
 }

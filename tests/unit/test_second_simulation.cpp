@@ -9,6 +9,8 @@
 #include "measure/arcs.hpp"
 #include "measure/bench.hpp"
 #include "measure/points.hpp"
+#include "measure/sessions.hpp"
+#include "netlist/netlist.hpp"
 #include "spice/deck.hpp"
 #include "spice/pool.hpp"
 #include "support.hpp"
@@ -52,6 +54,8 @@ TEST(SecondSimulation, ClockToQAgreesWithHandDeck)
     bench.corner = measure::parse_corner("tt_025C_1v80");
     bench.pool = pool;
     bench.pool.run_root = (root / "settle").string();
+    auto cells = netlist::read(netlist);
+    measure::open_sessions(bench, cells.cell(f.cell), f);
     auto point = measure::point_of(measure::delay_arcs(f).front().stimuli.front(), measure::Point::Kind::delay, "CLK",
                                    "Q", 53.1329e-12, 23.5923e-15);
     auto ours = measure::run_points(bench, {point}, "point").front();

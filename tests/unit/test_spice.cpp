@@ -32,7 +32,8 @@ TEST(Deck, UnclosedKeyFails)
 
 TEST(Deck, TemplatesExist)
 {
-    EXPECT_NE(deck_template("cell.sp").find(".control"), std::string::npos);
+    EXPECT_NE(deck_template("cell.sp").find(".end"), std::string::npos);
+    EXPECT_NE(deck_template("constraint.sp").find("{{SEARCH}}"), std::string::npos);
     EXPECT_THROW(deck_template("no_such_deck.sp"), Error);
 }
 

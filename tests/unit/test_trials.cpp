@@ -1,0 +1,284 @@
+#include <gtest/gtest.h>
+
+#include <algorithm>
+#include <cmath>
+#include <filesystem>
+#include <iostream>
+#include <map>
+#include <memory>
+#include <sstream>
+#include <string>
+#include <vector>
+
+#include "liberty/template.hpp"
+#include "measure/axis.hpp"
+#include "measure/bench.hpp"
+#include "measure/circuit.hpp"
+#include "measure/constraints.hpp"
+#include "netlist/netlist.hpp"
+#include "spice/pool.hpp"
+#include "spice/session.hpp"
+#include "support.hpp"
+
+using namespace settle;
+using namespace settle::measure;
+
+namespace {
+
+constexpr double ps = 1e-12;
+const std::string prefix = "sky130_fd_sc_hd__";
+
+// a cell of the extracted fixtures, with its constraints and their starting levels
+struct Cell {
+    recognise::Function function;
+    Bench bench;
+    std::vector<Constraint> constraints;
+};
+
+Cell cell_of(const std::string& short_name, const liberty::Template& kit, const std::string& folder)
+{
+    std::string name = prefix + short_name;
+    std::string path = SETTLE_SOURCE_DIR "/tests/fixtures/extracted/" + name + ".spice";
+    auto netlist = netlist::read(path);
+    const auto& subckt = netlist.cell(name);
+    Cell out;
+    out.function = recognise::recognise(subckt);
+    out.bench = cell_bench(out.function, subckt, path, parse_corner("tt_025C_1v80"), kit_models("sky130hd", "tt"),
+                           kit.header().thresholds);
+    out.bench.pool.run_root = folder;
+    out.bench.pool.workers = 2;
+    attach_netlist(out.bench, subckt, out.function);
+    out.constraints = constraints_of(out.function);
+    expect_storage(out.bench, out.function, out.constraints);
+    return out;
+}
+
+std::size_t index_of(const std::vector<Constraint>& constraints, const std::string& name)
+{
+    for (std::size_t k = 0; k < constraints.size(); ++k)
+        if (constraints[k].name() == name)
+            return k;
+    throw std::runtime_error("no constraint " + name);
+}
+
+}
+
+// Early-ended trials from the operating point give the same table values as full runs with the preceding cycles,
+// within the bisection's resolution, at the fast related and slow constrained corner of each grid.
+TEST(EarlyTrials, AgreeWithFullRunsAtTheSlowConstrainedCorner)
+{
+    REQUIRE_KIT(path, support::kit_liberty);
+    auto kit = liberty::Template::read(path);
+    std::string folder = support::temp_path("early_trials");
+    std::filesystem::remove_all(folder);
+
+    struct Case {
+        std::string cell, constraint;
+    };
+    const std::vector<Case> cases{
+        {"dfxtp_1", "D CLK setup_rising rise"},  {"dfxtp_1", "D CLK setup_rising fall"},
+        {"dlxtp_1", "D GATE hold_falling rise"}, {"dlxtp_1", "D GATE hold_falling fall"},
+        {"dlclkp_1", "GATE CLK hold_rising rise"}, {"dlclkp_1", "GATE CLK hold_rising fall"},
+        {"dfrtp_4", "RESET_B CLK removal_rising rise"}};
+
+    std::map<std::string, Cell> cells;
+    std::vector<spice::Job> jobs;
+    std::map<std::string, std::vector<Task>> tasks;
+    double load = kit.cell(prefix + "dfxtp_1").grid("Q", "CLK", "rising_edge", "cell_rise").index_2.front()
+                  * kit.header().capacitance_unit;
+    for (const auto& c : cases) {
+        if (!cells.count(c.cell))
+            cells.emplace(c.cell, cell_of(c.cell, kit, folder));
+        const auto& cell = cells.at(c.cell);
+        std::size_t k = index_of(cell.constraints, c.constraint);
+        const auto& constraint = cell.constraints[k];
+        auto cell_template = kit.cell(prefix + c.cell);
+        auto grid = cell_template.grid(constraint.pin, constraint.related_pin, constraint.timing_type,
+                                       constraint.rise ? "rise_constraint" : "fall_constraint");
+        double time = kit.header().time_unit;
+        for (std::size_t s = 0; s < constraint.states.size(); ++s) {
+            Task task;
+            task.constraint = k;
+            task.state = s;
+            task.related_slew = round6(*std::min_element(grid.index_1.begin(), grid.index_1.end()) * time);
+            task.constrained_slew = round6(*std::max_element(grid.index_2.begin(), grid.index_2.end()) * time);
+            tasks[c.cell].push_back(task);
+        }
+    }
+    for (const auto& [name, list] : tasks)
+        for (bool early : {true, false}) {
+            ConstraintLimits limits;
+            limits.operating_point = early;
+            limits.early_end = early;
+            jobs.push_back({name + (early ? "_early" : "_full"),
+                            constraint_deck(cells.at(name).bench, cells.at(name).function, cells.at(name).constraints,
+                                            list, load, limits, name + (early ? " early" : " full"))});
+        }
+    spice::PoolOptions pool = cells.begin()->second.bench.pool;
+    pool.run_root = folder;
+    auto outcomes = spice::run(jobs, pool);
+
+    std::map<std::string, std::vector<TaskResult>> found;
+    for (std::size_t k = 0; k < jobs.size(); ++k) {
+        std::string name = jobs[k].name.substr(0, jobs[k].name.rfind('_'));
+        found[jobs[k].name] = task_results(outcomes[k].results, tasks[name], cells.at(name).constraints,
+                                           cells.at(name).bench.shape.storage);
+    }
+    for (const auto& c : cases) {
+        const auto& list = tasks[c.cell];
+        const auto& early = found.at(c.cell + "_early");
+        const auto& full = found.at(c.cell + "_full");
+        std::size_t k = index_of(cells.at(c.cell).constraints, c.constraint);
+        double early_value = -1, full_value = -1;
+        int early_trials = 0, full_trials = 0;
+        for (std::size_t t = 0; t < list.size(); ++t) {
+            if (list[t].constraint != k)
+                continue;
+            ASSERT_TRUE(early[t].error.empty()) << early[t].error;
+            ASSERT_TRUE(full[t].error.empty()) << full[t].error;
+            const auto& state = cells.at(c.cell).constraints[k].states[list[t].state];
+            std::cout << prefix << c.cell << " " << c.constraint << " " << state.state << " at "
+                      << list[t].related_slew / ps << "/" << list[t].constrained_slew / ps << " ps: early "
+                      << early[t].value / ps << " ps, full " << full[t].value / ps << " ps\n";
+            early_value = early_value == -1 ? early[t].value : std::max(early_value, early[t].value);
+            full_value = full_value == -1 ? full[t].value : std::max(full_value, full[t].value);
+            early_trials += early[t].trials;
+            full_trials += full[t].trials;
+        }
+        std::cout << "  table value: early " << early_value / ps << " ps in " << early_trials << " trials, full "
+                  << full_value / ps << " ps in " << full_trials << " trials\n";
+        EXPECT_LE(std::fabs(early_value - full_value), ConstraintLimits{}.resolution + 1e-16) << c.cell << " " << c.constraint;
+    }
+}
+
+namespace {
+
+// the entries of one vector of a control block, as spice::vector_lines writes them
+std::vector<double> vector_of(const std::string& control, const std::string& name)
+{
+    std::vector<double> out;
+    std::string prefix = "let " + name + "[";
+    std::istringstream lines(control);
+    for (std::string line; std::getline(lines, line);)
+        if (line.compare(0, prefix.size(), prefix) == 0)
+            out.push_back(std::stod(line.substr(line.find('=') + 1)));
+    return out;
+}
+
+Task task_at(std::size_t constraint, std::size_t state, double related, double constrained)
+{
+    Task task;
+    task.constraint = constraint;
+    task.state = state;
+    task.related_slew = related;
+    task.constrained_slew = constrained;
+    return task;
+}
+
+}
+
+// At the widening limit the constrained ramp still lies inside the run: it starts no earlier than time zero and
+// ends before the far run's stop, for every constraint of the six cells at the slowest slews of their grids.
+// Trials at exactly the limits of dfxtp_1 setup and hold then run with their storage nodes at the expected rails.
+TEST(EarlyTrials, BracketAtTheWideningLimitKeepsTheRampInside)
+{
+    REQUIRE_KIT(path, support::kit_liberty);
+    auto kit = liberty::Template::read(path);
+    std::string folder = support::temp_path("widening_limit");
+    std::filesystem::remove_all(folder);
+    double load = kit.cell(prefix + "dfxtp_1").grid("Q", "CLK", "rising_edge", "cell_rise").index_2.front()
+                  * kit.header().capacitance_unit;
+
+    for (const std::string name : {"dfxtp_1", "dfrtp_4", "sdfxtp_1", "edfxtp_1", "dlxtp_1", "dlclkp_1"}) {
+        auto cell = cell_of(name, kit, folder);
+        std::vector<Task> tasks;
+        for (std::size_t k = 0; k < cell.constraints.size(); ++k)
+            for (std::size_t s = 0; s < cell.constraints[k].states.size(); ++s)
+                tasks.push_back(task_at(k, s, 1.5e-9, 1.5e-9));
+        auto control = constraint_deck(cell.bench, cell.function, cell.constraints, tasks, load, ConstraintLimits{},
+                                       name);
+        auto moving = vector_of(control, "moving_ats"), ramps = vector_of(control, "moving_ramps");
+        auto lows = vector_of(control, "xmins"), highs = vector_of(control, "xmaxs");
+        auto directions = vector_of(control, "directions"), stops = vector_of(control, "far_stops");
+        ASSERT_EQ(moving.size(), tasks.size());
+        for (std::size_t k = 0; k < tasks.size(); ++k) {
+            const auto& constraint = cell.constraints[tasks[k].constraint];
+            double earliest = std::min(moving[k] + directions[k] * highs[k], moving[k] + directions[k] * lows[k]);
+            double latest = std::max(moving[k] + directions[k] * highs[k], moving[k] + directions[k] * lows[k]);
+            EXPECT_GE(earliest, 0) << name << " " << constraint.name();
+            EXPECT_LE(latest + ramps[k], stops[k]) << name << " " << constraint.name();
+        }
+    }
+
+    // dfxtp_1: every trial at the limits passes its rail check, and the far side passes while the near one fails
+    auto cell = cell_of("dfxtp_1", kit, folder);
+    std::vector<Task> tasks;
+    for (const std::string constraint : {"D CLK setup_rising rise", "D CLK hold_rising fall"}) {
+        std::size_t k = index_of(cell.constraints, constraint);
+        auto probe = constraint_deck(cell.bench, cell.function, cell.constraints, {task_at(k, 0, 10 * ps, 1.5e-9)},
+                                     load, ConstraintLimits{}, "probe");
+        double limit = vector_of(probe, "xmaxs").at(0);
+        Task task = task_at(k, 0, 10 * ps, 1.5e-9);
+        task.kind = Task::Kind::check;
+        task.plus = limit;
+        task.minus = -limit;
+        tasks.push_back(task);
+    }
+    spice::PoolOptions pool = cell.bench.pool;
+    pool.workers = 1;
+    auto outcomes = spice::run({{"limits", constraint_deck(cell.bench, cell.function, cell.constraints, tasks, load,
+                                                            ConstraintLimits{}, "dfxtp_1 at the widening limit")}},
+                               pool);
+    auto results = task_results(outcomes.at(0).results, tasks, cell.constraints, cell.bench.shape.storage);
+    for (std::size_t k = 0; k < tasks.size(); ++k) {
+        const auto& name = cell.constraints[tasks[k].constraint].name();
+        EXPECT_EQ(results[k].error, "") << name;
+        EXPECT_TRUE(results[k].plus_passes) << name;
+        EXPECT_FALSE(results[k].minus_passes) << name;
+    }
+}
+
+// A storage node away from the rail that the function expects voids the table that finds it, by name, and the
+// other tables of the same session stand.
+TEST(SessionTables, StorageAtTheWrongRailVoidsItsTableAlone)
+{
+    REQUIRE_KIT(path, support::kit_liberty);
+    auto kit = liberty::Template::read(path);
+    std::string folder = support::temp_path("wrong_rail");
+    std::filesystem::remove_all(folder);
+    double load = kit.cell(prefix + "dfxtp_1").grid("Q", "CLK", "rising_edge", "cell_rise").index_2.front()
+                  * kit.header().capacitance_unit;
+    auto cell = cell_of("dfxtp_1", kit, folder);
+    cell.bench.pool.workers = 1;
+    std::size_t setup = index_of(cell.constraints, "D CLK setup_rising rise");
+    std::size_t hold = index_of(cell.constraints, "D CLK hold_rising rise");
+
+    // the setup table is told the opposite of every stored level
+    auto wrong = cell.constraints;
+    for (auto& state : wrong[setup].states)
+        for (auto& entry : state.storage)
+            entry.second = 1 - entry.second;
+    Task setup_task = task_at(setup, 0, 10 * ps, 10 * ps), hold_task = task_at(hold, 0, 10 * ps, 10 * ps);
+    setup_task.pass_fail = hold_task.pass_fail = true;
+
+    ConstraintLimits limits;
+    cell.bench.shape.boundaries = constraint_boundaries(cell.constraints, limits);
+    cell.bench.sessions = std::make_shared<spice::Sessions>(cell.bench.pool,
+                                                            cell_circuit(cell.bench, cell.bench.shape, "wrong rail"));
+    std::vector<spice::Table> tables{
+        {"setup_told_wrong", constraint_control(cell.bench, cell.function, wrong, {setup_task}, load, limits, "setup")},
+        {"hold_told_right", constraint_control(cell.bench, cell.function, cell.constraints, {hold_task}, load, limits,
+                                               "hold")}};
+    auto outcomes = run_tables(cell.bench, tables, {"constraints", "tasks", "settle trials[", 2});
+    ASSERT_EQ(outcomes.size(), 2u);
+    ASSERT_EQ(outcomes[0].error, "");
+    ASSERT_EQ(outcomes[1].error, "");
+    EXPECT_EQ(cell.bench.sessions->loads(), 1);
+
+    auto told_wrong = task_results(outcomes[0].results, {setup_task}, wrong, cell.bench.shape.storage);
+    EXPECT_NE(told_wrong[0].error.find("setup_told_wrong"), std::string::npos) << told_wrong[0].error;
+    EXPECT_NE(told_wrong[0].error.find("storage node a_"), std::string::npos) << told_wrong[0].error;
+    auto told_right = task_results(outcomes[1].results, {hold_task}, cell.constraints, cell.bench.shape.storage);
+    EXPECT_EQ(told_right[0].error, "");
+    EXPECT_TRUE(std::isfinite(told_right[0].value));
+}
