@@ -388,3 +388,103 @@ findings and what became of them:
      - low
      - The method states the bound with the smallest tau. Interpolating between the two runs that bracket
        the resolution time is not built.
+
+Review of the trials as built
+-----------------------------
+
+The operating-point start, the early end and one session a worker (plan, section Decks) were built with these
+departures, each with the run that led to it (Method, section Constraints):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 94
+
+   * - Change
+     - As built
+   * - P1
+     - Each task first runs a preface, the whole stimulus with its preceding cycles stopped at the time that
+       maps to the trial's time zero, and every trial holds each node of the cell that is not an input or a
+       supply at the preface's level while its operating point is solved. With ``.nodeset`` on the storage
+       nodes alone, dfxtp_1 setup with D falling at 10 ps and 1500 ps came out 7.8 ps from the full runs,
+       because the floating node a_561_413 stands at 2.109 V after the preceding clock edge and at 1.799 V at
+       the operating point.
+   * - P2
+     - A prefaced trial has no lead of its own: its time zero lies 1 ns after the end of the last preceding
+       edge of the related pin, and the timed edge half a slot plus the constrained ramp later.
+   * - P3
+     - The storage nodes are judged at the earliest start of the constrained ramp, and only those of loops
+       that hold their level there. A loop that the inputs set can still be on its way 1 ns after the
+       preceding edge (the master of dfxtp_1 at 1.56 V with 10 ps slews on hold with D falling).
+   * - P4
+     - The circuit of a session has as many edges an input as the full stimulus, which the prefaces play.
+   * - P5
+     - Capacitance integrates the source current from the start of the ramp to its end, at the smallest slew
+       of the cell's delay grid. The source is ideal, so the pin has settled when its ramp ends.
+
+One reviewer who read only the specification, the plan and an amendment stating P1 to P5 (P2 and P3 then
+placed time zero at the end of the preceding ramp and judged every storage node) judged them, without runs.
+The findings and what became of them:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 8 50
+
+   * - Case
+     - Finding
+     - Severity
+     - Outcome
+   * - T1
+     - At a fast constrained slew the earliest ramp start lies only half a ramp after time zero, where a loop
+       that the preceding edge opened can still be switching, so the storage check would void tables that
+       should stand.
+     - high
+     - Found true: dfxtp_1 hold with D falling at 10 ps and 10 ps voided with a master node at 1.563 V. Time
+       zero was moved 1 ns after the preceding edge (P2) and only holding loops are judged (P3). Covered by
+       ``EarlyTrials.BracketAtTheWideningLimitKeepsTheRampInside``, which runs dfxtp_1 setup and hold at both
+       limits of the bracket at 1500 ps and 10 ps in both stored states, and
+       ``SessionTables.StorageAtTheWrongRailVoidsItsTableAlone`` for a stored level at the wrong rail.
+   * - T2
+     - The prefaces are transients of their own, so a budget of trial counts times a trial's time undercounts.
+     - high
+     - Every preface is counted with its task's transients (``runs`` in the ``.meta`` file), and the benchmark
+       gives core-minutes measured on whole cells (Benchmark, section Constraint trials).
+   * - T3
+     - The own check shares the prefaced trials, so an error in the preface (a node left out of the hold)
+       shifts table and check together.
+     - medium
+     - Covered for the cases of ``EarlyTrials.AgreeWithFullRunsAtTheSlowConstrainedCorner``, which compares
+       with full runs. A planted patch that drops one held node is not built and stands on
+       ``signoff/pending`` (``settle:constraints:preface_fault``).
+   * - T4
+     - A preface shared by all offsets is right only if the preceding cycles do not move with the offset.
+     - low
+     - Only the constrained pin's edge of the moved slot moves with the offset, and the preface stops before
+       its earliest start. No test beyond the equivalence of early and full runs.
+   * - T5
+     - The delay tables keep the ``.nodeset`` start that P1 shows to be wrong for a constraint trial.
+     - medium
+     - The delay points run their own preceding slots from the start of the stimulus, so the ``.nodeset``
+       sets only the loops that those slots then overwrite. Not measured against longer histories.
+   * - T6
+     - Capacitance over the ramp alone depends on the slew at which it is taken.
+     - low
+     - The slew is named (P5, the smallest of the delay grid, as before). The second simulation of
+       ``settle check-capacitance`` compares each edge and the sense of rise against fall
+       (``CapacitanceByEdge.ClockOfDfxtp1AgreesWithSecondSimulation``,
+       ``CapacitanceByEdge.SwappedCopyFailsTheCheck``).
+   * - T7
+     - The amendment placed time zero twice, and did not say how the hold lets go.
+     - low
+     - Time zero is defined once (P2), and the hold is a step off at the first time step (``time < 1e-15``).
+   * - T8
+     - A delay table run after a constraint table in the same session could keep the hold switched on.
+     - low
+     - Every delay and capacitance table switches the hold off (``SessionTables.PointsLetGoOfTheHeldNodes``).
+
+The fourth review's cases of the trials are covered as follows. U1: the trial measured on dfxtp_1 setup and
+dfrtp_4 removal and the recount (Benchmark, section Constraint trials). U2: the early end counted from the
+later of the timed edge and the end of the constrained ramp gives the table values of full runs on dfrtp_4
+removal, dlxtp_1 hold and dlclkp_1 hold (``EarlyTrials.AgreeWithFullRunsAtTheSlowConstrainedCorner``). U4:
+``EarlyTrials.BracketAtTheWideningLimitKeepsTheRampInside`` and
+``SessionTables.StorageAtTheWrongRailVoidsItsTableAlone``, with ``Session.ErrorVoidsOnlyItsTable`` for a
+session whose other tables stand.

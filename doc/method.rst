@@ -43,9 +43,14 @@ The ``.function`` file names the loops of both netlists, master first:
 Stimulus
 --------
 
-Every transient of a cell is one point of the deck ``decks/cell.sp``, which loops over its points inside one
-ngspice session with ``alterparam`` and ``reset``, so the models are loaded once a deck. A worker gets one
-deck a stage, holding its share of the points. Time is cut into slots of equal length. The related pin
+Every transient of a cell runs on one circuit, ``decks/cell.sp``, whose input edges are parameters. Each worker
+keeps one ngspice session (``ngspice -p``, fed through its standard input) for all of a cell's delay,
+capacitance and constraint tables, so the models are loaded once a worker and cell. A table is a control
+block (``decks/points.sp`` or ``decks/constraint.sp``) that loops over its points with ``alterparam`` and
+``reset``. The session prints ``settle begin NAME`` and ``settle end NAME`` around each table, and an ngspice
+error, a failed ``meas`` or a missing line inside a table voids that table alone, by name, while the
+session's other tables stand. Commands typed into a session keep their case, unlike a deck, which ngspice
+lowers, so the tables are sent in lower case outside double quotes and without their comment lines. Time is cut into slots of equal length. The related pin
 switches at slot starts with a straight ramp whose time between the slew thresholds, divided by
 ``slew_derate_from_library``, equals the table's slew. The other inputs switch half a slot earlier with the
 ramp of a 50 ps slew. A slot lasts twice the sum of the ramp, 1 ns and 20 ns for each pF of load.
@@ -164,6 +169,24 @@ The storage nodes are judged where they settle and not on their way there. A nod
 gate still couples to the data bumps by more than a tenth of the swing and recovers, which leaves the stored
 value alone. Judging the bump made the hold of dfxtp_1 about 300 ps at a 1.5 ns clock slew, where the
 capture itself holds down to about -110 ps.
+
+A trial simulates only what its verdict needs. It starts from the operating point with every input at its
+level before the earlier of its two edges, and its timed edge lies half a slot plus the constrained ramp after
+time zero, so the constrained ramp stays inside the run at every offset that the bracket can reach. The
+operating point alone does not give the state that the preceding cycles leave. On dfxtp_1 setup with D
+falling, at 10 ps clock slew and 1500 ps data slew, the node a_561_413 between two series transistors stands
+at 2.109 V after the preceding clock edge and at 1.799 V at the operating point, and the table values came
+out 7.8 ps from runs with the preceding cycles. Each task therefore first runs a preface: the whole stimulus
+with its preceding cycles, stopped at the time that maps to the trial's time zero, 1 ns after the end of the
+last preceding edge of the related pin. Each node of the cell that is not an input or a supply, internal nets
+and outputs, is read there, and every trial of the task holds it at that level through a behavioural source
+of 1000 S while its operating point is solved and lets it go at the first time step. Tasks of one table that
+share a stimulus share a preface. Every storage node must then lie within a tenth of the swing of the rail
+that the function gives it at the earliest start of the constrained ramp, and one that does not voids the
+table. A trial ends once its verdict can no longer change, counted from the later of the timed edge and the
+end of the constrained ramp, after the far run's delay times the 10% pushout bound and the far run's settling
+time, in which the output and the storage nodes come within 2% of the supply of their final levels. The far
+run itself keeps the whole slot.
 
 The far run puts the moving edge half a slot away on the passing side and gives the delay or the levels that
 the criterion compares with. A far run that does not show the expected event is an error. The first bracket

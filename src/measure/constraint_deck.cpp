@@ -251,8 +251,10 @@ std::string control_on(const Bench& bench, const CircuitShape& shape, const reco
         add("earlies", limits.early_end ? 1 : 0);
         for (const auto& output : bench.outputs)
             add("watch_" + output + "_all", output == constraint.output ? 1 : 0);
-        for (std::size_t k = 0; k < shape.storage.size(); ++k)
-            add("rail_" + std::to_string(k) + "_all", state.storage.at(shape.storage[k]));
+        for (std::size_t k = 0; k < shape.storage.size(); ++k) {
+            bool holds = std::find(state.holding.begin(), state.holding.end(), shape.storage[k]) != state.holding.end();
+            add("rail_" + std::to_string(k) + "_all", holds ? state.storage.at(shape.storage[k]) : -1);
+        }
     }
     auto parameters = parameter_lines(bench, shape, runs, "task", 4);
     ParameterLines preface_parameters;
@@ -310,7 +312,8 @@ std::string control_on(const Bench& bench, const CircuitShape& shape, const reco
             preface << "      let level = v(" << shape.held[k] << ")[length(v(" << shape.held[k] << ")) - 1]\n"
                     << "      set held_" << k << " = \"$&level\"\n";
         preface << "      setplot const\n"
-                << "      destroy all\n";
+                << "      destroy all\n"
+                << "      let trials = trials + 1\n";
         for (std::size_t k = 0; k < shape.held.size(); ++k)
             preface << "      let held_" << k << "_values[task] = $held_" << k << "\n";
         preface << "    end\n";
@@ -330,13 +333,13 @@ std::string control_on(const Bench& bench, const CircuitShape& shape, const reco
     for (const auto& node : nodes)
         save << "v(" << node << ") ";
 
-    // Each storage node must lie within a tenth of the swing of the rail that the function gives it before the
-    // constrained ramp can start. A preface leaves time zero just after the last preceding edge, where the master
-    // may still be switching, so the nodes are judged at the earliest start of the ramp.
+    // Each storage node of a loop that holds its level must lie within a tenth of the swing of the rail that the
+    // function gives it before the constrained ramp can start. A loop that the inputs set is left out, because
+    // 1 ns after the last preceding edge it can still be on its way (the master of dfxtp_1 at 1.56 V at 10 ps slews).
     double vdd = bench.corner.vdd;
     std::string rail_band = spice::number(limits.rail_band * vdd);
     for (std::size_t k = 0; limits.operating_point && k < shape.storage.size(); ++k)
-        rails << "  if bad = 0\n"
+        rails << "  if (bad = 0) & (const.rail_" << k << " gt -1)\n"
               << "    meas tran level0 find v(x0." << shape.storage[k] << ") at=$&const.rail_at\n"
               << "    if abs(level0 - const.rail_" << k << "*" << spice::number(vdd) << ") gt " << rail_band << "\n"
               << "      let bad = " << k + 1 << "\n"

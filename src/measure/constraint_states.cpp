@@ -10,6 +10,7 @@
 
 #include "measure/circuit.hpp"
 #include "measure/model.hpp"
+#include "recognise/storage.hpp"
 
 namespace settle::measure {
 
@@ -279,6 +280,12 @@ void expect_storage(const Bench& bench, const recognise::Function& function, std
                                 + " unknown before the first edge of " + constraint.name() + " in state "
                                 + state.state);
             state.storage = levels;
+
+            // a loop that the inputs do not set holds what the earlier slots left
+            state.holding.clear();
+            for (const auto& [net, level] : bench.player->levels_after({inputs}, storage_nets(function)))
+                if (level < 0)
+                    state.holding.push_back(net);
         }
 }
 

@@ -34,6 +34,7 @@ struct ConstraintState {
     Criterion criterion = Criterion::still;
     int expected = 0;             // the output's level once the event is over
     std::map<std::string, int> storage;  // each storage net's level before the first edge, by the netlist
+    std::vector<std::string> holding;    // the storage nets whose loops hold their level there, not the inputs
 };
 
 struct Constraint {

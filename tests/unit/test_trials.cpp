@@ -13,6 +13,7 @@
 #include "liberty/template.hpp"
 #include "measure/axis.hpp"
 #include "measure/bench.hpp"
+#include "measure/arcs.hpp"
 #include "measure/circuit.hpp"
 #include "measure/constraints.hpp"
 #include "netlist/netlist.hpp"
@@ -179,7 +180,8 @@ Task task_at(std::size_t constraint, std::size_t state, double related, double c
 
 // At the widening limit the constrained ramp still lies inside the run: it starts no earlier than time zero and
 // ends before the far run's stop, for every constraint of the six cells at the slowest slews of their grids.
-// Trials at exactly the limits of dfxtp_1 setup and hold then run with their storage nodes at the expected rails.
+// Trials at exactly the limits of dfxtp_1 setup and hold, at the slowest and the fastest data slew, then run
+// with their storage nodes at the expected rails.
 TEST(EarlyTrials, BracketAtTheWideningLimitKeepsTheRampInside)
 {
     REQUIRE_KIT(path, support::kit_liberty);
@@ -211,19 +213,22 @@ TEST(EarlyTrials, BracketAtTheWideningLimitKeepsTheRampInside)
     }
 
     // dfxtp_1: every trial at the limits passes its rail check, and the far side passes while the near one fails
+    // at the slowest and the fastest data slew, where the earliest ramp starts closest to time zero
     auto cell = cell_of("dfxtp_1", kit, folder);
     std::vector<Task> tasks;
-    for (const std::string constraint : {"D CLK setup_rising rise", "D CLK hold_rising fall"}) {
-        std::size_t k = index_of(cell.constraints, constraint);
-        auto probe = constraint_deck(cell.bench, cell.function, cell.constraints, {task_at(k, 0, 10 * ps, 1.5e-9)},
-                                     load, ConstraintLimits{}, "probe");
-        double limit = vector_of(probe, "xmaxs").at(0);
-        Task task = task_at(k, 0, 10 * ps, 1.5e-9);
-        task.kind = Task::Kind::check;
-        task.plus = limit;
-        task.minus = -limit;
-        tasks.push_back(task);
-    }
+    for (const std::string constraint : {"D CLK setup_rising rise", "D CLK hold_rising fall"})
+        for (double slew : {1.5e-9, 10 * ps})
+            for (std::size_t state = 0; state < 2; ++state) {
+                std::size_t k = index_of(cell.constraints, constraint);
+                auto probe = constraint_deck(cell.bench, cell.function, cell.constraints,
+                                             {task_at(k, state, 10 * ps, slew)}, load, ConstraintLimits{}, "probe");
+                double limit = vector_of(probe, "xmaxs").at(0);
+                Task task = task_at(k, state, 10 * ps, slew);
+                task.kind = Task::Kind::check;
+                task.plus = limit;
+                task.minus = -limit;
+                tasks.push_back(task);
+            }
     spice::PoolOptions pool = cell.bench.pool;
     pool.workers = 1;
     auto outcomes = spice::run({{"limits", constraint_deck(cell.bench, cell.function, cell.constraints, tasks, load,
@@ -231,7 +236,9 @@ TEST(EarlyTrials, BracketAtTheWideningLimitKeepsTheRampInside)
                                pool);
     auto results = task_results(outcomes.at(0).results, tasks, cell.constraints, cell.bench.shape.storage);
     for (std::size_t k = 0; k < tasks.size(); ++k) {
-        const auto& name = cell.constraints[tasks[k].constraint].name();
+        const auto& name = cell.constraints[tasks[k].constraint].name() + " at " +
+                           std::to_string(tasks[k].constrained_slew / ps) + " ps in state " +
+                           std::to_string(tasks[k].state);
         EXPECT_EQ(results[k].error, "") << name;
         EXPECT_TRUE(results[k].plus_passes) << name;
         EXPECT_FALSE(results[k].minus_passes) << name;
@@ -281,4 +288,18 @@ TEST(SessionTables, StorageAtTheWrongRailVoidsItsTableAlone)
     auto told_right = task_results(outcomes[1].results, {hold_task}, cell.constraints, cell.bench.shape.storage);
     EXPECT_EQ(told_right[0].error, "");
     EXPECT_TRUE(std::isfinite(told_right[0].value));
+}
+
+// the delay and capacitance tables of a session let go of the nodes that a constraint table held before them
+TEST(SessionTables, PointsLetGoOfTheHeldNodes)
+{
+    REQUIRE_KIT(path, support::kit_liberty);
+    auto kit = liberty::Template::read(path);
+    auto cell = cell_of("dfxtp_1", kit, support::temp_path("held_nodes"));
+    ASSERT_FALSE(cell.bench.shape.held.empty());
+    auto point = point_of(delay_arcs(cell.function).front().stimuli.front(), Point::Kind::delay, "CLK", "Q", 10 * ps,
+                          1e-15);
+    cell.bench.shape.boundaries = 8;
+    auto control = points_control(cell.bench, {point}, "points");
+    EXPECT_NE(control.find("alterparam hold = 0"), std::string::npos);
 }

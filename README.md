@@ -38,11 +38,11 @@ Two commands, run from the project's root as root on a machine of the `chip` kin
 | metastability | `settle metastability --liberty TEMPLATE --spice NETLIST --reference NETLIST --cell CELL --function FILE --corner CORNER --meta FILE --annotate CELL.lib` | the `metastability_` lines of the `.meta`, and tau and T0 in the Liberty |
 | merge | `settle merge --liberty TEMPLATE --name NAME --output FILE CELL.lib...` | `build/lib/settle_sky130_fd_sc_hd__CORNER.lib` |
 
-The Makefile runs these steps for the six cells in `CELLS`. `characterise` writes the delay, slew, capacitance and constraint tables (setup, hold, recovery, removal and min_pulse_width, found by bisection in every side state and checked between grid points, Method, section Constraints). `make sample` characterises only the cells in `SAMPLE` afresh, with their constraint grids and first brackets taken from their committed files (`--seed-liberty`), and takes the others from `liberty/`. `make check-constraints` fails when a constraint table of the sample missed its own check. After the tables, `metastability` measures the balance point, floor, tau and T0 of the loop that closes on the sampling edge and plays the fit back on a second extraction (Method, section Metastability). `make check-metastability` fits the sample again from its measured points and fails when the unseen offsets, the window widths, the divergence tau or the load check miss. `make remeasure-metastability CELL=...` measures one cell's metastability again on whatever `build/extracted` holds, which the planted length fault uses. Each cell uses every core (`JOBS`, one ngspice process a core), so cells are run one after another and `make -j` is not needed. `make check` runs the sign-off. `make check-yosys` maps the design in `tests/cases/yosys/` onto the merged library with `dfflibmap` and fails on any Yosys warning, any unmapped flip-flop or latch, or a listed cell left unused. `make check-capacitance` compares the input capacitance of the freshly built dfrtp_4 with a second simulation (a step through 20 kOhm, timed beside a linear capacitor) and fails when the written value over the second leaves 1/1.4 to 1.4, or when the written rise and fall differ in the opposite sense to the second's (Method, section Capacitance check). `make accuracy` reads the sign-off's comparison with the kit's tables and writes `build/accuracy/accuracy.rst` with a histogram for each arc class (`ACCURACY_RUN` names the run). `make release` characterises every cell at every corner afresh and copies the results over the committed samples in `liberty/`.
+The Makefile runs these steps for the six cells in `CELLS`. `characterise` writes the delay, slew, capacitance and constraint tables (setup, hold, recovery, removal and min_pulse_width, found by bisection in every side state and checked between grid points, Method, section Constraints). `make sample` characterises only the cells in `SAMPLE` afresh, with their constraint grids and first brackets taken from their committed files (`--seed-liberty`), and takes the others from `liberty/`. `make check-constraints` fails when a constraint table of the sample missed its own check. After the tables, `metastability` measures the balance point, floor, tau and T0 of the loop that closes on the sampling edge and plays the fit back on a second extraction (Method, section Metastability). `make check-metastability` fits the sample again from its measured points and fails when the unseen offsets, the window widths, the divergence tau or the load check miss. `make remeasure-metastability CELL=...` measures one cell's metastability again on whatever `build/extracted` holds, which the planted length fault uses. Each cell uses every core (`JOBS`, one ngspice session a core, which loads the models once and runs all of that worker's tables of the cell), so cells are run one after another and `make -j` is not needed. `make check` runs the sign-off. `make check-yosys` maps the design in `tests/cases/yosys/` onto the merged library with `dfflibmap` and fails on any Yosys warning, any unmapped flip-flop or latch, or a listed cell left unused. `make check-capacitance` compares the input capacitance of the freshly built dfrtp_4 with a second simulation (a step through 20 kOhm, timed beside a linear capacitor) and fails when the written value over the second leaves 1/1.4 to 1.4, or when the written rise and fall differ in the opposite sense to the second's (Method, section Capacitance check). `make accuracy` reads the sign-off's comparison with the kit's tables and writes `build/accuracy/accuracy.rst` with a histogram for each arc class (`ACCURACY_RUN` names the run). `make release` characterises every cell at every corner afresh and copies the results over the committed samples in `liberty/`.
 
 `--slew-times` and `--output-loads` replace the template's grids, in the library's units, as in the reference characteriser. `--jobs` sets the number of ngspice workers and `--runs` the folder of their run folders (`build/runs/CORNER/CELL/NNN/`).
 
-`metastability` and `check-capacitance` report their progress on standard error, one stage for each batch of decks that the workers run. The line reads `CELL STAGE: DONE of PLANNED decks, M.M min`, in which the stage is the part of the batch's deck names that they share (`balance`, `pin_rc`) and the minutes count from the start of the command. On a terminal the line is rewritten in place. Otherwise, as in a CI log, a line is written when a stage begins and ends and once a minute while it runs, so that a long deck still shows. `SETTLE_PROGRESS=0` turns the line off, and a value other than 0 or 1 is refused.
+`characterise`, `metastability` and `check-capacitance` report their progress on standard error. The line reads `CELL STAGE: DONE of PLANNED UNIT, M.M min`, and the minutes count from the start of the command. `characterise` has the stages `delay tables` and `capacitance`, counted in points, and `constraints`, counted in tasks (a bisection of one slew pair in one side state, or the two trials of a check point); the count of planned points and tasks grows as refinement and the own check add them. `metastability` and `check-capacitance` have one stage for each batch of decks that the workers run, named by the part of the batch's deck names that they share (`balance`, `pin_rc`) and counted in decks. On a terminal the line is rewritten in place. Otherwise, as in a CI log, a line is written when a stage begins and ends and once a minute while it runs, so that a long deck still shows. `SETTLE_PROGRESS=0` turns the line off, and a value other than 0 or 1 is refused.
 
 On a cluster, the same command lines, one for each cell and corner, can be submitted as a Slurm job array and merged afterwards. That path is not built here.
 
