@@ -1,0 +1,119 @@
+#pragma once
+
+#include <cmath>
+#include <functional>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+#include "liberty/table.hpp"
+#include "measure/constraints.hpp"
+
+namespace constraint_support {
+
+using namespace settle;
+using namespace settle::measure;
+
+inline constexpr double ps = 1e-12;
+
+inline const std::string fixtures = SETTLE_SOURCE_DIR "/tests/fixtures/";
+inline const std::string prefix = "sky130_fd_sc_hd__";
+
+inline const Constraint& find(const std::vector<Constraint>& constraints, const std::string& name)
+{
+    for (const auto& constraint : constraints)
+        if (constraint.name() == name)
+            return constraint;
+    throw std::runtime_error("no constraint " + name);
+}
+
+inline const ConstraintState& state_of(const Constraint& constraint, Criterion criterion)
+{
+    for (const auto& state : constraint.states)
+        if (state.criterion == criterion)
+            return state;
+    throw std::runtime_error(constraint.name() + " has no " + criterion_name(criterion) + " state");
+}
+
+// one constraint of one state, enough for task_results to name a task
+inline std::vector<Constraint> one_constraint()
+{
+    Constraint constraint;
+    constraint.pin = "D";
+    constraint.related_pin = "CLK";
+    constraint.timing_type = "setup_rising";
+    constraint.output = "Q";
+    constraint.states.resize(1);
+    constraint.states[0].state = "-";
+    return {constraint};
+}
+
+// the driver with a known constraint surface
+
+using Surface = std::function<double(double related, double constrained)>;  // picoseconds, of slews in picoseconds
+
+// a bisection ends on the passing side within 0.5 ps
+inline double bisected(double seconds) { return std::ceil(seconds / (0.5 * ps) - 1e-6) * (0.5 * ps); }
+
+// answers every task from the surfaces of each state, and keeps the tasks it was given
+struct Synthetic {
+    std::vector<Surface> states;
+    double pass_fail_offset = 20;  // ps below the criterion's value
+    std::vector<Task> seen;
+
+    double truth(const Task& task) const
+    {
+        return states.at(task.state)(task.related_slew / ps, task.constrained_slew / ps) * ps;
+    }
+
+    TaskRunner runner()
+    {
+        return [this](const std::vector<Task>& tasks, const std::string&) {
+            std::vector<TaskResult> out;
+            for (const auto& task : tasks) {
+                seen.push_back(task);
+                TaskResult result;
+                double value = truth(task) - (task.pass_fail ? pass_fail_offset * ps : 0);
+                if (task.kind == Task::Kind::bisect && task.confirm && task.seed - task.half_width >= value) {
+                    result.value = result.low = task.seed - task.half_width;
+                    result.below = true;
+                    result.trials = 2;
+                } else if (task.kind == Task::Kind::bisect) {
+                    result.value = bisected(value);
+                    result.low = result.value - 0.5 * ps;
+                    result.trials = task.confirm ? 3 : 12;
+                } else {
+                    result.plus_passes = task.upper && task.plus >= value;
+                    result.minus_passes = task.lower && task.minus >= value;
+                    result.trials = (task.chained ? 0 : 1) + task.upper + task.lower;
+                }
+                out.push_back(result);
+            }
+            return out;
+        };
+    }
+};
+
+inline Constraint synthetic_constraint(std::size_t states, bool pulse = false)
+{
+    Constraint constraint = one_constraint().front();
+    constraint.pulse = pulse;
+    if (pulse) {
+        constraint.pin = "CLK";
+        constraint.timing_type = "min_pulse_width";
+    }
+    constraint.states.resize(states);
+    for (std::size_t s = 0; s < states; ++s)
+        constraint.states[s].state = "S" + std::to_string(s);
+    return constraint;
+}
+
+inline const ConstraintAxes grid{{10 * ps, 50 * ps, 90 * ps}, {10 * ps, 50 * ps, 90 * ps}};
+
+inline std::vector<ConstraintTable> drive(Synthetic& synthetic, const ConstraintLimits& limits = {},
+                                          const ConstraintAxes& axes = grid, const std::vector<liberty::Table>& seeds = {})
+{
+    return measure_constraints("synthetic", {synthetic_constraint(synthetic.states.size(), axes.constrained.empty())},
+                               {axes}, limits, synthetic.runner(), seeds);
+}
+}
