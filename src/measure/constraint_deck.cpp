@@ -73,11 +73,21 @@ Layout layout_of(const Bench& bench, const CircuitShape& shape, const Constraint
     out.step = round6(std::max(shortest / 50, 0.5e-12));
     out.largest = round6(std::max(shortest / 10, limits.step_limit));
 
-    // from the preceding cycles, slot k starts at k slots
-    int first = limits.operating_point ? std::min(state.timed, state.moved) : 1;
+    // The slots before the trial's own ones last `preceding`, which leaves out the constrained slew, so that one
+    // preface serves every constrained slew of a related slew. From the slot before the trial's own, the slots
+    // last one slot each.
+    int own = std::min(state.timed, state.moved);
+    int first = limits.operating_point ? own : 1;
+    double preceding = round6(2 * (related_ramp + side_ramp) + 2e-9);
     // a preface has settled the cell before time zero, so a prefaced trial needs no lead of its own
     double lead = limits.operating_point && limits.preface ? 0 : limits.lead;
-    double timed_start = limits.operating_point ? round6(out.xmax + moving_ramp + lead) : round6(state.timed * out.slot);
+    double timed_start = limits.operating_point ? round6(out.xmax + moving_ramp + lead)
+                                                : round6((own - 1) * preceding + (state.timed - own + 1) * out.slot);
+    auto boundary_of = [&](int slot) {
+        if (slot >= own - 1)
+            return timed_start + (slot - state.timed) * out.slot;
+        return timed_start + (own - 1 - state.timed) * out.slot - (own - 1 - slot) * preceding;
+    };
     out.timed_start = timed_start;
     out.t_fix = timed_start + related_ramp * crossing(related_rises, t);
     out.timed_end = timed_start + related_ramp;
@@ -109,7 +119,7 @@ Layout layout_of(const Bench& bench, const CircuitShape& shape, const Constraint
                 continue;
             }
             edges.level[b] = state.slots[slot].at(input) ? 1 : 0;
-            double boundary = timed_start + (slot - state.timed) * out.slot;
+            double boundary = boundary_of(slot);
             if (input == constraint.pin && slot == state.moved) {
                 edges.at[b] = out.moving_at;
                 edges.move[b] = state.direction;
@@ -118,7 +128,7 @@ Layout layout_of(const Bench& bench, const CircuitShape& shape, const Constraint
                 edges.at[b] = round6(boundary);
                 edges.ramp[b] = related_ramp;
             } else {
-                edges.at[b] = round6(boundary - out.slot / 2);
+                edges.at[b] = round6(boundary - (slot >= own ? out.slot : preceding) / 2);
             }
         }
         out.run.inputs[input] = edges;
@@ -212,9 +222,11 @@ std::string control_on(const Bench& bench, const CircuitShape& shape, const reco
             std::ostringstream key;
             key.precision(17);
             key << task.constraint << " " << task.state << " " << shift << " " << layout.step << " " << layout.largest;
-            for (const auto& [input, edges] : preceding.run.inputs)
-                for (std::size_t b = 0; b < edges.at.size(); ++b)
-                    key << " " << input << " " << edges.level[b] << " " << edges.at[b] << " " << edges.ramp[b];
+            for (const auto& [input, edges] : preceding.run.inputs) {
+                key << " " << input << " " << edges.level[0];
+                for (std::size_t b = 1; b < edges.at.size() && edges.move[b] == 0 && edges.at[b] < shift; ++b)
+                    key << " " << edges.level[b] << " " << edges.at[b] << " " << edges.ramp[b];
+            }
             auto found = preface_of.emplace(key.str(), runs.size() - 1).first;
             for (const auto& output : bench.outputs)
                 preceding.run.loads[output] = load;
