@@ -48,7 +48,10 @@ void Progress::begin(const std::string& stage, long planned, const std::string& 
     planned_ = planned;
     done_ = 0;
     double now = clock_();
-    draw(now);
+
+    // a stage whose count is planned later is first drawn then, so that no line reads 0 of 0
+    if (planned_ > 0)
+        draw(now);
     next_line_ = now + line_interval;
 
     stopping_ = false;
@@ -75,8 +78,11 @@ void Progress::plan(long more)
     std::lock_guard<std::mutex> lock(guard_);
     if (!open_)
         return;
+    bool first = planned_ == 0 && more > 0;
     planned_ += more;
-    if (terminal_)
+    if (first)
+        draw(clock_());
+    else if (terminal_)
         step();
 }
 

@@ -8,8 +8,6 @@
 
 namespace settle::spice {
 
-namespace {
-
 bool starts_with(const std::string& text, const std::string& prefix)
 {
     return text.compare(0, prefix.size(), prefix) == 0;
@@ -22,8 +20,6 @@ std::string trim(const std::string& text)
         return "";
     std::size_t end = text.find_last_not_of(" \t\r");
     return text.substr(begin, end - begin + 1);
-}
-
 }
 
 Results Results::parse(const std::string& output, const std::string& deck)

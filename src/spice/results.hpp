@@ -5,6 +5,10 @@
 
 namespace settle::spice {
 
+// the text without its leading and trailing spaces, tabs and carriage returns
+std::string trim(const std::string& text);
+bool starts_with(const std::string& text, const std::string& prefix);
+
 // the "settle NAME = VALUE" lines of one ngspice run
 class Results {
 public:

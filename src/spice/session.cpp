@@ -47,23 +47,9 @@ using Worker = Sessions::Worker;
 // output kept from a session that is being closed, so that a process which goes on printing cannot hold us
 constexpr std::size_t closing_output_limit = 1 << 20;
 
-bool starts_with(const std::string& text, const std::string& prefix)
-{
-    return text.compare(0, prefix.size(), prefix) == 0;
-}
-
 bool ends_with(const std::string& text, const std::string& suffix)
 {
     return text.size() >= suffix.size() && text.compare(text.size() - suffix.size(), suffix.size(), suffix) == 0;
-}
-
-std::string trim(const std::string& text)
-{
-    std::size_t begin = text.find_first_not_of(" \t\r");
-    if (begin == std::string::npos)
-        return "";
-    std::size_t end = text.find_last_not_of(" \t\r");
-    return text.substr(begin, end - begin + 1);
 }
 
 // after a command that interrupts itself ngspice leaves readline and prints its prompts without a newline,

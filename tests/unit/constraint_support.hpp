@@ -7,7 +7,11 @@
 #include <vector>
 
 #include "liberty/table.hpp"
+#include "liberty/template.hpp"
+#include "measure/circuit.hpp"
 #include "measure/constraints.hpp"
+#include "netlist/netlist.hpp"
+#include "recognise/function.hpp"
 
 namespace constraint_support {
 
@@ -36,6 +40,33 @@ inline const ConstraintState& state_of(const Constraint& constraint, Criterion c
 }
 
 // one constraint of one state, enough for task_results to name a task
+// a cell of the extracted fixtures at tt, with its constraints and their stored levels
+struct KitCell {
+    recognise::Function function;
+    Bench bench;
+    std::vector<Constraint> constraints;
+    std::vector<Task> tasks;
+    std::string deck;
+};
+
+inline KitCell kit_cell(const std::string& cell, const liberty::Template& kit, const std::string& folder)
+{
+    KitCell out;
+    std::string name = prefix + cell;
+    std::string path = fixtures + "extracted/" + name + ".spice";
+    auto netlist = netlist::read(path);
+    const auto& subckt = netlist.cell(name);
+    out.function = recognise::recognise(subckt);
+    out.bench = cell_bench(out.function, subckt, path, parse_corner("tt_025C_1v80"), kit_models("sky130hd", "tt"),
+                           kit.header().thresholds);
+    out.bench.pool.run_root = folder;
+    out.bench.pool.workers = 2;
+    attach_netlist(out.bench, subckt, out.function);
+    out.constraints = constraints_of(out.function);
+    expect_storage(out.bench, out.function, out.constraints);
+    return out;
+}
+
 inline std::vector<Constraint> one_constraint()
 {
     Constraint constraint;

@@ -104,32 +104,6 @@ std::size_t index_of(const std::vector<Constraint>& constraints, const std::stri
     return static_cast<std::size_t>(&find(constraints, name) - constraints.data());
 }
 
-struct KitCell {
-    recognise::Function function;
-    Bench bench;
-    std::vector<Constraint> constraints;
-    std::vector<Task> tasks;
-    std::string deck;
-};
-
-KitCell kit_cell(const std::string& cell, const liberty::Template& kit, const std::string& folder)
-{
-    KitCell out;
-    std::string name = prefix + cell;
-    std::string path = fixtures + "extracted/" + name + ".spice";
-    auto netlist = netlist::read(path);
-    const auto& subckt = netlist.cell(name);
-    out.function = recognise::recognise(subckt);
-    out.bench = cell_bench(out.function, subckt, path, parse_corner("tt_025C_1v80"), kit_models("sky130hd", "tt"),
-                           kit.header().thresholds);
-    out.bench.pool.run_root = folder;
-    out.bench.pool.workers = 2;
-    attach_netlist(out.bench, subckt, out.function);
-    out.constraints = constraints_of(out.function);
-    expect_storage(out.bench, out.function, out.constraints);
-    return out;
-}
-
 Task at_ten_picoseconds(std::size_t constraint, std::size_t state)
 {
     Task task;

@@ -74,6 +74,26 @@ TEST(Progress, LineAtBeginAndEndOffATerminal)
                              + " constraint check0: 412 of 1245 trials, 3.2 min\n");
 }
 
+// a stage begun with nothing planned is first drawn when its count is planned, so no line reads 0 of 0
+TEST(Progress, StagePlannedLaterIsDrawnThen)
+{
+    FakeClock time;
+    std::ostringstream out;
+    Progress progress(out, false, cell, time.clock(), idle_ticker);
+    time.seconds = 60;
+    progress.begin("constraints", 0, "tasks");
+    EXPECT_EQ(out.str(), "");
+    time.seconds = 66;
+    progress.plan(414);
+    EXPECT_EQ(out.str(), cell + " constraints: 0 of 414 tasks, 1.1 min\n");
+    progress.plan(944);
+    progress.add(3);
+    EXPECT_EQ(out.str(), cell + " constraints: 0 of 414 tasks, 1.1 min\n");
+    progress.end();
+    EXPECT_EQ(out.str(), cell + " constraints: 0 of 414 tasks, 1.1 min\n" + cell
+                             + " constraints: 3 of 1358 tasks, 1.1 min\n");
+}
+
 TEST(Progress, OneLineAMinuteOffATerminal)
 {
     FakeClock time;

@@ -19,40 +19,14 @@
 #include "netlist/netlist.hpp"
 #include "spice/pool.hpp"
 #include "spice/session.hpp"
+#include "constraint_support.hpp"
 #include "support.hpp"
 
 using namespace settle;
 using namespace settle::measure;
+using namespace constraint_support;
 
 namespace {
-
-constexpr double ps = 1e-12;
-const std::string prefix = "sky130_fd_sc_hd__";
-
-// a cell of the extracted fixtures, with its constraints and their starting levels
-struct Cell {
-    recognise::Function function;
-    Bench bench;
-    std::vector<Constraint> constraints;
-};
-
-Cell cell_of(const std::string& short_name, const liberty::Template& kit, const std::string& folder)
-{
-    std::string name = prefix + short_name;
-    std::string path = SETTLE_SOURCE_DIR "/tests/fixtures/extracted/" + name + ".spice";
-    auto netlist = netlist::read(path);
-    const auto& subckt = netlist.cell(name);
-    Cell out;
-    out.function = recognise::recognise(subckt);
-    out.bench = cell_bench(out.function, subckt, path, parse_corner("tt_025C_1v80"), kit_models("sky130hd", "tt"),
-                           kit.header().thresholds);
-    out.bench.pool.run_root = folder;
-    out.bench.pool.workers = 2;
-    attach_netlist(out.bench, subckt, out.function);
-    out.constraints = constraints_of(out.function);
-    expect_storage(out.bench, out.function, out.constraints);
-    return out;
-}
 
 std::size_t index_of(const std::vector<Constraint>& constraints, const std::string& name)
 {
@@ -82,14 +56,14 @@ TEST(EarlyTrials, AgreeWithFullRunsAtTheSlowConstrainedCorner)
         {"dlclkp_1", "GATE CLK hold_rising rise"}, {"dlclkp_1", "GATE CLK hold_rising fall"},
         {"dfrtp_4", "RESET_B CLK removal_rising rise"}};
 
-    std::map<std::string, Cell> cells;
+    std::map<std::string, KitCell> cells;
     std::vector<spice::Job> jobs;
     std::map<std::string, std::vector<Task>> tasks;
     double load = kit.cell(prefix + "dfxtp_1").grid("Q", "CLK", "rising_edge", "cell_rise").index_2.front()
                   * kit.header().capacitance_unit;
     for (const auto& c : cases) {
         if (!cells.count(c.cell))
-            cells.emplace(c.cell, cell_of(c.cell, kit, folder));
+            cells.emplace(c.cell, kit_cell(c.cell, kit, folder));
         const auto& cell = cells.at(c.cell);
         std::size_t k = index_of(cell.constraints, c.constraint);
         const auto& constraint = cell.constraints[k];
@@ -192,7 +166,7 @@ TEST(EarlyTrials, BracketAtTheWideningLimitKeepsTheRampInside)
                   * kit.header().capacitance_unit;
 
     for (const std::string name : {"dfxtp_1", "dfrtp_4", "sdfxtp_1", "edfxtp_1", "dlxtp_1", "dlclkp_1"}) {
-        auto cell = cell_of(name, kit, folder);
+        auto cell = kit_cell(name, kit, folder);
         std::vector<Task> tasks;
         for (std::size_t k = 0; k < cell.constraints.size(); ++k)
             for (std::size_t s = 0; s < cell.constraints[k].states.size(); ++s)
@@ -214,7 +188,7 @@ TEST(EarlyTrials, BracketAtTheWideningLimitKeepsTheRampInside)
 
     // dfxtp_1: every trial at the limits passes its rail check, and the far side passes while the near one fails
     // at the slowest and the fastest data slew, where the earliest ramp starts closest to time zero
-    auto cell = cell_of("dfxtp_1", kit, folder);
+    auto cell = kit_cell("dfxtp_1", kit, folder);
     std::vector<Task> tasks;
     for (const std::string constraint : {"D CLK setup_rising rise", "D CLK hold_rising fall"})
         for (double slew : {1.5e-9, 10 * ps})
@@ -255,7 +229,7 @@ TEST(SessionTables, StorageAtTheWrongRailVoidsItsTableAlone)
     std::filesystem::remove_all(folder);
     double load = kit.cell(prefix + "dfxtp_1").grid("Q", "CLK", "rising_edge", "cell_rise").index_2.front()
                   * kit.header().capacitance_unit;
-    auto cell = cell_of("dfxtp_1", kit, folder);
+    auto cell = kit_cell("dfxtp_1", kit, folder);
     cell.bench.pool.workers = 1;
     std::size_t setup = index_of(cell.constraints, "D CLK setup_rising rise");
     std::size_t hold = index_of(cell.constraints, "D CLK hold_rising rise");
@@ -295,7 +269,7 @@ TEST(SessionTables, PointsLetGoOfTheHeldNodes)
 {
     REQUIRE_KIT(path, support::kit_liberty);
     auto kit = liberty::Template::read(path);
-    auto cell = cell_of("dfxtp_1", kit, support::temp_path("held_nodes"));
+    auto cell = kit_cell("dfxtp_1", kit, support::temp_path("held_nodes"));
     ASSERT_FALSE(cell.bench.shape.held.empty());
     auto point = point_of(delay_arcs(cell.function).front().stimuli.front(), Point::Kind::delay, "CLK", "Q", 10 * ps,
                           1e-15);
