@@ -221,7 +221,13 @@ std::string control_on(const Bench& bench, const CircuitShape& shape, const reco
             double shift = round6(preceding.timed_start - layout.timed_start);
             std::ostringstream key;
             key.precision(17);
-            key << task.constraint << " " << task.state << " " << shift << " " << layout.step << " " << layout.largest;
+            // its time steps follow the related and side ramps alone, like its stimulus
+            double shortest = std::min(ramp_of(bench, task.related_slew), ramp_of(bench, side_slew));
+            double step = round6(std::max(shortest / 50, 0.5e-12));
+            double largest = round6(std::max(shortest / 10, limits.step_limit));
+            add("preface_steps", step);
+            add("preface_largests", largest);
+            key << task.constraint << " " << task.state << " " << shift << " " << step << " " << largest;
             for (const auto& [input, edges] : preceding.run.inputs) {
                 key << " " << input << " " << edges.level[0];
                 for (std::size_t b = 1; b < edges.at.size() && edges.move[b] == 0 && edges.at[b] < shift; ++b)
@@ -312,9 +318,9 @@ std::string control_on(const Bench& bench, const CircuitShape& shape, const reco
         preface << "    if prefaces[task] = task\n"
                 << preface_parameters.load
                 << "      alterparam hold = 0\n"
-                << "      let preface_step = time_steps[task]\n"
+                << "      let preface_step = preface_steps[task]\n"
                 << "      let preface_stop = shifts[task]\n"
-                << "      let preface_largest = largest_steps[task]\n"
+                << "      let preface_largest = preface_largests[task]\n"
                 << "      reset\n"
                 << "      save";
         for (const auto& node : shape.held)
