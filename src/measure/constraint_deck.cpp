@@ -165,9 +165,9 @@ CircuitShape shape_for(const Bench& bench, const std::vector<Constraint>& constr
     return shape;
 }
 
-std::string control_on(const Bench& bench, const CircuitShape& shape, const recognise::Function& function,
-                       const std::vector<Constraint>& constraints, const std::vector<Task>& tasks, double load,
-                       const ConstraintLimits& limits, const std::string& title)
+// the tasks must name states whose stimulus and stored levels the deck can play
+void check_tasks(const Bench& bench, const CircuitShape& shape, const std::vector<Constraint>& constraints,
+                 const std::vector<Task>& tasks, const std::string& title)
 {
     if (tasks.empty())
         throw Error(title + ": no tasks");
@@ -192,17 +192,21 @@ std::string control_on(const Bench& bench, const CircuitShape& shape, const reco
         }
     }
 
-    // storage nodes of every loop, as the instance sees them
-    std::vector<std::string> nodes;
-    for (const auto& loop : function.loops)
-        for (const auto& net : loop.nets)
-            nodes.push_back("x0." + net);
-    if (nodes.empty())
-        throw Error(bench.cell + ": no storage nodes to watch");
+}
 
-    // a vector a quantity, one entry a task
+// a vector a quantity, one entry a task, with the circuit's parameters of each task's trial and preface
+struct TaskVectors {
     std::map<std::string, std::vector<double>> per_task;
     std::vector<RunParameters> runs, preface_runs;
+};
+
+TaskVectors task_vectors(const Bench& bench, const CircuitShape& shape, const std::vector<Constraint>& constraints,
+                         const std::vector<Task>& tasks, double load, const ConstraintLimits& limits)
+{
+    TaskVectors out;
+    auto& per_task = out.per_task;
+    auto& runs = out.runs;
+    auto& preface_runs = out.preface_runs;
     std::map<std::string, std::size_t> preface_of;
     auto add = [&](const std::string& name, double value) { per_task[name].push_back(value); };
     ConstraintLimits full = limits;
@@ -274,74 +278,53 @@ std::string control_on(const Bench& bench, const CircuitShape& shape, const reco
             add("rail_" + std::to_string(k) + "_all", holds ? state.storage.at(shape.storage[k]) : -1);
         }
     }
-    auto parameters = parameter_lines(bench, shape, runs, "task", 4);
-    ParameterLines preface_parameters;
-    if (prefaced(limits))
-        preface_parameters = parameter_lines(bench, shape, preface_runs, "task", 6, "preface_");
+    return out;
+}
 
-    std::ostringstream vectors, load_block, select, save, rails, extremes, compare, keep, settle;
-    vectors << "* " << title << "\n";
-    vectors << "let count = " << tasks.size() << "\n";
-    for (std::size_t k = 0; k < tasks.size(); ++k) {
-        const auto& task = tasks[k];
-        vectors << "* task " << k << ": " << describe_task(constraints[task.constraint], task);
-        if (task.kind == Task::Kind::check)
-            vectors << ", check at " << task.minus * 1e12 << " and " << task.plus * 1e12 << " ps";
-        else if (task.pass_fail)
-            vectors << ", pass-fail only";
-        vectors << "\n";
-    }
-    for (const auto& [name, values] : per_task)
-        vectors << spice::vector_lines(name, values);
-    vectors << parameters.vectors << preface_parameters.vectors;
-
-    for (const auto& [scalar, vector] : std::vector<std::pair<std::string, std::string>>{
-             {"mode", "modes"}, {"expect", "expects"}, {"direction", "directions"}, {"t_fix", "t_fixes"},
-             {"far_stop", "far_stops"}, {"timed_end", "timed_ends"}, {"moving_at", "moving_ats"},
-             {"moving_ramp", "moving_ramps"}, {"settle_to", "settle_tos"}, {"rail_at", "rail_ats"}, {"step", "time_steps"},
-             {"largest", "largest_steps"}, {"pass_fail", "pass_fails"}, {"early", "earlies"}})
-        load_block << "    let " << scalar << " = " << vector << "[task]\n";
-    for (const auto& output : bench.outputs)
-        load_block << "    let watch_" << output << " = watch_" << output << "_all[task]\n";
-    for (std::size_t k = 0; k < shape.storage.size(); ++k)
-        load_block << "    let rail_" << k << " = rail_" << k << "_all[task]\n";
-    load_block << parameters.load;
-
-    // the preface: the full stimulus with nothing held, stopped at the trial's time zero, whose node levels every
-    // trial of the task then holds while its operating point is solved
+// The preface: the full stimulus with nothing held, stopped at the trial's time zero, whose node levels every
+// trial of the task then holds while its operating point is solved. The lines that hold them go to load.
+std::string preface_block(const Bench& bench, const CircuitShape& shape, const ParameterLines& parameters,
+                          std::ostringstream& vectors, std::ostringstream& load_block)
+{
+    if (shape.held.empty())
+        throw Error(bench.cell + ": no nodes to hold");
     std::ostringstream preface;
-    if (prefaced(limits)) {
-        if (shape.held.empty())
-            throw Error(bench.cell + ": no nodes to hold");
-        for (std::size_t k = 0; k < shape.held.size(); ++k)
-            vectors << "let held_" << k << "_values = vector(count + 1)*0\n";
-        preface << "    if prefaces[task] = task\n"
-                << preface_parameters.load
-                << "      alterparam hold = 0\n"
-                << "      let preface_step = preface_steps[task]\n"
-                << "      let preface_stop = shifts[task]\n"
-                << "      let preface_largest = preface_largests[task]\n"
-                << "      reset\n"
-                << "      save";
-        for (const auto& node : shape.held)
-            preface << " v(" << node << ")";
-        preface << "\n      tran $&preface_step $&preface_stop 0 $&preface_largest\n";
-        for (std::size_t k = 0; k < shape.held.size(); ++k)
-            preface << "      let level = v(" << shape.held[k] << ")[length(v(" << shape.held[k] << ")) - 1]\n"
-                    << "      set held_" << k << " = \"$&level\"\n";
-        preface << "      setplot const\n"
-                << "      destroy all\n"
-                << "      let trials = trials + 1\n";
-        for (std::size_t k = 0; k < shape.held.size(); ++k)
-            preface << "      let held_" << k << "_values[task] = $held_" << k << "\n";
-        preface << "    end\n";
-        load_block << "    alterparam hold = 1\n"
-                   << "    let source = prefaces[task]\n";
-        for (std::size_t k = 0; k < shape.held.size(); ++k)
-            load_block << "    let value = held_" << k << "_values[source]\n"
-                       << "    alterparam held_" << k << " = $&value\n";
-    }
+    for (std::size_t k = 0; k < shape.held.size(); ++k)
+        vectors << "let held_" << k << "_values = vector(count + 1)*0\n";
+    preface << "    if prefaces[task] = task\n"
+            << parameters.load
+            << "      alterparam hold = 0\n"
+            << "      let preface_step = preface_steps[task]\n"
+            << "      let preface_stop = shifts[task]\n"
+            << "      let preface_largest = preface_largests[task]\n"
+            << "      reset\n"
+            << "      save";
+    for (const auto& node : shape.held)
+        preface << " v(" << node << ")";
+    preface << "\n      tran $&preface_step $&preface_stop 0 $&preface_largest\n";
+    for (std::size_t k = 0; k < shape.held.size(); ++k)
+        preface << "      let level = v(" << shape.held[k] << ")[length(v(" << shape.held[k] << ")) - 1]\n"
+                << "      set held_" << k << " = \"$&level\"\n";
+    preface << "      setplot const\n"
+            << "      destroy all\n"
+            << "      let trials = trials + 1\n";
+    for (std::size_t k = 0; k < shape.held.size(); ++k)
+        preface << "      let held_" << k << "_values[task] = $held_" << k << "\n";
+    preface << "    end\n";
+    load_block << "    alterparam hold = 1\n"
+               << "    let source = prefaces[task]\n";
+    for (std::size_t k = 0; k < shape.held.size(); ++k)
+        load_block << "    let value = held_" << k << "_values[source]\n"
+                   << "    alterparam held_" << k << " = $&value\n";
+    return preface.str();
+}
 
+// the blocks of decks/trial.sp for the bench's outputs and the storage nodes of every loop
+std::map<std::string, std::string> trial_blocks(const Bench& bench, const CircuitShape& shape,
+                                                const std::vector<std::string>& nodes, const ConstraintLimits& limits)
+{
+    const auto& t = bench.thresholds;
+    std::ostringstream select, save, rails, extremes, compare, keep, settle;
     select << "  let vout = 0";
     for (const auto& output : bench.outputs)
         select << " + const.watch_" << output << "*v(" << output << ")";
@@ -401,7 +384,7 @@ std::string control_on(const Bench& bench, const CircuitShape& shape, const reco
            << "    let settle = (settle + abs(settle))/2\n"
            << "    set far_settle = \"$&settle\"\n";
 
-    std::map<std::string, std::string> trial_values{
+    return {
         {"SAVE", save.str()},
         {"OUTPUT", select.str()},
         {"RAILS", rails.str()},
@@ -415,9 +398,61 @@ std::string control_on(const Bench& bench, const CircuitShape& shape, const reco
         {"KEEP", keep.str()},
         {"SETTLE", settle.str()},
     };
+}
+
+std::string control_on(const Bench& bench, const CircuitShape& shape, const recognise::Function& function,
+                       const std::vector<Constraint>& constraints, const std::vector<Task>& tasks, double load,
+                       const ConstraintLimits& limits, const std::string& title)
+{
+    check_tasks(bench, shape, constraints, tasks, title);
+
+    // storage nodes of every loop, as the instance sees them
+    std::vector<std::string> nodes;
+    for (const auto& loop : function.loops)
+        for (const auto& net : loop.nets)
+            nodes.push_back("x0." + net);
+    if (nodes.empty())
+        throw Error(bench.cell + ": no storage nodes to watch");
+
+    auto found = task_vectors(bench, shape, constraints, tasks, load, limits);
+    auto parameters = parameter_lines(bench, shape, found.runs, "task", 4);
+    ParameterLines preface_parameters;
+    if (prefaced(limits))
+        preface_parameters = parameter_lines(bench, shape, found.preface_runs, "task", 6, "preface_");
+
+    std::ostringstream vectors, load_block;
+    vectors << "* " << title << "\n";
+    vectors << "let count = " << tasks.size() << "\n";
+    for (std::size_t k = 0; k < tasks.size(); ++k) {
+        const auto& task = tasks[k];
+        vectors << "* task " << k << ": " << describe_task(constraints[task.constraint], task);
+        if (task.kind == Task::Kind::check)
+            vectors << ", check at " << task.minus * 1e12 << " and " << task.plus * 1e12 << " ps";
+        else if (task.pass_fail)
+            vectors << ", pass-fail only";
+        vectors << "\n";
+    }
+    for (const auto& [name, values] : found.per_task)
+        vectors << spice::vector_lines(name, values);
+    vectors << parameters.vectors << preface_parameters.vectors;
+
+    for (const auto& [scalar, vector] : std::vector<std::pair<std::string, std::string>>{
+             {"mode", "modes"}, {"expect", "expects"}, {"direction", "directions"}, {"t_fix", "t_fixes"},
+             {"far_stop", "far_stops"}, {"timed_end", "timed_ends"}, {"moving_at", "moving_ats"},
+             {"moving_ramp", "moving_ramps"}, {"settle_to", "settle_tos"}, {"rail_at", "rail_ats"}, {"step", "time_steps"},
+             {"largest", "largest_steps"}, {"pass_fail", "pass_fails"}, {"early", "earlies"}})
+        load_block << "    let " << scalar << " = " << vector << "[task]\n";
+    for (const auto& output : bench.outputs)
+        load_block << "    let watch_" << output << " = watch_" << output << "_all[task]\n";
+    for (std::size_t k = 0; k < shape.storage.size(); ++k)
+        load_block << "    let rail_" << k << " = rail_" << k << "_all[task]\n";
+    load_block << parameters.load;
+
+    std::string preface = prefaced(limits) ? preface_block(bench, shape, preface_parameters, vectors, load_block) : "";
+    auto trial_values = trial_blocks(bench, shape, nodes, limits);
     std::string trial = spice::fill(spice::deck_template("trial.sp"), trial_values, "decks/trial.sp");
     std::map<std::string, std::string> search_values{
-        {"PREFACE", preface.str()},
+        {"PREFACE", preface},
         {"LOAD", load_block.str()},
         {"TRIAL", trial},
         {"DOUBLINGS", std::to_string(limits.doublings)},
