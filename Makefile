@@ -18,17 +18,18 @@ FRESH ?= $(CELLS)
 KEPT := $(filter-out $(FRESH),$(CELLS))
 
 LIBRARY := settle_sky130_fd_sc_hd
-JOBS ?= $(shell nproc)
+# signoff runs a fault's build and command with OMP_NUM_THREADS=1, which nproc would take as the core count
+JOBS ?= $(shell env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
 SETTLE := build/cmake/settle
 SIGNOFF_CONFIG := signoff/sky130_fd_sc_hd.toml
 
 MERGED := build/lib/$(LIBRARY)__$(CORNER).lib
 
 PACKAGES := cmake g++ make libboost-dev libboost-program-options-dev libboost-graph-dev libeigen3-dev libgtest-dev \
-            gnuplot-nox python3
+            gnuplot-nox python3 ccache
 
-.PHONY: all packages settle test lib sample sample-names check check-constraints check-metastability check-yosys \
-        check-capacitance accuracy release remeasure-metastability clean
+.PHONY: all packages settle rebuild-settle test lib sample sample-names check check-constraints check-metastability \
+        check-yosys check-capacitance accuracy release remeasure-metastability clean
 .PRECIOUS: build/extracted/%.spice build/reference/%.spice build/cells/%.function
 
 all: lib
@@ -46,6 +47,15 @@ settle: build/cmake/CMakeCache.txt
 	cmake --build build/cmake -j $(JOBS)
 
 $(SETTLE): settle
+
+# settle alone from a fresh build folder, which the log10 fault runs in signoff's copy of the project; the
+# compiler cache under build/ leaves only the patched files to compile
+rebuild-settle:
+	rm -rf build/cmake
+	$(MAKE) build/cmake/CMakeCache.txt
+	CCACHE_DIR=$(CURDIR)/build/ccache ccache --zero-stats
+	cmake --build build/cmake --target settle -j $(JOBS)
+	CCACHE_DIR=$(CURDIR)/build/ccache ccache --show-stats
 
 test: settle
 	cd build/cmake && ctest --output-on-failure -j $(JOBS)
