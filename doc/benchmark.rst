@@ -3,10 +3,12 @@ Benchmark
 
 The cost of characterising a cell at tt_025C_1v80 is counted in transients (``runs`` in the ``.meta`` file)
 and in core-minutes, the processor time of every ngspice run of a stage (``cpu_seconds`` in the ``.meta``
-file, read from the operating system after the stage). Each stage loads the models once a deck, about 8 s.
+file, read from the operating system after the stage, the open sessions included). Since the trials of the
+operating-point start, a worker loads the models once a cell, about 8 s, and a preface counts as a transient
+of its task.
 
-Release runs
-------------
+Release runs before the trials of the operating-point start
+-----------------------------------------------------------
 
 The figures below come from ``settle characterise`` with 8 workers on an 8-core machine, one cell after
 another. dfxtp_1 was run at commit bf9c516, beside another run of 2 workers, so its core-minutes are
