@@ -166,6 +166,51 @@ table bends, and the bisections and checks of the new points make up most of the
 of setup and hold of a flip-flop are bisected in two states each (the two stored values), which doubles them.
 sdfxtp_1 was not characterised for constraints here (``signoff/pending``).
 
+Constraint trials
+-----------------
+
+A trial of the operating-point start and early end was measured against a full run with the preceding
+cycles and the whole slot, on the decks of ``EarlyTrials.AgreeWithFullRunsAtTheSlowConstrainedCorner`` (10 ps
+related and 1500 ps constrained slew, both stored values, at the commit that introduced the fixed length of the
+preceding slots). The work of a transient is given in the time points that ngspice accepted, which do not
+depend on what else the machine runs. The seconds were read with ``time`` on the same decks of an earlier build,
+whose trials still kept 1 ns before the earliest constrained ramp, eight decks at once on the 8-core machine,
+less 9.8 s for loading the models.
+
+.. list-table:: One trial, early from the prefaced operating point against full
+   :header-rows: 1
+
+   * - Table
+     - Transients, early (prefaces) / full
+     - Time points a transient, early / full
+     - Work, early over full
+     - Seconds a transient, early / full
+   * - dfxtp_1 setup, both edges
+     - 64 (4) / 60
+     - 447 / 1034
+     - 0.46
+     - 0.25 / 0.45
+   * - dfrtp_4 removal
+     - 17 (1) / 16
+     - 396 / 510
+     - 0.83
+     - 0.19 / 0.28
+   * - dlxtp_1 hold, both edges
+     - 30 (2) / 28
+     - 423 / 554
+     - 0.82
+     -
+   * - dlclkp_1 hold, both edges
+     - 30 (2) / 28
+     - 376 / 502
+     - 0.80
+     -
+
+A flip-flop's setup and hold lose the preceding cycles and the rest of the slot, which is more than half of
+the work. Removal and a latch's hold keep most of it, because nothing precedes their timed slot and the
+constrained ramp ends late in it. A preface costs about one and a half trials and is shared by the tasks of a
+table that have the same related slew and side state.
+
 CI sample
 ---------
 

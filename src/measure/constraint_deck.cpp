@@ -35,6 +35,7 @@ struct Layout {
     double moving_ramp = 0;
     double settle_to = 0;            // the far run's settling is looked for up to here
     double rail_at = 0;              // the earliest start of the constrained ramp, where the storage nodes are judged
+    double preface_zero = 0;         // with the preceding cycles, 1 ns after the end of the last preceding related ramp
     double xmin = 0, xmax = 0;       // offsets the bracket may reach
     RunParameters run;
 };
@@ -83,11 +84,16 @@ Layout layout_of(const Bench& bench, const CircuitShape& shape, const Constraint
     double lead = limits.operating_point && limits.preface ? 0 : limits.lead;
     double timed_start = limits.operating_point ? round6(out.xmax + moving_ramp + lead)
                                                 : round6((own - 1) * preceding + (state.timed - own + 1) * out.slot);
+    // counted from time zero where the preceding cycles are played, so that their edges do not carry the
+    // rounding of the timed edge
     auto boundary_of = [&](int slot) {
-        if (slot >= own - 1)
+        if (limits.operating_point)
             return timed_start + (slot - state.timed) * out.slot;
-        return timed_start + (own - 1 - state.timed) * out.slot - (own - 1 - slot) * preceding;
+        if (slot < own)
+            return slot * preceding;
+        return (own - 1) * preceding + (slot - own + 1) * out.slot;
     };
+    out.preface_zero = (own - 1) * preceding + related_ramp + 1e-9;
     out.timed_start = timed_start;
     out.t_fix = timed_start + related_ramp * crossing(related_rises, t);
     out.timed_end = timed_start + related_ramp;
@@ -223,6 +229,12 @@ TaskVectors task_vectors(const Bench& bench, const CircuitShape& shape, const st
         if (prefaced(limits)) {
             Layout preceding = layout_of(bench, shape, constraint, state, task, full);
             double shift = round6(preceding.timed_start - layout.timed_start);
+
+            // Where the trial's own slots start at the timed one, time zero lies 1 ns after the end of the last
+            // preceding related ramp whatever the constrained slew, which the rounding of the two starts would
+            // blur by some tens of femtoseconds from one constrained slew to the next.
+            if (std::min(state.timed, state.moved) == state.timed)
+                shift = round6(preceding.preface_zero);
             std::ostringstream key;
             key.precision(17);
             // its time steps follow the related and side ramps alone, like its stimulus
@@ -231,11 +243,15 @@ TaskVectors task_vectors(const Bench& bench, const CircuitShape& shape, const st
             double largest = round6(std::max(shortest / 10, limits.step_limit));
             add("preface_steps", step);
             add("preface_largests", largest);
-            key << task.constraint << " " << task.state << " " << shift << " " << step << " " << largest;
+            // times to the femtosecond, since the rounding of the two starts leaves their difference a few
+            // femtoseconds apart from one constrained slew to the next
+            auto femto = [](double seconds) { return std::llround(seconds * 1e15); };
+            key << task.constraint << " " << task.state << " " << femto(shift) << " " << femto(step) << " "
+                << femto(largest);
             for (const auto& [input, edges] : preceding.run.inputs) {
                 key << " " << input << " " << edges.level[0];
                 for (std::size_t b = 1; b < edges.at.size() && edges.move[b] == 0 && edges.at[b] < shift; ++b)
-                    key << " " << edges.level[b] << " " << edges.at[b] << " " << edges.ramp[b];
+                    key << " " << edges.level[b] << " " << femto(edges.at[b]) << " " << femto(edges.ramp[b]);
             }
             auto found = preface_of.emplace(key.str(), runs.size() - 1).first;
             for (const auto& output : bench.outputs)
@@ -282,7 +298,9 @@ TaskVectors task_vectors(const Bench& bench, const CircuitShape& shape, const st
 }
 
 // The preface: the full stimulus with nothing held, stopped at the trial's time zero, whose node levels every
-// trial of the task then holds while its operating point is solved. The lines that hold them go to load.
+// trial of the task then holds while its operating point is solved. The lines that hold them go to load. The
+// offset is set to the task's own far one, because the last trial of another task can leave one that moves the
+// constrained edge before time zero.
 std::string preface_block(const Bench& bench, const CircuitShape& shape, const ParameterLines& parameters,
                           std::ostringstream& vectors, std::ostringstream& load_block)
 {
@@ -291,9 +309,12 @@ std::string preface_block(const Bench& bench, const CircuitShape& shape, const P
     std::ostringstream preface;
     for (std::size_t k = 0; k < shape.held.size(); ++k)
         vectors << "let held_" << k << "_values = vector(count + 1)*0\n";
-    preface << "    if prefaces[task] = task\n"
+    // ngspice reads some whole numbers a little off (1.150000000e+02 for 115), so the index is rounded first
+    preface << "    if floor(prefaces[task] + 0.5) = task\n"
             << parameters.load
             << "      alterparam hold = 0\n"
+            << "      let preface_offset = fars[task]\n"
+            << "      alterparam offset = $&preface_offset\n"
             << "      let preface_step = preface_steps[task]\n"
             << "      let preface_stop = shifts[task]\n"
             << "      let preface_largest = preface_largests[task]\n"
@@ -307,7 +328,8 @@ std::string preface_block(const Bench& bench, const CircuitShape& shape, const P
                 << "      set held_" << k << " = \"$&level\"\n";
     preface << "      setplot const\n"
             << "      destroy all\n"
-            << "      let trials = trials + 1\n";
+            << "      let trials = trials + 1\n"
+            << "      echo settle preface[$&task] = 1\n";
     for (std::size_t k = 0; k < shape.held.size(); ++k)
         preface << "      let held_" << k << "_values[task] = $held_" << k << "\n";
     preface << "    end\n";

@@ -6,6 +6,7 @@
 #include <iostream>
 #include <map>
 #include <memory>
+#include <set>
 #include <sstream>
 #include <string>
 #include <vector>
@@ -17,6 +18,7 @@
 #include "measure/circuit.hpp"
 #include "measure/constraints.hpp"
 #include "netlist/netlist.hpp"
+#include "spice/deck.hpp"
 #include "spice/pool.hpp"
 #include "spice/session.hpp"
 #include "constraint_support.hpp"
@@ -187,10 +189,28 @@ TEST(EarlyTrials, BracketAtTheWideningLimitKeepsTheRampInside)
     }
 
     // dfxtp_1: every trial at the limits passes its rail check, and the far side passes while the near one fails
-    // at the slowest and the fastest data slew, where the earliest ramp starts closest to time zero
+    // at the slowest and the fastest data slew, where the earliest ramp starts closest to time zero; the first
+    // task ends on its widest setup, which must not reach into the next task's preface
     auto cell = kit_cell("dfxtp_1", kit, folder);
     std::vector<Task> tasks;
-    for (const std::string constraint : {"D CLK setup_rising rise", "D CLK hold_rising fall"})
+    {
+        std::size_t k = index_of(cell.constraints, "D CLK setup_rising rise");
+        auto probe = constraint_deck(cell.bench, cell.function, cell.constraints, {task_at(k, 1, 10 * ps, 1.5e-9)},
+                                     load, ConstraintLimits{}, "probe");
+        Task widest = task_at(k, 1, 10 * ps, 1.5e-9);
+        widest.kind = Task::Kind::check;
+        widest.plus = vector_of(probe, "xmaxs").at(0);
+        widest.lower = false;
+        tasks.push_back(widest);
+        auto fast = constraint_deck(cell.bench, cell.function, cell.constraints, {task_at(k, 1, 10 * ps, 10 * ps)},
+                                    load, ConstraintLimits{}, "probe");
+        Task next = task_at(k, 1, 10 * ps, 10 * ps);
+        next.kind = Task::Kind::check;
+        next.plus = vector_of(fast, "xmaxs").at(0);
+        next.minus = -next.plus;
+        tasks.push_back(next);
+    }
+    for (const std::string constraint : {"D CLK setup_rising rise", "D CLK hold_rising fall", "D CLK setup_rising fall"})
         for (double slew : {1.5e-9, 10 * ps})
             for (std::size_t state = 0; state < 2; ++state) {
                 std::size_t k = index_of(cell.constraints, constraint);
@@ -209,13 +229,24 @@ TEST(EarlyTrials, BracketAtTheWideningLimitKeepsTheRampInside)
                                                             ConstraintLimits{}, "dfxtp_1 at the widening limit")}},
                                pool);
     auto results = task_results(outcomes.at(0).results, tasks, cell.constraints, cell.bench.shape.storage);
+    // every related slew is 10 ps, so each side state of each constraint runs one preface, the last at task 11
+    ASSERT_GE(tasks.size(), 12u);
+    std::set<std::pair<std::size_t, std::size_t>> states;
+    std::size_t prefaces = 0;
+    for (std::size_t k = 0; k < tasks.size(); ++k) {
+        states.insert({tasks[k].constraint, tasks[k].state});
+        prefaces += outcomes.at(0).results.has("preface[" + std::to_string(k) + "]") ? 1 : 0;
+    }
+    EXPECT_EQ(prefaces, states.size());
+    EXPECT_TRUE(outcomes.at(0).results.has("preface[11]"));
     for (std::size_t k = 0; k < tasks.size(); ++k) {
         const auto& name = cell.constraints[tasks[k].constraint].name() + " at " +
                            std::to_string(tasks[k].constrained_slew / ps) + " ps in state " +
                            std::to_string(tasks[k].state);
         EXPECT_EQ(results[k].error, "") << name;
         EXPECT_TRUE(results[k].plus_passes) << name;
-        EXPECT_FALSE(results[k].minus_passes) << name;
+        if (tasks[k].lower)
+            EXPECT_FALSE(results[k].minus_passes) << name;
     }
 }
 
@@ -276,4 +307,21 @@ TEST(SessionTables, PointsLetGoOfTheHeldNodes)
     cell.bench.shape.boundaries = 8;
     auto control = points_control(cell.bench, {point}, "points");
     EXPECT_NE(control.find("alterparam hold = 0"), std::string::npos);
+}
+
+// ngspice reads some whole numbers a little off, so the preface of a task is chosen by a rounded index; the
+// whole numbers from 1 to 160, written as the decks write them, are each found by the same comparison
+TEST(SessionTables, PrefaceIndexIsReadWhole)
+{
+    std::vector<double> indices;
+    for (int k = 0; k <= 160; ++k)
+        indices.push_back(k);
+    std::string control = spice::vector_lines("prefaces", indices) + "let task = 1\nlet found = 0\n"
+                          "while task le 160\n  if floor(prefaces[task] + 0.5) = task\n    let found = found + 1\n"
+                          "  end\n  let task = task + 1\nend\necho settle found = $&found\n";
+    spice::PoolOptions pool;
+    pool.run_root = support::temp_path("preface_index");
+    pool.workers = 1;
+    auto outcomes = spice::run({{"index", "preface index\nr1 a 0 1\n.control\nop\n" + control + ".endc\n.end\n"}}, pool);
+    EXPECT_EQ(outcomes.at(0).results.get("found"), 160);
 }
