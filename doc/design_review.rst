@@ -236,7 +236,8 @@ The constraints were built with seven departures from the plan's section Constra
        width to a measured one is split where the line of the held widths reaches the measured width.
    * - C3
      - A worker runs one deck a stage (delay tables, capacitance, constraint bisections, checks, bisections of
-       missed points), each loading the models, rather than one deck for all of its work on a cell.
+       missed points), each loading the models, rather than one deck for all of its work on a cell. Replaced
+       by one session a worker (Review of the trials as built).
    * - C4
      - The CI sample takes its constraint grids from its committed files and confirms each grid point
        (Method, section Constraint check), while every check point is checked afresh.
@@ -410,7 +411,9 @@ departures, each with the run that led to it (Method, section Constraints):
        the operating point.
    * - P2
      - A prefaced trial has no lead of its own: its time zero lies 1 ns after the end of the last preceding
-       edge of the related pin, and the timed edge half a slot plus the constrained ramp later.
+       edge of the related pin, and the timed edge half a slot plus the constrained ramp later. The preceding
+       slots have a length of their own, set by the related slew alone, so that one preface serves every
+       constrained slew of a related slew and side state in a table.
    * - P3
      - The storage nodes are judged at the earliest start of the constrained ramp, and only those of loops
        that hold their level there. A loop that the inputs set can still be on its way 1 ns after the
@@ -446,8 +449,10 @@ The findings and what became of them:
    * - T2
      - The prefaces are transients of their own, so a budget of trial counts times a trial's time undercounts.
      - high
-     - Every preface is counted with its task's transients (``runs`` in the ``.meta`` file), and the benchmark
-       gives core-minutes measured on whole cells (Benchmark, section Constraint trials).
+     - Every preface is counted with its task's transients (``runs`` in the ``.meta`` file) and prints its
+       own line, prefaces are shared across constrained slews (P2,
+       ``EarlyTrials.BracketAtTheWideningLimitKeepsTheRampInside`` counts them), and the benchmark gives the
+       runs and core-minutes of whole cells (Benchmark, section Constraint trials).
    * - T3
      - The own check shares the prefaced trials, so an error in the preface (a node left out of the hold)
        shifts table and check together.

@@ -178,12 +178,15 @@ falling, at 10 ps clock slew and 1500 ps data slew, the node a_561_413 between t
 at 2.109 V after the preceding clock edge and at 1.799 V at the operating point, and the table values came
 out 7.8 ps from runs with the preceding cycles. Each task therefore first runs a preface: the whole stimulus
 with its preceding cycles, stopped at the time that maps to the trial's time zero, 1 ns after the end of the
-last preceding edge of the related pin. Each node of the cell that is not an input or a supply, internal nets
-and outputs, is read there, and every trial of the task holds it at that level through a behavioural source
-of 1000 S while its operating point is solved and lets it go at the first time step. Tasks of one table that
-share a stimulus share a preface. Every storage node must then lie within a tenth of the swing of the rail
-that the function gives it at the earliest start of the constrained ramp, and one that does not voids the
-table. A trial ends once its verdict can no longer change, counted from the later of the timed edge and the
+last preceding edge of the related pin. The preceding slots last twice the sum of the related ramp and the
+ramp of a 50 ps slew, plus 2 ns, whatever the constrained slew, so the tasks of one table that share a side
+state and a related slew share one preface. Each node of the cell that is not an input or a supply, internal
+nets and outputs, is read there, and every trial of the task holds it at that level through a behavioural
+source of 1000 S while its operating point is solved and lets it go at the first time step. Every storage node
+of a loop that holds its level must then lie within a tenth of the swing of the rail that the function gives
+it at the earliest start of the constrained ramp, and one that does not voids the table. A loop that the
+inputs set is not judged there, because 1 ns after the preceding edge it can still be on its way (the master
+of dfxtp_1 at 1.56 V with 10 ps slews). A trial ends once its verdict can no longer change, counted from the later of the timed edge and the
 end of the constrained ramp, after the far run's delay times the 10% pushout bound and the far run's settling
 time, in which the output and the storage nodes come within 2% of the supply of their final levels. The far
 run itself keeps the whole slot.

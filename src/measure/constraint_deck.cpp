@@ -103,7 +103,8 @@ Layout layout_of(const Bench& bench, const CircuitShape& shape, const Constraint
     double reach = state.direction < 0 ? out.xmax : -out.xmin;
     if (out.moving_at - reach < 0 || out.moving_at + reach + moving_ramp > out.far_stop)
         throw Error(constraint.name() + ": the constrained ramp leaves the run at the widest offset");
-    out.rail_at = round6(out.moving_at - reach);
+    // before either edge, which for a pulse is the timed one
+    out.rail_at = round6(std::min(out.moving_at - reach, timed_start));
     double far_start = out.moving_at + state.direction * out.xmax;
     out.settle_to = far_start > out.timed_end ? far_start : out.far_stop;
 

@@ -250,6 +250,36 @@ TEST(EarlyTrials, BracketAtTheWideningLimitKeepsTheRampInside)
     }
 }
 
+// A pulse's storage nodes are judged before its first edge, where the loop that holds them is still closed; the
+// clock pulses of dfxtp_1 are found in both stored states at the fastest and a middle slew
+TEST(EarlyTrials, PulseIsJudgedBeforeItsFirstEdge)
+{
+    REQUIRE_KIT(path, support::kit_liberty);
+    auto kit = liberty::Template::read(path);
+    std::string folder = support::temp_path("pulse_rail");
+    std::filesystem::remove_all(folder);
+    double load = kit.cell(prefix + "dfxtp_1").grid("Q", "CLK", "rising_edge", "cell_rise").index_2.front()
+                  * kit.header().capacitance_unit;
+    auto cell = kit_cell("dfxtp_1", kit, folder);
+    std::vector<Task> tasks;
+    for (const std::string constraint : {"CLK CLK min_pulse_width rise", "CLK CLK min_pulse_width fall"}) {
+        std::size_t k = index_of(cell.constraints, constraint);
+        for (std::size_t state = 0; state < cell.constraints[k].states.size(); ++state)
+            for (double slew : {10 * ps, 500 * ps})
+                tasks.push_back(task_at(k, state, slew, slew));
+    }
+    spice::PoolOptions pool = cell.bench.pool;
+    pool.workers = 1;
+    auto outcomes = spice::run({{"pulses", constraint_deck(cell.bench, cell.function, cell.constraints, tasks, load,
+                                                            ConstraintLimits{}, "dfxtp_1 clock pulses")}},
+                               pool);
+    auto results = task_results(outcomes.at(0).results, tasks, cell.constraints, cell.bench.shape.storage);
+    for (std::size_t k = 0; k < tasks.size(); ++k) {
+        EXPECT_EQ(results[k].error, "") << cell.constraints[tasks[k].constraint].name() << " task " << k;
+        EXPECT_TRUE(std::isfinite(results[k].value)) << "task " << k;
+    }
+}
+
 // A storage node away from the rail that the function expects voids the table that finds it, by name, and the
 // other tables of the same session stand.
 TEST(SessionTables, StorageAtTheWrongRailVoidsItsTableAlone)
