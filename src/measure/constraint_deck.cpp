@@ -41,7 +41,8 @@ struct Layout {
 };
 
 Layout layout_of(const Bench& bench, const CircuitShape& shape, const Constraint& constraint,
-                 const ConstraintState& state, const Task& task, const ConstraintLimits& limits)
+                 const ConstraintState& state, const Task& task, const ConstraintLimits& limits,
+                 bool as_preface = false)
 {
     const auto& t = bench.thresholds;
     double related_ramp = ramp_of(bench, task.related_slew);
@@ -83,11 +84,12 @@ Layout layout_of(const Bench& bench, const CircuitShape& shape, const Constraint
     // a preface has settled the cell before time zero, so a prefaced trial needs no lead of its own
     double lead = limits.operating_point && limits.preface ? 0 : limits.lead;
     double timed_start = limits.operating_point ? round6(out.xmax + moving_ramp + lead)
-                                                : round6((own - 1) * preceding + (state.timed - own + 1) * out.slot);
+                         : as_preface         ? round6((own - 1) * preceding + (state.timed - own + 1) * out.slot)
+                                              : round6(state.timed * out.slot);
     // counted from time zero where the preceding cycles are played, so that their edges do not carry the
     // rounding of the timed edge
     auto boundary_of = [&](int slot) {
-        if (limits.operating_point)
+        if (!as_preface)
             return timed_start + (slot - state.timed) * out.slot;
         if (slot < own)
             return slot * preceding;
@@ -228,7 +230,7 @@ TaskVectors task_vectors(const Bench& bench, const CircuitShape& shape, const st
 
         // the preceding cycles up to the trial's time zero, run once for every task that shares them
         if (prefaced(limits)) {
-            Layout preceding = layout_of(bench, shape, constraint, state, task, full);
+            Layout preceding = layout_of(bench, shape, constraint, state, task, full, true);
             double shift = round6(preceding.timed_start - layout.timed_start);
 
             // Where the trial's own slots start at the timed one, time zero lies 1 ns after the end of the last

@@ -98,8 +98,10 @@ struct ConstraintLimits {
     double resolution = 0.5e-12;
     double step_limit = 100e-12;  // the largest time step between edges
     int steps = 24;
-    bool operating_point = true;  // trials start from the operating point; false: from the preceding cycles
-    bool early_end = true;        // trials end once decided; false: each runs its whole slot, as the far run does
+    // Trials from the operating point with an early end are built and tested, but the own check refines their
+    // tables about three times as far as those of full runs, so full runs stay the default for now.
+    bool operating_point = false;  // trials start from the operating point; false: from the preceding cycles
+    bool early_end = false;        // trials end once decided; false: each runs its whole slot, as the far run does
     bool preface = true;          // with operating_point, every node starts where a run with preceding cycles left it
     double lead = 1e-9;           // from the start of a run to the earliest start of the constrained ramp
     double settle_band = 0.02;    // share of the supply within which a far run has settled

@@ -142,6 +142,15 @@ std::vector<double> vector_of(const std::string& control, const std::string& nam
     return out;
 }
 
+// the trials of the operating-point start with the early end
+ConstraintLimits early_limits()
+{
+    ConstraintLimits limits;
+    limits.operating_point = true;
+    limits.early_end = true;
+    return limits;
+}
+
 Task task_at(std::size_t constraint, std::size_t state, double related, double constrained)
 {
     Task task;
@@ -173,7 +182,7 @@ TEST(EarlyTrials, BracketAtTheWideningLimitKeepsTheRampInside)
         for (std::size_t k = 0; k < cell.constraints.size(); ++k)
             for (std::size_t s = 0; s < cell.constraints[k].states.size(); ++s)
                 tasks.push_back(task_at(k, s, 1.5e-9, 1.5e-9));
-        auto control = constraint_deck(cell.bench, cell.function, cell.constraints, tasks, load, ConstraintLimits{},
+        auto control = constraint_deck(cell.bench, cell.function, cell.constraints, tasks, load, early_limits(),
                                        name);
         auto moving = vector_of(control, "moving_ats"), ramps = vector_of(control, "moving_ramps");
         auto lows = vector_of(control, "xmins"), highs = vector_of(control, "xmaxs");
@@ -196,14 +205,14 @@ TEST(EarlyTrials, BracketAtTheWideningLimitKeepsTheRampInside)
     {
         std::size_t k = index_of(cell.constraints, "D CLK setup_rising rise");
         auto probe = constraint_deck(cell.bench, cell.function, cell.constraints, {task_at(k, 1, 10 * ps, 1.5e-9)},
-                                     load, ConstraintLimits{}, "probe");
+                                     load, early_limits(), "probe");
         Task widest = task_at(k, 1, 10 * ps, 1.5e-9);
         widest.kind = Task::Kind::check;
         widest.plus = vector_of(probe, "xmaxs").at(0);
         widest.lower = false;
         tasks.push_back(widest);
         auto fast = constraint_deck(cell.bench, cell.function, cell.constraints, {task_at(k, 1, 10 * ps, 10 * ps)},
-                                    load, ConstraintLimits{}, "probe");
+                                    load, early_limits(), "probe");
         Task next = task_at(k, 1, 10 * ps, 10 * ps);
         next.kind = Task::Kind::check;
         next.plus = vector_of(fast, "xmaxs").at(0);
@@ -215,7 +224,7 @@ TEST(EarlyTrials, BracketAtTheWideningLimitKeepsTheRampInside)
             for (std::size_t state = 0; state < 2; ++state) {
                 std::size_t k = index_of(cell.constraints, constraint);
                 auto probe = constraint_deck(cell.bench, cell.function, cell.constraints,
-                                             {task_at(k, state, 10 * ps, slew)}, load, ConstraintLimits{}, "probe");
+                                             {task_at(k, state, 10 * ps, slew)}, load, early_limits(), "probe");
                 double limit = vector_of(probe, "xmaxs").at(0);
                 Task task = task_at(k, state, 10 * ps, slew);
                 task.kind = Task::Kind::check;
@@ -226,7 +235,7 @@ TEST(EarlyTrials, BracketAtTheWideningLimitKeepsTheRampInside)
     spice::PoolOptions pool = cell.bench.pool;
     pool.workers = 1;
     auto outcomes = spice::run({{"limits", constraint_deck(cell.bench, cell.function, cell.constraints, tasks, load,
-                                                            ConstraintLimits{}, "dfxtp_1 at the widening limit")}},
+                                                            early_limits(), "dfxtp_1 at the widening limit")}},
                                pool);
     auto results = task_results(outcomes.at(0).results, tasks, cell.constraints, cell.bench.shape.storage);
     // every related slew is 10 ps, so each side state of each constraint runs one preface, the last at task 11
@@ -271,7 +280,7 @@ TEST(EarlyTrials, PulseIsJudgedBeforeItsFirstEdge)
     spice::PoolOptions pool = cell.bench.pool;
     pool.workers = 1;
     auto outcomes = spice::run({{"pulses", constraint_deck(cell.bench, cell.function, cell.constraints, tasks, load,
-                                                            ConstraintLimits{}, "dfxtp_1 clock pulses")}},
+                                                            early_limits(), "dfxtp_1 clock pulses")}},
                                pool);
     auto results = task_results(outcomes.at(0).results, tasks, cell.constraints, cell.bench.shape.storage);
     for (std::size_t k = 0; k < tasks.size(); ++k) {
@@ -303,7 +312,7 @@ TEST(SessionTables, StorageAtTheWrongRailVoidsItsTableAlone)
     Task setup_task = task_at(setup, 0, 10 * ps, 10 * ps), hold_task = task_at(hold, 0, 10 * ps, 10 * ps);
     setup_task.pass_fail = hold_task.pass_fail = true;
 
-    ConstraintLimits limits;
+    ConstraintLimits limits = early_limits();
     cell.bench.shape.boundaries = constraint_boundaries(cell.constraints, limits);
     cell.bench.sessions = std::make_shared<spice::Sessions>(cell.bench.pool,
                                                             cell_circuit(cell.bench, cell.bench.shape, "wrong rail"));
