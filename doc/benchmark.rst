@@ -211,6 +211,14 @@ the work. Removal and a latch's hold keep most of it, because nothing precedes t
 constrained ramp ends late in it. A preface costs about one and a half trials and is shared by the tasks of a
 table that have the same related slew and side state.
 
+On whole tables the saving did not carry over. ``settle characterise`` of dfxtp_1 and dfrtp_4, seeded from their
+committed files, with these trials on 3 workers each and sdfxtp_1 on 3 more (the 8-core machine shared by the
+three runs), was stopped in its third round of the own check: dfxtp_1 had planned 4520 tasks after 26 minutes,
+against 1364 in its first round, and dfrtp_4 2440 after 24 minutes. The seeded run of dfxtp_1 with full runs, at commit
+92737ef on 2 workers, took 3490 constraint transients and 28.4 core-minutes in all. A finished rebuild of dlclkp_1, seeded and beside the same runs, took 7314 constraint transients
+and 22.2 core-minutes, against 3515 and 23.3 for its release run with full runs, and left its hold with GATE rising at
+18x14 and missing. Full runs therefore stay the default, and the CI below uses them.
+
 CI sample
 ---------
 

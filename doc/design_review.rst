@@ -493,3 +493,8 @@ removal, dlxtp_1 hold and dlclkp_1 hold (``EarlyTrials.AgreeWithFullRunsAtTheSlo
 ``EarlyTrials.BracketAtTheWideningLimitKeepsTheRampInside`` and
 ``SessionTables.StorageAtTheWrongRailVoidsItsTableAlone``, with ``Session.ErrorVoidsOnlyItsTable`` for a
 session whose other tables stand.
+
+On whole tables the own check refined the trials of the operating-point start far past the grids of full runs
+(dfxtp_1 seeded from its committed file reached 4520 tasks in its third round, against 1364 in its first), and
+dlclkp_1's hold with GATE rising still missed at 18x14. The cause was not found, so full runs stay the default
+and the trials stand on ``signoff/pending`` (``settle:constraints:operating_point_trials``).

@@ -170,7 +170,11 @@ gate still couples to the data bumps by more than a tenth of the swing and recov
 value alone. Judging the bump made the hold of dfxtp_1 about 300 ps at a 1.5 ns clock slew, where the
 capture itself holds down to about -110 ps.
 
-A trial simulates only what its verdict needs. It starts from the operating point with every input at its
+By default a trial starts from the operating point at the levels of the first slot and runs the preceding
+cycles and the whole slot (``ConstraintLimits``, ``operating_point`` and ``early_end`` off). The trials below,
+which simulate only what their verdict needs, are built and tested but not yet the default, because on whole
+tables the own check refined them far past the grids of full runs (``signoff/pending``,
+``settle:constraints:operating_point_trials``). Such a trial starts from the operating point with every input at its
 level before the earlier of its two edges, and its timed edge lies half a slot plus the constrained ramp after
 time zero, so the constrained ramp stays inside the run at every offset that the bracket can reach. The
 operating point alone does not give the state that the preceding cycles leave. On dfxtp_1 setup with D
