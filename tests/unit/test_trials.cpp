@@ -3,6 +3,8 @@
 #include <algorithm>
 #include <cmath>
 #include <filesystem>
+#include <fstream>
+#include <iterator>
 #include <iostream>
 #include <map>
 #include <memory>
@@ -163,6 +165,62 @@ Task task_at(std::size_t constraint, std::size_t state, double related, double c
 
 }
 
+// At the fast constrained corner the operating-point start alone gives the value of full runs, and the early end
+// does not: a trial near the boundary disturbs the storage nodes for longer than the far run settles, so it is
+// judged while they recover. The early end is a listed miss (signoff/pending, settle:constraints:early_end),
+// and this test fails once it agrees, so that the row is taken off.
+TEST(EarlyTrials, EndCountedFromTheFarRunCutsTrialsNearTheBoundary)
+{
+    REQUIRE_KIT(path, support::kit_liberty);
+    auto kit = liberty::Template::read(path);
+    std::string folder = support::temp_path("fast_corner");
+    std::filesystem::remove_all(folder);
+    double load = kit.cell(prefix + "dfxtp_1").grid("Q", "CLK", "rising_edge", "cell_rise").index_2.front()
+                  * kit.header().capacitance_unit;
+    auto cell = kit_cell("dlclkp_1", kit, folder);
+    std::size_t k = index_of(cell.constraints, "GATE CLK hold_rising rise");
+    std::vector<Task> tasks;
+    for (std::size_t s = 0; s < cell.constraints[k].states.size(); ++s)
+        tasks.push_back(task_at(k, s, 10 * ps, 10 * ps));
+
+    std::map<std::string, ConstraintLimits> modes;
+    modes["full"] = ConstraintLimits{};
+    modes["start"].operating_point = true;
+    modes["early"] = early_limits();
+    std::vector<spice::Job> jobs;
+    for (const auto& [name, limits] : modes)
+        jobs.push_back({name, constraint_deck(cell.bench, cell.function, cell.constraints, tasks, load, limits,
+                                              "dlclkp_1 " + name)});
+    spice::PoolOptions pool = cell.bench.pool;
+    pool.run_root = folder;
+    auto outcomes = spice::run(jobs, pool);
+    std::map<std::string, double> value;
+    for (std::size_t j = 0; j < jobs.size(); ++j) {
+        auto results = task_results(outcomes[j].results, tasks, cell.constraints, cell.bench.shape.storage);
+        double largest = -1;
+        for (std::size_t t = 0; t < tasks.size(); ++t) {
+            ASSERT_EQ(results[t].error, "") << jobs[j].name;
+            largest = t == 0 ? results[t].value : std::max(largest, results[t].value);
+        }
+        value[jobs[j].name] = largest;
+        std::cout << "dlclkp_1 GATE CLK hold_rising rise at 10/10 ps, " << jobs[j].name << ": " << largest / ps
+                  << " ps\n";
+    }
+    double resolution = ConstraintLimits{}.resolution + 1e-16;
+    EXPECT_LE(std::fabs(value["start"] - value["full"]), resolution);
+
+    double miss = value["early"] - value["full"];
+    if (std::fabs(miss) > resolution) {
+        std::ifstream pending(SETTLE_SOURCE_DIR "/signoff/pending");
+        std::string text((std::istreambuf_iterator<char>(pending)), std::istreambuf_iterator<char>());
+        std::cout << "listed miss: the early end is " << miss / ps << " ps from full runs\n";
+        EXPECT_NE(text.find("\nsettle:constraints:early_end "), std::string::npos)
+            << "the early end misses by " << miss / ps << " ps and is not on signoff/pending";
+    } else {
+        ADD_FAILURE() << "the early end now agrees with full runs: take settle:constraints:early_end off the list";
+    }
+}
+
 // At the widening limit the constrained ramp still lies inside the run: it starts no earlier than time zero and
 // ends before the far run's stop, for every constraint of the six cells at the slowest slews of their grids.
 // Trials at exactly the limits of dfxtp_1 setup and hold, at the slowest and the fastest data slew, then run
@@ -254,8 +312,9 @@ TEST(EarlyTrials, BracketAtTheWideningLimitKeepsTheRampInside)
                            std::to_string(tasks[k].state);
         EXPECT_EQ(results[k].error, "") << name;
         EXPECT_TRUE(results[k].plus_passes) << name;
-        if (tasks[k].lower)
+        if (tasks[k].lower) {
             EXPECT_FALSE(results[k].minus_passes) << name;
+        }
     }
 }
 
