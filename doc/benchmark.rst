@@ -166,6 +166,30 @@ table bends, and the bisections and checks of the new points make up most of the
 of setup and hold of a flip-flop are bisected in two states each (the two stored values), which doubles them.
 sdfxtp_1 was not characterised for constraints here (``signoff/pending``).
 
+Constraints of sdfxtp_1
+-----------------------
+
+sdfxtp_1's constraint tables were first characterised at commit e02e3a9, with full runs and from scratch, by
+``make build/cells/tt_025C_1v80/sky130_fd_sc_hd__sdfxtp_1.lib JOBS=5`` on five cores of the 8-core machine,
+beside a CI run on two other cores and scratch runs on the rest. All 14 tables passed the own check, eleven after
+one round of refinement and three after two or three.
+
+.. list-table:: sdfxtp_1 at tt_025C_1v80, full runs from scratch, 5 workers
+   :header-rows: 1
+
+   * - Delay and slew runs
+     - Constraint runs
+     - Core-minutes, delay tables
+     - Core-minutes, capacitance
+     - Core-minutes, constraints
+     - Wall minutes, without the metastability
+   * - 676
+     - 33073
+     - 14.7
+     - 0.35
+     - 445.6
+     - 95.6
+
 Constraint trials
 -----------------
 
@@ -214,10 +238,67 @@ table that have the same related slew and side state.
 On whole tables the saving did not carry over. ``settle characterise`` of dfxtp_1 and dfrtp_4, seeded from their
 committed files, with these trials on 3 workers each and sdfxtp_1 on 3 more (the 8-core machine shared by the
 three runs), was stopped in its third round of the own check: dfxtp_1 had planned 4520 tasks after 26 minutes,
-against 1364 in its first round, and dfrtp_4 2440 after 24 minutes. The seeded run of dfxtp_1 with full runs, at commit
-92737ef on 2 workers, took 3490 constraint transients and 28.4 core-minutes in all. A finished rebuild of dlclkp_1, seeded and beside the same runs, took 7314 constraint transients
-and 22.2 core-minutes, against 3515 and 23.3 for its release run with full runs, and left its hold with GATE rising at
-18x14 and missing. Full runs therefore stay the default, and the CI below uses them.
+against 1364 in its first round, and dfrtp_4 2440 after 24 minutes. A finished rebuild of dlclkp_1, seeded and
+beside the same runs, took 7314 constraint transients and 22.2 core-minutes, against 3515 and 23.3 for its
+release run with full runs, and left its hold with GATE rising at 18x14 and missing.
+
+The cause was found by measuring single tables entry by entry with each kind of trial, seeded from the
+committed file and with the first round of the own check only. The harness called ``measure_constraints`` on
+one constraint of the extracted fixture at commit e02e3a9 and was not committed. Processor time is that of the
+harness and its ngspice sessions, read with ``time``, beside six other workers on the 8-core machine.
+
+.. list-table:: One seeded table, first round of the own check, each kind of trial
+   :header-rows: 1
+
+   * - Table (grid, workers)
+     - Trials
+     - Transients
+     - Processor seconds
+     - Entries against full runs
+     - Check
+   * - dfxtp_1 D CLK setup_rising rise (9x7, 1)
+     - full
+     - 1129
+     - 516
+     -
+     - passed
+   * -
+     - operating-point start
+     - 1181
+     - 379
+     - equal
+     - passed
+   * -
+     - operating-point start, early end
+     - 1181
+     - 377
+     - equal
+     - passed
+   * - dlclkp_1 GATE CLK hold_rising rise (10x7, 2)
+     - full
+     - 752
+     - 168
+     -
+     - passed
+   * -
+     - operating-point start
+     - 812
+     - 176
+     - equal
+     - passed
+   * -
+     - operating-point start, early end (1 worker)
+     - 1687
+     - 322
+     - up to 56.5 ps above at GATE slews up to 500 ps, within 0.5 ps at 1000 and 1500 ps
+     - 23 points missed
+
+The operating-point start gives exactly the values of full runs on both tables. It saves a quarter of the
+processor time on the flip-flop's setup, whose timed slot follows a preceding clock cycle, and nothing on the
+clock gate's hold, where a seeded entry is confirmed by a far run and two trials and the preface adds a
+transient to each task. The early end is cut short near the boundary (Method, section Constraints), which
+moved every entry of the clock gate's hold at fast GATE slews and had them bisected afresh. That, and not the
+own check, made the refined grids above grow. Full runs stay the default, and the CI below uses them.
 
 CI sample
 ---------

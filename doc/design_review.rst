@@ -489,12 +489,105 @@ The findings and what became of them:
 The fourth review's cases of the trials are covered as follows. U1: the trial measured on dfxtp_1 setup and
 dfrtp_4 removal and the recount (Benchmark, section Constraint trials). U2: the early end counted from the
 later of the timed edge and the end of the constrained ramp gives the table values of full runs on dfrtp_4
-removal, dlxtp_1 hold and dlclkp_1 hold (``EarlyTrials.AgreeWithFullRunsAtTheSlowConstrainedCorner``). U4:
+removal, dlxtp_1 hold and dlclkp_1 hold at the slow constrained corner
+(``EarlyTrials.AgreeWithFullRunsAtTheSlowConstrainedCorner``), and misses by 43.75 ps at the fast one
+(``EarlyTrials.EndCountedFromTheFarRunCutsTrialsNearTheBoundary``, W1 below). U4:
 ``EarlyTrials.BracketAtTheWideningLimitKeepsTheRampInside`` and
 ``SessionTables.StorageAtTheWrongRailVoidsItsTableAlone``, with ``Session.ErrorVoidsOnlyItsTable`` for a
 session whose other tables stand.
 
 On whole tables the own check refined the trials of the operating-point start far past the grids of full runs
 (dfxtp_1 seeded from its committed file reached 4520 tasks in its third round, against 1364 in its first), and
-dlclkp_1's hold with GATE rising still missed at 18x14. The cause was not found, so full runs stay the default
-and the trials stand on ``signoff/pending`` (``settle:constraints:operating_point_trials``).
+dlclkp_1's hold with GATE rising still missed at 18x14. The next section gives the cause.
+
+Review of the trials on whole tables
+------------------------------------
+
+The trials were then compared with full runs entry by entry on two seeded tables (Benchmark, section
+Constraint trials), and the plan was changed as follows:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 94
+
+   * - Change
+     - As built
+   * - W1
+     - The early end is off. Counted from the later of the timed edge and the end of the constrained ramp with
+       the far run's settling, it judges a trial near the boundary while its storage nodes recover. On
+       dlclkp_1's hold with GATE rising at 10 ps slews, a trial at -30 ps pulls a_476_413 down to 0.93 V and is
+       judged 109 ps after the clock ramp at 1.37 V, where the whole slot sees it back at 1.8 V. The table value
+       came out -12.5 ps against -56.25 ps, and the whole seeded table up to 56.5 ps above full runs at GATE
+       slews up to 500 ps.
+   * - W2
+     - The operating-point start without the early end gives exactly the values of full runs on dfxtp_1's
+       setup with D rising (9x7) and dlclkp_1's hold with GATE rising (10x7), and both pass the own check in
+       its first round. It took 0.73 of the processor time of full runs on the first and 1.05 on the second.
+   * - W3
+     - Full runs stay the default for every table, and the operating-point start is kept as an option that no
+       written library uses.
+
+One reviewer who read only the specification, the plan and an amendment stating W1 to W3 (with the dlclkp_1
+figures alone for W2) judged them, without runs. The findings and what became of them:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 8 50
+
+   * - Case
+     - Finding
+     - Severity
+     - Outcome
+   * - R1
+     - With full runs the CI stays near the 63.6 minutes measured on 2 cores before the change, over the
+       specification's 60, and the amendment sets no budget.
+     - high
+     - CI_OUTCOME
+   * - R2
+     - The trial at -30 ps disturbs a storage node by half the swing and passes, so the still criterion
+       either reads the end of the run only or lets the clock gate's output glitch.
+     - high
+     - The still criterion judges the output's excursion over the whole run and the storage nodes where they
+       settle (C1 of the review of the constraints as built). In that trial GCLK stays between -4 mV and
+       12 mV and the other storage node below 20 mV, so the full runs' value is kept.
+   * - R3
+     - The cost rests on one table of a cell outside the CI sample, seeded only.
+     - medium
+     - dfxtp_1's setup with D rising was measured as well (W2). dfrtp_4's removal and runs from scratch are
+       not measured on whole tables, and ``signoff/pending`` says so
+       (``settle:constraints:operating_point_trials``).
+   * - R4
+     - The equivalence test sits at a corner where the early end agrees.
+     - medium
+     - ``EarlyTrials.EndCountedFromTheFarRunCutsTrialsNearTheBoundary`` runs dlclkp_1's hold at the fast
+       constrained corner, where the operating-point start must agree and the early end is a listed miss
+       (``settle:constraints:early_end``). The four tables at every corner are not covered by a test.
+   * - R5
+     - A preface shared across slew pairs or side states, and the option reaching a written library, are
+       risks of the operating-point start.
+     - medium
+     - A preface is shared only by tasks with one related slew and side state, whose preceding slots do not
+       depend on the constrained slew (P2). The ``.meta`` file does not record the kind of trial, and nothing
+       but the default stops the option from reaching a library.
+   * - R6
+     - An early end known to be wrong is kept as an option, with a test that fails once it agrees.
+     - medium
+     - Kept as built and listed as a miss, which is how the project keeps a failing case. The row holds
+       every release until the early end is mended or dropped from the plan.
+   * - R7
+     - A sound early end would judge the trial's own waveform: a fail is final once the output's excursion
+       passes a tenth of the swing, and a pass once every node has come within a small band of its rail;
+       any other trial runs the whole slot.
+     - medium
+     - Not built. It stands with the early end's row on ``signoff/pending``.
+   * - R8
+     - A full run also judges at a fixed time, where a trial in the last bracket may not have resolved.
+     - low
+     - Not changed. The slot leaves at least 1 ns after the later edge, and no longer settling has been
+       measured.
+   * - R9
+     - The plan's sections Decks, Constraints and Budgets still describe the early end and the third of the
+       cost.
+     - low
+     - The plan is not edited here. This section, Method (section Constraints) and Benchmark (section
+       Constraint trials) give what is built.

@@ -171,10 +171,11 @@ value alone. Judging the bump made the hold of dfxtp_1 about 300 ps at a 1.5 ns 
 capture itself holds down to about -110 ps.
 
 By default a trial starts from the operating point at the levels of the first slot and runs the preceding
-cycles and the whole slot (``ConstraintLimits``, ``operating_point`` and ``early_end`` off). The trials below,
-which simulate only what their verdict needs, are built and tested but not yet the default, because on whole
-tables the own check refined them far past the grids of full runs (``signoff/pending``,
-``settle:constraints:operating_point_trials``). Such a trial starts from the operating point with every input at its
+cycles and the whole slot (``ConstraintLimits``, ``operating_point`` and ``early_end`` off). The trials below
+are built as options and are not the default. The operating-point start gives the values of full runs but
+costs as much on a seeded table, and the early end is cut short near the boundary (Benchmark, section
+Constraint trials, and ``signoff/pending``, ``settle:constraints:operating_point_trials`` and
+``settle:constraints:early_end``). Such a trial starts from the operating point with every input at its
 level before the earlier of its two edges, and its timed edge lies half a slot plus the constrained ramp after
 time zero, so the constrained ramp stays inside the run at every offset that the bracket can reach. The
 operating point alone does not give the state that the preceding cycles leave. On dfxtp_1 setup with D
@@ -190,10 +191,15 @@ source of 1000 S while its operating point is solved and lets it go at the first
 of a loop that holds its level must then lie within a tenth of the swing of the rail that the function gives
 it at the earliest start of the constrained ramp, and one that does not voids the table. A loop that the
 inputs set is not judged there, because 1 ns after the preceding edge it can still be on its way (the master
-of dfxtp_1 at 1.56 V with 10 ps slews). A trial ends once its verdict can no longer change, counted from the later of the timed edge and the
-end of the constrained ramp, after the far run's delay times the 10% pushout bound and the far run's settling
-time, in which the output and the storage nodes come within 2% of the supply of their final levels. The far
-run itself keeps the whole slot.
+of dfxtp_1 at 1.56 V with 10 ps slews).
+
+With the early end, a trial stops at the later of the timed edge and the end of the constrained ramp, plus
+the far run's delay times the 10% pushout bound and the far run's settling time, in which the output and the
+storage nodes come within 2% of the supply of their final levels. The far run itself keeps the whole slot.
+Its settling does not bound that of a trial near the boundary. On dlclkp_1's hold with GATE rising, at
+10 ps slews, a trial at -30 ps pulls the storage node a_476_413 down to 0.93 V, and the early end judges it
+109 ps after the clock ramp, at 1.37 V, where the whole slot sees it back at 1.8 V. The table value came out
+-12.5 ps against -56.25 ps (``EarlyTrials.EndCountedFromTheFarRunCutsTrialsNearTheBoundary``).
 
 The far run puts the moving edge half a slot away on the passing side and gives the delay or the levels that
 the criterion compares with. A far run that does not show the expected event is an error. The first bracket

@@ -32,6 +32,13 @@ using namespace constraint_support;
 
 namespace {
 
+// the smallest load of the kit's delay grids, at which the constraint decks run
+double smallest_load(const liberty::Template& kit)
+{
+    return kit.cell(prefix + "dfxtp_1").grid("Q", "CLK", "rising_edge", "cell_rise").index_2.front()
+           * kit.header().capacitance_unit;
+}
+
 std::size_t index_of(const std::vector<Constraint>& constraints, const std::string& name)
 {
     for (std::size_t k = 0; k < constraints.size(); ++k)
@@ -63,8 +70,7 @@ TEST(EarlyTrials, AgreeWithFullRunsAtTheSlowConstrainedCorner)
     std::map<std::string, KitCell> cells;
     std::vector<spice::Job> jobs;
     std::map<std::string, std::vector<Task>> tasks;
-    double load = kit.cell(prefix + "dfxtp_1").grid("Q", "CLK", "rising_edge", "cell_rise").index_2.front()
-                  * kit.header().capacitance_unit;
+    double load = smallest_load(kit);
     for (const auto& c : cases) {
         if (!cells.count(c.cell))
             cells.emplace(c.cell, kit_cell(c.cell, kit, folder));
@@ -175,8 +181,7 @@ TEST(EarlyTrials, EndCountedFromTheFarRunCutsTrialsNearTheBoundary)
     auto kit = liberty::Template::read(path);
     std::string folder = support::temp_path("fast_corner");
     std::filesystem::remove_all(folder);
-    double load = kit.cell(prefix + "dfxtp_1").grid("Q", "CLK", "rising_edge", "cell_rise").index_2.front()
-                  * kit.header().capacitance_unit;
+    double load = smallest_load(kit);
     auto cell = kit_cell("dlclkp_1", kit, folder);
     std::size_t k = index_of(cell.constraints, "GATE CLK hold_rising rise");
     std::vector<Task> tasks;
@@ -231,8 +236,7 @@ TEST(EarlyTrials, BracketAtTheWideningLimitKeepsTheRampInside)
     auto kit = liberty::Template::read(path);
     std::string folder = support::temp_path("widening_limit");
     std::filesystem::remove_all(folder);
-    double load = kit.cell(prefix + "dfxtp_1").grid("Q", "CLK", "rising_edge", "cell_rise").index_2.front()
-                  * kit.header().capacitance_unit;
+    double load = smallest_load(kit);
 
     for (const std::string name : {"dfxtp_1", "dfrtp_4", "sdfxtp_1", "edfxtp_1", "dlxtp_1", "dlclkp_1"}) {
         auto cell = kit_cell(name, kit, folder);
@@ -326,8 +330,7 @@ TEST(EarlyTrials, PulseIsJudgedBeforeItsFirstEdge)
     auto kit = liberty::Template::read(path);
     std::string folder = support::temp_path("pulse_rail");
     std::filesystem::remove_all(folder);
-    double load = kit.cell(prefix + "dfxtp_1").grid("Q", "CLK", "rising_edge", "cell_rise").index_2.front()
-                  * kit.header().capacitance_unit;
+    double load = smallest_load(kit);
     auto cell = kit_cell("dfxtp_1", kit, folder);
     std::vector<Task> tasks;
     for (const std::string constraint : {"CLK CLK min_pulse_width rise", "CLK CLK min_pulse_width fall"}) {
@@ -356,8 +359,7 @@ TEST(SessionTables, StorageAtTheWrongRailVoidsItsTableAlone)
     auto kit = liberty::Template::read(path);
     std::string folder = support::temp_path("wrong_rail");
     std::filesystem::remove_all(folder);
-    double load = kit.cell(prefix + "dfxtp_1").grid("Q", "CLK", "rising_edge", "cell_rise").index_2.front()
-                  * kit.header().capacitance_unit;
+    double load = smallest_load(kit);
     auto cell = kit_cell("dfxtp_1", kit, folder);
     cell.bench.pool.workers = 1;
     std::size_t setup = index_of(cell.constraints, "D CLK setup_rising rise");

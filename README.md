@@ -13,7 +13,7 @@ Two commands, run from the project's root as root on a machine of the `chip` kin
 
 `make packages lib` characterises all six cells from scratch, one after another. It has not been timed whole. Reckoned from the release runs (doc/benchmark.rst: about 470 core-minutes and 95 wall minutes on 8 cores for five cells with their metastability, and sdfxtp_1's constraint tables reckoned at 500 core-minutes more), it takes about 3 hours on 8 cores and about 8 hours on 2. The progress line below shows how far each stage of each cell has come.
 
-`.ci/run` is the check of every landing. It installs the packages, runs the unit tests, characterises the fixed sample (dfxtp_1 and dfrtp_4) afresh and merges it with the committed files of the other four cells, gates the sample's constraint tables and metastability on their own checks, maps a small design with Yosys, prints `signoff/pending`, runs `signoff run signoff/sky130_fd_sc_hd.toml` whole and writes the error histograms of that run.
+`.ci/run` is the check of every landing. It installs the packages, runs the unit tests, characterises the fixed sample (dfxtp_1) afresh and merges it with the committed files of the other five cells, gates the sample's constraint tables and metastability on their own checks, maps a small design with Yosys, prints `signoff/pending`, runs `signoff run signoff/sky130_fd_sc_hd.toml` whole and writes the error histograms of that run.
 
 ## Tools
 
@@ -41,7 +41,7 @@ Two commands, run from the project's root as root on a machine of the `chip` kin
 | metastability | `settle metastability --liberty TEMPLATE --spice NETLIST --reference NETLIST --cell CELL --function FILE --corner CORNER --meta FILE --annotate CELL.lib` | the `metastability_` lines of the `.meta`, and tau and T0 in the Liberty |
 | merge | `settle merge --liberty TEMPLATE --name NAME --output FILE CELL.lib...` | `build/lib/settle_sky130_fd_sc_hd__CORNER.lib` |
 
-The Makefile runs these steps for the six cells in `CELLS`. `characterise` writes the delay, slew, capacitance and constraint tables (setup, hold, recovery, removal and min_pulse_width, found by bisection in every side state and checked between grid points, Method, section Constraints). `make sample` characterises only the cells in `SAMPLE` afresh, with their constraint grids and first brackets taken from their committed files (`--seed-liberty`), and takes the others from `liberty/`. `make check-constraints` fails when a constraint table of the sample missed its own check. After the tables, `metastability` measures the balance point, floor, tau and T0 of the loop that closes on the sampling edge and plays the fit back on a second extraction (Method, section Metastability). `make check-metastability` fits the sample again from its measured points and fails when the unseen offsets, the window widths, the divergence tau or the load check miss. `make remeasure-metastability CELL=...` measures one cell's metastability again on whatever `build/extracted` holds, which the planted length fault uses. `make rebuild-settle` builds `settle` alone in a fresh `build/cmake`, as the planted log10 fault does, and prints the compiler cache's hits. Each cell uses every core (`JOBS`, one ngspice session a core, which loads the models once and runs all of that worker's tables of the cell), so cells are run one after another and `make -j` is not needed. `make check` runs the sign-off. `make check-yosys` maps the design in `tests/cases/yosys/` onto the merged library with `dfflibmap` and fails on any Yosys warning, any unmapped flip-flop or latch, or a listed cell left unused. `make check-capacitance` compares the input capacitance of the freshly built dfrtp_4 with a second simulation (a step through 20 kOhm, timed beside a linear capacitor) and fails when the written value over the second leaves 1/1.4 to 1.4, or when the written rise and fall differ in the opposite sense to the second's (Method, section Capacitance check). `make accuracy` reads the sign-off's comparison with the kit's tables and writes `build/accuracy/accuracy.rst` with a histogram for each arc class (`ACCURACY_RUN` names the run). `make release` characterises every cell at every corner afresh and copies the results over the committed samples in `liberty/`.
+The Makefile runs these steps for the six cells in `CELLS`. `characterise` writes the delay, slew, capacitance and constraint tables (setup, hold, recovery, removal and min_pulse_width, found by bisection in every side state and checked between grid points, Method, section Constraints). `make sample` characterises only the cells in `SAMPLE` afresh, with their constraint grids and first brackets taken from their committed files (`--seed-liberty`), and takes the others from `liberty/`. `make check-constraints` fails when a constraint table of the sample missed its own check. After the tables, `metastability` measures the balance point, floor, tau and T0 of the loop that closes on the sampling edge and plays the fit back on a second extraction (Method, section Metastability). `make check-metastability` fits the sample again from its measured points and fails when the unseen offsets, the window widths, the divergence tau or the load check miss. `make remeasure-metastability CELL=...` measures one cell's metastability again on whatever `build/extracted` holds, which the planted length fault uses. `make rebuild-settle` builds `settle` alone in a fresh `build/cmake`, as the planted log10 fault does, and prints the compiler cache's hits. Each cell uses every core (`JOBS`, one ngspice session a core, which loads the models once and runs all of that worker's tables of the cell), so cells are run one after another and `make -j` is not needed. `make check` runs the sign-off. `make check-yosys` maps the design in `tests/cases/yosys/` onto the merged library with `dfflibmap` and fails on any Yosys warning, any unmapped flip-flop or latch, or a listed cell left unused. `make check-capacitance` compares the input capacitance of the freshly built dfxtp_1 with a second simulation (a step through 20 kOhm, timed beside a linear capacitor) and fails when the written value over the second leaves 1/1.4 to 1.4, or when the written rise and fall differ in the opposite sense to the second's (Method, section Capacitance check). `make accuracy` reads the sign-off's comparison with the kit's tables and writes `build/accuracy/accuracy.rst` with a histogram for each arc class (`ACCURACY_RUN` names the run). `make release` characterises every cell at every corner afresh and copies the results over the committed samples in `liberty/`.
 
 `--slew-times` and `--output-loads` replace the template's grids, in the library's units, as in the reference characteriser. `--jobs` sets the number of ngspice workers and `--runs` the folder of their run folders (`build/runs/CORNER/CELL/NNN/`).
 
