@@ -245,7 +245,7 @@ release run with full runs, and left its hold with GATE rising at 18x14 and miss
 The cause was found by measuring single tables entry by entry with each kind of trial, seeded from the
 committed file and with the first round of the own check only. The harness called ``measure_constraints`` on
 one constraint of the extracted fixture at commit e02e3a9 and was not committed. Processor time is that of the
-harness and its ngspice sessions, read with ``time``, beside six other workers on the 8-core machine.
+harness and its ngspice sessions, read with ``time``, beside five to seven other workers on the 8-core machine.
 
 .. list-table:: One seeded table, first round of the own check, each kind of trial
    :header-rows: 1
@@ -274,6 +274,30 @@ harness and its ngspice sessions, read with ``time``, beside six other workers o
      - 377
      - equal
      - passed
+   * - dfxtp_1 D CLK hold_rising fall (7x6, 2)
+     - full
+     - 741
+     - 369
+     -
+     - passed
+   * -
+     - operating-point start
+     - 795
+     - 241
+     - equal
+     - passed
+   * - dfrtp_4 RESET_B CLK removal_rising rise (3x3, 2)
+     - full
+     - 91
+     - 63
+     -
+     - passed
+   * -
+     - operating-point start
+     - 107
+     - 61
+     - equal
+     - passed
    * - dlclkp_1 GATE CLK hold_rising rise (10x7, 2)
      - full
      - 752
@@ -293,19 +317,47 @@ harness and its ngspice sessions, read with ``time``, beside six other workers o
      - up to 56.5 ps above at GATE slews up to 500 ps, within 0.5 ps at 1000 and 1500 ps
      - 23 points missed
 
-The operating-point start gives exactly the values of full runs on both tables. It saves a quarter of the
-processor time on the flip-flop's setup, whose timed slot follows a preceding clock cycle, and nothing on the
-clock gate's hold, where a seeded entry is confirmed by a far run and two trials and the preface adds a
-transient to each task. The early end is cut short near the boundary (Method, section Constraints), which
+The operating-point start gives exactly the values of full runs on all four tables. It saves a quarter to a
+third of the processor time on the flip-flop's setup and hold, whose timed slot follows a preceding clock
+cycle, and nothing on the removal and the clock gate's hold, where a seeded entry is confirmed by a far run and
+two trials and the preface adds a transient to each task. With the operating-point start as the default,
+``make sample JOBS=4`` of dfxtp_1 at commit bbcf794 took 1181 processor-seconds for its constraints, against
+1539 for the full runs of the CI run below, every table passed its own check in the first round, and four
+entries of D CLK setup_rising fall moved by 0.25 to 0.64 ps from the committed file, which the full runs
+reproduce exactly. The early end is cut short near the boundary (Method, section Constraints), which
 moved every entry of the clock gate's hold at fast GATE slews and had them bisected afresh. That, and not the
 own check, made the refined grids above grow. Full runs stay the default, and the CI below uses them.
 
 CI sample
 ---------
 
-``make sample`` takes the constraint grids of dfxtp_1 and dfrtp_4 from their committed files and confirms
-each grid point (Method, section Constraint check), and then checks every check point afresh. Its figures are
-given in the closing note of the landing, from ``.ci/run`` on 2 cores.
+``make sample`` takes the constraint grids of the sample from its committed files and confirms each grid
+point (Method, section Constraint check), and then checks every check point afresh. The sample was dfxtp_1 and
+dfrtp_4 until the CI ran past its 60 minutes, and is now dfxtp_1 alone. Both runs below are ``.ci/run`` on a
+clean clone with HOME an empty folder, pinned to 2 cores of the 8-core machine while other runs used the
+others, with full constraint runs.
+
+.. list-table:: .ci/run on 2 cores, minutes by step
+   :header-rows: 1
+
+   * - Step
+     - dfxtp_1 and dfrtp_4 (commit 7be9a10)
+     - dfxtp_1 (commit bbcf794)
+   * - ``make packages``, ``make test`` (build and unit tests)
+     - 7.5
+     - 9.9
+   * - ``make sample``
+     - 68.2 (dfxtp_1 18.1, dfrtp_4 41.8, the rest metastability and extraction)
+     - 17.3 (dfxtp_1 14.7)
+   * - checks of constraints, metastability, Yosys and capacitance
+     - 0.5
+     - 0.3
+   * - ``signoff run`` (faults)
+     - 6.6 (5.9)
+     - 6.0 (5.3)
+   * - total
+     - 82
+     - 33
 
 Metastability
 -------------

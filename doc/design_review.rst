@@ -521,8 +521,10 @@ Constraint trials), and the plan was changed as follows:
        slews up to 500 ps.
    * - W2
      - The operating-point start without the early end gives exactly the values of full runs on dfxtp_1's
-       setup with D rising (9x7) and dlclkp_1's hold with GATE rising (10x7), and both pass the own check in
-       its first round. It took 0.73 of the processor time of full runs on the first and 1.05 on the second.
+       setup with D rising (9x7) and hold with D falling (7x6), dfrtp_4's removal (3x3) and dlclkp_1's hold
+       with GATE rising (10x7), and each passes the own check in its first round. It took 0.73, 0.65, 0.97 and
+       1.05 of the processor time of full runs. On dfxtp_1's whole sample it took 0.77 and moved four entries
+       of the setup with D falling by 0.25 to 0.64 ps.
    * - W3
      - Full runs stay the default for every table, and the operating-point start is kept as an option that no
        written library uses.
@@ -542,7 +544,10 @@ figures alone for W2) judged them, without runs. The findings and what became of
      - With full runs the CI stays near the 63.6 minutes measured on 2 cores before the change, over the
        specification's 60, and the amendment sets no budget.
      - high
-     - CI_OUTCOME
+     - Found true: ``.ci/run`` on 2 cores took 82 minutes at commit 7be9a10 with dfxtp_1 and dfrtp_4 in the
+       sample. Following the plan's rule for a CI past 50 minutes, dfrtp_4 left the sample and is signed off
+       from its committed file, and the CI took 33 minutes at commit bbcf794 (Benchmark, section CI sample). The
+       cut stands on ``signoff/pending`` (``settle:ci:sample``).
    * - R2
      - The trial at -30 ps disturbs a storage node by half the swing and passes, so the still criterion
        either reads the end of the run only or lets the clock gate's output glitch.
@@ -553,9 +558,8 @@ figures alone for W2) judged them, without runs. The findings and what became of
    * - R3
      - The cost rests on one table of a cell outside the CI sample, seeded only.
      - medium
-     - dfxtp_1's setup with D rising was measured as well (W2). dfrtp_4's removal and runs from scratch are
-       not measured on whole tables, and ``signoff/pending`` says so
-       (``settle:constraints:operating_point_trials``).
+     - dfxtp_1's setup and hold and dfrtp_4's removal were measured as well, and dfxtp_1's whole sample
+       (W2). Runs from scratch are not measured on whole tables.
    * - R4
      - The equivalence test sits at a corner where the early end agrees.
      - medium

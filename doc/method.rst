@@ -172,26 +172,27 @@ capture itself holds down to about -110 ps.
 
 By default a trial starts from the operating point at the levels of the first slot and runs the preceding
 cycles and the whole slot (``ConstraintLimits``, ``operating_point`` and ``early_end`` off). The trials below
-are built as options and are not the default. The operating-point start gives the values of full runs but
-costs as much on a seeded table, and the early end is cut short near the boundary (Benchmark, section
+are built as options and are not the default. The operating-point start gives the values of full runs within
+0.64 ps on the tables compared, but saves only a quarter to a third of a flip-flop's setup and hold work and
+nothing on a removal or a latch's hold, and the early end is cut short near the boundary (Benchmark, section
 Constraint trials, and ``signoff/pending``, ``settle:constraints:operating_point_trials`` and
-``settle:constraints:early_end``). Such a trial starts from the operating point with every input at its
-level before the earlier of its two edges, and its timed edge lies half a slot plus the constrained ramp after
-time zero, so the constrained ramp stays inside the run at every offset that the bracket can reach. The
-operating point alone does not give the state that the preceding cycles leave. On dfxtp_1 setup with D
-falling, at 10 ps clock slew and 1500 ps data slew, the node a_561_413 between two series transistors stands
-at 2.109 V after the preceding clock edge and at 1.799 V at the operating point, and the table values came
-out 7.8 ps from runs with the preceding cycles. Each task therefore first runs a preface: the whole stimulus
-with its preceding cycles, stopped at the time that maps to the trial's time zero, 1 ns after the end of the
-last preceding edge of the related pin. The preceding slots last twice the sum of the related ramp and the
-ramp of a 50 ps slew, plus 2 ns, whatever the constrained slew, so the tasks of one table that share a side
-state and a related slew share one preface. Each node of the cell that is not an input or a supply, internal
-nets and outputs, is read there, and every trial of the task holds it at that level through a behavioural
-source of 1000 S while its operating point is solved and lets it go at the first time step. Every storage node
-of a loop that holds its level must then lie within a tenth of the swing of the rail that the function gives
-it at the earliest start of the constrained ramp, and one that does not voids the table. A loop that the
-inputs set is not judged there, because 1 ns after the preceding edge it can still be on its way (the master
-of dfxtp_1 at 1.56 V with 10 ps slews).
+``settle:constraints:early_end``). Such a trial starts from the operating point with every input at its level
+before the earlier of its two edges, and its timed edge lies half a slot plus the constrained ramp after time
+zero, so the constrained ramp stays inside the run at every offset that the bracket can reach. The operating
+point alone does not give the state that the preceding cycles leave. On dfxtp_1 setup with D falling, at 10 ps
+clock slew and 1500 ps data slew, the node a_561_413 between two series transistors stands at 2.109 V after
+the preceding clock edge and at 1.799 V at the operating point, and the table values came out 7.8 ps from runs
+with the preceding cycles. Each task therefore first runs a preface: the whole stimulus with its preceding
+cycles, stopped at the time that maps to the trial's time zero, 1 ns after the end of the last preceding edge
+of the related pin. The preceding slots last twice the sum of the related ramp and the ramp of a 50 ps slew,
+plus 2 ns, whatever the constrained slew, so the tasks of one table that share a side state and a related slew
+share one preface. Each node of the cell that is not an input or a supply, internal nets and outputs, is read
+there, and every trial of the task holds it at that level through a behavioural source of 1000 S while its
+operating point is solved and lets it go at the first time step. Every storage node of a loop that holds its
+level must then lie within a tenth of the swing of the rail that the function gives it at the earliest start
+of the constrained ramp, and one that does not voids the table. A loop that the inputs set is not judged
+there, because 1 ns after the preceding edge it can still be on its way (the master of dfxtp_1 at 1.56 V with
+10 ps slews).
 
 With the early end, a trial stops at the later of the timed edge and the end of the constrained ramp, plus
 the far run's delay times the 10% pushout bound and the far run's settling time, in which the output and the

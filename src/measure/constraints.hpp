@@ -98,8 +98,8 @@ struct ConstraintLimits {
     double resolution = 0.5e-12;
     double step_limit = 100e-12;  // the largest time step between edges
     int steps = 24;
-    // Trials from the operating point with an early end are built and tested, but the own check refines their
-    // tables about three times as far as those of full runs, so full runs stay the default for now.
+    // The operating-point start saves only a quarter to a third of a flip-flop's constraint work and the early
+    // end judges trials near the boundary before they settle, so full runs stay the default.
     bool operating_point = false;  // trials start from the operating point; false: from the preceding cycles
     bool early_end = false;        // trials end once decided; false: each runs its whole slot, as the far run does
     bool preface = true;          // with operating_point, every node starts where a run with preceding cycles left it

@@ -11,7 +11,7 @@ Two commands, run from the project's root as root on a machine of the `chip` kin
 | `make packages lib` | installs the Debian packages, builds `settle` and characterises the default library into `build/lib/` |
 | `make packages test` | installs the Debian packages, builds `settle` and runs the unit tests |
 
-`make packages lib` characterises all six cells from scratch, one after another. It has not been timed whole. Reckoned from the release runs (doc/benchmark.rst: about 470 core-minutes and 95 wall minutes on 8 cores for five cells with their metastability, and sdfxtp_1's constraint tables reckoned at 500 core-minutes more), it takes about 3 hours on 8 cores and about 8 hours on 2. The progress line below shows how far each stage of each cell has come.
+`make packages lib` characterises all six cells from scratch, one after another. It has not been timed whole. Reckoned from the runs of the cells one by one (Benchmark, sections Release runs before the trials of the operating-point start and Constraints of sdfxtp_1: about 470 core-minutes and 95 wall minutes on 8 cores for five cells with their metastability, and 461 core-minutes for sdfxtp_1's tables without its metastability), it takes about 3 hours on 8 cores and about 8 hours on 2. The progress line below shows how far each stage of each cell has come.
 
 `.ci/run` is the check of every landing. It installs the packages, runs the unit tests, characterises the fixed sample (dfxtp_1) afresh and merges it with the committed files of the other five cells, gates the sample's constraint tables and metastability on their own checks, maps a small design with Yosys, prints `signoff/pending`, runs `signoff run signoff/sky130_fd_sc_hd.toml` whole and writes the error histograms of that run.
 
