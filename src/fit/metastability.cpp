@@ -193,6 +193,22 @@ TauFit fit_tau(const std::vector<Resolution>& points)
     return fit;
 }
 
+std::array<TauFit, 2> fit_edges(const std::vector<Resolution>& points)
+{
+    std::array<TauFit, 2> out;
+    for (int edge : {rising, falling}) {
+        std::vector<Resolution> own;
+        for (const auto& point : points)
+            if (point.edge == edge)
+                own.push_back(point);
+        for (int side : {early, late})
+            if (side_of(own, edge, side).empty())
+                throw Error("tau fit of one edge without points on the " + group_name(edge, side));
+        out[edge] = fit_tau(own);
+    }
+    return out;
+}
+
 double predicted_time(const TauFit& fit, int edge, int side, double distance)
 {
     auto found = fit.intercept.find({edge, side});
@@ -263,6 +279,20 @@ std::pair<int, double> published_edge(const std::array<double, 2>& t0)
     return {rising, t0[rising]};
 }
 
+Envelope envelope_of(const std::array<TauFit, 2>& fits, const std::array<double, 2>& t0)
+{
+    for (int edge : {rising, falling})
+        if (!positive(fits[edge].tau))
+            throw Error("envelope with tau " + seconds(fits[edge].tau) + " on the " + (edge == rising ? "rising" : "falling")
+                        + " edge");
+    Envelope out;
+    out.t0_edge = published_edge(t0).first;
+    out.t0 = t0[out.t0_edge];
+    out.tau_edge = fits[falling].tau > fits[rising].tau ? falling : rising;
+    out.tau = fits[out.tau_edge].tau;
+    return out;
+}
+
 double predicted_width(double t0, double tau, double time)
 {
     if (!positive(t0) || !positive(tau) || !std::isfinite(time))
@@ -315,6 +345,12 @@ bool residuals_pass(const TauFit& fit)
     if (fit.points == 0 || !std::isfinite(fit.worst_residual) || fit.worst_residual < 0)
         throw Error("tau fit without residuals");
     return fit.worst_residual < 1.5e-12;
+}
+
+bool residuals_pass(const std::array<TauFit, 2>& fits)
+{
+    bool rising_passes = residuals_pass(fits[rising]);
+    return residuals_pass(fits[falling]) && rising_passes;
 }
 
 double divergence_tau(const Waveform& a, const Waveform& b, double low, double high)

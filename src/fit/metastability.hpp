@@ -57,6 +57,10 @@ struct TauFit {
 };
 TauFit fit_tau(const std::vector<Resolution>& points);
 
+// each data edge's own fit over both of its sides, with an intercept for each side; an edge without points of
+// both sides is an Error
+std::array<TauFit, 2> fit_edges(const std::vector<Resolution>& points);
+
 // t_r that the fit predicts at a distance on one side of one edge
 double predicted_time(const TauFit& fit, int edge, int side, double distance);
 
@@ -72,6 +76,15 @@ double fit_t0(const std::vector<std::pair<double, double>>& widths, double tau);
 
 // the edge whose T0 is larger, with its T0
 std::pair<int, double> published_edge(const std::array<double, 2>& t0);
+
+// The envelope of the two edges: the larger tau with the larger T0, whose window T0 exp(-t / tau) is at least as
+// wide as either edge's at every resolution time. Where one edge holds both, it is that edge's own fit.
+struct Envelope {
+    double tau = 0, t0 = 0;
+    int tau_edge = rising, t0_edge = rising;
+    bool own_fit() const { return tau_edge == t0_edge; }
+};
+Envelope envelope_of(const std::array<TauFit, 2>& fits, const std::array<double, 2>& t0);
 
 // the window width T0 exp(-t / tau)
 double predicted_width(double t0, double tau, double time);
@@ -90,8 +103,9 @@ Worst check_unseen_offsets(const TauFit& fit, const std::vector<Resolution>& dir
 // width ratios, larger over smaller, each within 1.05; value is the worst ratio
 Worst check_width_ratios(const std::vector<std::pair<double, double>>& predicted_and_direct);
 
-// fit residuals must stay under 1.5 ps before any playback
+// fit residuals must stay under 1.5 ps before any playback, on every edge's own fit
 bool residuals_pass(const TauFit& fit);
+bool residuals_pass(const std::array<TauFit, 2>& fits);
 
 // a waveform as time and value columns
 struct Waveform {

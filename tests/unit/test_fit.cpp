@@ -58,9 +58,25 @@ std::vector<Resolution> exact_sweep()
 }
 
 // a side whose distance at time t is scale exp(-t / tau)
-double intercept_for(double scale)
+double intercept_for(double scale, double slope = tau)
 {
-    return tau * std::log(scale);
+    return slope * std::log(scale);
+}
+
+// an edge whose sides lie at early_scale and late_scale exp(-t / slope), so T0 is their sum
+void add_edge(std::vector<Resolution>& points, int edge, double slope, double early_scale, double late_scale)
+{
+    auto distances = sweep_distances(-13, -18);
+    add_side(points, edge, early, intercept_for(early_scale, slope), slope, distances);
+    add_side(points, edge, late, intercept_for(late_scale, slope), slope, distances);
+}
+
+double t0_of(const std::vector<Resolution>& points, int edge, double slope)
+{
+    std::vector<std::pair<double, double>> widths;
+    for (double t : {250 * ps, 300 * ps, 350 * ps})
+        widths.push_back({t, distance_at(points, edge, early, t) + distance_at(points, edge, late, t)});
+    return fit_t0(widths, slope);
 }
 
 Pair pair_at(double delta, bool opposite, double mean)
@@ -482,4 +498,100 @@ TEST(Fit, GarbledSweep)
     add_side(few, rising, early, -1.745e-9, tau, {1e-14, 1e-14, 1e-14});
     EXPECT_NE(error_of_fit([&] { fit_tau(few); }), "");
     EXPECT_NE(error_of_fit([] { fit_tau({}); }), "");
+}
+
+// Each edge is fitted over its own sides with its own tau. With 65 ps on a rising and 72 ps on a falling edge, one
+// tau over both leaves residuals of several picoseconds, and each edge's own fit none.
+TEST(Fit, EachEdgeHasItsOwnTau)
+{
+    std::vector<Resolution> points;
+    add_edge(points, rising, 65 * ps, 3e-13, 1e-13);
+    add_edge(points, falling, 72 * ps, 2e-13, 2e-13);
+
+    auto fits = fit_edges(points);
+    EXPECT_NEAR(fits[rising].tau, 65 * ps, 1e-20);
+    EXPECT_NEAR(fits[falling].tau, 72 * ps, 1e-20);
+    EXPECT_EQ(fits[rising].intercept.size(), 2u);
+    EXPECT_NEAR(fits[falling].intercept.at({falling, late}), intercept_for(2e-13, 72 * ps), 1e-20);
+    EXPECT_LT(fits[rising].worst_residual, 1e-18);
+    EXPECT_TRUE(residuals_pass(fits));
+    EXPECT_GT(fit_tau(points).worst_residual, 5 * ps);
+
+    // a residual just past the bound on one edge alone fails both orders of the edges
+    for (int edge : {rising, falling}) {
+        auto bent = fits;
+        bent[edge].worst_residual = 1.5 * ps + 1e-16;
+        EXPECT_FALSE(residuals_pass(bent)) << edge;
+        bent[edge].worst_residual = 1.5 * ps - 1e-16;
+        EXPECT_TRUE(residuals_pass(bent)) << edge;
+    }
+
+    // an edge with one side only, or none, cannot be fitted
+    std::vector<Resolution> one_side;
+    for (const auto& point : points)
+        if (!(point.edge == falling && point.side == late))
+            one_side.push_back(point);
+    EXPECT_NE(error_of_fit([&] { fit_edges(one_side); }), "");
+    std::vector<Resolution> one_edge;
+    for (const auto& point : points)
+        if (point.edge == rising)
+            one_edge.push_back(point);
+    EXPECT_NE(error_of_fit([&] { fit_edges(one_edge); }), "");
+}
+
+// By hand, for the rising edge of the sweep above: its sides at 3e-13 and 1e-13 exp(-t / 65 ps) give T0 = 4e-13 s
+// and at t_r = 300 ps a width of 4e-13 exp(-300 / 65) = 3.959350242881564e-15 s. The falling edge's 72 ps must not
+// enter it: with 72 ps the same widths would give T0 = 4e-13 exp(300 / 65 - 300 / 72) at 300 ps alone.
+TEST(Fit, EdgeT0AndWidthByHand)
+{
+    std::vector<Resolution> points;
+    add_edge(points, rising, 65 * ps, 3e-13, 1e-13);
+    add_edge(points, falling, 72 * ps, 2e-13, 2e-13);
+    auto fits = fit_edges(points);
+
+    double t0 = t0_of(points, rising, fits[rising].tau);
+    EXPECT_NEAR(t0, 4e-13, 4e-13 * 1e-9);
+    EXPECT_NEAR(predicted_width(t0, fits[rising].tau, 300 * ps), 3.959350242881564e-15, 3.96e-15 * 1e-9);
+    EXPECT_NEAR(t0_of(points, falling, fits[falling].tau), 4e-13, 4e-13 * 1e-9);
+}
+
+// The envelope takes the larger tau and the larger T0, from whichever edge holds each, in both orders; where one
+// edge holds both it is that edge's own fit. Its window is at least as wide as either edge's at every time.
+TEST(Fit, EnvelopeOfTheTwoEdges)
+{
+    auto envelope = [](double rising_tau, double rising_t0, double falling_tau, double falling_t0) {
+        std::array<TauFit, 2> fits;
+        fits[rising].tau = rising_tau;
+        fits[falling].tau = falling_tau;
+        return envelope_of(fits, {rising_t0, falling_t0});
+    };
+
+    auto split = envelope(72 * ps, 3e-13, 65 * ps, 5e-13);
+    EXPECT_EQ(split.tau_edge, rising);
+    EXPECT_EQ(split.t0_edge, falling);
+    EXPECT_DOUBLE_EQ(split.tau, 72 * ps);
+    EXPECT_DOUBLE_EQ(split.t0, 5e-13);
+    EXPECT_FALSE(split.own_fit());
+    for (double t : {0.0, 300 * ps, 1e-9, 10e-9}) {
+        EXPECT_GE(predicted_width(split.t0, split.tau, t), predicted_width(3e-13, 72 * ps, t)) << t;
+        EXPECT_GE(predicted_width(split.t0, split.tau, t), predicted_width(5e-13, 65 * ps, t)) << t;
+    }
+
+    auto swapped = envelope(65 * ps, 5e-13, 72 * ps, 3e-13);
+    EXPECT_EQ(swapped.tau_edge, falling);
+    EXPECT_EQ(swapped.t0_edge, rising);
+    EXPECT_DOUBLE_EQ(swapped.tau, 72 * ps);
+    EXPECT_DOUBLE_EQ(swapped.t0, 5e-13);
+
+    auto own = envelope(65 * ps, 3e-13, 72 * ps, 5e-13);
+    EXPECT_TRUE(own.own_fit());
+    EXPECT_EQ(own.tau_edge, falling);
+    EXPECT_DOUBLE_EQ(own.t0, 5e-13);
+    own = envelope(72 * ps, 5e-13, 65 * ps, 3e-13);
+    EXPECT_TRUE(own.own_fit());
+    EXPECT_EQ(own.tau_edge, rising);
+
+    EXPECT_NE(error_of_fit([&] { envelope(0, 3e-13, 65 * ps, 5e-13); }), "");
+    EXPECT_NE(error_of_fit([&] { envelope(72 * ps, 3e-13, std::nan(""), 5e-13); }), "");
+    EXPECT_NE(error_of_fit([&] { envelope(72 * ps, -1, 65 * ps, 5e-13); }), "");
 }
