@@ -676,3 +676,71 @@ with the flip-flops'. Its window at the largest load is half as wide as at the s
 reaches its storage nodes, and its T0 holds only at the load stated. The two residual misses come from the
 fit's one tau: on dfxtp_1 the decade growth is 165.0 to 166.1 ps on a rising D and 164.1 to 164.6 ps on a
 falling one, so one slope leaves up to 1.75 ps over the rising edge's six decades.
+
+The drift of the decade growth inside one edge was tested against three changes, each made alone, on dfxtp_1
+with ``settle metastability --jobs 2`` built at d3ccd10. The baseline run gives the figures of the CI run at
+92737ef (worst residual 1.745 ps). The halved step run is a scratch build in which every deck's largest step
+is halved (5 to 2.5 ps, and the repeat's 4.5 to 2.25 ps) and so is the step argument of the transient (1 to
+0.5 ps). The fast clock run takes ``--slews 0.01,0.5``, the smallest clock slew of the setup template with the
+middle data slew. In all three the decks also wrote the waveforms of both storage nodes for every sweep run,
+and the baseline's resolution times were taken again from them in two ways. One times the run where the
+difference of the nodes over their common level (the mean of the two) reaches its value at 1e-15 s. The other
+times it where the common level itself reaches its value at 1e-15 s. The decade growth below is listed in ps
+from the decade 1e-15 to 1e-16 s onwards, one value a decade, to the end of each run's window. The residuals
+of the two retimings come from a least-squares fit of the same form made outside settle.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Rising D, early
+     - Rising D, late
+     - Falling D, early
+     - Falling D, late
+     - Worst residual (ps)
+   * - baseline
+     - 165.03, 165.13, 165.21, 165.24, 165.34, 165.57
+     - 166.15, 165.98, 165.86, 165.76, 165.65, 165.25
+     - 164.10, 164.25, 164.25
+     - 164.42, 164.56, 164.43
+     - 1.745
+   * - halved step
+     - 165.21, 165.33, 165.39, 165.43, 165.40
+     - 166.33, 166.15, 166.06, 165.95, 165.92
+     - 164.28, 164.46, 164.55
+     - 164.59, 164.72, 164.50
+     - 1.744
+   * - fast clock
+     - 165.03, 165.14, 165.16, 164.83
+     - 166.13, 165.97, 165.88, 166.19
+     - 164.12, 164.26, 164.35
+     - 164.44, 164.56, 164.35
+     - 12.23
+   * - baseline, difference over common level
+     - 166.95, 166.53, 166.20, 166.01, 166.06, 166.11
+     - 166.32, 166.13, 165.98, 165.85, 165.72, 165.34
+     - 163.13, 163.27, 163.54
+     - 164.37, 164.51, 164.40
+     - 3.75
+   * - baseline, fixed common level
+     - 164.67, 164.87, 165.00, 165.09, 165.22, 165.47
+     - 166.14, 165.98, 165.85, 165.75, 165.64, 165.25
+     - 165.05, 165.24, 165.11
+     - 164.80, 164.82, 164.63
+     - 1.67
+
+None of the three removes the drift. With the step halved, every growth is 0.06 to 0.30 ps larger and the
+rising D's floor moves from 1e-24 to 1e-23 s, which ends its window a decade sooner. Over the same five
+decades the rising D still climbs by 0.19 ps on the early side and falls by 0.41 ps on the late side, against
+0.31 and 0.50 ps in the baseline. The fast clock opens the window at 1e-12 s on a rising D and at 1e-13 s on a
+falling one. From 1e-15 to 1e-18 s its growth follows the baseline's within 0.10 ps, and its residual of 12.23
+ps comes from the decades ahead of 1e-15 s, where a rising D grows 168.11, 164.57 and 164.83 ps early and
+175.56, 167.90 and 166.52 ps late. Fitted over 1e-15 to 1e-19 s alone (outside settle), the baseline, halved
+step and fast clock runs leave 1.72, 1.71 and 1.81 ps.
+
+The common level at the moment t_r is taken hardly moves across the sweep. On a rising D it goes from 0.8336
+to 0.8342 V early and from 0.8289 to 0.8290 V late, and on a falling D from 0.7083 to 0.7046 V early and from
+0.7903 to 0.7897 V late. The late side of a rising D drifts the most while its common level stays within 0.1
+mV, and neither retiming moves its growth by more than 0.17 ps. Timed on the difference alone, that side falls
+from 165.90 to 165.20 ps at 0.2 V, from 166.06 to 165.23 ps at 0.5 V and from 166.21 to 165.28 ps at 1 V, so
+the drift does not depend on the level at which t_r is taken.
