@@ -18,6 +18,8 @@ std::string ps(double seconds) { return std::isfinite(seconds) ? number(std::rou
 
 std::string verdict(bool pass) { return pass ? "pass" : "MISS"; }
 
+std::string edge_name(int edge) { return edge == fit::rising ? "rising" : "falling"; }
+
 }
 
 int check_metastability_command(const std::vector<std::string>& args)
@@ -34,18 +36,21 @@ int check_metastability_command(const std::vector<std::string>& args)
         // the fit and every gate again, from the measured points alone
         auto result = measure::read_metastability(read_text(path), path);
         measure::judge(result);
-        const auto& fit = result.fit;
-        report << path << "\n"
-               << "  tau " << ps(fit.tau) << " by the fit over " << fit.points << " points, worst residual "
-               << ps(fit.worst_residual) << " (" << (result.residuals_pass ? "under" : "over")
-               << " 1.5 ps, reported)\n"
-               << "  T0 " << ps(result.t0[result.published]) << " on the "
-               << (result.published == fit::rising ? "rising" : "falling") << " data edge, the other "
-               << ps(result.t0[1 - result.published]) << "\n";
+        report << path << "\n";
+        for (int edge : {fit::rising, fit::falling}) {
+            const auto& fit = result.fits[edge];
+            report << "  " << edge_name(edge) << " data edge: tau " << ps(fit.tau) << " by the fit over " << fit.points
+                   << " points, worst residual " << ps(fit.worst_residual) << " ("
+                   << (fit::residuals_pass(fit) ? "under" : "over") << " 1.5 ps, reported), T0 "
+                   << ps(result.t0[edge]) << "\n";
+        }
+        const auto& envelope = result.envelope;
+        report << "  envelope: tau " << ps(envelope.tau) << " of the " << edge_name(envelope.tau_edge) << " edge, T0 "
+               << ps(envelope.t0) << " of the " << edge_name(envelope.t0_edge) << " edge\n";
         for (int edge = 0; edge < 2; ++edge) {
             const auto& e = result.edges[edge];
             double apart = std::abs(e.repeat - e.balance);
-            report << "  " << (edge == fit::rising ? "rising" : "falling") << " data edge: balance "
+            report << "  " << edge_name(edge) << " data edge: balance "
                    << ps(e.balance) << ", floor " << e.floor.floor << " s, repeat with a perturbed step "
                    << (e.repeat_found ? number(apart) + " s away (" +
                                             number(apart / e.floor.floor) + " floors, reported)"
@@ -60,17 +65,19 @@ int check_metastability_command(const std::vector<std::string>& args)
                     finite.push_back(point);
             if (!finite.empty() && result.offsets_check.index < finite.size()) {
                 const auto& point = finite[result.offsets_check.index];
-                double error = fit::predicted_time(fit, point.edge, point.side, point.distance) - point.time;
+                double error =
+                    fit::predicted_time(result.fits[point.edge], point.edge, point.side, point.distance) - point.time;
                 worst_point = ", " + ps(error) + " (" + number(std::round(1e4 * error / point.time) / 1e2) + "%) at "
                               + number(point.distance) + " s on the " + (point.side == fit::early ? "early" : "late")
-                              + " side of a " + (point.edge == fit::rising ? "rising" : "falling") + " edge";
+                              + " side of a " + edge_name(point.edge) + " edge";
             }
         }
         report << "  unseen offsets: worst error " << number(result.offsets_check.value) << " of its bound"
                << worst_point << ", " << verdict(result.offsets_check.pass) << "\n"
                << "  window widths: worst ratio " << number(result.widths_check.value) << " (1.05), "
                << verdict(result.widths_check.pass) << "\n"
-               << "  divergence tau " << ps(result.divergence_tau) << " against " << ps(fit.tau) << " (15%), "
+               << "  divergence tau " << ps(result.divergence_tau) << " against " << ps(result.fits[fit::rising].tau)
+               << " and " << ps(result.fits[fit::falling].tau) << " (15%), "
                << verdict(result.taus_pass) << "\n"
                << "  widths at " << ps(result.load_time) << ": smallest load " << number(result.small_load_width)
                << " s, largest " << number(result.large_load_width) << " s (5%), " << verdict(result.load_pass) << "\n";

@@ -129,8 +129,10 @@ int metastability_command(const std::vector<std::string>& args)
     auto ps = [](double seconds) {
         return std::isfinite(seconds) ? liberty::format_number(seconds * 1e12) + " ps" : std::string("none");
     };
-    std::cout << cell << " metastability: tau " << ps(result.fit.tau) << ", divergence " << ps(result.divergence_tau)
-              << ", T0 " << ps(result.t0[result.published]) << ", " << result.runs << " runs, "
+    std::cout << cell << " metastability: tau " << ps(result.fits[fit::rising].tau) << " rising and "
+              << ps(result.fits[fit::falling].tau) << " falling, divergence " << ps(result.divergence_tau) << ", T0 "
+              << ps(result.t0[fit::rising]) << " rising and " << ps(result.t0[fit::falling]) << " falling, "
+              << result.runs << " runs, "
               << (result.gates_pass() ? "every gate passes" : "a gate misses")
               << (result.residuals_pass ? "" : ", the fit's residuals exceed 1.5 ps") << "\n";
     if (!values.count("annotate"))
@@ -141,8 +143,8 @@ int metastability_command(const std::vector<std::string>& args)
                   << meta_path << "\n";
         return 0;
     }
-    write_atomically(lib_path, liberty::annotate_metastability(read_text(lib_path), cell, result.fit.tau,
-                                                               result.t0[result.published], lib_path));
+    write_atomically(lib_path, liberty::annotate_metastability(read_text(lib_path), cell, result.envelope.tau,
+                                                               result.envelope.t0, lib_path));
     return 0;
 }
 

@@ -302,12 +302,19 @@ double predicted_width(double t0, double tau, double time)
 
 Worst check_unseen_offsets(const TauFit& fit, const std::vector<Resolution>& direct)
 {
+    return check_unseen_offsets(std::array<TauFit, 2>{fit, fit}, direct);
+}
+
+Worst check_unseen_offsets(const std::array<TauFit, 2>& fits, const std::vector<Resolution>& direct)
+{
     if (direct.empty())
         throw Error("no unseen offsets to check");
     Worst worst;
     for (std::size_t i = 0; i < direct.size(); ++i) {
         require_sane(direct[i]);
-        double predicted = predicted_time(fit, direct[i].edge, direct[i].side, direct[i].distance);
+        if (direct[i].edge != rising && direct[i].edge != falling)
+            throw Error("unseen offset on an edge numbered " + std::to_string(direct[i].edge));
+        double predicted = predicted_time(fits[direct[i].edge], direct[i].edge, direct[i].side, direct[i].distance);
         double bound = std::max(0.05 * std::abs(direct[i].time), 2e-12);
         double value = std::abs(predicted - direct[i].time) / bound;
         if (!std::isfinite(value))

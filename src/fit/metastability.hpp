@@ -99,6 +99,7 @@ struct Worst {
 // predicted against direct t_r at unseen points, each within 5% of the direct value or 2 ps, whichever is larger;
 // value is the worst error as a fraction of its own bound
 Worst check_unseen_offsets(const TauFit& fit, const std::vector<Resolution>& direct);
+Worst check_unseen_offsets(const std::array<TauFit, 2>& fits, const std::vector<Resolution>& direct);
 
 // width ratios, larger over smaller, each within 1.05; value is the worst ratio
 Worst check_width_ratios(const std::vector<std::pair<double, double>>& predicted_and_direct);

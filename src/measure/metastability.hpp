@@ -74,9 +74,10 @@ struct MetastabilityResult {
     LoopStimulus stimulus;
     LoopConditions conditions;
     std::array<EdgeResult, 2> edges;
-    fit::TauFit fit;
-    std::array<double, 2> t0{};
-    int published = fit::rising;
+    std::array<fit::TauFit, 2> fits;         // each data edge's own fit, by edge
+    std::array<double, 2> t0{};              // each edge's T0 with its own tau
+    int published = fit::rising;             // the edge with the larger T0
+    fit::Envelope envelope;                  // the larger tau with the larger T0, which the Liberty carries
     std::vector<fit::Resolution> sweep;      // the points shown to the fit
     std::vector<fit::Resolution> unseen;     // direct runs at the unseen offsets, reference netlist
     std::vector<std::pair<int, double>> fit_times;  // (edge, t_r) of the T0 fit

@@ -66,9 +66,11 @@ std::string metastability_lines(const MetastabilityResult& r)
         << r.large_load_width << "\n";
     for (const auto& note : r.notes)
         out << "metastability_note " << note << "\n";
-    out << "metastability_tau " << r.fit.tau << " worst_residual " << r.fit.worst_residual << "\n";
-    out << "metastability_t0 " << r.t0[r.published] << " edge " << edge_word(r.published) << " other "
-        << r.t0[1 - r.published] << "\n";
+    for (int edge : {fit::rising, fit::falling})
+        out << "metastability_tau " << edge_word(edge) << " " << r.fits[edge].tau << " worst_residual "
+            << r.fits[edge].worst_residual << " t0 " << r.t0[edge] << "\n";
+    out << "metastability_envelope tau " << r.envelope.tau << " " << edge_word(r.envelope.tau_edge) << " t0 "
+        << r.envelope.t0 << " " << edge_word(r.envelope.t0_edge) << "\n";
     out << "metastability_gates residuals " << (r.residuals_pass ? "pass" : "miss") << " unseen_offsets "
         << r.offsets_check.value << " " << (r.offsets_check.pass ? "pass" : "miss") << " widths "
         << r.widths_check.value << " " << (r.widths_check.pass ? "pass" : "miss") << " divergence "
@@ -90,10 +92,10 @@ MetastabilityResult read_metastability(const std::string& text, const std::strin
                                          "metastability_fit_time", "metastability_width",
                                          "metastability_divergence_tau", "metastability_largest_load_balance",
                                          "metastability_load_check", "metastability_note", "metastability_tau",
-                                         "metastability_t0", "metastability_gates", "metastability_runs"};
+                                         "metastability_envelope", "metastability_gates", "metastability_runs"};
     const std::vector<std::string> once{"metastability_loop", "metastability_conditions",
                                         "metastability_divergence_tau", "metastability_largest_load_balance",
-                                        "metastability_load_check", "metastability_tau", "metastability_t0",
+                                        "metastability_load_check", "metastability_envelope",
                                         "metastability_gates", "metastability_runs"};
     while (std::getline(in, line)) {
         ++line_number;

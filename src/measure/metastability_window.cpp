@@ -137,7 +137,7 @@ void search_windows(MetastabilityResult& result, const Bench& reference, const L
         if (!run_round(result, reference, loop, searches, limits, round))
             break;
         for (auto& search : searches)
-            secant_step(search, result.fit.tau, limits);
+            secant_step(search, result.fits[search.edge].tau, limits);
     }
 
     // near the floor the runs jump by picoseconds between neighbouring offsets, and the search may circle: the

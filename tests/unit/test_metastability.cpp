@@ -234,7 +234,7 @@ TEST(Metastability, RoundTripKeepsEveryMeasuredNumber)
 
 // judge
 
-// dfxtp_1's worst residual is about 2 ps, over the 1.5 ps limit, so the residuals miss while every gate passes
+// Each edge's own fit on the recorded runs: every gate passes, and the fit is the one that the file holds
 TEST(Metastability, JudgeOnRecordedRuns)
 {
     for (const auto& cell : recorded) {
@@ -246,38 +246,47 @@ TEST(Metastability, JudgeOnRecordedRuns)
         EXPECT_TRUE(result.taus_pass);
         EXPECT_TRUE(result.load_pass);
         EXPECT_TRUE(result.gates_pass());
-        EXPECT_GT(result.fit.worst_residual, 1.5e-12);
-        EXPECT_FALSE(result.residuals_pass);
-        EXPECT_FALSE(result.passed());
 
-        // the same fit as the run wrote
-        auto tau = words_of(lines_starting(text, "metastability_tau ").at(0));
-        EXPECT_DOUBLE_EQ(result.fit.tau, std::stod(tau.at(1)));
-        EXPECT_DOUBLE_EQ(result.fit.worst_residual, std::stod(tau.at(3)));
-        auto t0 = words_of(lines_starting(text, "metastability_t0 ").at(0));
-        EXPECT_DOUBLE_EQ(result.t0[result.published], std::stod(t0.at(1)));
-        EXPECT_EQ(result.published == fit::rising ? "rise" : "fall", t0.at(3));
-        EXPECT_DOUBLE_EQ(result.t0[1 - result.published], std::stod(t0.at(5)));
-        EXPECT_GT(result.t0[result.published], result.t0[1 - result.published]);
-        std::cout << cell << ": tau " << result.fit.tau * 1e12 << " ps, worst residual "
-                  << result.fit.worst_residual * 1e12 << " ps, unseen " << result.offsets_check.value
-                  << " of the bound, widths " << result.widths_check.value << ", divergence "
-                  << result.divergence_tau * 1e12 << " ps\n";
+        // the same fits and envelope as the file holds
+        auto taus = lines_starting(text, "metastability_tau ");
+        ASSERT_EQ(taus.size(), 2u);
+        for (int edge : {fit::rising, fit::falling}) {
+            auto tau = words_of(taus.at(static_cast<std::size_t>(edge)));
+            EXPECT_EQ(tau.at(1), edge == fit::rising ? "rise" : "fall");
+            EXPECT_DOUBLE_EQ(result.fits[edge].tau, std::stod(tau.at(2)));
+            EXPECT_DOUBLE_EQ(result.fits[edge].worst_residual, std::stod(tau.at(4)));
+            EXPECT_DOUBLE_EQ(result.t0[edge], std::stod(tau.at(6)));
+        }
+        auto envelope = words_of(lines_starting(text, "metastability_envelope ").at(0));
+        EXPECT_DOUBLE_EQ(result.envelope.tau, std::stod(envelope.at(2)));
+        EXPECT_DOUBLE_EQ(result.envelope.t0, std::stod(envelope.at(5)));
+        EXPECT_DOUBLE_EQ(result.envelope.tau, std::max(result.fits[0].tau, result.fits[1].tau));
+        EXPECT_DOUBLE_EQ(result.envelope.t0, std::max(result.t0[0], result.t0[1]));
+        for (int edge : {fit::rising, fit::falling})
+            std::cout << cell << " " << (edge == fit::rising ? "rising" : "falling") << ": tau "
+                      << result.fits[edge].tau * 1e12 << " ps, worst residual " << result.fits[edge].worst_residual * 1e12
+                      << " ps, T0 " << result.t0[edge] * 1e12 << " ps\n";
+        std::cout << cell << ": unseen " << result.offsets_check.value << " of the bound, widths "
+                  << result.widths_check.value << ", divergence " << result.divergence_tau * 1e12 << " ps\n";
     }
 }
 
-// the divergence tau 15% off either way misses, just inside passes
+// the divergence tau just past 15% of either edge's own tau, either way, misses; between the two taus it passes
 TEST(Metastability, DivergenceTauBound)
 {
     auto text = case_text("dfxtp_1");
-    double tau = judged(text).fit.tau;
-    for (double factor : {1.151, 0.849, 1.149, 0.851}) {
-        SCOPED_TRACE(factor);
-        auto result = judged(with_word(text, "metastability_divergence_tau ", 0, 1, precise(factor * tau)));
-        bool inside = std::abs(factor - 1) < 0.15;
-        EXPECT_EQ(result.taus_pass, inside);
-        EXPECT_EQ(result.gates_pass(), inside);
-    }
+    auto base = judged(text);
+    for (int edge : {fit::rising, fit::falling})
+        for (double factor : {1.151, 0.849}) {
+            SCOPED_TRACE(std::to_string(edge) + " " + std::to_string(factor));
+            auto result = judged(with_word(text, "metastability_divergence_tau ", 0, 1,
+                                           precise(factor * base.fits[edge].tau)));
+            EXPECT_FALSE(result.taus_pass);
+            EXPECT_FALSE(result.gates_pass());
+        }
+    double between = (base.fits[fit::rising].tau + base.fits[fit::falling].tau) / 2;
+    auto result = judged(with_word(text, "metastability_divergence_tau ", 0, 1, precise(between)));
+    EXPECT_TRUE(result.taus_pass);
 }
 
 // each direct width set 5.1% above and below its prediction misses, 4.9% passes; the ratio is larger over
@@ -320,7 +329,7 @@ TEST(Metastability, UnseenOffsetBound)
     auto base = judged(text);
     for (std::size_t k = 0; k < base.unseen.size(); ++k) {
         const auto& point = base.unseen[k];
-        double predicted = fit::predicted_time(base.fit, point.edge, point.side, point.distance);
+        double predicted = fit::predicted_time(base.fits[point.edge], point.edge, point.side, point.distance);
         ASSERT_GT(0.05 * point.time, 2e-12);
 
         // error as a fraction of the direct time: predicted = direct (1 + error)
@@ -445,7 +454,7 @@ TEST(Metastability, GarbledWordsFail)
 TEST(Metastability, RepeatedOrUnknownLinesFail)
 {
     auto text = case_text("dfxtp_1");
-    double tau = judged(text).fit.tau;
+    double tau = judged(text).fits[fit::rising].tau;
     std::string missed = with_word(text, "metastability_divergence_tau ", 0, 1, precise(1.2 * tau));
     struct Planted {
         std::string name, text;
@@ -482,7 +491,7 @@ TEST(Metastability, CheckCommandPasses)
 TEST(Metastability, CheckCommandMisses)
 {
     auto text = case_text("dfxtp_1");
-    double tau = judged(text).fit.tau;
+    double tau = judged(text).fits[fit::rising].tau;
     std::string miss = write_temp("metastability_miss.meta",
                                   with_word(text, "metastability_divergence_tau ", 0, 1, precise(1.2 * tau)));
     std::string pass = cases + "dfrtp_4.meta";
