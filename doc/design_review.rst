@@ -595,3 +595,14 @@ figures alone for W2) judged them, without runs. The findings and what became of
      - low
      - The plan is not edited here. This section, Method (section Constraints) and Benchmark (section
        Constraint trials) give what is built.
+
+Metastability by data edge
+--------------------------
+
+The fourth review's cases of the metastability are covered as follows. U5: the Liberty carries the envelope of
+the two edges, the larger tau with the larger T0 (``Fit.EnvelopeOfTheTwoEdges``, with the two on different edges
+in both orders and on one edge, whose window it checks against either edge's from 0 to 10 ns). dfrtp_4 at tt
+is such a split case, with tau from its falling edge and T0 from its rising one. The datasheet's choice of edge
+at each clock is not built (``settle:views:datasheet``). U3: the latch and the clock gate are still timed at the
+level where the output crosses, and dlxtp_1 still misses its load check
+(``settle:metastability:sky130_fd_sc_hd__dlxtp_1:load``).

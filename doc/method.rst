@@ -552,10 +552,10 @@ in the logarithm of the distance, started from the sweep (``decks/playback.sp``)
 0.3 ps of its resolution time, or keeps its closest run if that lies within 1 ps after ten rounds. Near the
 floor neighbouring runs differ by up to 3 ps, so such a run changes the width by at most 1/tau of a
 picosecond, 1.6% at the smallest tau measured. The divergence
-pair sits at the window's smallest distance either side of the balance of the published edge, and tau is the
+pair sits at the window's smallest distance either side of the balance of the edge with the larger T0, and tau is the
 slope of the logarithm of the difference of the first storage node between the two runs, while that
 difference lies between 10 uV and 1 mV. The load check bisects the balance again at the largest load of the
-delay table and finds both window edges at the middle resolution time of the published edge's fit, at both
+delay table and finds both window edges at the middle resolution time of that edge's fit, at both
 loads.
 
 .. list-table::
@@ -583,105 +583,193 @@ cells. OpenSTA 3.1.0 and Yosys 0.69 read such a file with no message.
 Results at tt_025C_1v80
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-The figures come from ``settle metastability --jobs 2`` on the six cells at the commit that added this
-section, all six at once on the 8-core machine, and from ``settle check-metastability`` over their ``.meta``
-files. Tau is fitted over both data edges and both sides. T0 is published on the edge named, with the other
-edge's beside it, at 0.5 ns clock and data slews and 0.0005 pF. Offsets in the window run from the decade
-named to the smallest one kept, and the floors are those of the rising and falling data edges.
+The figures come from ``settle metastability --jobs 2`` on each of the six cells, built from the tree of commit 8f3ab99, two
+cells at a time on the 8-core machine (dfxtp_1 from ``make sample`` with ``--jobs 4``), and from
+``settle check-metastability`` over their ``.meta`` files. Each data edge has its own fit, at 0.5 ns clock and
+data slews and 0.0005 pF. The offsets are the largest and smallest distances from the balance shown to the
+fit, and the repeat is the distance of the balance bisected again with the perturbed step.
 
 .. list-table::
    :header-rows: 1
 
    * - Cell
+     - Data edge
      - Tau, fit (ps)
-     - Tau, divergence (ps)
      - T0 (ps)
-     - Floors (s)
-     - Window (s)
      - Worst residual (ps)
+     - Offsets of the sweep (s)
+     - Floor (s)
+     - Repeat from the balance (s)
+   * - dfxtp_1
+     - rising
+     - 71.883
+     - 37.312
+     - 1.175
+     - 1e-15 to 1e-21
+     - 1e-24
+     - 2.1e-14
+   * -
+     - falling
+     - 71.373
+     - 11.149
+     - 0.25
+     - 1e-15 to 1e-18
+     - 1e-21
+     - 2.8e-14
+   * - dfrtp_4
+     - rising
+     - 78.384
+     - 82.008
+     - 0.773
+     - 1e-15 to 1e-20
+     - 1e-23
+     - 1.6e-14
+   * -
+     - falling
+     - 78.565
+     - 16.709
+     - 0.29
+     - 1e-15 to 1e-19
+     - 1e-22
+     - 2.7e-14
+   * - sdfxtp_1
+     - rising
+     - 71.75
+     - 41.05
+     - 0.703
+     - 1e-15 to 1e-18
+     - 1e-21
+     - 1.9e-14
+   * -
+     - falling
+     - 71.224
+     - 12.147
+     - 0.274
+     - 1e-15 to 1e-20
+     - 1e-23
+     - 2.7e-14
+   * - edfxtp_1
+     - rising
+     - 62.859
+     - 68.856
+     - 0.328
+     - 1e-16 to 1e-19
+     - 1e-22
+     - 2.2e-14
+   * -
+     - falling
+     - 62.616
+     - 101.294
+     - 0.136
+     - 1e-15 to 1e-18
+     - 1e-21
+     - 2.8e-14
+   * - dlxtp_1
+     - rising
+     - 64.042
+     - 657.919
+     - 0.428
+     - 1e-14 to 1e-18
+     - 1e-21
+     - 3.3e-14
+   * -
+     - falling
+     - 64.099
+     - 5426.356
+     - 0.423
+     - 1e-13 to 1e-20
+     - 1e-23
+     - 3.7e-14
+   * - dlclkp_1
+     - rising
+     - 64.167
+     - 578.521
+     - 0.052
+     - 1e-15 to 1e-18
+     - 1e-21
+     - 2e-14
+   * -
+     - falling
+     - 63.746
+     - 23.904
+     - 0.61
+     - 1e-15 to 1e-19
+     - 1e-22
+     - 6.4e-14
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Envelope tau (ps, edge)
+     - Envelope T0 (ps, edge)
+     - Tau, divergence (ps)
      - Worst unseen t_r error
      - Worst width ratio
      - Largest over smallest load
      - Runs
      - In the Liberty
    * - dfxtp_1
-     - 71.81
-     - 70.95
-     - 37.95 rising (10.40)
-     - 1e-24, 1e-21
-     - 1e-15 to 1e-21, 1e-15 to 1e-18
-     - 1.75
-     - 1.26 ps (0.15%)
-     - 1.019
+     - 71.883 (rising)
+     - 37.312 (rising)
+     - 72.008
+     - -0.771 ps (-0.11%)
+     - 1.007
      - 1.003
      - 290
-     - no, residual
+     - yes
    * - dfrtp_4
-     - 78.45
+     - 78.565 (falling)
+     - 82.008 (rising)
      - 78.47
-     - 80.95 rising (17.03)
-     - 1e-23, 1e-22
-     - 1e-15 to 1e-20, 1e-15 to 1e-19
-     - 1.15
-     - 0.86 ps (0.11%)
+     - -0.56 ps (-0.07%)
      - 1.005
      - 1.024
      - 291
      - yes
+   * - sdfxtp_1
+     - 71.75 (rising)
+     - 41.05 (rising)
+     - 71.314
+     - -0.421 ps (-0.06%)
+     - 1.004
+     - 1.003
+     - 286
+     - yes
    * - edfxtp_1
-     - 62.74
-     - 62.57
-     - 98.69 falling (70.91)
-     - 1e-22, 1e-21
-     - 1e-16 to 1e-19, 1e-15 to 1e-18
-     - 0.62
-     - 0.29 ps (0.05%)
-     - 1.005
+     - 62.859 (rising)
+     - 101.294 (falling)
+     - 62.569
+     - -0.2 ps (-0.02%)
+     - 1.002
      - 1.008
      - 276
      - yes
-   * - sdfxtp_1
-     - 71.34
-     - 71.31
-     - 44.19 rising (11.88)
-     - 1e-21, 1e-23
-     - 1e-15 to 1e-18, 1e-15 to 1e-20
-     - 2.12
-     - 1.32 ps (0.16%)
-     - 1.021
-     - 1.003
-     - 286
-     - no, residual
    * - dlxtp_1
-     - 64.09
-     - 64.08
-     - 5442 falling (651.2)
-     - 1e-21, 1e-23
-     - 1e-14 to 1e-18, 1e-13 to 1e-20
-     - 0.64
-     - 0.36 ps (0.05%)
-     - 1.004
+     - 64.099 (falling)
+     - 5426.356 (falling)
+     - 64.079
+     - 0.247 ps (0.03%)
+     - 1.002
      - 0.502
      - 295
-     - no, load
+     - no (load)
    * - dlclkp_1
-     - 63.89
-     - 63.57
-     - 618.2 rising (23.21)
-     - 1e-21, 1e-22
-     - 1e-15 to 1e-18, 1e-15 to 1e-19
-     - 1.12
-     - 0.66 ps (0.10%)
-     - 1.010
+     - 64.167 (rising)
+     - 578.521 (rising)
+     - 63.568
+     - 0.579 ps (0.06%)
+     - 1.008
      - 1.000
      - 282
      - yes
 
 The latch's T0 is counted from its closing edge and includes no undisturbed delay, so it is not comparable
 with the flip-flops'. Its window at the largest load is half as wide as at the smallest, so the output's load
-reaches its storage nodes, and its T0 holds only at the load stated. The two residual misses come from the
-fit's one tau: on dfxtp_1 the decade growth is 165.0 to 166.1 ps on a rising D and 164.1 to 164.6 ps on a
-falling one, so one slope leaves up to 1.75 ps over the rising edge's six decades.
+reaches its storage nodes, and its T0 holds only at the load stated. With one tau over both edges, dfxtp_1
+and sdfxtp_1 had worst residuals of 1.75 and 2.12 ps against the bound of 1.5 ps, because on dfxtp_1 the decade growth is 165.0
+to 166.1 ps on a rising D and 164.1 to 164.6 ps on a falling one. Each edge's own fit leaves 1.18 ps and
+0.70 ps at most.
 
 The drift of the decade growth inside one edge was tested against three changes, each made alone, on dfxtp_1
 with ``settle metastability --jobs 2`` built at d3ccd10. The baseline run gives the figures of the CI run at
