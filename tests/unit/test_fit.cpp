@@ -539,7 +539,7 @@ TEST(Fit, EachEdgeHasItsOwnTau)
     EXPECT_NE(error_of_fit([&] { fit_edges(one_edge); }), "");
 }
 
-// By hand, for the rising edge of the sweep above: its sides at 3e-13 and 1e-13 exp(-t / 65 ps) give T0 = 4e-13 s
+// Worked out for the rising edge of the sweep above: its sides at 3e-13 and 1e-13 exp(-t / 65 ps) give T0 = 4e-13 s
 // and at t_r = 300 ps a width of 4e-13 exp(-300 / 65) = 3.959350242881564e-15 s. The falling edge's 72 ps must not
 // enter it: with 72 ps the same widths would give T0 = 4e-13 exp(300 / 65 - 300 / 72) at 300 ps alone.
 TEST(Fit, EdgeT0AndWidthByHand)
