@@ -283,8 +283,7 @@ Envelope envelope_of(const std::array<TauFit, 2>& fits, const std::array<double,
 {
     for (int edge : {rising, falling})
         if (!positive(fits[edge].tau))
-            throw Error("envelope with tau " + seconds(fits[edge].tau) + " on the " + (edge == rising ? "rising" : "falling")
-                        + " edge");
+            throw Error("envelope with tau " + seconds(fits[edge].tau) + " on the " + edge_name(edge) + " edge");
     Envelope out;
     out.t0_edge = published_edge(t0).first;
     out.t0 = t0[out.t0_edge];

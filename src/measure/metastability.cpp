@@ -84,10 +84,10 @@ MetastabilityResult measure_metastability(const Bench& bench, const Bench& refer
     auto unseen_times = resolution_times(result);
     fit_sweep(result);
 
-    // playback on the reference netlist, with the balance of the published edge at the largest load
+    // playback on the reference netlist, with the balance of the edge with the larger T0 at the largest load
     ByEdge unseen_deltas;
     auto jobs = playback_jobs(result, loop.replays, limits, unseen_deltas);
-    jobs.push_back(largest_load_job(loop.heavy[result.published], conditions, limits));
+    jobs.push_back(largest_load_job(loop.heavy[result.envelope.t0_edge], conditions, limits));
     auto outcomes = spice::run(jobs, reference.pool);
     bool divergence_straddles = read_playback(result, reference, loop.replays, unseen_deltas, outcomes);
     read_largest_load(result, reference, outcomes.back());

@@ -76,7 +76,6 @@ struct MetastabilityResult {
     std::array<EdgeResult, 2> edges;
     std::array<fit::TauFit, 2> fits;         // each data edge's own fit, by edge
     std::array<double, 2> t0{};              // each edge's T0 with its own tau
-    int published = fit::rising;             // the edge with the larger T0
     fit::Envelope envelope;                  // the larger tau with the larger T0, which the Liberty carries
     std::vector<fit::Resolution> sweep;      // the points shown to the fit
     std::vector<fit::Resolution> unseen;     // direct runs at the unseen offsets, reference netlist
@@ -86,7 +85,7 @@ struct MetastabilityResult {
     double divergence_tau = 0;
     bool taus_pass = false;
     bool residuals_pass = false;
-    double load_time = 0;                    // the load check's t_r, on the published edge
+    double load_time = 0;                    // the load check's t_r, on the edge with the larger T0
     double large_load_balance = 0;
     double small_load_width = 0, large_load_width = 0;
     bool load_pass = false;

@@ -24,7 +24,6 @@ void fit_sweep(MetastabilityResult& result)
                                             + fit::distance_at(result.sweep, edge, fit::late, time)});
         result.t0[edge] = fit::fit_t0(widths, result.fits[edge].tau);
     }
-    result.published = fit::published_edge(result.t0).first;
     result.envelope = fit::envelope_of(result.fits, result.t0);
 }
 
@@ -59,6 +58,5 @@ void judge(MetastabilityResult& result)
     result.load_pass = std::isfinite(result.small_load_width) && std::isfinite(result.large_load_width)
                        && fit::check_width_ratios({{result.large_load_width, result.small_load_width}}).pass;
 }
-
 
 }

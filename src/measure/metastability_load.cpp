@@ -20,22 +20,23 @@ void read_largest_load(MetastabilityResult& result, const Bench& reference, cons
     result.runs += 3 + static_cast<int>(large.get("steps"));
 }
 
-// both sides of the published edge at the middle of its fit's resolution times, on both loads
+// both sides of the edge with the larger T0 at the middle of its fit's resolution times, on both loads
 void add_load_searches(MetastabilityResult& result, std::vector<EdgeSearch>& searches)
 {
     const auto& conditions = result.conditions;
+    int edge = result.envelope.t0_edge;
     double least = 1e9, most = -1e9;
     for (const auto& [time_edge, time] : result.fit_times)
-        if (time_edge == result.published) {
+        if (time_edge == edge) {
             least = std::min(least, time);
             most = std::max(most, time);
         }
     result.load_time = (least + most) / 2;
 
-    const auto& published = result.edges[result.published];
+    const auto& published = result.edges[edge];
     for (int load = 0; load < 2; ++load)
         for (int side : {fit::early, fit::late})
-            searches.push_back(search_of(result.published, side, result.load_time,
+            searches.push_back(search_of(edge, side, result.load_time,
                                          load ? conditions.largest_load : conditions.load,
                                          published.reference_undisturbed,
                                          load ? result.large_load_balance : published.balance, published.level));

@@ -91,11 +91,11 @@ bool read_playback(MetastabilityResult& result, const Bench& reference, const st
         if (s.output_delay && runs[0].out <= 0)
             throw Error(reference.cell + ": the undisturbed run shows no output edge, in " + singles.results.deck());
 
-        // the divergence pair, with the waves of the published edge
+        // the divergence pair, with the waves of the edge with the larger T0
         double middle = middle_of(reference);
         if ((runs[1].final > middle) == (runs[2].final > middle))
             divergence_straddles = false;
-        if (edge == result.published) {
+        if (edge == result.envelope.t0_edge) {
             waves.push_back(read_wave(singles.folder + "/divergence_1.txt"));
             waves.push_back(read_wave(singles.folder + "/divergence_2.txt"));
         }
