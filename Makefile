@@ -113,7 +113,8 @@ check-constraints: | settle
 	    --report build/check/constraints.$(CORNER).txt
 
 # the own check of the sample's metastability, an accuracy gate: the fit again from the measured points, then
-# the unseen offsets and widths, the divergence tau and the load check; it uses the settle already built
+# the unseen offsets and widths, the divergence tau, the load check, the balance checks and the output's
+# clock-to-Q; it uses the settle already built
 check-metastability:
 	$(SETTLE) check-metastability --meta $(SAMPLE:%=build/cells/$(CORNER)/%.meta) \
 	    --report build/check/metastability.$(CORNER).txt

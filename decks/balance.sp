@@ -3,6 +3,7 @@ let x = {{FAR}}
 {{RUN}}
 echo settle undisturbed_final = $r_final
 echo settle undisturbed = $r_tout
+echo settle undisturbed_difference = $r_afinal
 
 * ends of the bracket, widened outwards while they settle alike
 let lo = {{LOW}}

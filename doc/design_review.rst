@@ -603,6 +603,104 @@ The fourth review's cases of the metastability are covered as follows. U5: the L
 the two edges, the larger tau with the larger T0 (``Fit.EnvelopeOfTheTwoEdges``, with the two on different edges
 in both orders and on one edge, whose window it checks against either edge's from 0 to 10 ns). dfrtp_4 at tt
 is such a split case, with tau from its falling edge and T0 from its rising one. The datasheet's choice of edge
-at each clock is not built (``settle:views:datasheet``). U3: the latch and the clock gate are still timed at the
-level where the output crosses, and dlxtp_1 still misses its load check
-(``settle:metastability:sky130_fd_sc_hd__dlxtp_1:load``).
+at each clock is not built (``settle:views:datasheet``). U3: the latch and the clock gate are timed from the
+closing edge until the storage-node difference reaches half the supply, and a latch whose nodes never get
+that far apart fails with a message (``Metastability.LatchWhoseNodesNeverReachHalfTheSupplyFails``, dlxtp_1
+with one net as both storage nodes). The runs of the six cells at tt (Method, section Metastability) cover the
+rule on dlxtp_1 and dlclkp_1. dlclkp_1's load check passes (1.025), and dlxtp_1's still misses with a ratio of
+0.538 (``settle:metastability:sky130_fd_sc_hd__dlxtp_1:load``), so half-supply timing does not remove the
+load's effect on that latch.
+
+Review of the metastability checks as built
+-------------------------------------------
+
+The balance checks, the half-supply timing and the output's clock-to-Q were built with these departures from
+the plan, each with the runs that led to it (Method, section Metastability):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 94
+
+   * - Case
+     - Departure
+   * - A1
+     - A flip-flop is timed at the median storage-node difference at the output's crossing over the pairs of
+       the validity window, which are run again at it, and not at the level of the pair at 1 ps. At the 1 ps
+       level the output's clock-to-Q at the unseen offsets lay 2 to 3% under the model on a rising D and up to
+       14.8% under it on a falling D (sdfxtp_1).
+   * - A2
+     - The load check keeps the sweep's level and undisturbed delay on both loads, because the level taken
+       afresh at the largest load is 1.79991 V of 1.8 V on dfxtp_1.
+   * - A3
+     - The output stage of a latch and a clock gate is taken on the sweep's pair nearest the balance, on the
+       side where the output crosses after the closing edge, and not on an undisturbed run.
+   * - A4
+     - The repeat and the second balance are bisected to a quarter of the floor. The repeat's sweep points
+       are the nearest, middle and farthest distance of the window on both sides.
+   * - A5
+     - The output's crossing is gated at the unseen offsets where it still grows with the logarithm, by the
+       floor's rule between neighbouring offsets, and listed at the others.
+
+One reviewer who read only the specification, the plan and an amendment stating A1 to A5 with their figures
+(A5 then listed a crossing whose steps to both neighbours lay outside half to one and a half of tau ln 10)
+judged them, without runs. The findings and what became of them:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 8 50
+
+   * - Case
+     - Finding
+     - Severity
+     - Outcome
+   * - R1
+     - The level is fitted to the points that the output gate judges, so the gate passes by construction.
+     - high
+     - Partly true. The level is the median over the sweep's own pairs, which the fit sees, and the unseen
+       offsets lie halfway between them and are run on the reference netlist, so no unseen point sets it. The
+       median does take up a constant offset between the output's and the nodes' timing, so the gate tests
+       the slope and the bend of the output's crossing against the model and not that offset. The errors at
+       the 1 ps level are given in Method (section Metastability, Resolution time).
+   * - R2
+     - T0 follows the level, and the window width is never checked at the output, so a T0 wrong by a large
+       factor can pass.
+     - high
+     - Found true and not built (``settle:metastability:output_widths``). dfxtp_1's T0 went from 37.3 to
+       26.9 ps on a rising D with the level, its tau by less than 0.1 ps.
+   * - R3
+     - A negative output stage of a latch credits resolution that has not happened, because the output sits
+       at its threshold.
+     - high
+     - Found true for dlxtp_1 on a rising D (-941 ps) and not built: the output stage stands in the
+       ``.meta`` file and no datasheet uses it yet (``settle:metastability:latch_output_stage``). dlclkp_1's
+       stages are 55.1 and 19.0 ps.
+   * - R4
+     - The load check no longer looks at the output at the largest load.
+     - high
+     - Found true and not built (``settle:metastability:load_at_output``).
+   * - R5
+     - The growth rule removes the points that would fail: a crossing 100 ps off the model in the middle of a
+       side steps out of the band to both neighbours and is listed.
+     - high
+     - Found true. A crossing is now listed only when every step to a neighbouring crossing grows by less than
+       half of tau ln(ratio), so a step above the band still counts as growth and such an outlier is gated
+       (``Fit.OutputCrossingsThatGrowWithTheLogarithm``). With this rule the last stalled crossing of dlclkp_1
+       after a falling GATE is gated and misses by 110 times its bound
+       (``settle:metastability:sky130_fd_sc_hd__dlclkp_1:output_timing``). An end offset with one neighbour
+       can still be listed when it lies early enough against it (``Metastability.OutputTimingEscapeAtTheEnd``,
+       ``settle:metastability:output_growth_rule``).
+   * - R6
+     - The side that keeps the old value is never checked at the output.
+     - medium
+     - Found true and not built (``settle:metastability:keep_side_output``).
+   * - R7
+     - The repeat is bisected below a floor measured at another step, and sdfxtp_1's miss sits at a thousand
+       floors, where runs jump by up to 3 ps.
+     - medium
+     - Not built (``settle:metastability:perturbed_floor``). The repeat's bisection ends within its 60 steps on
+       every cell. sdfxtp_1's miss stands (``settle:metastability:sky130_fd_sc_hd__sdfxtp_1:repeat``).
+   * - R8
+     - The window's outer end now depends on the level.
+     - low
+     - Found true: on dfxtp_1's falling D the decade at 1e-15 s left the window at the median level. Not
+       changed.

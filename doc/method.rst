@@ -455,7 +455,7 @@ input at levels that let it, and the output is the first one that shows the stor
    * - Cell
      - Data
      - Closing edge
-     - Output crosses its threshold on
+     - Output crosses its threshold after the closing edge on
    * - dfxtp_1, dfrtp_4, edfxtp_1 (DE high), sdfxtp_1 (SCE low)
      - D
      - CLK rising
@@ -463,7 +463,7 @@ input at levels that let it, and the output is the first one that shows the stor
    * - dlxtp_1
      - D
      - GATE falling
-     - the late side of both data edges
+     - the early side of both data edges near the balance; far from it Q has followed the data before the edge
    * - dlclkp_1
      - GATE
      - CLK rising
@@ -501,25 +501,44 @@ than half or more than one and a half of tau ln 10 over the decade, with tau est
 growth ahead of it. Judging each side catches a balance that is a few floors off, which slows one side's
 growth and speeds the other's while their mean stays straight.
 
-A second bisection with the largest step cut to 4.5 ps starts a thousand floors either side of the balance,
-doubles its bracket outwards while the ends agree, and stops once the bracket is a hundredth of its distance
-from the first balance. It finds the balance 1.6e-14 to 6.4e-14 s away on every cell, far more than the floor.
-The balance's absolute position therefore carries the time step's truncation error, tens of femtoseconds,
-while offsets from it are resolved to the floor because every run of one deck and of the playback takes the
-same time points. The repeat is reported in the ``.meta`` file and stands on ``signoff/pending``.
+Two more bisections check the balance. The repeat cuts the largest step to 4.5 ps and starts a thousand
+floors either side of the balance. Its bracket doubles outwards while the ends agree and is bisected to a
+quarter of the floor. It finds the balance 1.6e-14 to 6.4e-14 s away on every cell, far more than the floor,
+so the balance's absolute position carries the time step's truncation error. Offsets from it are resolved to
+the floor because every run of one deck takes the same time points. What the model needs is that resolution
+times against the distance from the balance do not depend on the step, so the nearest, the middle and the
+farthest distance of the sweep are run again on both sides from the repeat's own balance, with the perturbed
+step and an undisturbed run of their own, and each resolution time must lie within 2 ps of the sweep's. A
+repeat stopped at a hundredth of its distance from the first balance, as first built, left the repeat's
+balance 3e-16 s uncertain, and its runs at 1e-16 s and nearer settled on the wrong side or moved by hundreds
+of picoseconds. The second balance is bisected the same way on the reference netlist with the playback's step
+and must lie within a thousand floors of the first, so that the playback's distances are taken from the same
+point.
 
 Resolution time
 ~~~~~~~~~~~~~~~
 
-Every run is timed on the loop's two storage nodes, at the moment their difference reaches the value it has
-when the output crosses its threshold in the first pair (1 ps from the balance). The undisturbed
-clock-to-output delay at the sweep's load is subtracted on the flip-flops and the clock gate, so the resolution
-time equals the clock-to-output delay less the undisturbed delay at the first pair, and the output stage's
-load drops out of it. A latch's output follows the data while it is open, so its resolution time is counted
-from the closing edge. The output's own crossing is not used further in, because on the falling data edge of
-dfxtp_1 the output crosses its threshold while the loop is still near balance: the node difference at the
-crossing falls from 1.33 V at 1 ps to 0.05 V at 1e-22 s, and the output's crossing time stops growing with
-the logarithm.
+A flip-flop's runs are timed on the loop's two storage nodes, at the moment their difference reaches a
+level, less the undisturbed clock-to-output delay at the sweep's load. The level is the median storage-node
+difference at the output's threshold crossing over the pairs of the validity window, and those pairs are run
+again at it. The resolution time then follows the clock-to-output delay less the undisturbed delay inside the
+window, and the output stage's load drops out of it. The level was first taken from the pair at 1 ps, which lies
+outside the window. At that level the output's own resolution time at the unseen offsets came out shorter than
+the model on every D flip-flop, by 2 to 3% on a rising D and on a falling D by up to 4.9% (edfxtp_1), 5.4%
+(dfrtp_4), 10.8% (dfxtp_1) and 14.8% (sdfxtp_1), because on a falling D the output crosses while the loop is still near balance. The
+difference at the crossing falls from 1.33 V at 1 ps to 0.55 V at 3.2e-18 s on dfxtp_1 and to 0.07 V at
+1e-21 s. A window decade whose pair, timed at the new level, no longer passes the window's rule below is
+dropped.
+
+A latch's and a clock gate's runs are timed from the closing edge until the storage-node difference reaches
+half the supply, which no load moves. A settled run whose nodes end less than half the supply apart is an
+error. The storage-node-to-output delay at the sweep's load (``output_stage`` in the ``.meta`` file) is the
+output's crossing less the half-supply time, on the sweep's pair nearest the balance, on the side where the
+output crosses after the closing edge. It is taken there, and not on an undisturbed run, because at 1 ps from
+the balance dlclkp_1's GCLK crosses at 409 ps with its nodes 0.23 V apart, driven by the clock edge, and in an
+undisturbed run the clock gate's output follows the clock. The delay is negative where the output crosses
+before the nodes are half the supply apart: dlxtp_1's Q crosses at about 615 ps at every offset of a rising D,
+with its nodes 0.04 V apart.
 
 The sweep is made of the floor pairs inside the validity window. The window keeps the decades whose
 resolution time on both sides exceeds two tau after the end of the closing clock ramp (417 ps past its
@@ -556,7 +575,20 @@ pair sits at the window's smallest distance either side of the balance of the ed
 slope of the logarithm of the difference of the first storage node between the two runs, while that
 difference lies between 10 uV and 1 mV. The load check bisects the balance again at the largest load of the
 delay table and finds both window edges at the middle resolution time of that edge's fit, at both
-loads.
+loads. A flip-flop is timed at the sweep's level less the sweep's undisturbed delay on both loads. Its level
+taken afresh at the largest load, from the pair at 1 ps, is 1.79991 V of 1.8 V on dfxtp_1, because there the
+output crosses long after the nodes have settled, and no run can be timed at it. That level and the largest
+load's undisturbed delay are kept in the ``.meta`` file.
+
+The playback also takes the output's own crossing at every unseen offset, less the undisturbed delay of a
+flip-flop or the output stage of a latch or clock gate. Between two neighbouring unseen offsets of one side
+where the output crosses, the crossing grows with the logarithm when it grows by half to one and a half of
+tau ln(ratio of the distances), the floor's rule. An offset with such a step to either neighbour is gated
+against the model, and every other offset is listed (``metastability_output_timing ... listed``) with the
+storage-node difference at its crossing. The side that keeps the old value never crosses after the closing
+edge, so it is listed on every cell. The nearest offset of a side has one neighbour, so a crossing there that
+lies far enough off the model can step out of the band and be listed instead of gated (a listed weakness,
+``settle:metastability:output_growth_rule``).
 
 .. list-table::
    :header-rows: 1
@@ -573,21 +605,30 @@ loads.
      - within 15% of the fitted tau
    * - window width at the largest load
      - within 1.05 of the width at the smallest load
+   * - repeat at three sweep distances with the perturbed step
+     - each resolution time within 2 ps of the sweep's
+   * - second balance on the reference netlist
+     - within a thousand floors of the first
+   * - output's clock-to-Q at the unseen offsets where its crossing grows with the logarithm
+     - within 5% of the direct run or 2 ps, whichever is larger, worst point; at least one offset gated
 
-The last four are the accuracy gates of ``settle check-metastability``, which fits again from the measured
-points in the ``.meta`` file and fails when one misses. A loop that misses any of the five is left out of the
-written Liberty and stands on ``signoff/pending`` with its error. A loop that passes gets
+Every check but the first is an accuracy gate of ``settle check-metastability``, which fits again from the
+measured points in the ``.meta`` file and fails when one misses. A loop that misses any of them is left out of
+the written Liberty, and figures of an earlier run are taken out of it, and it stands on ``signoff/pending``
+with its error. A loop that passes gets
 ``metastability_tau`` and ``metastability_t0`` in the library's time unit, declared as float attributes of
 cells. OpenSTA 3.1.0 and Yosys 0.69 read such a file with no message.
 
 Results at tt_025C_1v80
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-The figures come from ``settle metastability --jobs 2`` on each of the six cells, built from the tree of commit 8f3ab99, two
-cells at a time on the 8-core machine (dfxtp_1 from ``make sample`` with ``--jobs 4``), and from
-``settle check-metastability`` over their ``.meta`` files. Each data edge has its own fit, at 0.5 ns clock and
-data slews and 0.0005 pF. The offsets are the largest and smallest distances from the balance shown to the
-fit, and the repeat is the distance of the balance bisected again with the perturbed step.
+The figures come from ``settle metastability --jobs 2`` on each of the six cells, built from the work tree of
+issue 16 on top of commit 4be4235, four flip-flops with two workers and the latch and the clock gate with one
+each, at once on the 8-core machine, and from ``judge`` on their ``.meta`` files. A second run of dfxtp_1 from
+an earlier build of the same measurement gave the same measured lines. Each data edge has its own fit, at
+0.5 ns clock and data slews and 0.0005 pF. The offsets are the largest and smallest distances from the
+balance shown to the fit. An error is the model's prediction less the direct run. The output's clock-to-Q is
+taken at the gated offsets, and the listed ones include every offset of the side that keeps the old value.
 
 .. list-table::
    :header-rows: 1
@@ -599,103 +640,142 @@ fit, and the repeat is the distance of the balance bisected again with the pertu
      - Worst residual (ps)
      - Offsets of the sweep (s)
      - Floor (s)
-     - Repeat from the balance (s)
+     - Worst unseen t_r error
+     - Worst width ratio
+     - Repeat, worst (ps)
+     - Output clock-to-Q, worst (gated, listed)
    * - dfxtp_1
      - rising
-     - 71.883
-     - 37.312
-     - 1.175
+     - 71.961
+     - 26.882
+     - 0.631
      - 1e-15 to 1e-21
      - 1e-24
-     - 2.1e-14
+     - 0.369 ps (0.05%)
+     - 1.0030
+     - 0.89
+     - -7.94 ps (-1.13%), 6, 6
    * -
      - falling
-     - 71.373
-     - 11.149
-     - 0.25
-     - 1e-15 to 1e-18
+     - 71.405
+     - 4.190
+     - 0.062
+     - 1e-16 to 1e-18
      - 1e-21
-     - 2.8e-14
+     - -0.036 ps (-0.00%)
+     - 1.0004
+     - 0.69
+     - 22.57 ps (2.37%), 2, 2
    * - dfrtp_4
      - rising
-     - 78.384
-     - 82.008
-     - 0.773
+     - 78.400
+     - 51.718
+     - 0.639
      - 1e-15 to 1e-20
      - 1e-23
-     - 1.6e-14
+     - -0.456 ps (-0.06%)
+     - 1.0045
+     - 1.23
+     - -8.39 ps (-1.05%), 5, 5
    * -
      - falling
-     - 78.565
-     - 16.709
-     - 0.29
+     - 78.466
+     - 8.679
+     - 0.173
      - 1e-15 to 1e-19
      - 1e-22
-     - 2.7e-14
+     - -0.129 ps (-0.01%)
+     - 1.0013
+     - 0.97
+     - -11.83 ps (-1.48%), 4, 4
    * - sdfxtp_1
      - rising
-     - 71.75
-     - 41.05
-     - 0.703
+     - 71.840
+     - 30.764
+     - 0.379
      - 1e-15 to 1e-18
      - 1e-21
-     - 1.9e-14
+     - -0.232 ps (-0.03%)
+     - 1.0017
+     - 0.79
+     - -3.63 ps (-0.51%), 3, 3
    * -
      - falling
-     - 71.224
-     - 12.147
-     - 0.274
-     - 1e-15 to 1e-20
+     - 71.238
+     - 3.437
+     - 0.409
+     - 1e-16 to 1e-20
      - 1e-23
-     - 2.7e-14
+     - 0.227 ps (0.02%)
+     - 1.0016
+     - 2.80
+     - 75.19 ps (6.22%), 4, 4
    * - edfxtp_1
      - rising
-     - 62.859
-     - 68.856
-     - 0.328
+     - 62.880
+     - 31.047
+     - 0.384
      - 1e-16 to 1e-19
      - 1e-22
-     - 2.2e-14
+     - -0.225 ps (-0.02%)
+     - 1.0012
+     - 1.37
+     - -1.84 ps (-0.26%), 3, 3
    * -
      - falling
-     - 62.616
-     - 101.294
-     - 0.136
+     - 62.606
+     - 53.558
+     - 0.078
      - 1e-15 to 1e-18
      - 1e-21
-     - 2.8e-14
+     - 0.095 ps (0.01%)
+     - 1.0006
+     - 0.43
+     - -8.10 ps (-1.07%), 3, 3
    * - dlxtp_1
      - rising
-     - 64.042
-     - 657.919
-     - 0.428
-     - 1e-14 to 1e-18
+     - 64.006
+     - 5151.029
+     - 1.316
+     - 1e-13 to 1e-18
      - 1e-21
-     - 3.3e-14
+     - -0.546 ps (-0.07%)
+     - 1.0023
+     - 0.46
+     - none gated, 10 listed
    * -
      - falling
-     - 64.099
-     - 5426.356
-     - 0.423
-     - 1e-13 to 1e-20
+     - 64.113
+     - 12110.739
+     - 1.356
+     - 1e-12 to 1e-20
      - 1e-23
-     - 3.7e-14
+     - 0.499 ps (0.08%)
+     - 1.0037
+     - 0.70
+     - -19.72 ps (-3.08%), 8, 8
    * - dlclkp_1
      - rising
-     - 64.167
-     - 578.521
-     - 0.052
-     - 1e-15 to 1e-18
+     - 64.207
+     - 651.787
+     - 0.148
+     - 1e-14 to 1e-18
      - 1e-21
-     - 2e-14
+     - -0.118 ps (-0.01%)
+     - 1.0014
+     - 0.42
+     - -3.55 ps (-0.49%), 4, 4
    * -
      - falling
-     - 63.746
-     - 23.904
-     - 0.61
-     - 1e-15 to 1e-19
+     - 63.721
+     - 1662.616
+     - 0.844
+     - 1e-13 to 1e-19
      - 1e-22
-     - 6.4e-14
+     - 0.866 ps (0.07%)
+     - 1.0065
+     - 0.71
+     - 903.20 ps (551.07%), 3, 9
 
 .. list-table::
    :header-rows: 1
@@ -704,72 +784,68 @@ fit, and the repeat is the distance of the balance bisected again with the pertu
      - Envelope tau (ps, edge)
      - Envelope T0 (ps, edge)
      - Tau, divergence (ps)
-     - Worst unseen t_r error
-     - Worst width ratio
      - Largest over smallest load
+     - Second balance, worst (floors)
      - Runs
      - In the Liberty
    * - dfxtp_1
-     - 71.883 (rising)
-     - 37.312 (rising)
-     - 72.008
-     - -0.771 ps (-0.11%)
-     - 1.007
-     - 1.003
-     - 290
+     - 71.961 (rising)
+     - 26.882 (rising)
+     - 70.954
+     - 1.001
+     - 10
+     - 407
      - yes
    * - dfrtp_4
-     - 78.565 (falling)
-     - 82.008 (rising)
-     - 78.47
-     - -0.56 ps (-0.07%)
-     - 1.005
-     - 1.024
-     - 291
+     - 78.466 (falling)
+     - 51.718 (rising)
+     - 78.470
+     - 1.007
+     - 10
+     - 409
      - yes
    * - sdfxtp_1
-     - 71.75 (rising)
-     - 41.05 (rising)
+     - 71.840 (rising)
+     - 30.764 (rising)
      - 71.314
-     - -0.421 ps (-0.06%)
-     - 1.004
-     - 1.003
-     - 286
-     - yes
+     - 1.001
+     - 1
+     - 397
+     - no (repeat, output timing)
    * - edfxtp_1
-     - 62.859 (rising)
-     - 101.294 (falling)
+     - 62.880 (rising)
+     - 53.558 (falling)
      - 62.569
-     - -0.2 ps (-0.02%)
      - 1.002
-     - 1.008
-     - 276
+     - 10
+     - 382
      - yes
    * - dlxtp_1
-     - 64.099 (falling)
-     - 5426.356 (falling)
+     - 64.113 (falling)
+     - 12110.739 (falling)
      - 64.079
-     - 0.247 ps (0.03%)
-     - 1.002
-     - 0.502
-     - 295
+     - 0.538
+     - 3
+     - 394
      - no (load)
    * - dlclkp_1
-     - 64.167 (rising)
-     - 578.521 (rising)
+     - 64.207 (rising)
+     - 1662.616 (falling)
      - 63.568
-     - 0.579 ps (0.06%)
-     - 1.008
-     - 1.000
-     - 282
-     - yes
+     - 1.025
+     - 10
+     - 380
+     - no (output timing)
 
-The latch's T0 is counted from its closing edge and includes no undisturbed delay, so it is not comparable
-with the flip-flops'. Its window at the largest load is half as wide as at the smallest, so the output's load
-reaches its storage nodes, and its T0 holds only at the load stated. With one tau over both edges, dfxtp_1
-and sdfxtp_1 had worst residuals of 1.75 and 2.12 ps against the bound of 1.5 ps, because on dfxtp_1 the decade growth is 165.0
-to 166.1 ps on a rising D and 164.1 to 164.6 ps on a falling one. Each edge's own fit leaves 1.18 ps and
-0.70 ps at most.
+The latch's and the clock gate's T0 are counted from the closing edge to half the supply and include no
+undisturbed delay, so they are not comparable with the flip-flops'. dlxtp_1's window at the largest load is
+about half as wide as at the smallest with half-supply timing as well, so the output's load reaches its
+storage nodes and its T0 holds only at the load stated. With one tau over both edges, dfxtp_1 and sdfxtp_1 had
+worst residuals of 1.75 and 2.12 ps against the bound of 1.5 ps, because on dfxtp_1 the decade growth is 165.0
+to 166.1 ps on a rising D and 164.1 to 164.6 ps on a falling one. Each edge's own fit at the window's median
+level leaves 0.63 ps and 0.06 ps at most. The committed Liberty files of dfxtp_1, dfrtp_4 and edfxtp_1 carry
+the envelope of these runs, written by ``liberty::annotate_metastability`` from the judged ``.meta`` files, and
+the figures of the earlier runs were taken out of those of sdfxtp_1 and dlclkp_1.
 
 The drift of the decade growth inside one edge was tested against three changes, each made alone, on dfxtp_1
 with ``settle metastability --jobs 2`` built at d3ccd10. The baseline run gives the figures of the CI run at

@@ -50,13 +50,22 @@ int check_metastability_command(const std::vector<std::string>& args)
         for (int edge = 0; edge < 2; ++edge) {
             const auto& e = result.edges[edge];
             double apart = std::abs(e.repeat - e.balance);
+            double second = std::abs(e.second_balance - e.balance);
             report << "  " << edge_name(edge) << " data edge: balance "
                    << ps(e.balance) << ", floor " << e.floor.floor << " s, repeat with a perturbed step "
                    << (e.repeat_found ? number(apart) + " s away (" +
                                             number(apart / e.floor.floor) + " floors, reported)"
                                       : "not found within its widened bracket (reported)")
+                   << ", second balance on the reference netlist "
+                   << (e.second_found ? number(second) + " s away (" + number(second / e.floor.floor) + " floors)"
+                                      : "not found within its widened bracket")
+                   << (result.stimulus.output_delay ? ""
+                                                    : ", output stage " + ps(e.output_stage) + " at the sweep's load")
                    << "\n";
         }
+        std::size_t listed = 0;
+        for (const auto& point : result.outputs)
+            listed += !point.grows;
         std::string worst_point;
         {
             std::vector<fit::Resolution> finite;
@@ -80,7 +89,15 @@ int check_metastability_command(const std::vector<std::string>& args)
                << " and " << ps(result.fits[fit::falling].tau) << " (15%), "
                << verdict(result.taus_pass) << "\n"
                << "  widths at " << ps(result.load_time) << ": smallest load " << number(result.small_load_width)
-               << " s, largest " << number(result.large_load_width) << " s (5%), " << verdict(result.load_pass) << "\n";
+               << " s, largest " << number(result.large_load_width) << " s (5%), " << verdict(result.load_pass) << "\n"
+               << "  repeat at three sweep distances with a perturbed step: worst difference "
+               << ps(result.repeat_check.value) << " (2 ps), " << verdict(result.repeat_check.pass) << "\n"
+               << "  second balance: worst " << number(result.second_check.value) << " floors (1000), "
+               << verdict(result.second_check.pass) << "\n"
+               << "  clock-to-output at the output: worst error " << number(result.output_check.value)
+               << " of its bound over " << result.outputs.size() - listed << " offsets, " << listed
+               << " offsets listed where the crossing no longer grows with the logarithm, "
+               << verdict(result.output_check.pass) << "\n";
         passed = passed && result.gates_pass();
     }
     report << (passed ? "every gate passes\n" : "a gate misses\n");

@@ -141,6 +141,7 @@ int metastability_command(const std::vector<std::string>& args)
     if (!result.passed()) {
         std::cerr << cell << ": the metastability of its loop misses a check and is left out of " << lib_path << ", see "
                   << meta_path << "\n";
+        write_atomically(lib_path, liberty::withdraw_metastability(read_text(lib_path), cell, lib_path));
         return 0;
     }
     write_atomically(lib_path, liberty::annotate_metastability(read_text(lib_path), cell, result.envelope.tau,

@@ -6,7 +6,7 @@
 
 #include <Eigen/Dense>
 
-#include "views/accuracy.hpp"
+#include "fit/median.hpp"
 
 namespace settle::fit {
 
@@ -107,7 +107,7 @@ Floor floor_of(const std::vector<Pair>& pairs)
         if (!failed && i > 0) {
             double growth = mean_time(pairs[i]) - mean_time(pairs[i - 1]);
             if (!growths.empty()) {
-                double estimate = views::median(growths);
+                double estimate = median(growths);
                 if (estimate <= 0)
                     throw Error("resolution time does not grow ahead of delta " + seconds(pairs[i].delta));
                 for (double side : {pairs[i].early - pairs[i - 1].early, pairs[i].late - pairs[i - 1].late})
@@ -124,7 +124,7 @@ Floor floor_of(const std::vector<Pair>& pairs)
                         + " opposite pairs ahead of it, three are needed");
         Floor floor;
         floor.floor = pairs[i].delta;
-        floor.tau_estimate = views::median(growths) / ln10;
+        floor.tau_estimate = median(growths) / ln10;
         return floor;
     }
     throw Error("floor search reached delta " + seconds(pairs.back().delta) + " without a floor");
@@ -344,6 +344,72 @@ Worst check_width_ratios(const std::vector<std::pair<double, double>>& predicted
     }
     worst.pass = worst.value <= 1.05;
     return worst;
+}
+
+Worst check_repeat(const std::vector<std::pair<double, double>>& first_and_repeat)
+{
+    if (first_and_repeat.empty())
+        throw Error("no repeated sweep points to check");
+    Worst worst;
+    bool settled = true, any = false;
+    for (std::size_t i = 0; i < first_and_repeat.size(); ++i) {
+        auto [first, repeat] = first_and_repeat[i];
+        if (!std::isfinite(first))
+            throw Error("repeated sweep point " + std::to_string(i) + " without its first resolution time");
+        if (!std::isfinite(repeat)) {
+            settled = false;
+            continue;
+        }
+        double difference = std::abs(repeat - first);
+        if (!any || difference > worst.value) {
+            worst.value = difference;
+            worst.index = i;
+            any = true;
+        }
+    }
+    worst.pass = settled && worst.value <= 2e-12;
+    return worst;
+}
+
+Worst check_second_balance(double first, double second, double floor)
+{
+    if (!std::isfinite(first) || !std::isfinite(second) || !positive(floor))
+        throw Error("second balance " + seconds(second) + " against " + seconds(first) + " with a floor of "
+                    + seconds(floor));
+    Worst worst;
+    worst.value = std::abs(second - first) / floor;
+    worst.pass = worst.value <= 1000;
+    return worst;
+}
+
+std::vector<bool> growing_crossings(const std::vector<std::pair<double, double>>& points, double tau)
+{
+    if (!positive(tau))
+        throw Error("output crossings judged with a tau of " + seconds(tau));
+    std::vector<std::size_t> order(points.size());
+    for (std::size_t k = 0; k < points.size(); ++k) {
+        if (!positive(points[k].first))
+            throw Error("output crossing at a distance of " + seconds(points[k].first));
+        order[k] = k;
+    }
+    std::sort(order.begin(), order.end(),
+              [&](std::size_t a, std::size_t b) { return points[a].first > points[b].first; });
+    std::vector<int> steps(points.size(), 0), stalls(points.size(), 0);
+    for (std::size_t k = 0; k + 1 < order.size(); ++k) {
+        const auto& far = points[order[k]];
+        const auto& near = points[order[k + 1]];
+        if (!std::isfinite(far.second) || !std::isfinite(near.second))
+            continue;
+        bool stalled = near.second - far.second < 0.5 * tau * std::log(far.first / near.first);
+        for (std::size_t index : {order[k], order[k + 1]}) {
+            ++steps[index];
+            stalls[index] += stalled;
+        }
+    }
+    std::vector<bool> grows(points.size(), false);
+    for (std::size_t k = 0; k < points.size(); ++k)
+        grows[k] = std::isfinite(points[k].second) && !(steps[k] > 0 && stalls[k] == steps[k]);
+    return grows;
 }
 
 bool residuals_pass(const TauFit& fit)

@@ -104,6 +104,20 @@ Worst check_unseen_offsets(const std::array<TauFit, 2>& fits, const std::vector<
 // width ratios, larger over smaller, each within 1.05; value is the worst ratio
 Worst check_width_ratios(const std::vector<std::pair<double, double>>& predicted_and_direct);
 
+// the sweep's t_r against the repeat's with the perturbed step from its own balance, each within 2 ps; value is
+// the worst difference in seconds, and a repeat that settled otherwise (NaN) misses
+Worst check_repeat(const std::vector<std::pair<double, double>>& first_and_repeat);
+
+// the second balance within a thousand floors of the first; value is the distance in floors
+Worst check_second_balance(double first, double second, double floor);
+
+// Which of one side's output crossings, (distance, t_r) with NaN where the output does not cross, still grow with
+// the logarithm. A crossing has stopped growing when it has a neighbouring distance that crosses as well and
+// every such step grows by less than half of tau ln(ratio of the distances), the floor's lower bound; a step
+// above the band still grows, so a crossing far off the model in the middle of a side stays gated. The flags
+// are in the order of the points, which may come in any order.
+std::vector<bool> growing_crossings(const std::vector<std::pair<double, double>>& points, double tau);
+
 // fit residuals must stay under 1.5 ps before any playback, on every edge's own fit
 bool residuals_pass(const TauFit& fit);
 bool residuals_pass(const std::array<TauFit, 2>& fits);

@@ -1,5 +1,6 @@
 #include "liberty/annotate.hpp"
 
+#include <algorithm>
 #include <cmath>
 #include <sstream>
 #include <vector>
@@ -52,7 +53,44 @@ void put(Group& cell, const std::string& name, const std::string& value) {
     if (first == cell.attributes.end()) cell.set(name, value);
 }
 
+Group& cell_of(Group& library, const std::string& cell, const std::string& source) {
+    if (library.type != "library") throw Error(source + ": the top group is " + library.type + ", not library");
+    Group* target = nullptr;
+    for (auto& g : library.groups)
+        if (g.type == "cell" && !g.names.empty() && g.names.front() == cell) target = &g;
+    if (!target) throw Error(source + ": the library holds no cell " + cell);
+    return *target;
+}
+
+bool metastability_name(const std::string& name) { return name == "metastability_tau" || name == "metastability_t0"; }
+
 }  // namespace
+
+std::string withdraw_metastability(const std::string& text, const std::string& cell, const std::string& source) {
+    Group library = parse(text, source);
+    Group& target = cell_of(library, cell, source);
+    auto& attributes = target.attributes;
+    attributes.erase(std::remove_if(attributes.begin(), attributes.end(),
+                                    [](const Attribute& a) { return metastability_name(a.name); }),
+                     attributes.end());
+
+    // declarations that no cell uses any more
+    bool used = false;
+    for (const auto& g : library.groups)
+        if (g.type == "cell")
+            for (const auto& a : g.attributes) used = used || metastability_name(a.name);
+    if (!used)
+        library.attributes.erase(
+            std::remove_if(library.attributes.begin(), library.attributes.end(),
+                           [](const Attribute& a) {
+                               return a.name == "define" && !a.values.empty() && metastability_name(unquote(a.values[0]));
+                           }),
+            library.attributes.end());
+
+    std::ostringstream out;
+    write(library, out);
+    return out.str();
+}
 
 std::string annotate_metastability(const std::string& text, const std::string& cell, double tau, double t0,
                                    const std::string& source) {
@@ -60,7 +98,7 @@ std::string annotate_metastability(const std::string& text, const std::string& c
     check_value(source, "metastability_t0", t0);
 
     Group library = parse(text, source);
-    if (library.type != "library") throw Error(source + ": the top group is " + library.type + ", not library");
+    Group* target = &cell_of(library, cell, source);
 
     // time unit
     const Attribute* unit = library.attribute("time_unit");
@@ -71,11 +109,6 @@ std::string annotate_metastability(const std::string& text, const std::string& c
     } catch (const Error& e) {
         throw Error(source + ": " + e.what());
     }
-
-    Group* target = nullptr;
-    for (auto& g : library.groups)
-        if (g.type == "cell" && !g.names.empty() && g.names.front() == cell) target = &g;
-    if (!target) throw Error(source + ": the library holds no cell " + cell);
 
     // declarations
     for (const char* name : {"metastability_tau", "metastability_t0"})

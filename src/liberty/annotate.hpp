@@ -12,4 +12,9 @@ namespace settle::liberty {
 std::string annotate_metastability(const std::string& text, const std::string& cell, double tau, double t0,
                                    const std::string& source = "liberty text");
 
+// the text without metastability_tau and metastability_t0 of cell, and without their declarations once no cell
+// carries them; the same errors for a garbled text or a missing cell
+std::string withdraw_metastability(const std::string& text, const std::string& cell,
+                                   const std::string& source = "liberty text");
+
 }

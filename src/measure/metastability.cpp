@@ -10,7 +10,8 @@ LoopStimulus loop_stimulus(const recognise::Function& function)
     Model model(function);
     LoopStimulus out;
     out.flip_flop = function.group == recognise::Group::ff;
-    out.output_delay = function.group != recognise::Group::latch;
+    // a latch and a clock gate are timed at half the supply, with no undisturbed clock-to-output delay
+    out.output_delay = out.flip_flop;
     out.open_level = out.flip_flop ? !model.capturing_level() : model.capturing_level();
     if (function.loops.empty() || function.loops.front().nets.size() < 2)
         throw Error(function.cell + ": no closing loop with two storage nodes");
@@ -84,13 +85,25 @@ MetastabilityResult measure_metastability(const Bench& bench, const Bench& refer
     auto unseen_times = resolution_times(result);
     fit_sweep(result);
 
-    // playback on the reference netlist, with the balance of the edge with the larger T0 at the largest load
+    // playback on the reference netlist, with the balance of the edge with the larger T0 at the largest load;
+    // the repeat's points on the characteriser's netlist and the second balance on the reference netlist run in
+    // the same batch
     ByEdge unseen_deltas;
     auto jobs = playback_jobs(result, loop.replays, limits, unseen_deltas);
-    jobs.push_back(largest_load_job(loop.heavy[result.envelope.t0_edge], conditions, limits));
+    std::size_t checks = jobs.size();
+    for (const auto& e : loop.edges)
+        jobs.push_back(repeat_points_job(result, e, limits));
+    for (const auto& replay : loop.replays)
+        jobs.push_back(second_balance_job(result, replay, limits));
+    const Edge& heavy = loop.heavy[result.envelope.t0_edge];
+    jobs.push_back(largest_load_job(heavy, conditions, limits));
     auto outcomes = spice::run(jobs, reference.pool);
     bool divergence_straddles = read_playback(result, reference, loop.replays, unseen_deltas, outcomes);
-    read_largest_load(result, reference, outcomes.back());
+    for (int edge = 0; edge < 2; ++edge) {
+        read_repeat_points(result, loop.edges, edge, outcomes[checks + edge]);
+        read_second_balance(result, edge, outcomes[checks + 2 + edge]);
+    }
+    read_largest_load(result, heavy, outcomes.back());
 
     // window edges at the unseen resolution times, and at the load check's time on both loads
     auto searches = unseen_searches(result, unseen_times);

@@ -67,6 +67,28 @@ struct EdgeResult {
     bool repeat_found = false;
     std::vector<double> window;          // distances inside the validity window
     double reference_undisturbed = 0;
+    // a latch's or clock gate's delay from the storage-node level to the output's crossing at the sweep's load,
+    // on the output side of the pair nearest the window; 0 for a flip-flop, whose level is its output's
+    double output_stage = 0;
+    double second_balance = 0;           // bisected again on the reference netlist with the playback's step
+    bool second_found = false;
+};
+
+// a sweep point run again with the perturbed step, from that step's own balance
+struct RepeatPoint {
+    int edge = fit::rising, side = fit::early;
+    double distance = 0;
+    double first = 0, repeat = 0;        // t_r of the sweep and of the repeat, NaN where it settled otherwise
+};
+
+// the output's crossing at an unseen offset in the playback, from the closing edge, with the storage-node
+// difference at that moment; -1 where the output does not cross after the closing edge
+struct OutputPoint {
+    int edge = fit::rising, side = fit::early;
+    double distance = 0;
+    double crossing = -1, difference = -1;
+    double time = 0;                     // t_r at the output, set by judge: less the undisturbed delay or the output stage
+    bool grows = false;                  // set by judge: the crossing still grows with the logarithm
 };
 
 struct MetastabilityResult {
@@ -85,13 +107,19 @@ struct MetastabilityResult {
     double divergence_tau = 0;
     bool taus_pass = false;
     bool residuals_pass = false;
+    std::vector<RepeatPoint> repeats;        // three of the sweep's distances, both sides, each edge
+    std::vector<OutputPoint> outputs;        // each unseen offset, timed at the output
+    fit::Worst repeat_check, second_check, output_check;
     double load_time = 0;                    // the load check's t_r, on the edge with the larger T0
     double large_load_balance = 0;
+    double large_load_undisturbed = 0;       // a flip-flop's undisturbed delay at the largest load, 0 for a latch
+    double large_load_level = 0;             // the level at the largest load, taken afresh for a flip-flop
     double small_load_width = 0, large_load_width = 0;
     bool load_pass = false;
     int runs = 0;
     std::vector<std::string> notes;          // playback points that could not be measured, and why
-    bool gates_pass() const;                 // unseen offsets, widths, divergence tau and load
+    bool gates_pass() const;                 // unseen offsets, widths, divergence tau, load, the repeat,
+                                             // the second balance and the output's timing
     bool passed() const;                     // and the fit residuals
 };
 

@@ -39,6 +39,15 @@ void read_unseen(MetastabilityResult& result, int edge, const spice::Outcome& pa
         double nan = std::nan("");
         result.unseen.push_back({edge, fit::early, t.pair.delta, t.pair.opposite ? t.pair.early : nan});
         result.unseen.push_back({edge, fit::late, t.pair.delta, t.pair.opposite ? t.pair.late : nan});
+        for (int side : {0, 1}) {
+            OutputPoint point;
+            point.edge = edge;
+            point.side = side == 0 ? fit::early : fit::late;
+            point.distance = t.pair.delta;
+            point.crossing = t.out[side];
+            point.difference = t.difference[side];
+            result.outputs.push_back(point);
+        }
     }
     result.runs += 3 + 2 * static_cast<int>(unseen_deltas.size());
 }
@@ -64,13 +73,8 @@ std::vector<spice::Job> playback_jobs(const MetastabilityResult& result, const s
         jobs.push_back({stage, deck_of(e, "playback.sp", {}, singles_vectors(singles, conditions.load),
                                        limits.largest_step, stage_title(reference, stage), true)});
 
-        std::vector<double> loads(unseen_deltas[e.edge].size(), conditions.load);
-        std::string vectors = "let load = " + spice::number(conditions.load) + "\nlet balance = " + precise(er.balance)
-                              + "\nlet pairs = " + std::to_string(loads.size()) + "\n"
-                              + precise_vector("deltas", unseen_deltas[e.edge]) + spice::vector_lines("loads", loads);
-        stage = "unseen_" + edge_word(e.edge);
-        jobs.push_back({stage, deck_of(e, "resolution.sp", {}, vectors, limits.largest_step,
-                                       stage_title(reference, stage), false, er.level)});
+        jobs.push_back(pairs_job(e, "unseen_" + edge_word(e.edge), er.balance, unseen_deltas[e.edge], conditions.load,
+                                 er.level, limits.largest_step));
     }
     return jobs;
 }

@@ -185,11 +185,35 @@ std::map<std::string, std::string> starting_bracket(const Edge& e, const Metasta
 }
 
 spice::Job balance_job(const Edge& e, const std::string& stage, const std::map<std::string, std::string>& control,
-                       double load, std::size_t pairs, const std::vector<double>& deltas, double largest)
+                       double load, std::size_t pairs, const std::vector<double>& deltas, double largest, double level)
 {
     std::string vectors = "let load = " + spice::number(load) + "\nlet pairs = " + std::to_string(pairs) + "\n"
                           + precise_vector("deltas", deltas);
-    return {stage, deck_of(e, "balance.sp", control, vectors, largest, stage_title(e.bench, stage), false)};
+    return {stage, deck_of(e, "balance.sp", control, vectors, largest, stage_title(e.bench, stage), false, level)};
+}
+
+double fixed_level(const Edge& e) { return e.stimulus.output_delay ? -1 : middle_of(e.bench); }
+
+void require_level_reached(const Edge& e, double difference, double level, const std::string& deck)
+{
+    if (difference >= level)
+        return;
+    std::ostringstream text;
+    text.precision(4);
+    text << e.bench.cell << ": the storage nodes " << e.stimulus.nodes[0] << " and " << e.stimulus.nodes[1] << " end "
+         << difference << " V apart in a settled run, short of half the supply (" << level << " V) at which the "
+         << edge_word(e.edge) << " data edge is timed, in " << deck;
+    throw Error(text.str());
+}
+
+spice::Job pairs_job(const Edge& e, const std::string& stage, double balance, const std::vector<double>& deltas,
+                     double load, double level, double largest)
+{
+    std::vector<double> loads(deltas.size(), load);
+    std::string vectors = "let load = " + spice::number(load) + "\nlet balance = " + precise(balance) + "\nlet pairs = "
+                          + std::to_string(deltas.size()) + "\n" + precise_vector("deltas", deltas)
+                          + spice::vector_lines("loads", loads);
+    return {stage, deck_of(e, "resolution.sp", {}, vectors, largest, stage_title(e.bench, stage), false, level)};
 }
 
 std::vector<PairTimes> read_pairs(const spice::Results& results, const Edge& e, const std::vector<double>& deltas,
@@ -213,6 +237,11 @@ std::vector<PairTimes> read_pairs(const spice::Results& results, const Edge& e, 
         times.pair.early = (early_first ? first : second) - undisturbed;
         times.pair.late = (early_first ? second : first) - undisturbed;
         times.level = results.get("pair_level" + index);
+        int first_side = early_first ? 0 : 1;
+        times.out[first_side] = results.get("first_out" + index);
+        times.difference[first_side] = results.get("first_dout" + index);
+        times.out[1 - first_side] = results.get("second_out" + index);
+        times.difference[1 - first_side] = results.get("second_dout" + index);
         out.push_back(times);
     }
     return out;

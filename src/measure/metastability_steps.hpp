@@ -67,12 +67,28 @@ std::map<std::string, std::string> starting_bracket(const Edge& e, const Metasta
 
 // a job of decks/balance.sp with its floor pairs; a repeat runs none and is given a lone zero as deltas
 spice::Job balance_job(const Edge& e, const std::string& stage, const std::map<std::string, std::string>& control,
-                       double load, std::size_t pairs, const std::vector<double>& deltas, double largest);
+                       double load, std::size_t pairs, const std::vector<double>& deltas, double largest,
+                       double level = -1);
+
+// the level at which the runs of a loop are timed when it is fixed ahead: half the supply for a latch and a clock
+// gate, whose storage-node difference no load moves, and -1 for a flip-flop, whose pair nearest the window sets it
+double fixed_level(const Edge& e);
+
+// a latch's or clock gate's storage nodes must end at least the level apart in a settled run, or no run can be
+// timed at it; an Error names the nodes, the difference and the deck
+void require_level_reached(const Edge& e, double difference, double level, const std::string& deck);
+
+// a job of decks/resolution.sp: pairs at balance plus and minus each delta, timed at the level
+spice::Job pairs_job(const Edge& e, const std::string& stage, double balance, const std::vector<double>& deltas,
+                     double load, double level, double largest);
 
 // the output side's delay, and the other side's on the storage nodes, less the undisturbed delay
 struct PairTimes {
     fit::Pair pair;
-    double level = 0;  // storage-node difference at the output's threshold
+    double level = 0;  // storage-node difference at which the pair is timed
+    // by side, early then late: the output's crossing after the closing edge (-1 where it does not cross back)
+    // and the storage-node difference at that crossing
+    std::array<double, 2> out{-1, -1}, difference{-1, -1};
 };
 
 std::vector<PairTimes> read_pairs(const spice::Results& results, const Edge& e, const std::vector<double>& deltas,
@@ -109,12 +125,25 @@ struct EdgeSearch {
 
 EdgeSearch search_of(int edge, int side, double target, double load, double undisturbed, double balance, double level);
 
-// balance, undisturbed delay and floor pairs of both data edges, then the repeat with a perturbed step
+// balance, undisturbed delay and floor pairs of both data edges
 void balance_edges(MetastabilityResult& result, const std::vector<Edge>& edges, const MetastabilityLimits& limits);
+
+// the balance checks: the repeat's balance with a perturbed step, three sweep distances from it with that step,
+// and a second bisection on the reference netlist with the playback's step
 void repeat_balance(MetastabilityResult& result, const std::vector<Edge>& edges, const MetastabilityLimits& limits);
+spice::Job repeat_points_job(MetastabilityResult& result, const Edge& e, const MetastabilityLimits& limits);
+void read_repeat_points(MetastabilityResult& result, const std::vector<Edge>& edges, int edge,
+                        const spice::Outcome& outcome);
+spice::Job second_balance_job(const MetastabilityResult& result, const Edge& replay, const MetastabilityLimits& limits);
+void read_second_balance(MetastabilityResult& result, int edge, const spice::Outcome& outcome);
 
 // the floor pairs inside the validity window, as sweep points
 void sweep_window(MetastabilityResult& result, int edge, double after_crossing);
+
+// a flip-flop's window pairs timed again at the median storage-node difference at the output's crossing over
+// them, the level at which every later run is timed
+void retime_window(MetastabilityResult& result, const std::vector<Edge>& edges,
+                   const std::array<std::vector<PairTimes>, 2>& pairs, const MetastabilityLimits& limits);
 
 // the fit's resolution times of each edge into the result, and the unseen ones returned
 ByEdge resolution_times(MetastabilityResult& result);
@@ -131,7 +160,7 @@ bool read_playback(MetastabilityResult& result, const Bench& reference, const st
 
 // the load check: the balance at the largest load, and the window's width at one time on both loads
 spice::Job largest_load_job(const Edge& heavy, const LoopConditions& conditions, const MetastabilityLimits& limits);
-void read_largest_load(MetastabilityResult& result, const Bench& reference, const spice::Outcome& outcome);
+void read_largest_load(MetastabilityResult& result, const Edge& heavy, const spice::Outcome& outcome);
 void add_load_searches(MetastabilityResult& result, std::vector<EdgeSearch>& searches);
 void load_widths(MetastabilityResult& result, const std::vector<EdgeSearch>& searches, std::size_t first);
 

@@ -13,6 +13,7 @@
 #include <sstream>
 #include <tuple>
 
+#include "fit/median.hpp"
 #include "spice/pool.hpp"
 
 namespace fs = std::filesystem;
@@ -247,17 +248,6 @@ std::vector<ArcClass> arc_classes(const std::vector<Entry>& entries)
     return out;
 }
 
-double median(std::vector<double> values)
-{
-    if (values.empty())
-        throw Error("median of no values");
-    std::sort(values.begin(), values.end());
-    std::size_t middle = values.size() / 2;
-    if (values.size() % 2)
-        return values[middle];
-    return (values[middle - 1] + values[middle]) / 2;
-}
-
 double percentile(std::vector<double> values, int percent)
 {
     if (values.empty())
@@ -289,19 +279,19 @@ Summary summarise(const ArcClass& arc_class)
     summary.count = arc_class.entries.size();
     summary.worst = arc_class.entries.at(worst(signed_errors));
     if (arc_class.kind != Kind::constraint) {
-        summary.median_pct = median(absolute_errors);
+        summary.median_pct = fit::median(absolute_errors);
         summary.percentile_90_pct = percentile(absolute_errors, 90);
         return summary;
     }
 
-    summary.median_ps = median(absolute_errors);
+    summary.median_ps = fit::median(absolute_errors);
     summary.percentile_90_ps = percentile(absolute_errors, 90);
     std::vector<double> percent;
     for (const auto& entry : arc_class.entries)
         if (std::fabs(entry.kit_ps) >= percent_floor_ps)
             percent.push_back(std::fabs(entry.error_pct()));
     summary.percent_count = percent.size();
-    summary.median_pct = percent.empty() ? NAN : median(percent);
+    summary.median_pct = percent.empty() ? NAN : fit::median(percent);
     return summary;
 }
 

@@ -64,8 +64,6 @@ std::vector<Entry> read_reference(const std::string& path);
 // sorted by name, delay ahead of slew, and the constraints last
 std::vector<ArcClass> arc_classes(const std::vector<Entry>& entries);
 
-double median(std::vector<double> values);
-
 // nearest rank: the smallest value that at least percent % of the values do not exceed
 double percentile(std::vector<double> values, int percent);
 

@@ -8,6 +8,8 @@
 #include <string>
 #include <vector>
 
+#include "fit/median.hpp"
+#include "fit/metastability.hpp"
 #include "support.hpp"
 #include "views/accuracy.hpp"
 
@@ -61,11 +63,11 @@ std::string read_text(const fs::path& path)
 
 TEST(Accuracy, MedianOfOddAndEvenCounts)
 {
-    EXPECT_DOUBLE_EQ(views::median({7}), 7);
-    EXPECT_DOUBLE_EQ(views::median({3, 1, 2}), 2);
-    EXPECT_DOUBLE_EQ(views::median({4, 1, 3, 2}), 2.5);
-    EXPECT_DOUBLE_EQ(views::median({10, 30, 3, 5, 12}), 10);
-    EXPECT_FALSE(error_of<views::Error>([] { views::median({}); }).empty());
+    EXPECT_DOUBLE_EQ(settle::fit::median({7}), 7);
+    EXPECT_DOUBLE_EQ(settle::fit::median({3, 1, 2}), 2);
+    EXPECT_DOUBLE_EQ(settle::fit::median({4, 1, 3, 2}), 2.5);
+    EXPECT_DOUBLE_EQ(settle::fit::median({10, 30, 3, 5, 12}), 10);
+    EXPECT_FALSE(error_of<settle::fit::Error>([] { settle::fit::median({}); }).empty());
 }
 
 TEST(Accuracy, NearestRankPercentile)

@@ -224,6 +224,36 @@ TEST(Annotate, GarbledOrEmptyText) {
     EXPECT_NE(error_of([] { annotated(""); }), "");
 }
 
+// withdrawal
+
+// a loop that misses after an earlier pass leaves no stale figures: withdrawing gives back the plain text, and a
+// text without them is unchanged
+TEST(Annotate, WithdrawGivesThePlainText) {
+    EXPECT_EQ(lib::withdraw_metastability(annotated(), "meta_dff", "annotated"), plain());
+    EXPECT_EQ(lib::withdraw_metastability(plain(), "meta_dff", "plain"), plain());
+}
+
+// the declarations stay while another cell still carries the figures
+TEST(Annotate, WithdrawKeepsDefinesOfAnotherCell) {
+    lib::Group two = lib::parse(annotated(), "annotated");
+    lib::Group other = *two.group("cell", "meta_dff");
+    other.names = {"meta_dff_b"};
+    two.groups.push_back(other);
+    lib::Group g = lib::parse(lib::withdraw_metastability(to_text(two), "meta_dff", "two"), "withdrawn");
+    EXPECT_EQ(g.group("cell", "meta_dff")->attribute("metastability_tau"), nullptr);
+    EXPECT_EQ(g.group("cell", "meta_dff")->attribute("metastability_t0"), nullptr);
+    EXPECT_NE(g.group("cell", "meta_dff_b")->attribute("metastability_tau"), nullptr);
+    EXPECT_EQ(defines(g), both);
+}
+
+TEST(Annotate, WithdrawFromNoSuchCellOrAGarbledText) {
+    std::string m = error_of([] { lib::withdraw_metastability(annotated(), "meta_dfx", "annotated"); });
+    EXPECT_NE(m.find("no cell meta_dfx"), std::string::npos) << m;
+    std::string text = annotated();
+    m = error_of([&] { lib::withdraw_metastability(text.substr(0, text.size() / 2), "meta_dff", "half"); });
+    EXPECT_NE(m.find("half"), std::string::npos) << m;
+}
+
 // merge
 
 TEST(Annotate, MergeDefinesOnceAndCellsKeepTheirValues) {

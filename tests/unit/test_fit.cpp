@@ -595,3 +595,89 @@ TEST(Fit, EnvelopeOfTheTwoEdges)
     EXPECT_NE(error_of_fit([&] { envelope(72 * ps, 3e-13, std::nan(""), 5e-13); }), "");
     EXPECT_NE(error_of_fit([&] { envelope(72 * ps, -1, 65 * ps, 5e-13); }), "");
 }
+
+// the repeat's t_r just past 2 ps from the sweep's, later or earlier, misses; just inside passes; the worst is
+// the larger difference in either order; a repeat that settled otherwise misses, and a sweep time that is not a
+// number is garbled
+TEST(Fit, RepeatWithinTwoPicoseconds)
+{
+    const double first = 800e-12;
+    for (double shift : {2.01e-12, -2.01e-12, 1.99e-12, -1.99e-12}) {
+        SCOPED_TRACE(shift);
+        auto worst = check_repeat({{first, first + shift}, {900e-12, 900.5e-12}});
+        EXPECT_EQ(worst.pass, std::abs(shift) < 2e-12);
+        EXPECT_NEAR(worst.value, std::abs(shift), 1e-18);
+        EXPECT_EQ(worst.index, 0u);
+    }
+    auto worst = check_repeat({{first, first + 0.5e-12}, {900e-12, 901.5e-12}});
+    EXPECT_EQ(worst.index, 1u);
+    EXPECT_NEAR(worst.value, 1.5e-12, 1e-18);
+    worst = check_repeat({{900e-12, 901.5e-12}, {first, first + 0.5e-12}});
+    EXPECT_EQ(worst.index, 0u);
+    EXPECT_NEAR(worst.value, 1.5e-12, 1e-18);
+    EXPECT_TRUE(worst.pass);
+
+    EXPECT_FALSE(check_repeat({{first, std::nan("")}, {900e-12, 900e-12}}).pass);
+    EXPECT_FALSE(check_repeat({{900e-12, 900e-12}, {first, std::nan("")}}).pass);
+    EXPECT_NE(error_of_fit([] { check_repeat({{std::nan(""), 800e-12}}); }), "");
+    EXPECT_NE(error_of_fit([] { check_repeat({}); }), "");
+}
+
+// the second balance just past a thousand floors from the first, on either side, misses; just inside passes;
+// a missing floor or a balance that is not a number is garbled
+TEST(Fit, SecondBalanceWithinAThousandFloors)
+{
+    const double first = 76.16e-12, floor = 1e-21;
+    for (double floors : {1000.5, -1000.5, 999.5, -999.5}) {
+        SCOPED_TRACE(floors);
+        auto check = check_second_balance(first, first + floors * floor, floor);
+        EXPECT_EQ(check.pass, std::abs(floors) < 1000);
+        EXPECT_NEAR(check.value, std::abs(floors), 1e-3 * std::abs(floors));
+    }
+    // a factor of ten in the floor moves the verdict
+    EXPECT_FALSE(check_second_balance(first, first + 999.5 * floor, floor / 10).pass);
+    EXPECT_NE(error_of_fit([&] { check_second_balance(first, first, 0); }), "");
+    EXPECT_NE(error_of_fit([&] { check_second_balance(first, std::nan(""), floor); }), "");
+    EXPECT_NE(error_of_fit([&] { check_second_balance(std::nan(""), first, floor); }), "");
+}
+
+// a step between two neighbouring decades just under half of tau ln 10 stalls both crossings, just over half
+// grows, and so does a step past one and a half; the flags follow the points in either order; a crossing
+// whose only neighbour does not cross, or an outlier in the middle of a side, is gated; a distance or tau that
+// is not positive is garbled
+TEST(Fit, OutputCrossingsThatGrowWithTheLogarithm)
+{
+    const double tau = 70e-12, decade = tau * std::log(10.0);
+    for (double share : {0.49, 0.51, 1.49, 1.51}) {
+        SCOPED_TRACE(share);
+        bool grows = share > 0.5;
+        std::vector<std::pair<double, double>> far_first{{1e-16, 800e-12}, {1e-17, 800e-12 + share * decade}};
+        EXPECT_EQ(growing_crossings(far_first, tau), std::vector<bool>(2, grows));
+        std::vector<std::pair<double, double>> near_first{far_first[1], far_first[0]};
+        EXPECT_EQ(growing_crossings(near_first, tau), std::vector<bool>(2, grows));
+    }
+
+    // a flat run of crossings, then a jump, then growth at tau ln 10: the flat ones stall, but the last of them
+    // steps up to the jump and is gated
+    std::vector<std::pair<double, double>> flat{{1e-15, 409e-12}, {1e-16, 409e-12}, {1e-17, 409e-12},
+                                                 {1e-18, 1420e-12}, {1e-19, 1420e-12 + decade}};
+    EXPECT_EQ(growing_crossings(flat, tau), (std::vector<bool>{false, false, true, true, true}));
+
+    // a middle point that does not cross leaves its neighbours without a step, and is not gated itself
+    std::vector<std::pair<double, double>> gap{{1e-15, 600e-12}, {1e-16, std::nan("")}, {1e-17, 600e-12 + 2 * decade}};
+    EXPECT_EQ(growing_crossings(gap, tau), (std::vector<bool>{true, false, true}));
+
+    // a crossing 100 ps late in the middle of a side is gated, since it steps far up to it; the nearest one then
+    // steps too little from it and stalls
+    std::vector<std::pair<double, double>> outlier{{1e-15, 600e-12}, {1e-16, 600e-12 + decade + 100e-12},
+                                                    {1e-17, 600e-12 + 2 * decade}};
+    EXPECT_EQ(growing_crossings(outlier, tau), (std::vector<bool>{true, true, false}));
+
+    // 0.99 tau ln 10 over a distance ratio of 100 is just under half of tau ln 100: stalled
+    std::vector<std::pair<double, double>> wide{{1e-15, 600e-12}, {1e-17, 600e-12 + 0.99 * decade}};
+    EXPECT_EQ(growing_crossings(wide, tau), std::vector<bool>(2, false));
+
+    EXPECT_NE(error_of_fit([&] { growing_crossings(flat, 0); }), "");
+    EXPECT_NE(error_of_fit([&] { growing_crossings({{0, 600e-12}, {1e-16, 700e-12}}, tau); }), "");
+    EXPECT_NE(error_of_fit([&] { growing_crossings({{1e-15, 600e-12}}, std::nan("")); }), "");
+}

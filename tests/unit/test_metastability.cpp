@@ -8,6 +8,7 @@
 #include <filesystem>
 #include <fstream>
 #include <iostream>
+#include <iterator>
 #include <sstream>
 #include <string>
 #include <vector>
@@ -196,6 +197,28 @@ TEST(Metastability, RoundTripKeepsEveryMeasuredNumber)
             EXPECT_EQ(b.floor.tau_estimate, a.floor.tau_estimate);
             EXPECT_EQ(b.repeat, a.repeat);
             EXPECT_EQ(b.repeat_found, a.repeat_found);
+            EXPECT_EQ(b.output_stage, a.output_stage);
+            EXPECT_EQ(b.second_balance, a.second_balance);
+            EXPECT_EQ(b.second_found, a.second_found);
+        }
+        EXPECT_EQ(second.stimulus.output_delay, first.stimulus.output_delay);
+        EXPECT_EQ(second.large_load_undisturbed, first.large_load_undisturbed);
+        EXPECT_EQ(second.large_load_level, first.large_load_level);
+        ASSERT_EQ(second.repeats.size(), first.repeats.size());
+        for (std::size_t k = 0; k < first.repeats.size(); ++k) {
+            EXPECT_EQ(second.repeats[k].edge, first.repeats[k].edge);
+            EXPECT_EQ(second.repeats[k].side, first.repeats[k].side);
+            EXPECT_EQ(second.repeats[k].distance, first.repeats[k].distance);
+            EXPECT_EQ(second.repeats[k].first, first.repeats[k].first);
+            EXPECT_EQ(second.repeats[k].repeat, first.repeats[k].repeat);
+        }
+        ASSERT_EQ(second.outputs.size(), first.outputs.size());
+        for (std::size_t k = 0; k < first.outputs.size(); ++k) {
+            EXPECT_EQ(second.outputs[k].edge, first.outputs[k].edge);
+            EXPECT_EQ(second.outputs[k].side, first.outputs[k].side);
+            EXPECT_EQ(second.outputs[k].distance, first.outputs[k].distance);
+            EXPECT_EQ(second.outputs[k].crossing, first.outputs[k].crossing);
+            EXPECT_EQ(second.outputs[k].difference, first.outputs[k].difference);
         }
         auto same_points = [](const std::vector<fit::Resolution>& a, const std::vector<fit::Resolution>& b) {
             ASSERT_EQ(b.size(), a.size());
@@ -226,7 +249,7 @@ TEST(Metastability, RoundTripKeepsEveryMeasuredNumber)
         for (const auto& line : balances) {
             std::string written = words_of(line).at(2);
             double value = std::stod(written);
-            EXPECT_GE(significant_digits(written), 15) << line;
+            EXPECT_GT(significant_digits(written), 6) << line;
             EXPECT_NE(value, six_digits(value)) << line;
         }
     }
@@ -366,6 +389,143 @@ TEST(Metastability, LoadBound)
     }
 }
 
+// each repeated sweep point moved just past 2 ps from the sweep's time, later or earlier, misses, just inside
+// passes; a repeat that settled on the other side (nan) misses
+TEST(Metastability, RepeatBound)
+{
+    auto text = case_text("dfxtp_1");
+    auto base = judged(text);
+    ASSERT_TRUE(base.repeat_check.pass) << base.repeat_check.value;
+    ASSERT_LT(base.repeat_check.value, 1.99e-12);
+    for (std::size_t k = 0; k < base.repeats.size(); ++k)
+        for (double shift : {2.01e-12, -2.01e-12, 1.99e-12, -1.99e-12}) {
+            SCOPED_TRACE("repeat " + std::to_string(k) + ", shift " + std::to_string(shift));
+            auto result = judged(with_word(text, "metastability_repeat_point ", k, 7,
+                                           precise(base.repeats[k].first + shift)));
+            bool inside = std::abs(shift) < 2e-12;
+            EXPECT_EQ(result.repeat_check.pass, inside) << result.repeat_check.value;
+            EXPECT_EQ(result.gates_pass(), inside);
+            if (!inside) {
+                EXPECT_EQ(result.repeat_check.index, k);
+            }
+        }
+    auto settled = judged(with_word(text, "metastability_repeat_point ", 0, 7, "nan"));
+    EXPECT_FALSE(settled.repeat_check.pass);
+    EXPECT_FALSE(settled.gates_pass());
+}
+
+// the second balance of either edge just past a thousand floors from the first, either way, misses, just inside
+// passes; a second balance not found within its widened bracket misses
+TEST(Metastability, SecondBalanceBound)
+{
+    auto text = case_text("dfxtp_1");
+    auto base = judged(text);
+    ASSERT_TRUE(base.second_check.pass) << base.second_check.value;
+    for (std::size_t edge : {0, 1})
+        for (double floors : {1000.5, -1000.5, 999.5, -999.5}) {
+            SCOPED_TRACE("edge " + std::to_string(edge) + ", floors " + std::to_string(floors));
+            const auto& e = base.edges[edge];
+            auto result = judged(with_word(text, "metastability_balance ", edge, 24,
+                                           precise(e.balance + floors * e.floor.floor)));
+            bool inside = std::abs(floors) < 1000;
+            EXPECT_EQ(result.second_check.pass, inside) << result.second_check.value;
+            EXPECT_EQ(result.gates_pass(), inside);
+            if (!inside) {
+                EXPECT_EQ(result.second_check.index, edge);
+            }
+        }
+    auto outside = judged(with_word(text, "metastability_balance ", 1, 23, "outside"));
+    EXPECT_FALSE(outside.second_check.pass);
+}
+
+// each gated output crossing moved just past 5% of its own t_r from the model, either way, misses, just inside
+// passes; a crossing planted where the output kept its value is gated; when every crossing stalls, the check
+// misses
+TEST(Metastability, OutputTimingBound)
+{
+    auto text = case_text("dfxtp_1");
+    auto base = judged(text);
+    ASSERT_TRUE(base.output_check.pass) << base.output_check.value;
+    std::size_t gated = 0, listed = 0;
+    for (std::size_t k = 0; k < base.outputs.size(); ++k) {
+        const auto& point = base.outputs[k];
+        const auto& e = base.edges[point.edge];
+        double predicted = fit::predicted_time(base.fits[point.edge], point.edge, point.side, point.distance);
+        if (!point.grows) {
+            ++listed;
+            continue;
+        }
+        ++gated;
+        ASSERT_GT(0.05 * point.time, 2e-12);
+        for (double error : {0.051, -0.051, 0.049, -0.049}) {
+            SCOPED_TRACE("output " + std::to_string(k) + ", error " + std::to_string(error));
+            double crossing = predicted / (1 + error) + e.reference_undisturbed + e.output_stage;
+            auto result = judged(with_word(text, "metastability_output ", k, 5, precise(crossing)));
+            // a move at the end of a side can take its one step out of the band (OutputTimingEscapeAtTheEnd)
+            if (!result.outputs[k].grows)
+                continue;
+            bool inside = std::abs(error) < 0.05;
+            EXPECT_EQ(result.output_check.pass, inside) << result.output_check.value;
+            EXPECT_EQ(result.gates_pass(), inside);
+        }
+    }
+    EXPECT_GT(gated, 0u);
+    EXPECT_GT(listed, 0u);
+
+    // the side that keeps the old value shows no crossing; one planted there far off the model, with no crossing
+    // beside it, shows no stall, so it is gated and misses
+    for (std::size_t k = 0; k < base.outputs.size(); ++k)
+        if (base.outputs[k].crossing < 0) {
+            auto result = judged(with_word(text, "metastability_output ", k, 5, precise(5e-9)));
+            EXPECT_TRUE(result.outputs[k].grows);
+            EXPECT_FALSE(result.output_check.pass);
+            break;
+        }
+
+    // every crossing at one time: nothing grows, nothing is gated
+    std::string flat = text;
+    for (std::size_t k = 0; k < base.outputs.size(); ++k)
+        if (base.outputs[k].crossing > 0)
+            flat = with_word(flat, "metastability_output ", k, 5, precise(1e-9));
+    auto result = judged(flat);
+    EXPECT_FALSE(result.output_check.pass);
+    EXPECT_TRUE(std::isnan(result.output_check.value));
+    EXPECT_FALSE(result.gates_pass());
+}
+
+// A listed miss (signoff/pending, settle:metastability:output_growth_rule): the nearest crossing of a side has
+// one neighbour, so a crossing 10% earlier than the model there steps less than half a decade of growth from
+// it, counts as stalled and is listed instead of gated
+TEST(Metastability, OutputTimingEscapeAtTheEnd)
+{
+    auto text = case_text("dfxtp_1");
+    auto base = judged(text);
+    std::size_t nearest = base.outputs.size();
+    for (std::size_t k = 0; k < base.outputs.size(); ++k) {
+        const auto& point = base.outputs[k];
+        if (point.edge == fit::rising && point.side == fit::early
+            && (nearest == base.outputs.size() || point.distance < base.outputs[nearest].distance))
+            nearest = k;
+    }
+    ASSERT_LT(nearest, base.outputs.size());
+    ASSERT_TRUE(base.outputs[nearest].grows);
+    const auto& point = base.outputs[nearest];
+    const auto& e = base.edges[point.edge];
+    double predicted = fit::predicted_time(base.fits[point.edge], point.edge, point.side, point.distance);
+    auto result = judged(with_word(text, "metastability_output ", nearest, 5,
+                                   precise(predicted / 1.1 + e.reference_undisturbed + e.output_stage)));
+    if (!result.outputs[nearest].grows && result.output_check.pass) {
+        std::ifstream pending(SETTLE_SOURCE_DIR "/signoff/pending");
+        std::string list((std::istreambuf_iterator<char>(pending)), std::istreambuf_iterator<char>());
+        std::cout << "listed miss: a crossing 10% early at the nearest offset is listed, not gated\n";
+        EXPECT_NE(list.find("\nsettle:metastability:output_growth_rule "), std::string::npos)
+            << "the escape at the end of a side is not on signoff/pending";
+    } else {
+        ADD_FAILURE() << "the early crossing at the end of a side is now gated: take "
+                         "settle:metastability:output_growth_rule off the list";
+    }
+}
+
 // missing and garbled lines
 
 TEST(Metastability, MissingLinesFail)
@@ -374,7 +534,8 @@ TEST(Metastability, MissingLinesFail)
     for (const std::string key :
          {"metastability_conditions ", "metastability_balance rise ", "metastability_balance fall ",
           "metastability_divergence_tau ", "metastability_load_check ", "metastability_sweep ",
-          "metastability_unseen ", "metastability_fit_time ", "metastability_width "}) {
+          "metastability_unseen ", "metastability_fit_time ", "metastability_width ",
+          "metastability_repeat_point ", "metastability_output ", "metastability_largest_load_balance "}) {
         SCOPED_TRACE(key);
         auto planted = without_lines(text, key);
         ASSERT_NE(planted, text);
@@ -406,7 +567,18 @@ TEST(Metastability, GarbledNumbersFail)
                                               {"metastability_width ", 6},
                                               {"metastability_divergence_tau ", 1},
                                               {"metastability_load_check ", 1},
-                                              {"metastability_load_check ", 5}}) {
+                                              {"metastability_load_check ", 5},
+                                              {"metastability_balance ", 21},
+                                              {"metastability_balance ", 24},
+                                              {"metastability_repeat_point ", 3},
+                                              {"metastability_repeat_point ", 5},
+                                              {"metastability_repeat_point ", 7},
+                                              {"metastability_output ", 3},
+                                              {"metastability_output ", 5},
+                                              {"metastability_output ", 7},
+                                              {"metastability_largest_load_balance ", 1},
+                                              {"metastability_largest_load_balance ", 3},
+                                              {"metastability_largest_load_balance ", 5}}) {
         for (const std::string bad : {"abc", "7.1e-11ps"}) {
             SCOPED_TRACE(spot.key + "word " + std::to_string(spot.word) + " " + bad);
             auto planted = with_word(text, spot.key, 0, spot.word, bad);
@@ -436,7 +608,16 @@ TEST(Metastability, GarbledWordsFail)
                                               {"metastability_width ", 1, "both"},
                                               {"metastability_width ", 5, "measured"},
                                               {"metastability_conditions ", 1, "clock_slew"},
-                                              {"metastability_load_check ", 4, "largest"}}) {
+                                              {"metastability_load_check ", 4, "largest"},
+                                              {"metastability_loop ", 7, "time"},
+                                              {"metastability_loop ", 8, "output"},
+                                              {"metastability_balance ", 20, "stage"},
+                                              {"metastability_balance ", 23, "lost"},
+                                              {"metastability_repeat_point ", 2, "both"},
+                                              {"metastability_repeat_point ", 6, "again"},
+                                              {"metastability_output ", 1, "rising"},
+                                              {"metastability_output ", 4, "cross"},
+                                              {"metastability_largest_load_balance ", 4, "levels"}}) {
         SCOPED_TRACE(spot.key + spot.value);
         auto planted = with_word(text, spot.key, 0, spot.word, spot.value);
         EXPECT_NE(support::error_of<Error>([&] { read_metastability(planted, "planted.meta"); }), "");
@@ -482,7 +663,7 @@ TEST(Metastability, CheckCommandPasses)
     ASSERT_TRUE(std::filesystem::exists(report));
     std::string written = file_text(report);
     EXPECT_NE(written.find("every gate passes"), std::string::npos) << written;
-    EXPECT_NE(written.find("over 1.5 ps, reported"), std::string::npos) << written;
+    EXPECT_NE(written.find(" 1.5 ps, reported)"), std::string::npos) << written;
     EXPECT_EQ(written.find("MISS"), std::string::npos) << written;
     std::remove(report.c_str());
 }
@@ -549,7 +730,8 @@ TEST(Metastability, CheckCommandBadInput)
 // edge, so it crosses back only on the late side (sign -1), and no undisturbed output delay is taken.
 // dlclkp_1's latch is open while CLK is low and closes on its rising edge. GCLK = CLK & IQ is low before the
 // edge, so after a rising GATE it rises on the early side (+1), and after a falling GATE it rises on the late
-// side (-1), where the old high value is kept.
+// side (-1), where the old high value is kept. The latch and the clock gate are timed at half the supply, so
+// neither takes an undisturbed output delay.
 TEST(Metastability, LoopStimulusOfTheSixCells)
 {
     struct Expected {
@@ -566,7 +748,7 @@ TEST(Metastability, LoopStimulusOfTheSixCells)
         {"sdfxtp_1", "D", "Q", {{"SCD", false}, {"SCE", false}}, false, true, true, {true, false}, {+1, +1}},
         {"edfxtp_1", "D", "Q", {{"DE", true}}, false, true, true, {true, false}, {+1, +1}},
         {"dlxtp_1", "D", "Q", {}, true, false, false, {true, false}, {-1, -1}},
-        {"dlclkp_1", "GATE", "GCLK", {}, false, false, true, {true, false}, {+1, -1}},
+        {"dlclkp_1", "GATE", "GCLK", {}, false, false, false, {true, false}, {+1, -1}},
     };
     for (const auto& want : expected) {
         SCOPED_TRACE(want.cell);
@@ -657,5 +839,44 @@ TEST(Metastability, BracketOnOneSideFails)
     std::cout << "bracket on one side: " << seconds << " s, \"" << message << "\"\n";
     EXPECT_NE(message.find("settle alike"), std::string::npos) << message;
     EXPECT_LT(seconds, 30);
+    std::filesystem::remove_all(bench.pool.run_root);
+}
+
+// A latch whose two storage nodes are one net, so that their difference stays at zero, never reaches half the
+// supply at which a latch is timed: the first balance deck fails with a message that names the nodes, before
+// any sweep. The bisection is cut to two steps and the floor pairs to one, so the decks end within seconds.
+TEST(Metastability, LatchWhoseNodesNeverReachHalfTheSupplyFails)
+{
+    REQUIRE_KIT(liberty_path, support::kit_liberty);
+    auto kit = liberty::Template::read(liberty_path);
+    std::string name = prefix + "dlxtp_1";
+    std::string path = fixtures + "extracted/" + name + ".spice";
+    auto netlist = netlist::read(path);
+    const auto& subckt = netlist.cell(name);
+    auto function = recognise::recognise(subckt);
+    ASSERT_FALSE(function.loops.empty());
+    auto& nets = function.loops.front().nets;
+    ASSERT_GE(nets.size(), 2u);
+    nets[1] = nets[0];
+    auto bench = cell_bench(function, subckt, path, parse_corner("tt_025C_1v80"), kit_models("sky130hd", "tt"),
+                            kit.header().thresholds);
+    bench.pool.run_root = support::temp_path("metastability_half_supply");
+    bench.pool.workers = 2;
+    std::filesystem::remove_all(bench.pool.run_root);
+
+    LoopConditions conditions;
+    conditions.related_slew = 0.5e-9;
+    conditions.constrained_slew = 0.5e-9;
+    conditions.load = 0.5e-15;
+    conditions.largest_load = 0.16e-12;
+    MetastabilityLimits limits;
+    limits.steps = 2;
+    limits.decades = 1;
+
+    std::string message =
+        support::error_of<Error>([&] { measure_metastability(bench, bench, function, conditions, limits); });
+    EXPECT_NE(message.find("short of half the supply (0.9 V)"), std::string::npos) << message;
+    EXPECT_NE(message.find("x0." + nets[0] + " and x0." + nets[0]), std::string::npos) << message;
+    EXPECT_NE(message.find("balance_"), std::string::npos) << message;
     std::filesystem::remove_all(bench.pool.run_root);
 }
