@@ -139,18 +139,8 @@ void retime_window(MetastabilityResult& result, const std::vector<Edge>& edges,
         for (double delta : er.window)
             if (std::find(kept.begin(), kept.end(), delta) != kept.end())
                 window.push_back(delta);
-        result.sweep.erase(std::remove_if(result.sweep.begin(), result.sweep.end(),
-                                          [&](const fit::Resolution& point) { return point.edge == edge; }),
-                           result.sweep.end());
         er.window = window;
-        for (const auto& pair : er.pairs)
-            if (std::find(er.window.begin(), er.window.end(), pair.delta) != er.window.end()) {
-                result.sweep.push_back({edge, fit::early, pair.delta, pair.early});
-                result.sweep.push_back({edge, fit::late, pair.delta, pair.late});
-            }
-        if (er.window.size() < 2)
-            throw Error(result.cell + ": fewer than two decades inside the validity window on the " + edge_word(edge)
-                        + " data edge");
+        sweep_points(result, edge);
     }
 }
 

@@ -140,6 +140,9 @@ void read_second_balance(MetastabilityResult& result, int edge, const spice::Out
 // the floor pairs inside the validity window, as sweep points
 void sweep_window(MetastabilityResult& result, int edge, double after_crossing);
 
+// the edge's sweep points again from its pairs inside its window
+void sweep_points(MetastabilityResult& result, int edge);
+
 // a flip-flop's window pairs timed again at the median storage-node difference at the output's crossing over
 // them, the level at which every later run is timed
 void retime_window(MetastabilityResult& result, const std::vector<Edge>& edges,

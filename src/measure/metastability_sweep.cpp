@@ -8,6 +8,15 @@ void sweep_window(MetastabilityResult& result, int edge, double after_crossing)
 {
     auto& er = result.edges[edge];
     er.window = fit::validity_window(er.pairs, er.floor, after_crossing);
+    sweep_points(result, edge);
+}
+
+void sweep_points(MetastabilityResult& result, int edge)
+{
+    const auto& er = result.edges[edge];
+    result.sweep.erase(std::remove_if(result.sweep.begin(), result.sweep.end(),
+                                      [&](const fit::Resolution& point) { return point.edge == edge; }),
+                       result.sweep.end());
     for (const auto& pair : er.pairs)
         if (std::find(er.window.begin(), er.window.end(), pair.delta) != er.window.end()) {
             result.sweep.push_back({edge, fit::early, pair.delta, pair.early});
