@@ -31,7 +31,8 @@ PACKAGES := cmake g++ make libboost-dev libboost-program-options-dev libboost-gr
             gnuplot-nox python3 ccache
 
 .PHONY: all packages settle rebuild-settle test lib sample sample-names check check-constraints check-metastability \
-        check-yosys check-capacitance accuracy release remeasure-metastability clean
+        check-yosys check-capacitance accuracy release remeasure-metastability clean verilog verilog-sample \
+        check-verilog
 .PRECIOUS: build/extracted/%.spice build/reference/%.spice build/cells/%.function
 
 all: lib
@@ -127,6 +128,29 @@ YOSYS_CELLS := sky130_fd_sc_hd__dfxtp_1 sky130_fd_sc_hd__dfrtp_4 sky130_fd_sc_hd
 
 check-yosys:
 	yosys/check_mapping.sh --output build/yosys/$(CORNER) $(MERGED) $(YOSYS_CELLS)
+
+# Verilog models with specify blocks: from the merged library into build/verilog, and the committed sample from
+# the committed files; check-verilog compares the sample with its files made again, byte for byte, compiles
+# every model in Icarus, and plays the sample in its testbenches, whose delays are the committed tables'
+TEMPLATE := $(KIT)/lib/sky130_fd_sc_hd__$(CORNER).lib
+KIT_VERILOG := $(KIT)/verilog/sky130_fd_sc_hd.v
+VERILOG_MODEL = $(SETTLE) verilog --template $(TEMPLATE) --kit-verilog $(KIT_VERILOG) --cell $(1) \
+    --function build/cells/$(1).function --liberty $(2) --output $(3)
+
+verilog: $(CELLS:%=build/cells/%.function) | settle
+	mkdir -p build/verilog/$(CORNER)
+	$(foreach cell,$(CELLS),$(call VERILOG_MODEL,$(cell),$(MERGED),build/verilog/$(CORNER)/$(cell).v) &&) true
+
+verilog-sample: $(CELLS:%=build/cells/%.function) | settle
+	mkdir -p verilog/$(CORNER)
+	$(foreach cell,$(CELLS),$(call VERILOG_MODEL,$(cell),liberty/$(CORNER)/$(cell).lib,verilog/$(CORNER)/$(cell).v) &&) true
+
+check-verilog: verilog
+	rm -rf build/verilog/committed && mkdir -p build/verilog/committed
+	$(foreach cell,$(CELLS),$(call VERILOG_MODEL,$(cell),liberty/$(CORNER)/$(cell).lib,build/verilog/committed/$(cell).v) &&) true
+	diff -r verilog/$(CORNER) build/verilog/committed
+	verilog/check_models.sh build/verilog/$(CORNER) - $(CELLS)
+	verilog/check_models.sh verilog/$(CORNER) tests/cases/verilog $(CELLS)
 
 # input capacitance of the freshly built dfxtp_1 against a second simulation
 CAPACITANCE_CELL := sky130_fd_sc_hd__dfxtp_1

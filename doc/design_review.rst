@@ -704,3 +704,15 @@ judged them, without runs. The findings and what became of them:
      - low
      - Found true: on dfxtp_1's falling D the decade at 1e-15 s left the window at the median level. Not
        changed.
+
+Verilog models
+--------------
+
+The first review's R7 (Icarus ignores timing checks) is covered as follows. Icarus 13 compiles every model
+with ``-gspecify`` and prints "Timing checks are not supported." for each ``$setuphold``, ``$recrem`` and
+``$width``, which ``verilog/check_models.sh`` accepts and no other message. The testbenches under
+``tests/cases/verilog/`` check the function and each module path's delay within 1 ps of a table entry, and
+``Verilog.CheckModelsCatchesPlantedFaults`` shows that swapped rise and fall delays, an inverted next state, a
+further compiler warning and a model cut short each fail the check. The check values are not proved yet, and
+stand on ``signoff/pending`` (``settle:views:verilog_checks``) until ``sta/checks.tcl`` proves them in OpenSTA
+with the SDF view.

@@ -914,3 +914,53 @@ to 0.8342 V early and from 0.8289 to 0.8290 V late, and on a falling D from 0.70
 mV, and neither retiming moves its growth by more than 0.17 ps. Timed on the difference alone, that side falls
 from 165.90 to 165.20 ps at 0.2 V, from 166.06 to 165.23 ps at 0.5 V and from 166.21 to 165.28 ps at 1 V, so
 the drift does not depend on the level at which t_r is taken.
+
+Views
+-----
+
+``settle verilog`` writes one Verilog model a cell from a written Liberty file, the cell's ``.function`` file and
+the kit's Verilog, which gives the port order (outputs first, supplies left out). ``make verilog`` writes the
+models of the merged library into ``build/verilog/CORNER/``, and ``make verilog-sample`` writes the committed
+sample under ``verilog/CORNER/`` from the committed Liberty files. Each model has ``timescale 1ns/1ps``, one
+register ``IQ`` that follows the recognised function, and one notifier, which leaves ``IQ`` unknown when a timing
+check fires.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Storage
+     - Module paths
+   * - flip-flop
+     - ``IQ`` takes ``next_state`` on the clock edge, the clear or preset of one pin first
+     - clock edge to the output, and the clear's edge to the output with its one table
+   * - latch
+     - ``IQ`` follows ``data_in`` while the enable is at its open level
+     - enable edge and data to the output
+   * - clock gate
+     - the enable latch follows its input while the clock is low, and the output is the function of the clock
+       and ``IQ``
+     - clock to the gated clock
+
+Every value is read from the written table with ``Table::interpolate``, which is bilinear inside the grid and
+linear from the outer interval beyond it, as OpenSTA reads a table. A delay is read at the middle input slew of
+the kit template's table of the same arc (0.122474 ns) and at one load for the cell, by default the middle of
+its first delay table's load index (``--load`` states another). A check is read at the middle related and
+constrained slews of the kit template's table of the same arc (0.5 ns on these cells). ``setup`` and ``hold`` of
+one data edge become one ``$setuphold``, ``recovery`` and ``removal`` one ``$recrem``, and each pulse-width table
+one ``$width`` (``rise_constraint`` for a high pulse, ``fall_constraint`` for a low one). A table that a path or
+check needs and the library lacks, a timing type that the writer does not know, and a function with a name that
+is no pin, an operator other than ``! & | ^``, a clear of more than one pin or a latch with a clear are errors.
+
+``make check-verilog`` writes the sample again from the committed Liberty files and compares it with
+``verilog/CORNER/`` byte for byte. It compiles every model of the merged library with Icarus Verilog 13 and
+``-gspecify``, and plays the sample in the testbenches under ``tests/cases/verilog/``
+(``verilog/check_models.sh``). Each testbench checks the stored value against the Liberty function over every
+state of the data pins from either stored value, between edges and after one, and checks that the output moves
+at the path delay within 1 ps of the table entries named in its comments. Icarus 13 parses ``$setuphold``,
+``$recrem`` and ``$width`` and ignores them, with the warning "Timing checks are not supported." on every line,
+which the script accepts and no other message. A testbench that breaks a setup time therefore sees no
+violation, and the check values are proved in OpenSTA with the SDF view (``settle:views:verilog_checks``).
+``signoff run`` reads the committed sample as the library's Verilog. Its logic check plays each model beside
+the transistors, and its Liberty check finds that every specify value comes from the tables (a run with
+``--only logic,liberty`` on the tree of issue 17 passed both for all six cells).

@@ -18,6 +18,7 @@ int main(int argc, char** argv)
         {"check-constraints", check_constraints_command},
         {"metastability", metastability_command},
         {"check-metastability", check_metastability_command},
+        {"verilog", verilog_command},
     };
     std::vector<std::string> args(argv + 1, argv + argc);
     std::string command = args.empty() ? "" : args.front();
