@@ -31,7 +31,7 @@ PACKAGES := cmake g++ make libboost-dev libboost-program-options-dev libboost-gr
             gnuplot-nox python3 ccache
 
 .PHONY: all packages settle rebuild-settle test lib sample sample-names check check-constraints check-metastability \
-        check-yosys check-capacitance accuracy release remeasure-metastability clean
+        check-yosys check-yosys-simulation check-capacitance accuracy release remeasure-metastability clean
 .PRECIOUS: build/extracted/%.spice build/reference/%.spice build/cells/%.function
 
 all: lib
@@ -127,6 +127,12 @@ YOSYS_CELLS := sky130_fd_sc_hd__dfxtp_1 sky130_fd_sc_hd__dfrtp_4 sky130_fd_sc_hd
 
 check-yosys:
 	yosys/check_mapping.sh --output build/yosys/$(CORNER) $(MERGED) $(YOSYS_CELLS)
+
+# the mapped design simulated with the project's cell models and with the kit's functional models; the glob
+# stays as it is when build/verilog holds no model, and the script then fails on the missing file
+check-yosys-simulation:
+	yosys/simulate_mapping.sh --output build/yosys/$(CORNER)/simulation build/yosys/$(CORNER)/mapped.v \
+	    build/verilog/$(CORNER)/*.v --kit $(KIT)/verilog/primitives.v $(KIT)/verilog/sky130_fd_sc_hd.v
 
 # input capacitance of the freshly built dfxtp_1 against a second simulation
 CAPACITANCE_CELL := sky130_fd_sc_hd__dfxtp_1
