@@ -31,8 +31,8 @@ PACKAGES := cmake g++ make libboost-dev libboost-program-options-dev libboost-gr
             gnuplot-nox python3 ccache
 
 .PHONY: all packages settle rebuild-settle test lib sample sample-names check check-constraints check-metastability \
-        check-yosys check-capacitance accuracy release remeasure-metastability clean verilog verilog-sample \
-        check-verilog
+        check-yosys check-yosys-simulation check-capacitance accuracy release remeasure-metastability clean \
+        verilog verilog-sample check-verilog
 .PRECIOUS: build/extracted/%.spice build/reference/%.spice build/cells/%.function
 
 all: lib
@@ -151,6 +151,12 @@ check-verilog: verilog
 	diff -r verilog/$(CORNER) build/verilog/committed
 	verilog/check_models.sh build/verilog/$(CORNER) - $(CELLS)
 	verilog/check_models.sh verilog/$(CORNER) tests/cases/verilog $(CELLS)
+
+# the mapped design simulated with the project's cell models and with the kit's functional models; the glob
+# stays as it is when build/verilog holds no model, and the script then fails on the missing file
+check-yosys-simulation:
+	yosys/simulate_mapping.sh --output build/yosys/$(CORNER)/simulation build/yosys/$(CORNER)/mapped.v \
+	    build/verilog/$(CORNER)/*.v --kit $(KIT)/verilog/primitives.v $(KIT)/verilog/sky130_fd_sc_hd.v
 
 # input capacitance of the freshly built dfxtp_1 against a second simulation
 CAPACITANCE_CELL := sky130_fd_sc_hd__dfxtp_1
