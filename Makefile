@@ -131,7 +131,8 @@ check-yosys:
 
 # Verilog models with specify blocks: from the merged library into build/verilog, and the committed sample from
 # the committed files; check-verilog compares the sample with its files made again, byte for byte, compiles
-# every model in Icarus, and plays the sample in its testbenches, whose delays are the committed tables'
+# every model in Icarus, plays the sample in its testbenches, whose delays are the committed tables', and
+# simulates the design of check-yosys with the models and with the kit's
 TEMPLATE := $(KIT)/lib/sky130_fd_sc_hd__$(CORNER).lib
 KIT_VERILOG := $(KIT)/verilog/sky130_fd_sc_hd.v
 VERILOG_MODEL = $(SETTLE) verilog --template $(TEMPLATE) --kit-verilog $(KIT_VERILOG) --cell $(1) \
@@ -151,6 +152,7 @@ check-verilog: verilog
 	diff -r verilog/$(CORNER) build/verilog/committed
 	verilog/check_models.sh build/verilog/$(CORNER) - $(CELLS)
 	verilog/check_models.sh verilog/$(CORNER) tests/cases/verilog $(CELLS)
+	$(MAKE) check-yosys-simulation
 
 # the mapped design simulated with the project's cell models and with the kit's functional models; the glob
 # stays as it is when build/verilog holds no model, and the script then fails on the missing file

@@ -81,10 +81,12 @@ simulate() {
         > "$messages" 2>&1
     status=$?
     [ $status -ne 124 ] || fail "iverilog timed out after $limit s with the $side models"
-    if [ $status -ne 0 ] || [ -s "$messages" ]; then
+    # Icarus parses the timing checks of a specify block and ignores them, with one warning each, which is the
+    # one message that does not count as an error
+    if [ $status -ne 0 ] || grep -v 'warning: Timing checks are not supported\.' "$messages" | grep -q .; then
         echo "simulate_mapping: iverilog gave status $status with the $side models" \
-             "(every warning counts as an error)" >&2
-        head -n 20 "$messages" >&2
+             "(every warning but that of an ignored timing check counts as an error)" >&2
+        grep -v 'warning: Timing checks are not supported\.' "$messages" | head -n 20 >&2
         exit 1
     fi
     [ -s "$program" ] || fail "iverilog wrote no program for the $side models"

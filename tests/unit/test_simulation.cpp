@@ -182,7 +182,30 @@ TEST_F(Simulation, CompileWarningFails)
 {
     // a net used without a declaration is only a warning
     auto models = with_latch("assign Q = state;", "assign Q = state;\n    buf (spare, state);", "spare.v");
-    expect_failure(simulate(models), {"implicit definition of wire 'spare'", "every warning counts as an error"});
+    expect_failure(simulate(models), {"implicit definition of wire 'spare'", "counts as an error"});
+}
+
+// a timing check in a specify block draws Icarus's one warning that it is ignored, which passes alone; beside
+// another warning the run still fails
+TEST_F(Simulation, IgnoredTimingCheckPasses)
+{
+    auto checked = simulate(with_latch("(D => Q) = (2.0, 2.2);",
+                                       "(D => Q) = (2.0, 2.2);\n        $width(posedge GATE, 0.5);", "checked.v"));
+    EXPECT_EQ(checked.status, 0) << checked.output;
+
+    std::string text = text_of(behavioural.back());
+    for (const auto& [from, to] : std::vector<std::pair<std::string, std::string>>{
+             {"(D => Q) = (2.0, 2.2);", "(D => Q) = (2.0, 2.2);\n        $width(posedge GATE, 0.5);"},
+             {"assign Q = state;", "assign Q = state;\n    buf (spare, state);"}}) {
+        auto at = text.find(from);
+        ASSERT_NE(at, std::string::npos) << from;
+        text.replace(at, from.size(), to);
+    }
+    std::string path = (folder / "checked_spare.v").string();
+    std::ofstream(path) << text;
+    std::vector<std::string> models(behavioural.begin(), behavioural.end() - 1);
+    models.push_back(path);
+    expect_failure(simulate(models), {"implicit definition of wire 'spare'", "counts as an error"});
 }
 
 TEST_F(Simulation, MissingCellModelFails)
