@@ -19,6 +19,7 @@ int main(int argc, char** argv)
         {"metastability", metastability_command},
         {"check-metastability", check_metastability_command},
         {"verilog", verilog_command},
+        {"sdf", sdf_command},
     };
     std::vector<std::string> args(argv + 1, argv + argc);
     std::string command = args.empty() ? "" : args.front();

@@ -51,5 +51,6 @@ int check_constraints_command(const std::vector<std::string>& args);
 int metastability_command(const std::vector<std::string>& args);
 int check_metastability_command(const std::vector<std::string>& args);
 int verilog_command(const std::vector<std::string>& args);
+int sdf_command(const std::vector<std::string>& args);
 
 }

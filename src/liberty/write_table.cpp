@@ -64,4 +64,21 @@ Table table_of(const Group& group) {
     }
 }
 
+double lookup(const Group& library, const Group& table, const std::map<std::string, double>& values) {
+    std::string name = table.names.empty() ? std::string() : table.names.front();
+    const Group* found = library.group("lu_table_template", name);
+    if (!found) throw Error(table.type + " (" + name + "): the library has no lu_table_template " + name);
+    double x[2] = {0, 0};
+    int axis = 0;
+    for (const char* key : {"variable_1", "variable_2"}) {
+        const Attribute* variable = found->attribute(key);
+        if (!variable) break;
+        auto value = values.find(variable->text());
+        if (value == values.end())
+            throw Error(table.type + " (" + name + "): no value of " + variable->text() + " to read the table at");
+        x[axis++] = value->second;
+    }
+    return table_of(table).interpolate(x[0], x[1]);
+}
+
 }

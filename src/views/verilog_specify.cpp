@@ -58,33 +58,25 @@ public:
         const auto* group = arc.timing->group(table);
         if (!group)
             throw Error(where + " is not in the written library");
-        auto values = liberty::table_of(*group);
         const auto& grid = kit_.grid(arc.pin, arc.related, arc.type, table);
-        auto own = variables(library_, group->names.empty() ? "" : group->names.front());
         auto kit = variables(library_, grid.template_name);
         std::map<std::string, double> point;
         for (const auto& [variable, index] : {std::make_pair(kit.first, &grid.index_1),
                                               std::make_pair(kit.second, &grid.index_2)})
-            if (!variable.empty()) {
+            if (is_slew(variable)) {
                 if (index->empty())
                     throw Error(where + ": the template's " + variable + " has no index");
                 point[variable] = (*index)[index->size() / 2];
             }
-        double x[2] = {0, 0};
-        int axis = 0;
-        for (const auto& variable : {own.first, own.second}) {
-            if (variable.empty())
-                break;
-            if (variable == "total_output_net_capacitance") {
-                x[axis] = load_ >= 0 ? load_ : middle_load(values, axis);
-            } else if (is_slew(variable) && point.count(variable)) {
-                x[axis] = point.at(variable);
-            } else {
-                throw Error(where + ": no value of " + variable + " to read the table at");
-            }
-            ++axis;
+        auto own = variables(library_, group->names.empty() ? "" : group->names.front());
+        if (own.first == "total_output_net_capacitance" || own.second == "total_output_net_capacitance")
+            point["total_output_net_capacitance"] =
+                load_ >= 0 ? load_ : middle_load(liberty::table_of(*group), own.first == "total_output_net_capacitance" ? 0 : 1);
+        try {
+            return liberty::lookup(library_, *group, point);
+        } catch (const liberty::Error& e) {
+            throw Error(where + ": " + e.what());
         }
-        return values.interpolate(x[0], x[1]);
     }
 
     // the template's middle slew of a delay arc, where the delays were read
