@@ -96,7 +96,7 @@ int check_metastability_command(const std::vector<std::string>& args)
                << verdict(result.second_check.pass) << "\n"
                << "  clock-to-output at the output: worst error " << number(result.output_check.value)
                << " of its bound over " << result.outputs.size() - listed << " offsets, " << listed
-               << " offsets listed where the crossing no longer grows with the logarithm, "
+               << " offsets listed where the output does not cross or its crossing no longer grows with the logarithm, "
                << verdict(result.output_check.pass) << "\n";
         passed = passed && result.gates_pass();
     }
