@@ -10,10 +10,13 @@
 #include "liberty/ast.hpp"
 #include "liberty/write_table.hpp"
 #include "netlist/gate_verilog.hpp"
+#include "liberty/template.hpp"
 #include "netlist/netlist.hpp"
+#include "recognise/function.hpp"
 #include "support.hpp"
 #include "views/accuracy.hpp"
 #include "views/sdf.hpp"
+#include "views/verilog.hpp"
 
 using namespace settle;
 
@@ -209,4 +212,50 @@ TEST(Sdf, FaultsOfTheInputFail)
     EXPECT_NE(outcome.output.find("is not connected"), std::string::npos) << outcome.output;
     EXPECT_FALSE(std::filesystem::exists(sdf));
     std::filesystem::remove_all(folder);
+}
+
+// With every port at 0.5 ns, the kit template's middle related and constrained slew, and each cell driven from
+// ports, the SDF's checks are the Verilog models' own, so the values that OpenSTA proves in the SDF are those of
+// the models' $setuphold, $recrem and $width as well
+TEST(Sdf, ChecksAtTheMiddleSlewsAreTheVerilogModels)
+{
+    REQUIRE_KIT(kit_path, support::kit_liberty);
+    auto kit = liberty::Template::read(kit_path);
+    auto library = two_cells();
+    const std::string design_text = R"(
+module middle (clk, d, rst_n, q1, q2);
+    input clk;
+    input d;
+    input rst_n;
+    output q1;
+    output q2;
+    sky130_fd_sc_hd__dfxtp_1 plain (.CLK(clk), .D(d), .Q(q1));
+    sky130_fd_sc_hd__dfrtp_4 cleared (.CLK(clk), .D(d), .RESET_B(rst_n), .Q(q2));
+endmodule
+)";
+    views::SdfConditions middle;
+    middle.input_slews = {{"clk", 0.5}, {"d", 0.5}, {"rst_n", 0.5}};
+    auto timing = views::time_design(netlist::read_gate_verilog(design_text, "middle.v"), library, middle);
+    for (const auto& [name, cell] : {std::make_pair("plain", "dfxtp_1"), std::make_pair("cleared", "dfrtp_4")}) {
+        SCOPED_TRACE(cell);
+        std::ifstream in(cases + "metastability/sky130_fd_sc_hd__" + std::string(cell) + ".function");
+        auto function = recognise::read(in, cell);
+        auto specify = views::specify_of(library, kit, function);
+        const auto& sdf = instance(timing, name).checks;
+        ASSERT_EQ(sdf.size(), specify.checks.size());
+        for (const auto& check : specify.checks) {
+            std::string kind = check.kind == "$setuphold" ? "SETUPHOLD" : check.kind == "$recrem" ? "RECREM" : "WIDTH";
+            bool matched = false;
+            for (const auto& other : sdf)
+                if (other.kind == kind && other.reference_edge == check.reference_edge
+                    && other.reference == check.reference && other.data_edge == check.data_edge
+                    && other.data == check.data) {
+                    EXPECT_NEAR(other.first, check.first, 1e-12) << kind << " " << check.data;
+                    EXPECT_NEAR(other.second, check.second, 1e-12) << kind << " " << check.data;
+                    matched = true;
+                }
+            EXPECT_TRUE(matched) << kind << " " << check.reference_edge << " " << check.reference << " "
+                                 << check.data_edge << " " << check.data;
+        }
+    }
 }
