@@ -20,6 +20,8 @@ int main(int argc, char** argv)
         {"check-metastability", check_metastability_command},
         {"verilog", verilog_command},
         {"sdf", sdf_command},
+        {"datasheet", datasheet_command},
+        {"plot", plot_command},
     };
     std::vector<std::string> args(argv + 1, argv + argc);
     std::string command = args.empty() ? "" : args.front();

@@ -52,5 +52,7 @@ int metastability_command(const std::vector<std::string>& args);
 int check_metastability_command(const std::vector<std::string>& args);
 int verilog_command(const std::vector<std::string>& args);
 int sdf_command(const std::vector<std::string>& args);
+int datasheet_command(const std::vector<std::string>& args);
+int plot_command(const std::vector<std::string>& args);
 
 }
