@@ -32,7 +32,7 @@ PACKAGES := cmake g++ make libboost-dev libboost-program-options-dev libboost-gr
 
 .PHONY: all packages settle rebuild-settle test lib sample sample-names check check-constraints check-metastability \
         check-yosys check-yosys-simulation check-capacitance accuracy release remeasure-metastability clean \
-        verilog verilog-sample check-verilog
+        verilog verilog-sample check-verilog datasheet
 .PRECIOUS: build/extracted/%.spice build/reference/%.spice build/cells/%.function
 
 all: lib
@@ -159,6 +159,15 @@ check-verilog: verilog
 check-yosys-simulation:
 	yosys/simulate_mapping.sh --output build/yosys/$(CORNER)/simulation build/yosys/$(CORNER)/mapped.v \
 	    build/verilog/$(CORNER)/*.v --kit $(KIT)/verilog/primitives.v $(KIT)/verilog/sky130_fd_sc_hd.v
+
+# the datasheet of each sample cell, with its plots, from its .meta files and the merged library
+DATASHEET_RUN ?= the CI sample of commit $(shell git rev-parse --short HEAD)
+
+datasheet: | settle
+	$(foreach cell,$(SAMPLE),$(SETTLE) datasheet --meta build/cells/$(CORNER)/$(cell).meta \
+	    $(if $(wildcard build/cells/$(CORNER)/$(cell).slave.meta),--slave-meta build/cells/$(CORNER)/$(cell).slave.meta) \
+	    --liberty $(MERGED) --template $(TEMPLATE) --function build/cells/$(cell).function --cell $(cell) \
+	    --corner $(CORNER) --run "$(DATASHEET_RUN)" --output build/datasheet/$(CORNER) &&) true
 
 # input capacitance of the freshly built dfxtp_1 against a second simulation
 CAPACITANCE_CELL := sky130_fd_sc_hd__dfxtp_1

@@ -964,3 +964,28 @@ violation, and the check values are proved in OpenSTA with the SDF view (``settl
 ``signoff run`` reads the committed sample as the library's Verilog. Its logic check plays each model beside
 the transistors, and its Liberty check finds that every specify value comes from the tables (a run with
 ``--only logic,liberty`` on the tree of issue 17 passed both for all six cells).
+
+Datasheet and plots
+~~~~~~~~~~~~~~~~~~~
+
+``settle datasheet`` writes one page a cell and corner in reStructuredText, with its figures beside it, from the
+cell's ``.meta`` files and the merged library (``make datasheet`` for the sample, into ``build/datasheet/``). The
+page gives tau of each loop and data edge by the fit and by divergence, T0 with the load, slews and edge of its
+sweep, the fit's window of t_r, the balance offset and floor, the envelope that the Liberty carries, and the
+pass-fail setup, hold and pulse width of the characteriser's ``.meta`` file.
+
+MTBF is given for one, two and three stages at each clock that ``--clocks`` lists (100, 200 and 500 MHz by
+default), at the duty cycle of ``--duty`` and a data rate of ``--data-ratio`` times the clock. A stage allows the
+period less the output delay at the user's load and the next stage's setup time at the template's middle slews,
+read from the written tables. The output delay is a flip-flop's clock-to-output delay, and for a latch or clock
+gate the output stage of the ``.meta`` file moved by the change of the enable arc's delay from the sweep's load
+to the user's. The exponent of a stage is min(t_r, t_h) / tau_master + max(t_r - t_h, 0) / tau_slave, with t_h
+the clock's high time, because the master loop's tau holds only until the clock falls. A latch or clock gate
+keeps its one loop for the whole t_r. Each row takes the data edge whose MTBF is smaller at that clock. Where
+t_r runs past the high time and the slave loop was not measured, the row says so and gives no number, and a t_r
+outside the fit's window is marked as outside the model's range.
+
+``settle plot`` draws each delay, slew and constraint table of a cell, one line a value of the second index
+against the first, and the fit of the metastability sweep, t_r against the distance from the balance on a
+logarithmic axis with the fitted lines and the unseen points drawn apart. Each figure is titled with the run
+that made it. gnuplot's SVG terminal draws them, and any message from gnuplot fails the command.
