@@ -1,10 +1,15 @@
 #include <gtest/gtest.h>
 
 #include <cmath>
+#include <filesystem>
 #include <string>
 
 #include "fit/metastability.hpp"
+#include "liberty/ast.hpp"
+#include "support.hpp"
+#include "views/accuracy.hpp"
 #include "views/datasheet.hpp"
+#include "views/plot.hpp"
 
 using namespace settle;
 
@@ -82,4 +87,25 @@ TEST(Datasheet, OutsideTheFitsWindow)
     (*input.slave)[fit::falling].tau = 60e-12;
     std::string page = views::datasheet_text(input);
     EXPECT_NE(page.find("outside the model's range"), std::string::npos) << page;
+}
+
+// the plots: every table of the copy of dfxtp_1 drawn, and a plot without points, a missing cell or a gnuplot that
+// cannot start each fail
+TEST(Plot, TablesAndFaults)
+{
+    auto library = liberty::read(SETTLE_SOURCE_DIR "/tests/cases/verilog/sky130_fd_sc_hd__dfxtp_1.lib");
+    std::string folder = support::temp_path("plots");
+    auto figures = views::plot_tables(library, "sky130_fd_sc_hd__dfxtp_1", folder, "a test");
+    EXPECT_EQ(figures.size(), 10u);
+    for (const auto& figure : figures)
+        EXPECT_GT(std::filesystem::file_size(folder + "/" + figure), 1000u) << figure;
+
+    EXPECT_NE(support::error_of<views::Error>([&] { views::plot_fit({}, folder, "empty", "a test"); }), "");
+    EXPECT_NE(support::error_of<views::Error>(
+                  [&] { views::plot_tables(library, "sky130_fd_sc_hd__nokit_1", folder, "a test"); }),
+              "");
+    EXPECT_NE(support::error_of<views::Error>(
+                  [&] { views::plot_tables(library, "sky130_fd_sc_hd__dfxtp_1", folder, "a test", "no_gnuplot_here"); }),
+              "");
+    std::filesystem::remove_all(folder);
 }
