@@ -32,7 +32,7 @@ PACKAGES := cmake g++ make libboost-dev libboost-program-options-dev libboost-gr
 
 .PHONY: all packages settle rebuild-settle test lib sample sample-names check check-constraints check-metastability \
         check-yosys check-yosys-simulation check-capacitance accuracy release remeasure-metastability clean \
-        verilog verilog-sample check-verilog
+        verilog verilog-sample check-verilog sdf check-sta-read check-sta-checks
 .PRECIOUS: build/extracted/%.spice build/reference/%.spice build/cells/%.function
 
 all: lib
@@ -159,6 +159,42 @@ check-verilog: verilog
 check-yosys-simulation:
 	yosys/simulate_mapping.sh --output build/yosys/$(CORNER)/simulation build/yosys/$(CORNER)/mapped.v \
 	    build/verilog/$(CORNER)/*.v --kit $(KIT)/verilog/primitives.v $(KIT)/verilog/sky130_fd_sc_hd.v
+
+# the SDF of a small design on the merged library, at the input slews and wire loads of its conditions file
+# $(MERGED) is not a prerequisite, because make would then characterise every cell. The rule fails without it.
+SDF_DESIGN := settle_sdf_design
+SDF_NETLIST := tests/cases/sdf/design.v
+SDF_CONDITIONS := tests/cases/sdf/design.conditions
+SDF := build/sdf/$(SDF_DESIGN).$(CORNER).sdf
+
+sdf: | settle
+	@test -f $(MERGED) || { echo "$(MERGED) is missing: make lib or make sample first" >&2; exit 1; }
+	mkdir -p build/sdf
+	$(SETTLE) sdf --netlist $(SDF_NETLIST) --liberty $(MERGED) --template $(TEMPLATE) \
+	    --conditions $(SDF_CONDITIONS) --output $(SDF)
+
+# OpenSTA runs, each failing on any warning or error that it prints
+# every written library has the corner's library name, and OpenSTA refuses a second one in a session with a
+# warning. Each Liberty file is therefore read in a run of its own, and each SDF with the merged library.
+STA_RUN := sta/run.sh
+WRITTEN_LIBERTY = $(wildcard liberty/$(CORNER)/*.lib build/cells/$(CORNER)/*.lib) $(MERGED)
+WRITTEN_SDF = $(wildcard build/sdf/*.sdf)
+STA_DESIGN_INPUTS = STA_LIBERTY=$(MERGED) STA_NETLIST=$(SDF_NETLIST) STA_DESIGN=$(SDF_DESIGN) \
+    STA_CONDITIONS=$(SDF_CONDITIONS) STA_SDF=$(SDF) STA_HAND_SDF=$(SDF)
+
+check-sta-read:
+	@test -n "$(wildcard liberty/$(CORNER)/*.lib)" || { echo "no committed Liberty file of $(CORNER)" >&2; exit 1; }
+	@test -n "$(WRITTEN_SDF)" || { echo "no SDF under build/sdf: make sdf first" >&2; exit 1; }
+	$(foreach library,$(WRITTEN_LIBERTY),env -u STA_NETLIST STA_LIBERTY=$(library) \
+	    $(STA_RUN) sta/read_all.tcl build/sta/read/$(subst /,.,$(library)).log &&) true
+	$(foreach file,$(WRITTEN_SDF),STA_LIBERTY=$(MERGED) STA_NETLIST=$(SDF_NETLIST) STA_DESIGN=$(SDF_DESIGN) \
+	    STA_SDF=$(file) $(STA_RUN) sta/read_all.tcl build/sta/read/$(notdir $(file)).log &&) true
+
+# the synchroniser's setup and the clear's recovery against hand sums from the SDF, then every IOPATH value
+# against OpenSTA's own delay calculation from the merged library
+check-sta-checks:
+	$(STA_DESIGN_INPUTS) $(STA_RUN) sta/checks.tcl build/sta/checks.$(CORNER).log
+	$(STA_DESIGN_INPUTS) $(STA_RUN) sta/dcalc.tcl build/sta/dcalc.$(CORNER).log
 
 # input capacitance of the freshly built dfxtp_1 against a second simulation
 CAPACITANCE_CELL := sky130_fd_sc_hd__dfxtp_1

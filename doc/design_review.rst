@@ -84,7 +84,9 @@ First review
      - medium
      - Icarus proves that the models compile and that Q moves at the path delay. The check values are proved
        in OpenSTA.
-     - Not built yet, listed as ``settle:views:verilog`` and ``settle:checks:timing_checks``.
+     - ``make check-sta-checks`` proves the SDF's setup and recovery values in OpenSTA (``sta/checks.tcl``).
+       The models' own values, read at the template's middle slews, are listed as
+       ``settle:views:verilog_checks``.
    * - R8
      - At 8.4 s of model loading a deck, six cells at three corners need 147 to 198 minutes on 2 cores.
      - high
@@ -713,6 +715,7 @@ with ``-gspecify`` and prints "Timing checks are not supported." for each ``$set
 ``$width``, which ``verilog/check_models.sh`` accepts and no other message. The testbenches under
 ``tests/cases/verilog/`` check the function and each module path's delay within 1 ps of a table entry, and
 ``Verilog.CheckModelsCatchesPlantedFaults`` shows that swapped rise and fall delays, an inverted next state, a
-further compiler warning and a model cut short each fail the check. The check values are not proved yet, and
-stand on ``signoff/pending`` (``settle:views:verilog_checks``) until ``sta/checks.tcl`` proves them in OpenSTA
-with the SDF view.
+further compiler warning and a model cut short each fail the check. ``sta/checks.tcl`` proves in OpenSTA the
+check values of the SDF view, which are read at each instance's own slews. The models' values are read at the
+template's middle slews and are not proved, so they stand on ``signoff/pending``
+(``settle:views:verilog_checks``).

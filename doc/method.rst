@@ -960,7 +960,53 @@ state of the data pins from either stored value, between edges and after one, an
 at the path delay within 1 ps of the table entries named in its comments. Icarus 13 parses ``$setuphold``,
 ``$recrem`` and ``$width`` and ignores them, with the warning "Timing checks are not supported." on every line,
 which the script accepts and no other message. A testbench that breaks a setup time therefore sees no
-violation, and the check values are proved in OpenSTA with the SDF view (``settle:views:verilog_checks``).
+violation. The check values of the SDF view are proved in OpenSTA (below), and those of the models stand on
+``signoff/pending`` (``settle:views:verilog_checks``).
 ``signoff run`` reads the committed sample as the library's Verilog. Its logic check plays each model beside
 the transistors, and its Liberty check finds that every specify value comes from the tables (a run with
 ``--only logic,liberty`` on the tree of issue 17 passed both for all six cells).
+
+``make sdf`` writes the SDF of the small design in ``tests/cases/sdf/design.v`` (``settle_sdf_design``, with a
+two-stage dfxtp_1 synchroniser and every written cell placed at least once) from the merged library, at the
+port slews and wire capacitances of ``tests/cases/sdf/design.conditions``. It is proved in OpenSTA 3.1, and
+every run fails on any line that holds a warning or an error, on a missing file and on a crash or time-out
+(``sta/run.sh``). ``make check-sta-read`` reads every written Liberty file in a run of its own, because all of
+them carry the corner's library name and a second one in a session is refused with a warning. It then reads
+each SDF with the design linked to the merged library, and every cell arc and timing check of the design must
+be annotated.
+
+``make check-sta-checks`` runs ``sta/checks.tcl`` and ``sta/dcalc.tcl``. The first reads the SDF, applies the
+conditions with ``set_input_transition`` and ``set_load``, and times two paths with ideal clocks and no wire
+delay. The clock period is worked out from the values in the SDF file so that the path from sync_first to
+sync_second/D misses setup by 100 ps on the worse data edge, and again so that the recovery check of
+``cleared`` misses by 100 ps with RESET_B arriving from rst_n 0.5 ns after the clock edge. The reported slack
+must equal the hand sum (period less clock-to-Q or input delay, less the check value) within 1 ps, and the
+setup and recovery times that OpenSTA reports must be the file's within 1 fs. This shows that OpenSTA takes
+each value for the arc, data edge and side of the check that the hand sum takes it for. The second script times
+the design from the Liberty alone, with no SDF and no clock, so that every clock pin takes the slew propagated
+from its port, and compares the ``report_dcalc`` delay of every arc of every instance, rise and fall, with the
+IOPATH value within 0.5%. Clear and preset arcs are enabled in that run, because OpenSTA leaves them out of its
+slews by default, whereas the writer takes the worst slew of every arc into a net. An arc without an IOPATH
+value, or a value without an arc, fails. This second calculation checks the writer's loads, slews and table
+lookups. On the merged library of the committed Liberty files (``make lib FRESH=``), all 17 IOPATH values of
+the 7 instances equal OpenSTA's delays to the SDF's last digit (1 fs), and the paths gave these slacks.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Hand sum (ns)
+     - Reported slack (ps)
+     - Hand sum (ps)
+   * - setup of sync_second/D, falling data
+     - 0.337268 - 0.332871 - 0.104397
+     - -100.000
+     - -100.000
+   * - setup of sync_second/D, rising data
+     - 0.337268 - 0.330585 - 0.066143
+     - -59.460
+     - -59.460
+   * - recovery of cleared/RESET_B
+     - 0.211738 - 0.5 - (-0.188262)
+     - -100.000
+     - -100.000
