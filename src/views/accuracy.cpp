@@ -112,18 +112,6 @@ std::string format(const char* pattern, double value)
     return text;
 }
 
-// single-quoted gnuplot string, in which a quote is doubled
-std::string gnuplot_string(const std::string& text)
-{
-    std::string out = "'";
-    for (char c : text) {
-        out += c;
-        if (c == '\'')
-            out += '\'';
-    }
-    return out + "'";
-}
-
 std::string tables_of(Kind kind)
 {
     if (kind == Kind::constraint)
@@ -153,6 +141,18 @@ std::string read_text(const fs::path& path)
     return text.str();
 }
 
+}
+
+// single-quoted gnuplot string, in which a quote is doubled
+std::string gnuplot_string(const std::string& text)
+{
+    std::string out = "'";
+    for (char c : text) {
+        out += c;
+        if (c == '\'')
+            out += '\'';
+    }
+    return out + "'";
 }
 
 std::string kind_name(Kind kind)

@@ -82,6 +82,9 @@ std::string script_text(const ArcClass& arc_class, const Summary& summary, const
 std::string table_text(const std::vector<ArcClass>& classes, const std::vector<Summary>& summaries,
                        const std::string& reference, const std::string& run);
 
+// a single-quoted gnuplot string, in which a quote is doubled
+std::string gnuplot_string(const std::string& text);
+
 // gnuplot SCRIPT in folder; a failed start, a non-zero status, any message or a missing SVG is an Error
 void run_gnuplot(const std::string& folder, const std::string& script, const std::string& svg,
                  const std::string& gnuplot);

@@ -16,17 +16,6 @@ namespace settle::views {
 
 namespace {
 
-std::string quoted(const std::string& text)
-{
-    std::string out = "'";
-    for (char c : text) {
-        out += c;
-        if (c == '\'')
-            out += '\'';
-    }
-    return out + "'";
-}
-
 // a double-quoted gnuplot string, in which \n breaks the line
 std::string titled(const std::string& first, const std::string& second)
 {
@@ -101,11 +90,11 @@ std::vector<std::string> plot_tables(const liberty::Group& library, const std::s
                 write_file(fs::path(folder) / (base + ".dat"), data.str());
 
                 std::ostringstream script;
-                script << terminal << "set output " << quoted(base + ".svg") << "\n"
+                script << terminal << "set output " << gnuplot_string(base + ".svg") << "\n"
                        << "set title " << titled(cell + " " + pin->names.front() + " from " + text_of(*timing, "related_pin")
                                                      + ", " + text_of(*timing, "timing_type") + " " + table.type, run)
                        << " noenhanced\n"
-                       << "set xlabel " << quoted(variable(library, template_name, "variable_1") + " (ns)") << " noenhanced\n"
+                       << "set xlabel " << gnuplot_string(variable(library, template_name, "variable_1") + " (ns)") << " noenhanced\n"
                        << "set ylabel 'ns'\nset grid\nset key below noenhanced\n"
                        << "plot ";
                 for (std::size_t j = 0; j < columns; ++j) {
@@ -113,8 +102,8 @@ std::vector<std::string> plot_tables(const liberty::Group& library, const std::s
                                             ? "value"
                                             : variable(library, template_name, "variable_2") + " "
                                                   + liberty::format_number(values.index_2[j]);
-                    script << (j ? ", " : "") << quoted(base + ".dat") << " index " << j
-                           << " with linespoints title " << quoted(label);
+                    script << (j ? ", " : "") << gnuplot_string(base + ".dat") << " index " << j
+                           << " with linespoints title " << gnuplot_string(label);
                 }
                 script << "\n";
                 write_file(fs::path(folder) / (base + ".gp"), script.str());
@@ -168,16 +157,16 @@ std::string plot_fit(const FitPlot& plot, const std::string& folder, const std::
     write_file(fs::path(folder) / (name + ".dat"), data.str());
 
     std::ostringstream script;
-    script << terminal << "set output " << quoted(name + ".svg") << "\n"
+    script << terminal << "set output " << gnuplot_string(name + ".svg") << "\n"
            << "set title " << titled(plot.title, run) << " noenhanced\n"
            << "set logscale x\nset format x '%.0e'\nset xtics rotate by -30\nset xlabel 'distance from the balance (s)'\n"
            << "set ylabel 'resolution time (ns)'\nset grid\nset key below noenhanced\nplot ";
     for (std::size_t k = 0; k < titles.size(); ++k) {
         bool line = k >= 8;
         bool unseen = !line && k % 2 == 1;
-        script << (k ? ", " : "") << quoted(name + ".dat") << " index " << k << " with "
+        script << (k ? ", " : "") << gnuplot_string(name + ".dat") << " index " << k << " with "
                << (line ? "lines" : "points") << " " << (unseen ? "pointtype 6" : line ? "" : "pointtype 7")
-               << " title " << quoted(titles[k]);
+               << " title " << gnuplot_string(titles[k]);
     }
     script << "\n";
     write_file(fs::path(folder) / (name + ".gp"), script.str());

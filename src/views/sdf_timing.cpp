@@ -158,19 +158,26 @@ private:
         return "";
     }
 
-    double value(const liberty::Group& timing, const std::string& table, double slew, double load,
-                 const std::string& where) const
+    // one table of a timing group at the values of its template's variables
+    double table_value(const liberty::Group& timing, const std::string& table,
+                       const std::map<std::string, double>& point, const std::string& where) const
     {
         const auto* group = timing.group(table);
         if (!group)
             throw Error(where + ": no " + table + " in the written library");
         try {
-            return liberty::lookup(library_, *group,
-                                   {{"input_net_transition", slew}, {"total_output_net_capacitance", load},
-                                    {"related_pin_transition", slew}});
+            return liberty::lookup(library_, *group, point);
         } catch (const liberty::Error& e) {
             throw Error(where + ": " + e.what());
         }
+    }
+
+    double value(const liberty::Group& timing, const std::string& table, double slew, double load,
+                 const std::string& where) const
+    {
+        return table_value(timing, table, {{"input_net_transition", slew}, {"total_output_net_capacitance", load},
+                                           {"related_pin_transition", slew}},
+                           where);
     }
 
     // instances in an order where every arc's input slew is known, each output net's slew the worst of its arcs
@@ -342,15 +349,8 @@ private:
     double constraint(const liberty::Group& timing, const std::string& table, double related, double constrained,
                       const std::string& where) const
     {
-        const auto* group = timing.group(table);
-        if (!group)
-            throw Error(where + ": no " + table + " in the written library");
-        try {
-            return liberty::lookup(library_, *group,
-                                   {{"related_pin_transition", related}, {"constrained_pin_transition", constrained}});
-        } catch (const liberty::Error& e) {
-            throw Error(where + ": " + e.what());
-        }
+        return table_value(timing, table,
+                           {{"related_pin_transition", related}, {"constrained_pin_transition", constrained}}, where);
     }
 
     const netlist::GateDesign& design_;

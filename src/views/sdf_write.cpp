@@ -4,25 +4,14 @@
 #include <sstream>
 
 #include "views/accuracy.hpp"
+#include "views/numbers.hpp"
 
 namespace settle::views {
 
 namespace {
 
-// ns with femtosecond digits, as one value of a triple
-std::string value(double number, double time_unit)
-{
-    double scaled = std::round(number * time_unit / 1e-9 * 1e6) / 1e6;
-    if (!std::isfinite(scaled))
-        throw Error("an SDF value that is not finite");
-    std::ostringstream out;
-    out.precision(6);
-    out << std::fixed << scaled;
-    std::string text = out.str();
-    while (text.size() > 1 && text.back() == '0' && text[text.size() - 2] != '.')
-        text.pop_back();
-    return "(" + text + ")";
-}
+// one value of a triple
+std::string value(double number, double time_unit) { return "(" + nanoseconds(number, time_unit) + ")"; }
 
 std::string port(const std::string& edge, const std::string& name)
 {

@@ -6,6 +6,7 @@
 #include <sstream>
 
 #include "views/accuracy.hpp"
+#include "views/numbers.hpp"
 
 namespace settle::views {
 
@@ -44,20 +45,7 @@ std::string expression(const std::string& text, const std::vector<std::string>& 
     return out;
 }
 
-// ns with femtosecond digits
-std::string ns(double value, double time_unit)
-{
-    double scaled = std::round(value * time_unit / 1e-9 * 1e6) / 1e6;
-    if (!std::isfinite(scaled))
-        throw Error("a specify value that is not finite");
-    std::ostringstream out;
-    out.precision(6);
-    out << std::fixed << scaled;
-    std::string text = out.str();
-    while (text.size() > 1 && text.back() == '0' && text[text.size() - 2] != '.')
-        text.pop_back();
-    return text;
-}
+std::string ns(double value, double time_unit) { return nanoseconds(value, time_unit); }
 
 // the asynchronous clear or preset as an edge and a condition
 std::pair<std::string, std::string> asynchronous(const std::string& text, const std::vector<std::string>& pins,

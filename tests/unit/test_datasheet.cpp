@@ -33,7 +33,7 @@ views::DatasheetInput flip_flop()
 
 }
 
-// Two stages of the rising edge at 200 MHz and 50% duty, worked out by hand: t_r = 5 - 0.380 - 0.100 = 4.520 ns,
+// Two stages of the rising edge at 200 MHz and 50% duty, worked out step by step: t_r = 5 - 0.380 - 0.100 = 4.520 ns,
 // t_h = 2.5 ns; with a slave tau of 50 ps a stage's exponent is 2.5 / 0.072 + 2.02 / 0.050 = 34.7222 + 40.4 =
 // 75.1222, and MTBF = exp(2 x 75.1222) / (27e-12 x 2e8 x 2e7) = exp(150.2444) / 1.08e5.
 TEST(Datasheet, TwoStagesByHand)

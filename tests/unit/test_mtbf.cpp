@@ -23,7 +23,7 @@ std::string error_of(const std::function<void()>& body)
 
 }
 
-// Worked out by hand: 200 MHz at 30% duty, so t_h = 1.5 ns and the clock period 5 ns; data at 20 MHz; tau 72 ps
+// Worked out step by step: 200 MHz at 30% duty, so t_h = 1.5 ns and the clock period 5 ns; data at 20 MHz; tau 72 ps
 // of the master and 50 ps of the slave, T0 27 ps, one stage that allows t_r = 2 ns.
 // exponent = 1.5 / 0.072 + 0.5 / 0.050 = 20.8333 + 10 = 30.8333; exp = 2.4589e13;
 // MTBF = 2.4589e13 / (27e-12 * 2e8 * 2e7) = 2.4589e13 / 1.08e5 = 2.2768e8 s.
