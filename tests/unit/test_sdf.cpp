@@ -58,8 +58,8 @@ views::SdfConditions conditions()
     return out;
 }
 
-// one table of a pin's timing group in the copies, read apart from the product's code: bilinear between the four entries around x1,
-// x2, written out here apart from Table::interpolate
+// one table of a pin's timing group in the copies: bilinear between the four entries around x1, x2, written out
+// here apart from Table::interpolate
 struct Hand {
     liberty::Table table;
     double at(double x1, double x2) const
@@ -136,8 +136,8 @@ TEST(Sdf, SlewThroughTwoStagesByHand)
     EXPECT_GT(std::fabs(f2.delay[0] - f2.delay[1]), 0.005);
 }
 
-// f2's setup of a rising D: related slew n1's rise, constrained slew d's 0.3 ns, read with that bilinear sum; the same table
-// with its axes swapped, or the fall table, gives a value at least 5 ps away
+// f2's setup of a rising D: related slew n1's rise, constrained slew d's 0.3 ns, read with that bilinear sum;
+// the same table with its axes swapped, or the fall table, gives a value at least 5 ps away
 TEST(Sdf, CheckAtTheInstancesSlewsByHand)
 {
     auto library = two_cells();
