@@ -32,7 +32,7 @@ PACKAGES := cmake g++ make libboost-dev libboost-program-options-dev libboost-gr
 
 .PHONY: all packages settle rebuild-settle test lib sample sample-names check check-constraints check-metastability \
         check-yosys check-yosys-simulation check-capacitance accuracy release remeasure-metastability clean \
-        verilog verilog-sample check-verilog sdf check-sta-read check-sta-checks datasheet
+        verilog verilog-sample check-verilog sdf check-sta-read check-sta-checks check-paths datasheet
 .PRECIOUS: build/extracted/%.spice build/reference/%.spice build/cells/%.function
 
 all: lib
@@ -204,6 +204,25 @@ check-sta-read:
 check-sta-checks:
 	$(STA_DESIGN_INPUTS) $(STA_RUN) sta/checks.tcl build/sta/checks.$(CORNER).log
 	$(STA_DESIGN_INPUTS) $(STA_RUN) sta/dcalc.tcl build/sta/dcalc.$(CORNER).log
+
+# the two-stage synchroniser and the cleared pair, each timed in OpenSTA from its own SDF and run at transistor
+# level on the extracted cells, path by path within the specification's 10%
+PATHS_FOLDER := tests/cases/synchroniser
+PATHS_CASES := synchroniser cleared
+PATHS_CELLS := sky130_fd_sc_hd__dfxtp_1 sky130_fd_sc_hd__dfrtp_4
+PATHS_SDF = build/sdf/paths/$(1).$(CORNER).sdf
+PATHS_LOG = build/sta/paths/$(1).$(CORNER).log
+
+check-paths: $(PATHS_CELLS:%=build/extracted/%.spice) | settle
+	@test -f $(MERGED) || { echo "$(MERGED) is missing: make lib or make sample first" >&2; exit 1; }
+	$(foreach case,$(PATHS_CASES),$(SETTLE) sdf --netlist $(PATHS_FOLDER)/$(case).v --liberty $(MERGED) \
+	    --template $(TEMPLATE) --conditions $(PATHS_FOLDER)/$(case).conditions --output $(call PATHS_SDF,$(case)) && \
+	    STA_LIBERTY=$(MERGED) STA_NETLIST=$(PATHS_FOLDER)/$(case).v STA_DESIGN=settle_$(case) \
+	    STA_SDF=$(call PATHS_SDF,$(case)) STA_CONDITIONS=$(PATHS_FOLDER)/$(case).conditions \
+	    STA_PATHS=$(PATHS_FOLDER)/$(case).paths $(STA_RUN) sta/synchroniser.tcl $(call PATHS_LOG,$(case)) &&) true
+	$(SETTLE) check-paths --liberty $(MERGED) --corner $(CORNER) --netlists build/extracted \
+	    $(foreach case,$(PATHS_CASES),--case $(PATHS_FOLDER)/$(case) --sta $(call PATHS_LOG,$(case))) \
+	    --runs build/runs/check_paths --jobs $(JOBS) --report build/check/paths.$(CORNER).txt
 
 # input capacitance of the freshly built dfxtp_1 against a second simulation
 CAPACITANCE_CELL := sky130_fd_sc_hd__dfxtp_1

@@ -1035,3 +1035,74 @@ outside the fit's window is marked as outside the model's range.
 against the first, and the fit of the metastability sweep, t_r against the distance from the balance on a
 logarithmic axis with the fitted lines and the unseen points drawn apart. Each figure is titled with the run
 that made it. gnuplot's SVG terminal draws them, and any message from gnuplot fails the command.
+
+Timed paths
+~~~~~~~~~~~
+
+``make check-paths`` times two small circuits of ``tests/cases/synchroniser/`` in OpenSTA and at transistor
+level. ``synchroniser`` is a two-stage dfxtp_1 synchroniser. In ``cleared``, the Q of a dfrtp_4 whose RESET_B is
+driven from a port feeds the D of a dfxtp_1, so that the clear arc is timed as well. Each circuit is written
+as a gate-level netlist with its conditions file, as a deck template that places the extracted cells of
+``build/extracted/`` with the same wire capacitances, and as a list of its clock and paths (``.paths``).
+``settle sdf`` writes the circuit's SDF from the merged library. ``sta/synchroniser.tcl`` reads it with a
+propagated 2 ns clock, so that every register clock pin takes the port's slew as the SDF does, and prints the
+arrival of each listed path and the setup slack of the second stage. The clear path is given an input delay
+of zero, so its arrival is counted from the crossing of RESET_B itself. ``settle check-paths`` fills each deck
+with the merged library's supply, temperature and thresholds, input ramps whose time between the slew
+thresholds divided by the derate is the port's slew, and the wire capacitances of the conditions file. It
+checks that the deck places every instance as the netlist connects it, runs the decks in ngspice with one
+thread each, and times each arrival from the launching port's input threshold to the pin's output threshold.
+The data are driven so that each output rises and falls. Every arrival must lie within the specification's
+10% of the transistor-level one, and a missing arrival, an arrival that no path lists or an ngspice run with a
+failed measure fails the check. The second stage's D pin is the node of the first stage's Q, because the
+extracted netlists carry no wire resistance, so the two paths give the same number in either tool. On the
+merged library of the committed Liberty files (``make lib FRESH=``), the run gave these arrivals and wrote
+``build/check/paths.tt_025C_1v80.txt``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Path
+     - OpenSTA (ps)
+     - ngspice (ps)
+     - Error
+   * - clk rise to sync_first/Q and sync_second/D rise
+     - 345.457
+     - 345.189
+     - +0.078%
+   * - clk rise to sync_first/Q and sync_second/D fall
+     - 344.078
+     - 345.004
+     - -0.268%
+   * - clk rise to sync_second/Q rise
+     - 348.968
+     - 348.838
+     - +0.037%
+   * - clk rise to sync_second/Q fall
+     - 346.107
+     - 346.833
+     - -0.209%
+   * - clk rise to cleared/Q and capture/D rise
+     - 427.977
+     - 428.721
+     - -0.174%
+   * - clk rise to cleared/Q and capture/D fall
+     - 521.199
+     - 522.345
+     - -0.219%
+   * - clk rise to capture/Q rise
+     - 348.968
+     - 348.857
+     - +0.032%
+   * - clk rise to capture/Q fall
+     - 346.107
+     - 346.843
+     - -0.212%
+   * - rst_n fall to cleared/Q and capture/D fall (clear)
+     - 363.000
+     - 361.843
+     - +0.320%
+
+OpenSTA's setup slack at the 2 ns clock is 1555.881 ps at sync_second/D and 1364.898 ps at capture/D, both on
+the falling data. The slacks are reported and not compared, because the transistor-level runs time arrivals
+alone.

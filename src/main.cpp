@@ -18,6 +18,7 @@ int main(int argc, char** argv)
         {"check-constraints", check_constraints_command},
         {"metastability", metastability_command},
         {"check-metastability", check_metastability_command},
+        {"check-paths", check_paths_command},
         {"verilog", verilog_command},
         {"sdf", sdf_command},
         {"datasheet", datasheet_command},

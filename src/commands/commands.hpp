@@ -50,6 +50,7 @@ int check_capacitance_command(const std::vector<std::string>& args);
 int check_constraints_command(const std::vector<std::string>& args);
 int metastability_command(const std::vector<std::string>& args);
 int check_metastability_command(const std::vector<std::string>& args);
+int check_paths_command(const std::vector<std::string>& args);
 int verilog_command(const std::vector<std::string>& args);
 int sdf_command(const std::vector<std::string>& args);
 int datasheet_command(const std::vector<std::string>& args);
