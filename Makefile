@@ -79,15 +79,22 @@ build/cells/%.function: build/extracted/%.spice | settle
 # first brackets come from the committed file of the cell
 # the metastability of the closing loop is measured after the tables, and its tau and T0 are added to the
 # Liberty when every gate passes
-METASTABILITY = $(SETTLE) metastability --liberty $(KIT)/lib/sky130_fd_sc_hd__$(CORNER).lib \
+MEASURE_LOOP = $(SETTLE) metastability --liberty $(KIT)/lib/sky130_fd_sc_hd__$(CORNER).lib \
     --spice build/extracted/$(1).spice --reference build/reference/$(1).spice --cell $(1) \
-    --function build/cells/$(1).function --corner $(CORNER) --meta build/cells/$(CORNER)/$(1).meta --jobs $(JOBS)
+    --function build/cells/$(1).function --corner $(CORNER) --jobs $(JOBS)
+METASTABILITY = $(call MEASURE_LOOP,$(1)) --meta build/cells/$(CORNER)/$(1).meta
+
+# a flip-flop's slave loop at the falling clock edge goes to a .meta file of its own and never to the Liberty
+SLAVE_METASTABILITY = $(call MEASURE_LOOP,$(1)) --loop slave --meta build/cells/$(CORNER)/$(1).slave.meta
 
 build/cells/$(CORNER)/%.lib: build/cells/%.function build/extracted/%.spice build/reference/%.spice | settle
 	$(SETTLE) characterise --liberty $(KIT)/lib/sky130_fd_sc_hd__$(CORNER).lib --lef $(LEF) \
 	    --spice build/extracted/$*.spice --cell $* --function $< --corner $(CORNER) \
 	    $(if $(SEED),--seed-liberty liberty/$(CORNER)/$*.lib) --jobs $(JOBS) --output $@
 	$(call METASTABILITY,$*) --annotate $@ || { rm -f $@; exit 1; }
+
+build/cells/$(CORNER)/%.slave.meta: build/cells/%.function build/extracted/%.spice build/reference/%.spice | settle
+	$(call SLAVE_METASTABILITY,$*)
 
 $(MERGED): $(FRESH:%=build/cells/$(CORNER)/%.lib) $(KEPT:%=liberty/$(CORNER)/%.lib) | settle
 	$(SETTLE) merge --liberty $(KIT)/lib/sky130_fd_sc_hd__$(CORNER).lib --name $(LIBRARY)__$(CORNER) \
@@ -98,8 +105,10 @@ lib: settle $(MERGED)
 # the fixed CI sample afresh, merged with the committed files of the other cells
 sample: settle
 	rm -f $(SAMPLE:%=build/cells/$(CORNER)/%.lib) $(SAMPLE:%=build/cells/$(CORNER)/%.meta) \
-	    $(SAMPLE:%=build/cells/%.function) $(SAMPLE:%=build/reference/%.spice) $(MERGED)
+	    $(SAMPLE:%=build/cells/$(CORNER)/%.slave.meta) $(SAMPLE:%=build/cells/%.function) \
+	    $(SAMPLE:%=build/reference/%.spice) $(MERGED)
 	$(MAKE) lib FRESH="$(SAMPLE)" SEED=1
+	$(MAKE) $(SAMPLE:%=build/cells/$(CORNER)/%.slave.meta)
 
 sample-names:
 	@echo $(SAMPLE)
@@ -113,12 +122,12 @@ check-constraints: | settle
 	$(SETTLE) check-constraints --meta $(SAMPLE:%=build/cells/$(CORNER)/%.meta) \
 	    --report build/check/constraints.$(CORNER).txt
 
-# the own check of the sample's metastability, an accuracy gate: the fit again from the measured points, then
-# the unseen offsets and widths, the divergence tau, the load check, the balance checks and the output's
-# clock-to-Q; it uses the settle already built
+# the own check of the sample's metastability, master and slave loops, an accuracy gate: the fit again from the
+# measured points, then the unseen offsets and widths, the divergence tau, the load check, the balance checks and
+# the output's clock-to-Q; it uses the settle already built
 check-metastability:
 	$(SETTLE) check-metastability --meta $(SAMPLE:%=build/cells/$(CORNER)/%.meta) \
-	    --report build/check/metastability.$(CORNER).txt
+	    $(SAMPLE:%=build/cells/$(CORNER)/%.slave.meta) --report build/check/metastability.$(CORNER).txt
 
 check: lib
 	signoff run $(SIGNOFF_CONFIG)

@@ -65,12 +65,21 @@ int metastability_command(const std::vector<std::string>& args)
         ("corner", po::value<std::string>()->required(), "corner name, e.g. tt_025C_1v80")
         ("kit", po::value<std::string>()->default_value("sky130hd"), "process kit")
         ("meta", po::value<std::string>()->required(), "the cell's .meta file, whose metastability lines are replaced")
-        ("annotate", po::value<std::string>(), "the cell's Liberty, given tau and T0 when every gate passes")
+        ("loop", po::value<std::string>()->default_value("master"),
+         "master, the loop that closes on the sampling edge, or slave, a flip-flop's loop that closes on the other")
+        ("annotate", po::value<std::string>(), "the cell's Liberty, given the master's tau and T0 when every gate passes")
         ("slews", po::value<std::string>(), "clock and data slews in library time units, replacing the template's middle ones")
         ("runs", po::value<std::string>()->default_value("build/runs"), "run folders go below this")
         ("jobs", po::value<int>()->default_value(0), "ngspice workers, 0 for one a core")
         ("ngspice", po::value<std::string>()->default_value("ngspice"), "the simulator command");
     auto values = parse(args, options);
+
+    std::string loop = values["loop"].as<std::string>();
+    if (loop != "master" && loop != "slave")
+        throw Usage("--loop takes master or slave, not " + loop);
+    auto role = loop == "slave" ? measure::LoopRole::slave : measure::LoopRole::master;
+    if (role == measure::LoopRole::slave && values.count("annotate"))
+        throw Usage("--annotate takes the master loop alone, because the Liberty carries the master's envelope");
 
     std::string cell = values["cell"].as<std::string>();
     auto progress = spice::progress_on_stderr(cell);
@@ -82,15 +91,22 @@ int metastability_command(const std::vector<std::string>& args)
     require_corner(header.voltage, header.temperature, corner, template_path + ": the template");
     auto cell_template = kit.cell(cell);
     auto function = read_function(values["function"].as<std::string>(), cell);
+    // a slave asked of a latch or a clock gate fails here, before any netlist is read
+    measure::loop_stimulus(function, role);
+
+    // the slave's lines go to a file of their own, which the first run creates
     std::string meta_path = values["meta"].as<std::string>();
-    std::string meta = read_text(meta_path);
+    bool fresh = role == measure::LoopRole::slave && !fs::exists(meta_path);
+    std::string meta = fresh ? std::string() : read_text(meta_path);
 
+    std::string suffix = role == measure::LoopRole::slave ? "_slave" : "";
     auto bench = bench_of(values["spice"].as<std::string>(), cell, function, corner, models, header.thresholds, values,
-                          "metastability");
+                          "metastability" + suffix);
     auto reference = bench_of(values["reference"].as<std::string>(), cell, function, corner, models,
-                              header.thresholds, values, "playback");
+                              header.thresholds, values, "playback" + suffix);
 
-    // the template's middle slews of the data's setup table, and the smallest and largest loads of the output
+    // the template's middle slews of the data's setup table at the sampling edge, for either loop, and the smallest
+    // and largest loads of the output
     auto stimulus = measure::loop_stimulus(function);
     bool closes_rising = !stimulus.open_level;
     std::string setup = closes_rising ? "setup_rising" : "setup_falling";
@@ -122,15 +138,15 @@ int metastability_command(const std::vector<std::string>& args)
 
     bench.pool.progress = progress.get();
     reference.pool.progress = progress.get();
-    auto result = measure::measure_metastability(bench, reference, function, conditions);
+    auto result = measure::measure_metastability(bench, reference, function, conditions, {}, role);
     progress.reset();
     write_atomically(meta_path, without_metastability(meta) + measure::metastability_lines(result));
 
     auto ps = [](double seconds) {
         return std::isfinite(seconds) ? liberty::format_number(seconds * 1e12) + " ps" : std::string("none");
     };
-    std::cout << cell << " metastability: tau " << ps(result.fits[fit::rising].tau) << " rising and "
-              << ps(result.fits[fit::falling].tau) << " falling, divergence " << ps(result.divergence_tau) << ", T0 "
+    std::cout << cell << " metastability of the " << loop << " loop: tau " << ps(result.fits[fit::rising].tau)
+              << " rising and " << ps(result.fits[fit::falling].tau) << " falling, divergence " << ps(result.divergence_tau) << ", T0 "
               << ps(result.t0[fit::rising]) << " rising and " << ps(result.t0[fit::falling]) << " falling, "
               << result.runs << " runs, "
               << (result.gates_pass() ? "every gate passes" : "a gate misses")

@@ -5,17 +5,29 @@
 
 namespace settle::measure {
 
-LoopStimulus loop_stimulus(const recognise::Function& function)
+LoopStimulus loop_stimulus(const recognise::Function& function, LoopRole role)
 {
     Model model(function);
     LoopStimulus out;
     out.flip_flop = function.group == recognise::Group::ff;
-    // a latch and a clock gate are timed at half the supply, with no undisturbed clock-to-output delay
-    out.output_delay = out.flip_flop;
-    out.open_level = out.flip_flop ? !model.capturing_level() : model.capturing_level();
-    if (function.loops.empty() || function.loops.front().nets.size() < 2)
-        throw Error(function.cell + ": no closing loop with two storage nodes");
-    out.nodes = {"x0." + function.loops.front().nets[0], "x0." + function.loops.front().nets[1]};
+    out.slave = role == LoopRole::slave;
+    if (out.slave && !out.flip_flop)
+        throw Error(function.cell + ": a " + (function.group == recognise::Group::latch ? "latch" : "clock gate")
+                    + " has one storage loop and no slave loop to measure");
+    std::size_t index = out.slave ? 1 : 0;
+    if (function.loops.size() <= index || function.loops[index].nets.size() < 2)
+        throw Error(function.cell + ": no " + (out.slave ? "slave" : "closing") + " loop with two storage nodes");
+    const auto& loop = function.loops[index];
+
+    // A latch, a clock gate and a slave are timed at half the supply, with no undisturbed clock-to-output delay.
+    // A slave's output follows the master while the clock is high, and on dfxtp_1 after a rising D it crosses
+    // about 342 ps after the closing edge at every offset from 1e-15 s inwards, with the nodes 0.015 V apart.
+    out.output_delay = out.flip_flop && !out.slave;
+    out.open_level = out.output_delay ? !model.capturing_level() : model.capturing_level();
+    if (out.slave && loop.holds_when_clock_high == out.open_level)
+        throw Error(function.cell + ": the second loop holds while " + function.clock + " is "
+                    + (out.open_level ? "high" : "low") + ", where the slave must pass the master's value");
+    out.nodes = {"x0." + loop.nets[0], "x0." + loop.nets[1]};
 
     // the data pin, with the other data pins at levels that pass it to the loop
     bool found = false;
@@ -69,11 +81,11 @@ LoopStimulus loop_stimulus(const recognise::Function& function)
 
 MetastabilityResult measure_metastability(const Bench& bench, const Bench& reference,
                                           const recognise::Function& function, const LoopConditions& conditions,
-                                          const MetastabilityLimits& limits)
+                                          const MetastabilityLimits& limits, LoopRole role)
 {
     MetastabilityResult result;
     result.cell = bench.cell;
-    result.stimulus = loop_stimulus(function);
+    result.stimulus = loop_stimulus(function, role);
     result.conditions = conditions;
     LoopEdges loop = loop_edges(bench, reference, result.stimulus, conditions);
 

@@ -11,6 +11,10 @@
 
 namespace settle::measure {
 
+// which loop of a flip-flop is measured: the master closes on the sampling edge, the slave on the clock's
+// other edge
+enum class LoopRole { master, slave };
+
 // how the closing loop of a cell is driven and watched
 struct LoopStimulus {
     std::string data;                   // the pin whose edge is moved
@@ -19,13 +23,15 @@ struct LoopStimulus {
     Levels side;                        // every other input, at levels that pass the data to the loop
     bool open_level = false;            // clock level at which the loop follows the data
     bool flip_flop = false;             // a preceding capture sets the old value at the output
-    bool output_delay = true;           // false for a latch, whose output follows the data while it is open
+    bool output_delay = true;           // false for a latch or a slave, whose output follows its input while open
+    bool slave = false;                 // the opening clock edge moves, with the data far ahead of it
     std::array<bool, 2> early_high{};   // by data edge: the early side leaves the output high
     std::array<int, 2> output_sign{};   // by data edge: +1 when the output crosses on the early side
 };
 
-// the stimulus of the loop that closes on the sampling edge; an input or output that cannot show it is an Error
-LoopStimulus loop_stimulus(const recognise::Function& function);
+// the stimulus of a flip-flop's master or slave loop, or of the one loop of a latch or clock gate; an input or
+// output that cannot show it, or a slave asked of a cell with one loop, is an Error
+LoopStimulus loop_stimulus(const recognise::Function& function, LoopRole role = LoopRole::master);
 
 // the limits of the search, with the plan's counts
 struct MetastabilityLimits {
@@ -55,10 +61,11 @@ struct LoopConditions {
 };
 
 struct EdgeResult {
-    double balance = 0;                  // offset of the data edge before the closing edge, seconds
+    double balance = 0;                  // offset of the data edge (a slave's opening clock edge)
+                                         // before the closing edge, seconds
     double bracket = 0;
     int steps = 0;
-    double undisturbed = 0;              // clock-to-output delay with the data far ahead, 0 for a latch
+    double undisturbed = 0;              // clock-to-output delay with the data far ahead, 0 for a latch or a slave
     std::vector<fit::Pair> pairs;        // floor pairs, by decades
     std::vector<double> levels;          // storage-node difference at the output threshold, by pair
     double level = 0;                    // the level at which every run is timed
@@ -133,6 +140,6 @@ MetastabilityResult read_metastability(const std::string& text, const std::strin
 // balance, floor, sweep and fit on the characteriser's netlist, then playback on the reference netlist
 MetastabilityResult measure_metastability(const Bench& bench, const Bench& reference,
                                           const recognise::Function& function, const LoopConditions& conditions,
-                                          const MetastabilityLimits& limits = {});
+                                          const MetastabilityLimits& limits = {}, LoopRole role = LoopRole::master);
 
 }

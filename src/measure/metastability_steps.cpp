@@ -17,6 +17,7 @@ Timeline timeline_of(const Bench& bench, const LoopStimulus& stimulus, const Loo
     out.data_ramp = full_ramp(conditions.constrained_slew, t.slew_lower_rise, t.slew_upper_rise, t.slew_derate);
     bool closing_rises = !stimulus.open_level;
     out.clock_fraction = closing_rises ? t.input_rise : 1 - t.input_fall;
+    out.opening_fraction = closing_rises ? 1 - t.input_fall : t.input_rise;
     out.data_fraction = edge == fit::rising ? t.input_rise : 1 - t.input_fall;
 
     double settled = 0.2e-9;
@@ -25,16 +26,44 @@ Timeline timeline_of(const Bench& bench, const LoopStimulus& stimulus, const Loo
         out.release = out.capture + out.clock_ramp + 0.5e-9;
         settled = out.release + out.clock_ramp;
     }
-    double far_edge = settled + 0.3e-9 + out.data_ramp;
     out.far = 1e-9 + out.clock_ramp;
-    out.close = far_edge + out.far;
-    out.stop = out.close + 4e-9;
+    if (stimulus.slave) {
+        // the data settles in the master 0.3 ns ahead of the opening clock ramp of the far run
+        out.data_start = settled + 0.3e-9;
+        out.close = out.data_start + out.data_ramp + 0.3e-9 + out.opening_fraction * out.clock_ramp + out.far;
+    } else {
+        double far_edge = settled + 0.3e-9 + out.data_ramp;
+        out.close = far_edge + out.far;
+    }
+
+    // A slave loop can resolve far more slowly than its master: on dfrtp_4 its decade growth is about 376 ps
+    // against 180 ps, and 4 ns after the closing edge left its floor pairs between the rails.
+    out.stop = out.close + (stimulus.slave ? 8e-9 : 4e-9);
     return out;
 }
 
 std::string pwl_point(double time, bool level)
 {
     return spice::number(time) + " " + (level ? "'vdd'" : "0");
+}
+
+std::string unit_ramp(const std::string& elapsed, double ramp)
+{
+    return "min(max((" + elapsed + ")/" + spice::number(ramp) + ", 0), 1)";
+}
+
+// A slave's clock: the preceding cycle, then a pulse whose opening edge crosses its threshold coarse + resid ahead
+// of the fixed closing edge. The pulse is the lesser of its two ramps, so that a pulse shorter than a ramp is a
+// runt that still crosses the threshold exactly there.
+std::string slave_clock(const std::string& clock, const Timeline& tl, bool open)
+{
+    double ramp = tl.clock_ramp;
+    std::string opening = "time - " + spice::number(tl.close - tl.opening_fraction * ramp) + " + coarse + resid";
+    std::string closing = "time - " + spice::number(tl.close - tl.clock_fraction * ramp);
+    std::string pulse = unit_ramp("time - " + spice::number(tl.capture), ramp) + " - "
+                        + unit_ramp("time - " + spice::number(tl.release), ramp) + " + min("
+                        + unit_ramp(opening, ramp) + ", 1 - " + unit_ramp(closing, ramp) + ")";
+    return "b_" + clock + " " + clock + " 0 v = 'vdd*" + (open ? "(" + pulse + ")" : "(1 - (" + pulse + "))") + "'\n";
 }
 
 // the output threshold in the direction that the output side takes
@@ -97,17 +126,25 @@ std::string deck_of(const Edge& e, const std::string& control_name, const std::m
         throw Error(bench.cell + ": no clock input left for the metastability runs");
     }();
     bool open = s.open_level;
-    sources << "v_" << clock << " " << clock << " 0 pwl(" << pwl_point(0, open);
-    if (s.flip_flop)
-        sources << " " << pwl_point(tl.capture, open) << " " << pwl_point(tl.capture + tl.clock_ramp, !open) << " "
-                << pwl_point(tl.release, !open) << " " << pwl_point(tl.release + tl.clock_ramp, open);
-    double closing = tl.close - tl.clock_fraction * tl.clock_ramp;
-    sources << " " << pwl_point(closing, open) << " " << pwl_point(closing + tl.clock_ramp, !open) << ")\n";
+    if (s.slave) {
+        sources << slave_clock(clock, tl, open);
+        sources << "v_" << s.data << " " << s.data << " 0 pwl(" << pwl_point(0, old_level) << " "
+                << pwl_point(tl.data_start, old_level) << " " << pwl_point(tl.data_start + tl.data_ramp, !old_level)
+                << ")\n";
+    } else {
+        sources << "v_" << clock << " " << clock << " 0 pwl(" << pwl_point(0, open);
+        if (s.flip_flop)
+            sources << " " << pwl_point(tl.capture, open) << " " << pwl_point(tl.capture + tl.clock_ramp, !open)
+                    << " " << pwl_point(tl.release, !open) << " " << pwl_point(tl.release + tl.clock_ramp, open);
+        double closing = tl.close - tl.clock_fraction * tl.clock_ramp;
+        sources << " " << pwl_point(closing, open) << " " << pwl_point(closing + tl.clock_ramp, !open) << ")\n";
 
-    // data, its threshold crossing coarse + resid ahead of the closing edge
-    std::string start = spice::number(tl.close - tl.data_fraction * tl.data_ramp);
-    std::string ramp = "min(max((time - " + start + " + coarse + resid)/" + spice::number(tl.data_ramp) + ", 0), 1)";
-    sources << "b_" << s.data << " " << s.data << " 0 v = 'vdd*" << (old_level ? "(1 - " + ramp + ")" : ramp) << "'\n";
+        // data, its threshold crossing coarse + resid ahead of the closing edge
+        std::string start = spice::number(tl.close - tl.data_fraction * tl.data_ramp);
+        std::string ramp = unit_ramp("time - " + start + " + coarse + resid", tl.data_ramp);
+        sources << "b_" << s.data << " " << s.data << " 0 v = 'vdd*" << (old_level ? "(1 - " + ramp + ")" : ramp)
+                << "'\n";
+    }
     for (const auto& [pin, level] : s.side)
         sources << "v_" << pin << " " << pin << " 0 " << (level ? "{vdd}" : "0") << "\n";
 

@@ -31,7 +31,9 @@ inline double middle_of(const Bench& bench) { return 0.5 * bench.corner.vdd; }
 struct Timeline {
     double clock_ramp = 0, data_ramp = 0;
     double clock_fraction = 0, data_fraction = 0;  // of the ramp, where it crosses the input threshold
+    double opening_fraction = 0;                   // of the opening clock edge, which a slave's runs move
     double capture = 0, release = 0;               // preceding capture of a flip-flop, ramp starts
+    double data_start = 0;                         // a slave's data ramp, fixed ahead of every opening edge
     double close = 0;                              // threshold crossing of the closing edge
     double far = 0;                                // offset of the undisturbed run
     double stop = 0;
