@@ -403,3 +403,30 @@ data edges of each stage run side by side, so two workers are the most a cell us
 the two balance decks (undisturbed runs, bisections and floor pairs), 55 for the repeats with a perturbed step,
 46 for the bisection at the largest load, 18 for the unseen offsets, 17 for the window edges and 6 for the
 undisturbed and divergence runs of the playback.
+
+The slave loops were measured one cell at a time with ``settle metastability --loop slave --jobs 2`` while
+other work shared the machine. Each of their transients runs 8 ns past the closing edge.
+
+.. list-table:: Runs and core-minutes of the slave loop per cell
+   :header-rows: 1
+
+   * - Cell
+     - Runs (settle's count)
+     - Core-minutes
+     - Wall minutes
+   * - dfxtp_1
+     - 390
+     - 9.2
+     - 5.4
+   * - dfrtp_4
+     - 387
+     - 10.8
+     - 6.4
+   * - sdfxtp_1
+     - 388
+     - 8.8
+     - 5.0
+   * - edfxtp_1
+     - 392
+     - 11.5
+     - 6.7

@@ -446,7 +446,7 @@ Metastability
 -------------
 
 ``settle metastability`` measures the loop that closes on the sampling edge, the first loop that
-recognition reports. The data pin is the first data input that passes straight to the loop, with every other
+recognition reports, and with ``--loop slave`` a flip-flop's second loop (Slave loop, below). The data pin is the first data input that passes straight to the loop, with every other
 input at levels that let it, and the output is the first one that shows the stored value.
 
 .. list-table::
@@ -914,6 +914,175 @@ to 0.8342 V early and from 0.8289 to 0.8290 V late, and on a falling D from 0.70
 mV, and neither retiming moves its growth by more than 0.17 ps. Timed on the difference alone, that side falls
 from 165.90 to 165.20 ps at 0.2 V, from 166.06 to 165.23 ps at 0.5 V and from 166.21 to 165.28 ps at 1 V, so
 the drift does not depend on the level at which t_r is taken.
+
+Slave loop
+~~~~~~~~~~
+
+``settle metastability --loop slave`` measures a flip-flop's second loop, which holds while CLK is low and
+closes on CLK falling, and writes its ``metastability_`` lines to ``CELL.slave.meta``, which
+``settle check-metastability`` reads as it reads a master's. The Liberty keeps the master's envelope alone. A
+latch and a clock gate have one loop, and asking for a slave loop of either is an error. The data pin, its
+side levels, the slews and the loads are those of the master.
+
+The data edge is fixed 0.3 ns ahead of the rising clock ramp of the undisturbed run, so the master holds the
+new value in every run, and the rising clock edge is moved instead. It is a behavioural ramp like the master's
+data edge, and the pulse is the lesser of its two ramps, so a pulse shorter than a ramp is a runt that still
+crosses the threshold at the stated times. The offset is the high time from the rising edge's threshold
+crossing to the falling edge's. The falling edge stays at one time in every run, so the decks time every run
+from the closing edge as the master's do. The early side is the longer pulse, which keeps the new value, and Q
+crosses after the falling edge on the early side of both data edges on all four flip-flops. At the balance
+(249 to 356 ps against a full clock ramp of 833 ps) the pulse peaks at 0.65 to 0.71 of the supply.
+
+The master's level cannot time the slave. After a rising D on dfxtp_1, Q crosses 342 ps after the falling edge
+at every offset from 1e-15 s inwards, with the slave's nodes 0.015 V apart, so the window's median level sat at
+the balance and left fewer than two decades in the window. In an undisturbed run Q takes the new value during
+the pulse and shows no edge after the falling one, so there is no undisturbed delay to take off. The slave is
+therefore timed as a latch is, from the falling edge until its storage-node difference reaches half the
+supply, and its output stage is taken the same way, so its T0 is not comparable with a master's. Its runs go on 8 ns after the closing edge, because
+dfrtp_4's slave grows by about 376 ps a decade and its floor pairs were still between the rails 4 ns after
+the edge.
+
+The figures below come from ``settle metastability --loop slave --jobs 2`` on each flip-flop at
+tt_025C_1v80, one cell at a time, built from branch slave on top of commit 8e436fd, and from ``judge`` on their
+``.slave.meta`` files. The columns are those of the master's tables.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Data edge
+     - Tau, fit (ps)
+     - T0 (ps)
+     - Worst residual (ps)
+     - Worst unseen t_r error
+     - Worst width ratio
+     - Repeat, worst (ps)
+     - Output clock-to-Q, worst (gated, listed)
+   * - dfxtp_1
+     - rising
+     - 70.276
+     - 1344.349
+     - 2.072
+     - -0.547 ps (-0.08%)
+     - 1.0024
+     - 2.34
+     - none gated, 12 listed
+   * -
+     - falling
+     - 70.376
+     - 764.531
+     - 1.166
+     - 0.740 ps (0.11%)
+     - 1.0023
+     - 0.86
+     - -40.85 ps (-5.96%), 6, 6
+   * - dfrtp_4
+     - rising
+     - 162.859
+     - 77.321
+     - 7.886
+     - 2.136 ps (0.18%)
+     - 1.0077
+     - 2.89
+     - none gated, 12 listed
+   * -
+     - falling
+     - 163.528
+     - 193.944
+     - 11.064
+     - -3.121 ps (-0.23%)
+     - 1.0120
+     - 1.90
+     - -54.85 ps (-3.94%), 6, 6
+   * - sdfxtp_1
+     - rising
+     - 69.337
+     - 1240.631
+     - 2.196
+     - -0.577 ps (-0.08%)
+     - 1.0029
+     - 0.71
+     - none gated, 12 listed
+   * -
+     - falling
+     - 69.458
+     - 800.817
+     - 1.067
+     - 0.696 ps (0.10%)
+     - 1.0023
+     - 0.55
+     - -40.39 ps (-5.94%), 6, 6
+   * - edfxtp_1
+     - rising
+     - 92.953
+     - 840.948
+     - 5.480
+     - 1.987 ps (0.23%)
+     - 1.0216
+     - 2.48
+     - 641.22 ps (148.42%), 5, 7
+   * -
+     - falling
+     - 94.007
+     - 1293.259
+     - 0.370
+     - -0.140 ps (-0.02%)
+     - 1.0012
+     - 9.87
+     - none gated, 14 listed
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Tau, divergence (ps)
+     - Largest over smallest load
+     - Second balance, worst (floors)
+     - Runs
+     - Gates missed
+   * - dfxtp_1
+     - 70.407
+     - 0.427
+     - 10
+     - 390
+     - load, repeat, output timing
+   * - dfrtp_4
+     - 163.244
+     - 0.027
+     - 1
+     - 387
+     - load, repeat
+   * - sdfxtp_1
+     - 69.490
+     - 0.439
+     - 10
+     - 388
+     - load, output timing
+   * - edfxtp_1
+     - 94.019
+     - 0.380
+     - 10
+     - 392
+     - load, repeat, output timing
+
+Tau by the fit and by divergence agree within 1.2% on every cell, and the unseen offsets and widths pass
+everywhere. The load check misses on every cell, because Q's inverter is driven from a storage node of the
+slave (a_1059_315 on dfxtp_1, a_1283_21 on dfrtp_4, whose four output devices give the smallest ratio), so
+Q's load reaches the loop itself. The slave's tau and T0 hold only at the sweep's load. The worst residual is
+over 1.5 ps on the rising D of every cell and on both edges of dfrtp_4. It comes from the first decades of the
+sweep, from 1e-13 s, whose growth differs from the rest. On dfxtp_1's rising D the first decade grows by 159.7
+ps early and 163.4 ps late against 161.7 to 162.0 ps further in, and on dfrtp_4's falling D by 389.2 ps late
+against 375.5 to 376.1 ps.
+
+After a rising D on dfxtp_1, dfrtp_4 and sdfxtp_1, and after a falling D on edfxtp_1 (144 ps, with the nodes
+0.66 V apart), Q crosses at nearly one time at every offset (within 43 ps on dfrtp_4), so every offset of that
+edge is listed. The other edge's output misses on dfxtp_1 and sdfxtp_1 at its farthest unseen offset,
+3.16e-14 s, where Q crosses 40 to 41 ps after the model. The storage-node difference at Q's crossing falls
+from 0.18 V there to 0.09 V at the nearest unseen offset, and the output stage is taken at the sweep's nearest
+distance. On edfxtp_1 the rising D's Q stays at
+285 ps down to 3.16e-15 s and then jumps to 1109 ps, and the last stalled crossing steps up to the jump, is
+gated and lies 641 ps off the model (``settle:metastability:output_growth_rule``). None of the four slave
+loops passes every gate.
 
 Views
 -----
