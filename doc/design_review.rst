@@ -124,7 +124,11 @@ stands on ``signoff/pending`` until then.
      - high
      - Measure the slave loop's tau at the clock's falling edge too, and split the MTBF exponent between
        master and slave by the stated clock's high and low times, for every stage.
-     - Not built yet: ``settle:metastability:slave_loop``.
+     - ``settle metastability --loop slave`` measures the slave loop at the falling edge, and
+       ``make check-metastability`` gates dfxtp_1's (``Metastability.SlaveLoopStimulusOfTheFourFlipFlops``,
+       ``Metastability.SlaveBracketOnOneSideFails``, ``Metastability.SlaveRunJudged``). The four slave loops
+       miss their load checks and more, and stand on ``signoff/pending`` as
+       ``settle:metastability:slave_loop``.
    * - 2
      - sdfxtp_1 SCE setup needs different times with D=0, SCD=1 and with D=1, SCD=0, but one table holds one
        state. Measuring the easier state accepts an edge that captures the wrong value in the other.
