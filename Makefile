@@ -32,7 +32,8 @@ PACKAGES := cmake g++ make libboost-dev libboost-program-options-dev libboost-gr
 
 .PHONY: all packages settle rebuild-settle test lib sample sample-names check check-constraints check-metastability \
         check-yosys check-yosys-simulation check-capacitance accuracy release remeasure-metastability clean \
-        verilog verilog-sample check-verilog sdf check-sta-read check-sta-checks check-paths datasheet
+        verilog verilog-sample check-verilog sdf check-sta-read check-sta-checks check-paths datasheet \
+        slave-metastability
 .PRECIOUS: build/extracted/%.spice build/reference/%.spice build/cells/%.function
 
 all: lib

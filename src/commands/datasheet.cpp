@@ -113,7 +113,29 @@ int datasheet_command(const std::vector<std::string>& args)
         std::string path = values["slave-meta"].as<std::string>();
         auto slave = measure::read_metastability(read_text(path), path);
         measure::judge(slave);
-        input.slave = loop_edges(slave);
+        if (slave.passed()) {
+            input.slave = loop_edges(slave);
+        } else {
+            std::vector<std::string> misses;
+            if (!slave.residuals_pass)
+                misses.push_back("the fit's residuals");
+            if (!slave.offsets_check.pass)
+                misses.push_back("the unseen offsets");
+            if (!slave.widths_check.pass)
+                misses.push_back("the window widths");
+            if (!slave.taus_pass)
+                misses.push_back("the divergence tau");
+            if (!slave.load_pass)
+                misses.push_back("the load check");
+            if (!slave.repeat_check.pass)
+                misses.push_back("the repeat");
+            if (!slave.second_check.pass)
+                misses.push_back("the second balance");
+            if (!slave.output_check.pass)
+                misses.push_back("the output timing");
+            for (std::size_t k = 0; k < misses.size(); ++k)
+                input.slave_misses += (k == 0 ? "" : k + 1 == misses.size() ? " and " : ", ") + misses[k];
+        }
     }
     input.in_liberty = master.passed();
     input.envelope_tau = master.envelope.tau;

@@ -99,14 +99,17 @@ std::string datasheet_text(const DatasheetInput& input)
                                 fixed(s.least_time * 1e9, 3) + " to " + fixed(s.most_time * 1e9, 3),
                                 fixed(s.balance * 1e12, 3), scientific(s.floor)});
             } else {
-                rows.push_back({"slave", edge_name(edge), "not measured", "not measured", "not measured",
-                                "not measured", "not measured", "not measured"});
+                std::string cell = input.slave_misses.empty() ? "not measured" : "misses its checks";
+                rows.push_back({"slave", edge_name(edge), cell, cell, cell, cell, cell, cell});
             }
         }
     }
     out << table({"Loop", "Data edge", "Tau, fit", "Tau, divergence", "T0", "Fit's t_r (ns)", "Balance",
                   "Floor (s)"},
                  rows);
+    if (!input.slave_misses.empty())
+        out << "The slave loop was measured and misses " << input.slave_misses
+            << ", so none of its figures is used.\n\n";
     out << "T0 holds at a load of " << fixed(input.sweep_load * 1e12, 4) << " pF and clock and data slews of "
         << fixed(input.clock_slew * 1e12, 1) << " and " << fixed(input.data_slew * 1e12, 1)
         << " ps, for the data edge named. The balance is the data's offset ahead of the closing edge. ";
@@ -162,7 +165,8 @@ std::string datasheet_text(const DatasheetInput& input)
             resolution = allowed_resolution(input, worst_edge, clocking);
             const auto& m = input.master[worst_edge];
             outside = resolution < m.least_time || resolution > m.most_time;
-            std::string figure = unknown ? "needs the slave loop, not measured"
+            std::string figure = unknown ? (input.slave_misses.empty() ? "needs the slave loop, not measured"
+                                                                       : "needs the slave loop, which misses its checks")
                                          : scientific(*worst) + " s" + (outside ? ", outside the model's range" : "");
             mtbf_rows.push_back({fixed(clocking.clock / 1e6, 0), fixed(clocking.duty * 100, 0),
                                  fixed(clocking.data / 1e6, 1), std::to_string(stages), fixed(resolution * 1e9, 3),

@@ -26,7 +26,8 @@ struct DatasheetInput {
     std::string cell, corner, run;
     bool flip_flop = true;
     std::array<LoopEdge, 2> master;
-    std::optional<std::array<LoopEdge, 2>> slave;  // empty where it was not measured
+    std::optional<std::array<LoopEdge, 2>> slave;  // empty where it was not measured or misses a check
+    std::string slave_misses;                       // the checks a measured slave loop misses, if any
     double envelope_tau = 0, envelope_t0 = 0;
     int envelope_tau_edge = 0, envelope_t0_edge = 0;
     bool in_liberty = false;

@@ -109,3 +109,16 @@ TEST(Plot, TablesAndFaults)
               "");
     std::filesystem::remove_all(folder);
 }
+
+// a slave loop that was measured but misses a check lends no figure: the page names the misses and gives no
+// number where the slave is needed
+TEST(Datasheet, SlaveLoopThatMissesGivesNoNumber)
+{
+    auto input = flip_flop();
+    input.slave_misses = "the load check and the repeat";
+    std::string page = views::datasheet_text(input);
+    EXPECT_NE(page.find("misses the load check and the repeat, so none of its figures is used"), std::string::npos)
+        << page;
+    EXPECT_NE(page.find("needs the slave loop, which misses its checks"), std::string::npos);
+    EXPECT_EQ(page.find("needs the slave loop, not measured"), std::string::npos);
+}
