@@ -43,8 +43,10 @@ Two commands, run from the project's root as root on a machine of the `chip` kin
 | metastability of a slave loop | `settle metastability --loop slave --liberty TEMPLATE --spice NETLIST --reference NETLIST --cell CELL --function FILE --corner CORNER --meta CELL.slave.meta` | the slave loop's `metastability_` lines in a `.meta` file of their own |
 | merge | `settle merge --liberty TEMPLATE --name NAME --output FILE CELL.lib...` | `build/lib/settle_sky130_fd_sc_hd__CORNER.lib` |
 | verilog | `settle verilog --liberty LIB --template TEMPLATE --kit-verilog FILE --cell CELL --function FILE --output FILE` | `build/verilog/CORNER/CELL.v`, a model with a `specify` block (Method, section Views) |
+| sdf | `settle sdf --netlist DESIGN.v --liberty LIB --template TEMPLATE --conditions FILE --output FILE` | `build/sdf/DESIGN.CORNER.sdf` |
+| datasheet | `settle datasheet --meta CELL.meta [--slave-meta CELL.slave.meta] --liberty LIB --template TEMPLATE --function FILE --cell CELL --corner CORNER --run TEXT --output FOLDER` | `build/datasheet/CORNER/CELL.CORNER.rst` and its SVG figures (`settle plot` draws the figures alone) |
 
-The Makefile runs these steps for the six cells in `CELLS`. `characterise` writes the delay, slew, capacitance and constraint tables (setup, hold, recovery, removal and min_pulse_width, found by bisection in every side state and checked between grid points, Method, section Constraints). `make sample` characterises only the cells in `SAMPLE` afresh, with their constraint grids and first brackets taken from their committed files (`--seed-liberty`), and takes the others from `liberty/`. `make check-constraints` fails when a constraint table of the sample missed its own check. After the tables, `metastability` measures the balance point, floor, tau and T0 of the loop that closes on the sampling edge and plays the fit back on a second extraction (Method, section Metastability). `make slave-metastability` measures the slave loop of each sample cell at the falling clock edge into `CELL.slave.meta`, which never reaches the Liberty, and `make check-metastability SLAVE=1` judges it too; neither runs in CI while the slave loops miss their checks (`settle:metastability:slave_loop`). `make check-metastability` fits the sample again from its measured points and fails when the unseen offsets, the window widths, the divergence tau, the load check, the repeat with a perturbed step, the second balance or the output's clock-to-Q miss. A loop that misses is left out of its Liberty, and figures of an earlier run are taken out of it. `make remeasure-metastability CELL=...` measures one cell's metastability again on whatever `build/extracted` holds, which the planted length fault uses. `make rebuild-settle` builds `settle` alone in a fresh `build/cmake`, as the planted log10 fault does, and prints the compiler cache's hits. Each cell uses every core (`JOBS`, one ngspice session a core, which loads the models once and runs all of that worker's tables of the cell), so cells are run one after another and `make -j` is not needed. `make check` runs the sign-off. `make check-yosys` maps the design in `tests/cases/yosys/` onto the merged library with `dfflibmap` and fails on any Yosys warning, any unmapped flip-flop or latch, or a listed cell left unused. `make verilog` writes the Verilog models of the merged library, and `make verilog-sample` writes the committed sample under `verilog/CORNER/` from the committed Liberty files. `make check-verilog` fails when the sample differs from the files made again, when Icarus prints any message but its warning that timing checks are not supported, or when a testbench under `tests/cases/verilog/` misses the Liberty function or a path delay by more than 1 ps. `make check-yosys-simulation` simulates the mapped netlist of `make check-yosys` once with the cell models in `build/verilog/CORNER/` and once with the kit's functional models, and fails at the first cycle where the two traces differ or an output is X or Z. `make sdf` writes the SDF of `tests/cases/sdf/design.v` from the merged library, which must already be built, at the input slews and wire loads of `tests/cases/sdf/design.conditions`. `make check-sta-read` has OpenSTA read every written Liberty file and SDF, and `make check-sta-checks` times a setup and a recovery path from the SDF against hand sums and compares every IOPATH value with OpenSTA's own delay calculation (Method, section Views). Both fail on any warning or error that OpenSTA prints. `make check-paths` times a two-stage dfxtp_1 synchroniser and a dfrtp_4 with its clear feeding a dfxtp_1 (`tests/cases/synchroniser/`) in OpenSTA from their SDF and in ngspice on the extracted cells, writes `build/check/paths.CORNER.txt` and fails when an arrival misses its transistor-level value by more than 10%, when a path is missing, or when an ngspice run lacks its measure (Method, section Views). `make check-capacitance` compares the input capacitance of the freshly built dfxtp_1 with a second simulation (a step through 20 kOhm, timed beside a linear capacitor) and fails when the written value over the second leaves 1/1.4 to 1.4, or when the written rise and fall differ in the opposite sense to the second's (Method, section Capacitance check). `make accuracy` reads the sign-off's comparison with the kit's tables and writes `build/accuracy/accuracy.rst` with a histogram for each arc class (`ACCURACY_RUN` names the run). `make release` characterises every cell at every corner afresh and copies the results over the committed samples in `liberty/`.
+The Makefile runs these steps for the six cells in `CELLS`. `characterise` writes the delay, slew, capacitance and constraint tables (setup, hold, recovery, removal and min_pulse_width, found by bisection in every side state and checked between grid points, Method, section Constraints). `make sample` characterises only the cells in `SAMPLE` afresh, with their constraint grids and first brackets taken from their committed files (`--seed-liberty`), and takes the others from `liberty/`. `make check-constraints` fails when a constraint table of the sample missed its own check. After the tables, `metastability` measures the balance point, floor, tau and T0 of the loop that closes on the sampling edge and plays the fit back on a second extraction (Method, section Metastability). `make slave-metastability` measures the slave loop of each sample cell at the falling clock edge into `CELL.slave.meta`, which never reaches the Liberty, and `make check-metastability SLAVE=1` judges it too; neither runs in CI while the slave loops miss their checks (`settle:metastability:slave_loop`). `make check-metastability` fits the sample again from its measured points and fails when the unseen offsets, the window widths, the divergence tau, the load check, the repeat with a perturbed step, the second balance or the output's clock-to-Q miss. A loop that misses is left out of its Liberty, and figures of an earlier run are taken out of it. `make remeasure-metastability CELL=...` measures one cell's metastability again on whatever `build/extracted` holds, which the planted length fault uses. `make rebuild-settle` builds `settle` alone in a fresh `build/cmake`, as the planted log10 fault does, and prints the compiler cache's hits. Each cell uses every core (`JOBS`, one ngspice session a core, which loads the models once and runs all of that worker's tables of the cell), so cells are run one after another and `make -j` is not needed. `make check` runs the sign-off. `make check-yosys` maps the design in `tests/cases/yosys/` onto the merged library with `dfflibmap` and fails on any Yosys warning, any unmapped flip-flop or latch, or a listed cell left unused. `make verilog` writes the Verilog models of the merged library, and `make verilog-sample` writes the committed sample under `verilog/CORNER/` from the committed Liberty files. `make check-verilog` fails when the sample differs from the files made again, when Icarus prints any message but its warning that timing checks are not supported, or when a testbench under `tests/cases/verilog/` misses the Liberty function or a path delay by more than 1 ps. `make check-yosys-simulation` simulates the mapped netlist of `make check-yosys` once with the cell models in `build/verilog/CORNER/` and once with the kit's functional models, and fails at the first cycle where the two traces differ or an output is X or Z. `make sdf` writes the SDF of `tests/cases/sdf/design.v` from the merged library, which must already be built, at the input slews and wire loads of `tests/cases/sdf/design.conditions`. `make check-sta-read` has OpenSTA read every written Liberty file and SDF, and `make check-sta-checks` times a setup and a recovery path from the SDF against hand sums and compares every IOPATH value with OpenSTA's own delay calculation (Method, section Views). Both fail on any warning or error that OpenSTA prints. `make check-paths` times a two-stage dfxtp_1 synchroniser and a dfrtp_4 with its clear feeding a dfxtp_1 (`tests/cases/synchroniser/`) in OpenSTA from their SDF and in ngspice on the extracted cells, writes `build/check/paths.CORNER.txt` and fails when an arrival misses its transistor-level value by more than 10%, when a path is missing, or when an ngspice run lacks its measure (Method, section Views). `make datasheet` writes the page of each sample cell, with MTBF of one to three stages, and the committed pages of dfxtp_1 and dlxtp_1 stand under `doc/datasheet/`. `make check-capacitance` compares the input capacitance of the freshly built dfxtp_1 with a second simulation (a step through 20 kOhm, timed beside a linear capacitor) and fails when the written value over the second leaves 1/1.4 to 1.4, or when the written rise and fall differ in the opposite sense to the second's (Method, section Capacitance check). `make accuracy` reads the sign-off's comparison with the kit's tables and writes `build/accuracy/accuracy.rst` with a histogram for each arc class (`ACCURACY_RUN` names the run). `make release` characterises every cell at every corner afresh and copies the results over the committed samples in `liberty/`.
 
 `--slew-times` and `--output-loads` replace the template's grids, in the library's units, as in the reference characteriser. `--jobs` sets the number of ngspice workers and `--runs` the folder of their run folders (`build/runs/CORNER/CELL/NNN/`).
 
