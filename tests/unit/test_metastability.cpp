@@ -141,6 +141,19 @@ std::string write_temp(const std::string& name, const std::string& text)
     return path;
 }
 
+// the ngspice log beside the deck that an error names at its end ("..., in FOLDER/NAME.sp")
+std::string ngspice_log_of(const std::string& message)
+{
+    auto at = message.rfind(" in ");
+    if (at == std::string::npos || message.size() < at + 7 || message.compare(message.size() - 3, 3, ".sp") != 0)
+        return "";
+    std::string deck = message.substr(at + 4);
+    std::ifstream in(deck.substr(0, deck.size() - 3) + ".log");
+    std::stringstream text;
+    text << in.rdbuf();
+    return text.str();
+}
+
 support::Outcome check_command(const std::vector<std::string>& metas, const std::string& report)
 {
     std::string command = settle_binary + " check-metastability --meta";
@@ -832,13 +845,15 @@ TEST(Metastability, BracketOnOneSideFails)
     limits.first_doublings = 0;
     limits.doublings = 0;
 
-    auto start = std::chrono::steady_clock::now();
     std::string message =
         support::error_of<Error>([&] { measure_metastability(bench, bench, function, conditions, limits); });
-    double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
-    std::cout << "bracket on one side: " << seconds << " s, \"" << message << "\"\n";
+    std::cout << "bracket on one side: \"" << message << "\"\n";
     EXPECT_NE(message.find("settle alike"), std::string::npos) << message;
-    EXPECT_LT(seconds, 30);
+
+    // the deck stopped at its ends: no bisection step and no doubling, counted in its own log
+    std::string log = ngspice_log_of(message);
+    EXPECT_NE(log.find("settle steps = 0\n"), std::string::npos) << log;
+    EXPECT_NE(log.find("settle doublings = 0\n"), std::string::npos) << log;
     std::filesystem::remove_all(bench.pool.run_root);
 }
 

@@ -247,14 +247,21 @@ TEST(Metastability, SlaveBracketOnOneSideFails)
         limits.first_doublings = 0;
         limits.doublings = 0;
 
-        auto start = std::chrono::steady_clock::now();
         std::string message = support::error_of<Error>([&] {
             measure_metastability(bench, bench, function, middle_conditions(), limits, LoopRole::slave);
         });
-        double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
-        std::cout << "slave bracket on one side: " << seconds << " s, \"" << message << "\"\n";
+        std::cout << "slave bracket on one side: \"" << message << "\"\n";
         EXPECT_NE(message.find("settle alike"), std::string::npos) << message;
-        EXPECT_LT(seconds, 30);
+
+        // the deck stopped at its ends: no bisection step and no doubling, counted in its own log
+        auto at = message.rfind(" in ");
+        ASSERT_NE(at, std::string::npos) << message;
+        std::string deck = message.substr(at + 4);
+        std::ifstream in(deck.substr(0, deck.size() - 3) + ".log");
+        std::stringstream log;
+        log << in.rdbuf();
+        EXPECT_NE(log.str().find("settle steps = 0\n"), std::string::npos) << log.str();
+        EXPECT_NE(log.str().find("settle doublings = 0\n"), std::string::npos) << log.str();
     }
     std::filesystem::remove_all(bench.pool.run_root);
 }
