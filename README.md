@@ -13,7 +13,7 @@ Two commands, run from the project's root as root on a machine of the `chip` kin
 
 `make packages lib` characterises all six cells from scratch, one after another. It has not been timed whole. Reckoned from the runs of the cells one by one (Benchmark, sections Release runs before the trials of the operating-point start and Constraints of sdfxtp_1: about 470 core-minutes and 95 wall minutes on 8 cores for five cells with their metastability, and 461 core-minutes for sdfxtp_1's tables without its metastability), it takes about 3 hours on 8 cores and about 8 hours on 2. The progress line below shows how far each stage of each cell has come.
 
-`.ci/run` is the check of every landing. It installs the packages, runs the unit tests, characterises the fixed sample (dfxtp_1) afresh and merges it with the committed files of the other five cells, gates the sample's constraint tables and metastability on their own checks, maps a small design with Yosys, checks the Verilog models, prints `signoff/pending`, runs `signoff run signoff/sky130_fd_sc_hd.toml` whole and writes the error histograms of that run.
+`.ci/run` is the check of every landing. It installs the packages, runs the unit tests, characterises the fixed sample (dfxtp_1) afresh and merges it with the committed files of the other five cells, gates the sample's constraint tables and metastability on their own checks, maps a small design with Yosys, checks the Verilog models, the SDF and the timed paths, writes the sample's datasheet, prints `signoff/pending`, runs `signoff run signoff/sky130_fd_sc_hd.toml` whole and writes the error histograms of that run.
 
 ## Tools
 
