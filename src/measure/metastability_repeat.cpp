@@ -17,6 +17,15 @@ std::vector<double> repeat_distances(const std::vector<double>& window)
     return out;
 }
 
+// a bracket a thousand floors either side of the first balance, widened while its ends agree and bisected to a
+// quarter of the floor
+std::map<std::string, std::string> around_balance(const Edge& e, const EdgeResult& er, const MetastabilityLimits& limits)
+{
+    double span = limits.repeat_span * er.floor.floor;
+    return balance_control(e, precise(er.balance - span), precise(er.balance + span), limits.doublings, 60,
+                           er.floor.floor / 4, 0, precise(er.balance));
+}
+
 double sweep_time(const MetastabilityResult& result, int edge, int side, double distance)
 {
     for (const auto& point : result.sweep)
@@ -27,8 +36,8 @@ double sweep_time(const MetastabilityResult& result, int edge, int side, double 
 
 }
 
-// from a thousand floors either side, bisected to a quarter of the floor, since the repeat's sweep distances are
-// taken from it; the step's truncation error moves it by far more than a thousand floors, so the bracket widens
+// bisected to a quarter of the floor, since the repeat's sweep distances are taken from it; the step's truncation
+// error moves it by far more than a thousand floors, so the bracket widens
 void repeat_balance(MetastabilityResult& result, const std::vector<Edge>& edges, const MetastabilityLimits& limits)
 {
     const Bench& bench = edges.front().bench;
@@ -36,11 +45,8 @@ void repeat_balance(MetastabilityResult& result, const std::vector<Edge>& edges,
     std::vector<spice::Job> jobs;
     for (const auto& e : edges) {
         const auto& er = result.edges[e.edge];
-        double span = limits.repeat_span * er.floor.floor;
-        auto control = balance_control(e, precise(er.balance - span), precise(er.balance + span), limits.doublings, 60,
-                                       er.floor.floor / 4, 0, precise(er.balance));
-        jobs.push_back(balance_job(e, "repeat_" + edge_word(e.edge), control, conditions.load, 0, {0},
-                                   limits.perturbed_step));
+        jobs.push_back(balance_job(e, "repeat_" + edge_word(e.edge), around_balance(e, er, limits), conditions.load,
+                                   0, {0}, limits.perturbed_step));
     }
     auto outcomes = spice::run(jobs, bench.pool);
     for (int edge = 0; edge < 2; ++edge) {
@@ -92,15 +98,11 @@ void read_repeat_points(MetastabilityResult& result, const std::vector<Edge>& ed
     result.runs += static_cast<int>(runs.size());
 }
 
-// on the reference netlist with the playback's step, from a thousand floors either side of the first balance,
-// bisected to a quarter of the floor
+// on the reference netlist with the playback's step
 spice::Job second_balance_job(const MetastabilityResult& result, const Edge& replay, const MetastabilityLimits& limits)
 {
-    const auto& er = result.edges[replay.edge];
-    double span = limits.repeat_span * er.floor.floor;
-    auto control = balance_control(replay, precise(er.balance - span), precise(er.balance + span), limits.doublings,
-                                   60, er.floor.floor / 4, 0, precise(er.balance));
-    return balance_job(replay, "second_balance_" + edge_word(replay.edge), control, result.conditions.load, 0, {0},
+    return balance_job(replay, "second_balance_" + edge_word(replay.edge),
+                       around_balance(replay, result.edges[replay.edge], limits), result.conditions.load, 0, {0},
                        limits.largest_step);
 }
 
