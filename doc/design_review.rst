@@ -223,7 +223,7 @@ A third reading of the plan, by one reviewer with only the specification and the
 Review of the constraints as built
 ----------------------------------
 
-The constraints were built with seven departures from the plan's section Constraints:
+The constraints were built with eight departures from the plan's section Constraints:
 
 .. list-table::
    :header-rows: 1
@@ -255,6 +255,10 @@ The constraints were built with seven departures from the plan's section Constra
    * - C7
      - ``settle check-constraints`` fails CI when a table of the sample ends in a miss. A table of another
        cell that still misses is left out of its Liberty and listed on ``signoff/pending``.
+   * - C8
+     - Recovery and removal are bisected with the clock stopped under the clear and after one clock cycle under
+       it, each entry the larger. The stopped clock alone left dfrtp_4's recovery up to 40 ps optimistic. Added
+       after the review below.
 
 One reviewer who read only the specification and the plan judged them, and ran decks of their own on the
 extracted dfxtp_1 with criteria and trial windows of their own, not the project's. The findings and what was

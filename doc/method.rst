@@ -138,13 +138,20 @@ a piecewise-linear ramp whose corners are parameters, so a trial moves one edge 
 constrained edge is safely away: setup and recovery when it comes first, hold and removal when it comes
 after, and the pulse width between the two edges of one pin.
 
-The constraints and their side states follow from the recognised function. Each data input of a flip-flop
-gets ``setup_rising`` and ``hold_rising`` tables for both of its edges, each clear or preset pin a
-``recovery_rising`` and ``removal_rising`` table for its releasing edge, and the clock a ``min_pulse_width``
-table for each level. A latch and a clock gate get setup and hold against their closing edge and a pulse width
-of their open level, and clear and preset a pulse width of their asserting level. A constraint is bisected in
-every state of the other inputs and of the stored value in which the right and the wrong order of the two
-edges leave different outputs. Each state is played through the function first, which sets its criterion:
+The constraints and their side states follow from the recognised function. Each data input of a flip-flop gets
+``setup_rising`` and ``hold_rising`` tables for both of its edges, each clear or preset pin a ``recovery_rising``
+and ``removal_rising`` table for its releasing edge, and the clock a ``min_pulse_width`` table for each level. A
+latch and a clock gate get setup and hold against their closing edge and a pulse width of their open level, and
+clear and preset a pulse width of their asserting level. A constraint is bisected in every state of the other
+inputs and of the stored value in which the right and the wrong order of the two edges leave different outputs.
+The recovery and removal of a clear or preset pin are bisected in two histories of that state: with the clock
+stopped through the whole clear (``CLK stopped``), and after one full clock cycle under the clear
+(``CLK cycled``), and the two give different values, because the cycle leaves internal nodes of the cell at other
+levels before the release. In dfrtp_4's committed tt_025C_1v80 file the cycled history sets 59 of the 72 recovery
+entries, up to 40 ps above the table of the stopped history alone (at a 1.5 ns clock slew and a 0.01 ns RESET_B
+slew), and the stopped history sets every removal entry (the ``largest`` lines of the ``.meta`` file of the run
+that wrote it, the target of that file with ``SEED=1``). Each state is played through the function first, which
+sets its criterion:
 
 .. list-table::
    :header-rows: 1
@@ -1176,7 +1183,7 @@ the 7 instances equal OpenSTA's delays to the SDF's last digit (1 fs), and the p
      - -59.460
      - -59.460
    * - recovery of cleared/RESET_B
-     - 0.211738 - 0.5 - (-0.188262)
+     - 0.224802 - 0.5 - (-0.175198)
      - -100.000
      - -100.000
 

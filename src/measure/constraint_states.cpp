@@ -164,10 +164,21 @@ struct Builder {
                         state.direction = direction;
                         std::string label = describe(side);
                         if (asynchronous) {
-                            // asserted while the clock is away from its closing edge
+                            // asserted while the clock is away from its closing edge, in two histories: the clock
+                            // stopped there, and one full clock cycle under the clear or preset, which leaves
+                            // internal nodes at other levels before the release and so gives another value
                             Levels held = with(levels, clock(), !closing);
-                            state.slots = {held, held, with(with(held, clock(), closing), pin, rise)};
-                        } else if (function.group == Group::ff) {
+                            Levels timed = with(with(held, clock(), closing), pin, rise);
+                            std::string prefix = label == "-" ? "" : label + " ";
+                            state.slots = {held, held, timed};
+                            state.timed = state.moved = 2;
+                            keep(constraint, state, pin, clock(), prefix + clock() + " stopped");
+                            state.slots = {held, with(held, clock(), closing), held, timed};
+                            state.timed = state.moved = 3;
+                            keep(constraint, state, pin, clock(), prefix + clock() + " cycled");
+                            continue;
+                        }
+                        if (function.group == Group::ff) {
                             state.slots = store(value);
                             Levels held = with(levels, clock(), !closing);
                             state.slots.push_back(held);

@@ -127,6 +127,39 @@ TEST(ConstraintStates, RemovalIsStillAndRecoveryIsClockPushout)
               std::set<Criterion>{Criterion::clock_pushout});
 }
 
+// dfrtp_4: recovery and removal are each bisected with the clock stopped under the clear and after one full
+// clock cycle under it (CLK rises and falls with RESET_B low), the timed slot being the same in both
+TEST(ConstraintStates, ClearIsBisectedWithTheClockStoppedAndCycled)
+{
+    auto constraints = constraints_of(schematic("dfrtp_4"));
+    for (const std::string name : {"RESET_B CLK recovery_rising rise", "RESET_B CLK removal_rising rise"}) {
+        const auto& constraint = find(constraints, name);
+        EXPECT_EQ(labels(constraint), (std::set<std::string>{"D=1 CLK stopped", "D=1 CLK cycled"})) << name;
+        ASSERT_EQ(constraint.states.size(), 2u) << name;
+        const auto& stopped = constraint.states[0].state == "D=1 CLK stopped" ? constraint.states[0]
+                                                                              : constraint.states[1];
+        const auto& cycled = &stopped == &constraint.states[0] ? constraint.states[1] : constraint.states[0];
+        ASSERT_EQ(stopped.slots.size(), 3u) << name;
+        ASSERT_EQ(cycled.slots.size(), 4u) << name;
+        EXPECT_EQ(cycled.timed, 3) << name;
+        EXPECT_EQ(cycled.moved, 3) << name;
+        EXPECT_EQ(cycled.direction, stopped.direction) << name;
+        EXPECT_EQ(cycled.criterion, stopped.criterion) << name;
+        EXPECT_EQ(cycled.expected, stopped.expected) << name;
+        EXPECT_EQ(cycled.slots.back(), stopped.slots.back()) << name;
+        std::vector<int> clock, clear;
+        for (const auto& levels : cycled.slots) {
+            clock.push_back(levels.at("CLK"));
+            clear.push_back(levels.at("RESET_B"));
+            EXPECT_EQ(levels.at("D"), 1) << name;
+        }
+        EXPECT_EQ(clock, (std::vector<int>{0, 1, 0, 1})) << name;
+        EXPECT_EQ(clear, (std::vector<int>{0, 0, 0, 1})) << name;
+        for (const auto& levels : stopped.slots)
+            EXPECT_EQ(levels.at("RESET_B") == 0, levels.at("CLK") == 0) << name;
+    }
+}
+
 // dlclkp_1: GATE falling keeps GCLK low, GATE rising lets the clock through
 TEST(ConstraintStates, ClockGateSetupByGateEdge)
 {

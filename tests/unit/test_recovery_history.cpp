@@ -77,10 +77,10 @@ liberty::Table committed_recovery()
 
 // dfrtp_4's recovery after one full clock cycle under the clear (CLK rises and falls with RESET_B low and D = 1,
 // then RESET_B is released about the next rising CLK), bisected on the extracted fixture at the smallest load of
-// the kit's grids, against the committed table at 0.01/0.01 ns and 0.5/0.01 ns (CLK slew / RESET_B slew). The
-// history is built here from the state with the clock stopped, not taken from constraints_of. A table value
-// outside the own check's bound (5% or 2 ps) is a miss that must stand on signoff/pending as
-// settle:constraints:recovery_history, and the row must go once the table holds.
+// the kit's grids, against the committed table at 0.01/0.01 ns and 0.5/0.01 ns (CLK slew / RESET_B slew) and at
+// three more points, two of them off the grid. The history is built here from the state with the clock stopped,
+// not taken from constraints_of. A table value outside the own check's bound (5% or 2 ps) is a miss that must
+// stand on signoff/pending as settle:constraints:recovery_history, and the row must go once the table holds.
 TEST(RecoveryHistory, ClockCycleUnderTheClearAgainstTheCommittedTable)
 {
     REQUIRE_KIT(path, support::kit_liberty);
@@ -109,7 +109,10 @@ TEST(RecoveryHistory, ClockCycleUnderTheClearAgainstTheCommittedTable)
     struct Point {
         double related, constrained;
     };
-    const std::vector<Point> points{{10 * ps, 10 * ps}, {500 * ps, 10 * ps}};
+    // the two slew pairs of the failing case, then points between grid rows (0.05/0.01 ns) and columns
+    // (0.5/0.1325 ns) and the slowest clock slew
+    const std::vector<Point> points{
+        {10 * ps, 10 * ps}, {500 * ps, 10 * ps}, {50 * ps, 10 * ps}, {500 * ps, 132.5 * ps}, {1500 * ps, 10 * ps}};
     std::vector<Task> tasks;
     std::vector<spice::Job> jobs;
     for (const auto& point : points) {

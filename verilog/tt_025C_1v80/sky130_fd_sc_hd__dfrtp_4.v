@@ -29,7 +29,7 @@ module sky130_fd_sc_hd__dfrtp_4 (Q, CLK, D, RESET_B);
         $width(negedge CLK, 0.834333, 0, notifier);
         $setuphold(posedge CLK, posedge D, 0.104297, -0.075391, notifier);
         $setuphold(posedge CLK, negedge D, 0.223047, -0.128125, notifier);
-        $recrem(posedge RESET_B, posedge CLK, -0.211328, 0.545312, notifier);
+        $recrem(posedge RESET_B, posedge CLK, -0.204828, 0.545312, notifier);
         $width(negedge RESET_B, 0.834333, 0, notifier);
     endspecify
 endmodule
