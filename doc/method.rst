@@ -564,11 +564,13 @@ Tau is fitted for each data edge over both of its sides, with an intercept for e
 ``ColPivHouseholderQR``), because the two edges leave the loop in different surroundings. T0 of each edge is
 fitted with that edge's own tau from the sweep's window widths at six of nine resolution times spread over the
 range that both sides cover. The remaining three resolution times, and the offsets halfway between the sweep's
-decades, are never shown to the fit. The gates judge each edge's own fit: the residuals of both edges, the
-unseen offsets and widths of each edge against its own tau and T0, and the divergence tau against the tau of
-each edge. The Liberty carries the envelope of the two edges, the larger tau with the larger T0, whose window
-is at least as wide as either edge's at every resolution time. Where one edge holds both, the envelope is that
-edge's own fit. The ``.meta`` file gives both edges (``metastability_tau``) and the envelope
+decades, are never shown to the fit. The gates judge each edge's own fit: the residuals of both edges, the unseen
+offsets and widths of each edge against its own tau and T0, and the divergence tau against the tau of each edge.
+The Liberty carries the envelope of the two edges, the larger tau with the larger T0. With the window timed on
+the storage nodes at the level (section Resolution time), the envelope's window is at least as wide as either
+edge's at every resolution time. Timed at the output's crossing less the undisturbed delay, the envelope does not
+bound the edges (``signoff/pending``, ``settle:metastability:output_widths``). Where one edge holds both, the
+envelope is that edge's own fit. The ``.meta`` file gives both edges (``metastability_tau``) and the envelope
 (``metastability_envelope``), and the edge with the larger T0 is the one whose balance the divergence pair and
 the load check use.
 
