@@ -31,6 +31,19 @@ inline const Constraint& find(const std::vector<Constraint>& constraints, const 
     throw std::runtime_error("no constraint " + name);
 }
 
+// the smallest load of the kit's delay grids, at which the constraint decks run
+inline double smallest_load(const liberty::Template& kit)
+{
+    return kit.cell(prefix + "dfxtp_1").grid("Q", "CLK", "rising_edge", "cell_rise").index_2.front()
+           * kit.header().capacitance_unit;
+}
+
+// the position of a constraint in its list, by name
+inline std::size_t index_of(const std::vector<Constraint>& constraints, const std::string& name)
+{
+    return static_cast<std::size_t>(&find(constraints, name) - constraints.data());
+}
+
 inline const ConstraintState& state_of(const Constraint& constraint, Criterion criterion)
 {
     for (const auto& state : constraint.states)

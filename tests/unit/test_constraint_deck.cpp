@@ -99,11 +99,6 @@ TEST(ConstraintResults, CheckWithoutMinusFails)
 
 namespace {
 
-std::size_t index_of(const std::vector<Constraint>& constraints, const std::string& name)
-{
-    return static_cast<std::size_t>(&find(constraints, name) - constraints.data());
-}
-
 Task at_ten_picoseconds(std::size_t constraint, std::size_t state)
 {
     Task task;
@@ -139,8 +134,7 @@ protected:
         }
         try {
             auto kit = liberty::Template::read(liberty);
-            double load = kit.cell(prefix + "dfxtp_1").grid("Q", "CLK", "rising_edge", "cell_rise").index_2.front()
-                          * kit.header().capacitance_unit;
+            double load = smallest_load(kit);
             folder_ = support::temp_path("constraint_decks");
             std::filesystem::remove_all(folder_);
 

@@ -24,14 +24,6 @@ using namespace constraint_support;
 
 namespace {
 
-std::size_t index_of(const std::vector<Constraint>& constraints, const std::string& name)
-{
-    for (std::size_t k = 0; k < constraints.size(); ++k)
-        if (constraints[k].name() == name)
-            return k;
-    throw std::runtime_error("no constraint " + name);
-}
-
 // the state whose clock stands still from the start of the run to the timed edge
 std::size_t stopped_clock(const Constraint& constraint)
 {
@@ -87,8 +79,7 @@ TEST(RecoveryHistory, ClockCycleUnderTheClearAgainstTheCommittedTable)
     auto kit = liberty::Template::read(path);
     std::string folder = support::temp_path("recovery_history");
     std::filesystem::remove_all(folder);
-    double load = kit.cell(prefix + "dfxtp_1").grid("Q", "CLK", "rising_edge", "cell_rise").index_2.front()
-                  * kit.header().capacitance_unit;
+    double load = smallest_load(kit);
     auto cell = kit_cell("dfrtp_4", kit, folder);
     std::size_t k = index_of(cell.constraints, "RESET_B CLK recovery_rising rise");
     const auto& stopped = cell.constraints[k].states[stopped_clock(cell.constraints[k])];

@@ -30,25 +30,6 @@ using namespace settle;
 using namespace settle::measure;
 using namespace constraint_support;
 
-namespace {
-
-// the smallest load of the kit's delay grids, at which the constraint decks run
-double smallest_load(const liberty::Template& kit)
-{
-    return kit.cell(prefix + "dfxtp_1").grid("Q", "CLK", "rising_edge", "cell_rise").index_2.front()
-           * kit.header().capacitance_unit;
-}
-
-std::size_t index_of(const std::vector<Constraint>& constraints, const std::string& name)
-{
-    for (std::size_t k = 0; k < constraints.size(); ++k)
-        if (constraints[k].name() == name)
-            return k;
-    throw std::runtime_error("no constraint " + name);
-}
-
-}
-
 // Early-ended trials from the operating point give the same table values as full runs with the preceding cycles,
 // within the bisection's resolution, at the fast related and slow constrained corner of each grid.
 TEST(EarlyTrials, AgreeWithFullRunsAtTheSlowConstrainedCorner)
