@@ -6,6 +6,7 @@
 #include <filesystem>
 #include <fstream>
 #include <sstream>
+#include <stdexcept>
 #include <string>
 #include <sys/wait.h>
 #include <unistd.h>
@@ -104,6 +105,18 @@ inline ::testing::AssertionResult sta_reads_cleanly(const settle::liberty::Group
     if (status != 0 || out.find("Warning") != std::string::npos || out.find("Error") != std::string::npos)
         return ::testing::AssertionFailure() << "OpenSTA on " << name << " gave status " << status << ":\n" << out;
     return ::testing::AssertionSuccess();
+}
+
+// whether signoff/pending holds a row with this key; a list that cannot be read throws, so that a test of a listed
+// miss fails rather than finding the row absent
+inline bool pending_lists(const std::string& key)
+{
+    std::ifstream in(SETTLE_SOURCE_DIR "/signoff/pending");
+    if (!in)
+        throw std::runtime_error("signoff/pending cannot be read");
+    std::stringstream text;
+    text << in.rdbuf();
+    return ("\n" + text.str()).find("\n" + key + " ") != std::string::npos;
 }
 
 // the recognised function of dfxtp_1, as the arcs and the writer see it

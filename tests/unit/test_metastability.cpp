@@ -528,10 +528,8 @@ TEST(Metastability, OutputTimingEscapeAtTheEnd)
     auto result = judged(with_word(text, "metastability_output ", nearest, 5,
                                    precise(predicted / 1.1 + e.reference_undisturbed + e.output_stage)));
     if (!result.outputs[nearest].grows && result.output_check.pass) {
-        std::ifstream pending(SETTLE_SOURCE_DIR "/signoff/pending");
-        std::string list((std::istreambuf_iterator<char>(pending)), std::istreambuf_iterator<char>());
         std::cout << "listed miss: a crossing 10% early at the nearest offset is listed, not gated\n";
-        EXPECT_NE(list.find("\nsettle:metastability:output_growth_rule "), std::string::npos)
+        EXPECT_TRUE(support::pending_lists("settle:metastability:output_growth_rule"))
             << "the escape at the end of a side is not on signoff/pending";
     } else {
         ADD_FAILURE() << "the early crossing at the end of a side is now gated: take "

@@ -2,9 +2,7 @@
 
 #include <cmath>
 #include <filesystem>
-#include <fstream>
 #include <iostream>
-#include <iterator>
 #include <string>
 #include <vector>
 
@@ -45,22 +43,16 @@ liberty::Table committed_recovery()
     const auto* cell = library.group("cell", "sky130_fd_sc_hd__dfrtp_4");
     if (!cell)
         throw std::runtime_error("no dfrtp_4 in its committed Liberty");
-    for (const auto* pin : cell->groups_of("pin")) {
-        if (pin->names.front() != "RESET_B")
+    const auto* pin = cell->group("pin", "RESET_B");
+    for (const auto* timing : pin ? pin->groups_of("timing") : std::vector<const liberty::Group*>{}) {
+        const auto* type = timing->attribute("timing_type");
+        if (!type || type->text() != "recovery_rising")
             continue;
-        for (const auto* timing : pin->groups_of("timing")) {
-            const auto* type = timing->attribute("timing_type");
-            if (!type || type->text() != "recovery_rising")
-                continue;
-            auto table = liberty::table_of(*timing->group("rise_constraint"));
-            for (double& value : table.values)
+        auto table = liberty::table_of(*timing->group("rise_constraint"));
+        for (auto* list : {&table.values, &table.index_1, &table.index_2})
+            for (double& value : *list)
                 value *= 1e-9;
-            for (double& slew : table.index_1)
-                slew *= 1e-9;
-            for (double& slew : table.index_2)
-                slew *= 1e-9;
-            return table;
-        }
+        return table;
     }
     throw std::runtime_error("no recovery_rising table of RESET_B in dfrtp_4's committed Liberty");
 }
@@ -141,9 +133,7 @@ TEST(RecoveryHistory, ClockCycleUnderTheClearAgainstTheCommittedTable)
         }
     }
 
-    std::ifstream pending(SETTLE_SOURCE_DIR "/signoff/pending");
-    std::string text((std::istreambuf_iterator<char>(pending)), std::istreambuf_iterator<char>());
-    bool listed = text.find("\nsettle:constraints:recovery_history ") != std::string::npos;
+    bool listed = support::pending_lists("settle:constraints:recovery_history");
     if (worst > 1)
         EXPECT_TRUE(listed) << "the committed recovery table misses by " << worst << " of the bound at " << where
                             << " ps after a clock cycle under the clear, and is not on signoff/pending";

@@ -197,10 +197,8 @@ TEST(EarlyTrials, EndCountedFromTheFarRunCutsTrialsNearTheBoundary)
 
     double miss = value["early"] - value["full"];
     if (std::fabs(miss) > resolution) {
-        std::ifstream pending(SETTLE_SOURCE_DIR "/signoff/pending");
-        std::string text((std::istreambuf_iterator<char>(pending)), std::istreambuf_iterator<char>());
         std::cout << "listed miss: the early end is " << miss / ps << " ps from full runs\n";
-        EXPECT_NE(text.find("\nsettle:constraints:early_end "), std::string::npos)
+        EXPECT_TRUE(support::pending_lists("settle:constraints:early_end"))
             << "the early end misses by " << miss / ps << " ps and is not on signoff/pending";
     } else {
         ADD_FAILURE() << "the early end now agrees with full runs: take settle:constraints:early_end off the list";
